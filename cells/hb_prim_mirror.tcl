@@ -1,0 +1,14 @@
+# hb_prim_mirror: 1:4 NMOS mirror with one dummy at each end, in a p guard ring
+set ports "IN OUT VSS"
+set arguments {nfet_g5v0d10v5 -w 2 -l 1 -fingers 2 -ratio {1 4} -dummies 1 -nets {IN OUT} -source VSS}
+
+proc layout {} {
+    set mirror [hbprim::mirror {*}$::arguments]
+    foreach net {IN OUT VSS} {
+        hbprim::port_label $net {*}[lindex [dict get $mirror pins $net] 0]
+    }
+}
+
+proc devices {} {
+    return [hbprim::mirror_devices {*}$::arguments]
+}

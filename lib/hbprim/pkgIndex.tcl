@@ -1,0 +1,1 @@
+package ifneeded hbprim 0.1 [list source [file join $dir hbprim.tcl]]

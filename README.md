@@ -1,0 +1,35 @@
+# huebridge-cells
+
+huebridge-cells is a small analog IP library for sensor readout chips on SKY130 (sky130A). Its lower layer is a Magic Tcl package of parameterised layout primitives, `hbprim`, in lib/hbprim: current mirrors with dummies, common-centroid differential pairs, cap_mim_m3_1 arrays and guard rings. Its upper layer is a set of blocks drawn with those primitives. The first block, hb_nmccb, is a three-stage nested-Miller amplifier with two current buffers and its self-biased reference. It is not built yet.
+
+Each primitive has a test cell in cells/, drawn by a short script and held to the specification in signoff/hb_prims.limits.toml after extraction at five corners. doc/hbprim.md describes the primitives and their test cells.
+
+## Tools
+
+The project needs these on the machine:
+
+| Tool | Used for |
+|---|---|
+| Magic | drawing the layouts (sky130A magicrc), extraction inside sign-off |
+| Netgen | LVS inside sign-off |
+| KLayout, with its Python module in `$PYTHON_EXE` | the guard-ring rule check, DRC inside sign-off |
+| xschem | netlisting the testbenches |
+| ngspice | simulation |
+| tclsh with tcllib | the netlist writer and the tests |
+| signoff | the project's sign-off |
+
+The kit is read from `$PDK_ROOT/sky130A` (default /opt/pdk).
+
+`signoff` is the sign-off of this project. It judges the built views and writes a verdict as its last line. Only SIGNOFF PASS is signed off. What is not met or not built yet is listed in signoff/pending, one row each.
+
+## Commands
+
+On a fresh machine, this builds every layout, cell netlist and testbench deck from source, runs the guard-ring check on every layout and then runs sign-off:
+
+    make signoff
+
+This runs the project's own tests and ends with the line "N passed, N failed":
+
+    make test
+
+.ci/run installs what is missing, runs both and prints the open items.
