@@ -1,0 +1,147 @@
+Design review record
+====================
+
+The first-release plan was reviewed before any design work. This table keeps each finding
+(R1 to R10 of the design review of the first-release plan) with the case that showed it, the fix
+carried into the plan, and the test or run in this project that covers it. A finding whose part
+is not built yet says so and names the part that will cover it. The figures in the failing cases
+are those of the review's own runs, quoted from it, and none of them has been repeated here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 25 40
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The budgets took a gm/ID of 25 for the thick-oxide devices, while the kit gives 21.0
+       (pfet) and 18.5 (nfet) at 27 C and about 15 at ss, 125 C. GBW at ss_hot then falls to
+       0.31 to 0.42 MHz.
+     - high
+     - Budgets redone with the kit's gm/ID, every gm sized at ss_hot and every current summed at
+       the highest-current corner. Three recorded attempts before any amplifier layout.
+     - Not covered yet. The amplifier study (corner table and attempt records) will cover it.
+   * - R2
+     - ngspice applies no temperature coefficient to res_xhigh_po, so the VGS/R reference spreads
+       -25 % to +27 % on the locked corners in simulation.
+     - high
+     - Both reference candidates compared at every corner and crossing, with and without the
+       coefficient applied in a study deck of our own. The datasheet says what sign-off does not
+       simulate.
+     - Not covered yet. The hb_iref candidate study will cover it.
+   * - R3
+     - The start-up row passed a dead reference (inside its own band from the first point) and
+       rejected a working one that started before the 90 % point (negative time).
+     - high
+     - The band is taken from the corner's operating current, the time is counted from the 90 %
+       point and is 0 when already inside, and iref_started fails a stuck reference.
+     - Not covered yet. The hb_iref startup bench and the planted fault startup_removed will
+       cover it.
+   * - R4
+     - A nearly unstable local loop (damping 0.001 at 2.36 MHz) still read 80 degrees of phase
+       margin, so every row passed, and cg_shrink was caught only in a narrow band.
+     - high
+     - Rows peaking and settling, no margin printed when the loop gain crosses 0 dB more than
+       once, cg_shrink chosen from a recorded sweep and a second fault entry on settling.
+     - Not covered yet. The hb_nmccb loop and step benches and the faults cg_shrink and
+       cg_shrink_settling will cover it.
+   * - R5
+     - The primitives were locked as kind "cells", whose Liberty, LEF and abutment checks the
+       test cells could never pass.
+     - high
+     - hb_prims is locked as kind "analog" with five corners and the rows mirror_ratio, mim_ratio
+       and pair_offset_3sigma.
+     - Covered by ``signoff run signoff/hb_prims.toml`` (see doc/hbprim.md for the run and its
+       figures).
+   * - R6
+     - The outer buffer's bias current flows into V1, and its mismatch alone gives 7.9 mV at
+       3 sigma at 3 uA, 16 mV at the study's gmBU of 112 uS.
+     - high
+     - The buffer is in the offset budget, its output leg ratioed down or degenerated, and the
+       stability study rerun with the resulting gmBU. The hand budget is compared with Monte
+       Carlo at tt.
+     - Not covered yet. The amplifier study and the hb_nmccb offset bench will cover it. The
+       second review below (case B2) shows that neither remedy holds once the loop is restored.
+   * - R7
+     - The open-loop .pz did not converge (3 of 5 poles) or gave spurious right-half-plane
+       poles, and a model with CC1 and CC2 swapped stayed within 1.41 times the .pz zeros.
+     - medium
+     - Compare in the closed loop, solve 1 + A(s) = 0 in the model, check gain, dominant pole and
+       GBW against the loop probe, and keep a committed case with the roots pulled apart.
+     - Not covered yet. The Tcl hand model and its tests will cover it.
+   * - R8
+     - At ss, -40 C and low resistors the VGS/R current is 33 % above tt, which the locked
+       corners never pair.
+     - medium
+     - Supply current budgeted at the worst crossing, and the crossing run adds any missed case.
+     - Not covered yet. The hb_iref crossing run will cover it.
+   * - R9
+     - The pending list seemed to have no rows for the schematic items (ROW/schematic).
+     - medium, not upheld
+     - The lock already accepts ROW/schematic beside a locked ROW. The project lists such rows
+       while a cell has no layout.
+     - Covered by the lock comparison inside ``signoff run signoff/hb_prims.toml``. No
+       ROW/schematic row is needed yet, because every hb_prims cell has its layout.
+   * - R10
+     - The class-A output slews 100 pF at 0.14 V/us (tt) and 0.11 V/us (ss_hot) on 15 uA, not
+       0.2 V/us.
+     - medium
+     - The slew stretch row stays a listed miss in the first release, for the class-AB stage of
+       the next.
+     - Not covered yet. The hb_nmccb step bench will cover it.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification raised three more cases. Each held when we
+worked it, and none of the parts involved is built yet, so each is listed in signoff/pending as
+a miss and the rule it gives is written here for the part that will carry it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - Case
+     - What we found
+     - Rule for the part
+   * - B1
+     - The ideal NMCCB follower at the planned point (gm1 12.5 uS, gm2 22 uS, gm3 350 uS,
+       gmBU 165 uS, gmCG 25 uS, CC1 3.3 pF, CC2 2.5 pF, 4.6 pF at V1 and 0.3 pF at V2) settles
+       with 100 pF on OUT but diverges with 50, 25 and 10 pF. With 10 pF the loop probe still
+       reads 72 degrees at 0.50 MHz, so the margin alone would pass it. Run and figures below.
+     - The amplifier study and the hb_nmccb loop and step benches run at every corner with 0, 10,
+       25, 50 and 100 pF on OUT, held to the same peaking, overshoot and settling limits
+       (listed as miss:nmccb_light_load).
+   * - B2
+     - The outer buffer's input-referred error is sigma VT times gmBU/gm1. With 0.82 mV for one
+       100 um2 nfet, gmBU 112 uS and gm1 12 uS this is 7.7 mV sigma, against 2 mV for a 6 mV
+       3 sigma budget. Ratioing the output leg down raises GBW by the same factor, and restoring
+       GBW brings the error back, so neither fix of R6 holds alone. Worked by hand.
+     - The amplifier study takes sigma VT times gmBU/gm1 as a constraint beside GBW and current,
+       with the mirror sized by area and its gate capacitance in the loop model (listed as
+       miss:nmccb_buffer_offset).
+   * - B3
+     - The startup bench runs hb_iref with bare bias lines. At 20 nA of start-up current a line
+       that must move 1 V takes 15 us with 0.3 pF but 250 us with 5 pF of mirror gates in the
+       block, over the 100 us limit. Worked by hand (t = C dV / I).
+     - The hb_iref startup bench loads each bias line with the block's gate devices or their
+       extracted capacitance, and a project case ramps the supply of the whole hb_nmccb follower
+       (listed as miss:iref_loaded_startup).
+
+Case B1 comes from ``studies/nmccb_light_load.sh``, run on commit fa2b0d2. At
+100 pF it gives 0.517 MHz and 70.6 degrees, close to the hand figures of 0.52 MHz and 69 degrees
+that came with the case. The follower is stepped by 10 mV, and peak_mv is the largest output up to
+49 us, so a run that diverges reads far above the step. With no load at all the follower settles
+again, which we have not analysed further.
+
+.. code-block:: text
+
+   load   ugf_mhz    pm_deg   peak_mv    settled
+   100p   0.517      70.6     11.1       yes
+   50p    4.35       -52.2    3.16e+07   no
+   25p    5.94       266      1.51e+19   no
+   10p    0.5        71.8     1.32e+11   no
+   0      0.499      72       10.4       yes
