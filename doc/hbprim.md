@@ -69,7 +69,7 @@ The pair's offset over 40 fixed-seed Monte Carlo samples at tt has a mean of -0.
 
 The kit gives pfet_g5v0d10v5 a threshold mismatch of 12 mV um over the root of the gate area of each device. One 6 x 3 um finger then has 2.83 mV, eight fingers a side give 1.0 mV, and the pair's offset sigma is 1.41 mV. The Monte Carlo sigma of 1.26 mV lies within the spread expected of 40 samples (about 11 % of sigma).
 
-The cap_mim_m3_1 model has an area term of 2 fF/um2 with a width bias of 0.15 um and no perimeter term, so a 10 x 10 um unit is 2 x 10.15^2 = 206.0 fF and the unit ratio is exactly 3 at every corner. The extracted top-plate wiring to BOT is 25.74 fF for TA and 77.30 fF for TB (6.43 and 6.44 fF a unit), which gives an error of about +0.005 %, against 0.0033 % from the bench.
+The cap_mim_m3_1 model has an area term of 2 fF/um2 with a width bias of 0.15 um and no perimeter term, so a 10 x 10 um unit is 2 x 10.15^2 = 206.0 fF and the unit ratio is exactly 3 at every corner. The extracted netlist of the same run has 25.74 fF of top-plate wiring to BOT on TA and 77.30 fF on TB (6.43 and 6.44 fF a unit). With these, C_TA is 849.92 fF and C_TB is 2549.84 fF, an error of +0.0033 %, which equals the bench's figure at tt.
 
 The mirror figure was compared with a second deck in which OUT is held by a plain voltage source at the bench's v(IN), on the schematic netlist with the kit's mismatch switched on. The two agreed to 1e-5 % at three seeds (0.253 %, -6.532 % and -11.646 %). These runs were made on the schematic netlist before the commit above, with the same mirror arguments.
 
