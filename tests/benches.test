@@ -174,11 +174,15 @@ test benches-4.1 {groups of 1 pF and 3.032 pF read 1.067 %} -body {
     figure mim mim_plain.spice ratio_err_pct
 } -result 1.067
 
-test benches-4.2 {capacitance to ground and between the top plates is not counted} -body {
+test benches-4.2 {groups of 1 pF and 2.968 pF read -1.067 %, so the error keeps its sign} -body {
+    figure mim mim_low.spice ratio_err_pct
+} -result -1.067
+
+test benches-4.3 {capacitance to ground and between the top plates is not counted} -body {
     figure mim mim_parasitic.spice ratio_err_pct
 } -result 1.067
 
-test benches-4.3 {the mim bench prints no figure when the cell is missing} -body {
+test benches-4.4 {the mim bench prints no figure when the cell is missing} -body {
     set lines [simulate mim ""]
     list [figures $lines ratio_err_pct] [llength [lsearch -all $lines "*unknown subckt*hb_prim_mim*"]]
 } -result {{} 1}
