@@ -97,8 +97,10 @@ Second review of the plan
 -------------------------
 
 A second reading of the plan and the specification raised three more cases. Each held when we
-worked it, and none of the parts involved is built yet, so each is listed in signoff/pending as
-a miss and the rule it gives is written here for the part that will carry it.
+worked it, and none of the parts involved is built yet. The rule each gives is written here for
+the part that will carry it. The locked specification has since taken in B1 as the rows
+peaking_light, overshoot_light and settling_light and B3 as the row powerup, so those two stand
+in signoff/pending under their locked rows. B2 stays listed as miss:nmccb_buffer_offset.
 
 .. list-table::
    :header-rows: 1
@@ -112,9 +114,9 @@ a miss and the rule it gives is written here for the part that will carry it.
        gmBU 165 uS, gmCG 25 uS, CC1 3.3 pF, CC2 2.5 pF, 4.6 pF at V1 and 0.3 pF at V2) settles
        with 100 pF on OUT but diverges with 50, 25 and 10 pF. With 10 pF the loop probe still
        reads 72 degrees at 0.50 MHz, so the margin alone would pass it. Run and figures below.
-     - The amplifier study and the hb_nmccb loop and step benches run at every corner with 0, 10,
-       25, 50 and 100 pF on OUT, held to the same peaking, overshoot and settling limits
-       (listed as miss:nmccb_light_load).
+     - The amplifier study and the hb_nmccb loop and step benches run at every corner with 1, 10,
+       25 and 50 pF on OUT as well as 100 pF, held to the same peaking, overshoot and settling
+       limits (locked rows peaking_light, overshoot_light and settling_light).
    * - B2
      - The outer buffer's input-referred error is sigma VT times gmBU/gm1. With 0.82 mV for one
        100 um2 nfet, gmBU 112 uS and gm1 12 uS this is 7.7 mV sigma, against 2 mV for a 6 mV
@@ -128,8 +130,8 @@ a miss and the rule it gives is written here for the part that will carry it.
        that must move 1 V takes 15 us with 0.3 pF but 250 us with 5 pF of mirror gates in the
        block, over the 100 us limit. Worked by hand (t = C dV / I).
      - The hb_iref startup bench loads each bias line with the block's gate devices or their
-       extracted capacitance, and a project case ramps the supply of the whole hb_nmccb follower
-       (listed as miss:iref_loaded_startup).
+       extracted capacitance, and the powerup bench ramps the supply of the whole hb_nmccb
+       follower (locked row powerup, 150 us).
 
 Case B1 comes from ``studies/nmccb_light_load.sh``, run on commit fa2b0d2. At
 100 pF it gives 0.517 MHz and 70.6 degrees, close to the hand figures of 0.52 MHz and 69 degrees
@@ -145,3 +147,49 @@ again, which we have not analysed further.
    25p    5.94       266      1.51e+19   no
    10p    0.5        71.8     1.32e+11   no
    0      0.499      72       10.4       yes
+
+Review of the changes from the second review
+--------------------------------------------
+
+One more reading of the changed plan, against a nodal model checked with ngspice and the kit's
+mismatch models, found three faults (C1 to C3 of the design review). The plan was changed as each
+fix says, and no limit was eased. None of the parts involved is built yet, so each row names the
+part that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - The mirror buffer's gate capacitance Cy moves the outer zero to gmBU/(CC1 + Cy), so a
+       larger mirror does not close the offset row. Restoring the zero raises gmBU and the error
+       by 1 + Cy/CC1, which puts a floor of 5.8 mV sigma under the mirror's share at the study's
+       zero ratio of 9.3. At a 100 um2 mirror gmBU/CC1 alone is 14 % above the .pz zero.
+     - Both zeros in the hand model take their buffer's input capacitance. The study chooses a
+       low zero ratio or a larger CC1 with gm1 raised, and shows that point stable at every load
+       and corner.
+     - Not covered yet. The Tcl hand model's comparison with .pz on the closed follower, and the
+       hand offset budget against the hb_nmccb offset bench, will cover it.
+   * - C2
+     - The buffer's offset counted the mirror pair alone. The source into the mirror input and
+       the return source at V1 carry the same current, and a 120-sample kit Monte Carlo at 5.3 uA
+       with 100 um2 devices gives 8.4 mV sigma for the mirror and 10.5 mV for the whole buffer.
+       Mean plus 3 sigma within 6 mV leaves 2 mV sigma for every contributor together.
+     - The two sources are budgeted as their own items and made long or degenerated. Every
+       share is a sigma, and their root-sum-square stays within 2 mV less the mean.
+     - Not covered yet. The amplifier study's offset budget against the offset bench (row
+       offset_3sigma, 40 samples at tt) will cover it. It stays listed as
+       miss:nmccb_buffer_offset until then.
+   * - C3
+     - Light-load stability was argued from the loop-gain margin, which cannot see the fault. At
+       the B1 sizing and 25 pF the margin reads 75 degrees and the peaking 1.4 dB, while the
+       follower has a pole pair at +0.14 +/- j5.5 MHz and diverges.
+     - The study records the least closed-loop damping ratio over loads from 0 to 100 pF.
+       overshoot_light and settling_light are the rows that catch divergence, and the loop bench
+       prints no margin when the loop gain crosses 0 dB more than once.
+     - Not covered yet. The closed-loop poles of the hand model, and the hb_nmccb step benches at
+       every load (rows overshoot_light and settling_light), will cover it.
