@@ -39,7 +39,7 @@ Each test cell is drawn by a short script in cells/ and held by signoff/hb_prims
 
 | Cell | Contents | Ports | Area |
 |---|---|---|---|
-| hb_prim_mirror | 1:4 NMOS mirror, units of two fingers of W 2 um and L 1 um, one dummy at each end, p ring | IN OUT VSS | 116.59 um2 |
+| hb_prim_mirror | 1:4 NMOS mirror, units of two fingers of W 2 um and L 6 um (24 um2 a unit), one dummy at each end, p ring | IN OUT VSS | 509.59 um2 |
 | hb_prim_pair | PMOS pair ABBA over BAAB, two fingers of W 6 um and L 3 um a unit, dummies, n ring | INP INN DP DN TAIL VDD | 813.65 um2 |
 | hb_prim_mim | 4 x 4 cap_mim_m3_1 array of 10 x 10 um units, TA 4 and TB 12 in common centroid, 20 dummies around it | TA TB BOT | 6537.3 um2 |
 | hb_prim_ring | an NMOS in a p ring and a PMOS in an n ring | ND NG NS VSS PD PG PS VDD | 111.54 um2 |
@@ -52,18 +52,25 @@ The testbenches are xschem schematics in bench/, around symbols in xschem/ that 
 | mim | BOT driven by an AC source, TA and TB held at AC ground through 0 V sources, currents read at 1 MHz | ratio_err_pct = (C_TB / 3 C_TA - 1) x 100 |
 | pair | 10 uA tail, 100 kOhm loads, INP at half the supply and INN driven by a high-gain loop until DP equals DN | vos_mv = (v(INN) - v(INP)) x 1000 |
 
-At 10 uA the two input units of the mirror sit at a VGS of about 1.0 V at tt, in moderate inversion like the block's current sinks. Only capacitance from a top plate to BOT carries current into the 0 V sources of the mim bench, so the figure counts the top-plate wiring over the bottom plate and leaves out capacitance to the substrate and between TA and TB.
+The mirror's L of 6 um is chosen for matching (see the hand checks below). At 10 uA the input unit is in strong inversion, with a gm/ID of 3.3 /V and a VGS of 1.38 V at tt. Op runs of the schematic bench decks at the five corners on commit e47b426 put VGS between 1.33 V and 1.44 V (1.39 V at ss_cold), so a current source feeding IN from the 3.0 V supply keeps more than 1.5 V. An output finger stays in saturation above its VDSAT, which is 0.35 V to 0.57 V over the same corners. Only capacitance from a top plate to BOT carries current into the 0 V sources of the mim bench, so the figure counts the top-plate wiring over the bottom plate and leaves out capacitance to the substrate and between TA and TB.
 
 ## Sign-off results
 
-These figures come from `.ci/run` (which calls `make signoff`) on a fresh clone of commit fa2b0d2, which ended in SIGNOFF PASS. The mirror is extracted with wire resistance (`parasitics = "rc"`), the others with capacitance only.
+These figures come from `make clean` followed by `make signoff` on commit e47b426 with nothing uncommitted, which ended in SIGNOFF PASS. The mirror is extracted with wire resistance (`parasitics = "rc"`), the others with capacitance only.
 
 | Row | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| mirror_ratio (%) | 0.053 | 0.041 | 0.064 | 0.066 | 0.042 | -1 to 1 |
+| mirror_ratio (%) | -0.0026 | -0.0021 | -0.0031 | -0.0032 | -0.0022 | -1 to 1 |
 | mim_ratio (%) | 0.0033 | 0.0029 | 0.0029 | 0.0038 | 0.0038 | -1 to 1 |
 
-The pair's offset over 40 fixed-seed Monte Carlo samples at tt has a mean of -0.15 mV and a sigma of 1.26 mV, so the mean and 3 sigma span -3.94 mV to 3.64 mV against the stretch limit of 6 mV. Extracted wiring is 10.9 fF on the mirror, 189.5 fF on the pair, 231.7 fF on the array and 18.5 fF on the ring cell. The guard-ring check found 12, 20 and 8 gates in the mirror, pair and ring cells, all guarded, and no MOS in the array.
+The two stretch rows are read from 40 fixed-seed Monte Carlo samples at tt on the extracted netlists.
+
+| Row | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Limit |
+|---|---|---|---|---|---|
+| pair_offset_3sigma (mV) | -0.15 | 1.26 | -3.94 | 3.64 | -6 to 6 |
+| mirror_match_3sigma (%) | -0.077 | 0.645 | -2.01 | 1.86 | -3 to 3 |
+
+Extracted wiring is 36.0 fF and 355 resistors on the mirror, 189.5 fF on the pair, 231.7 fF on the array and 18.5 fF on the ring cell. The guard-ring check found 12, 20 and 8 gates in the mirror, pair and ring cells, all guarded, and no MOS in the array. With the planted fault guard_removed, it reported all 12 gates of the mirror as unguarded.
 
 ## Hand checks
 
@@ -71,7 +78,30 @@ The kit gives pfet_g5v0d10v5 a threshold mismatch of 12 mV um over the root of t
 
 The cap_mim_m3_1 model has an area term of 2 fF/um2 with a width bias of 0.15 um and no perimeter term, so a 10 x 10 um unit is 2 x 10.15^2 = 206.0 fF and the unit ratio is exactly 3 at every corner. The extracted netlist of the same run has 25.74 fF of top-plate wiring to BOT on TA and 77.30 fF on TB (6.43 and 6.44 fF a unit). With these, C_TA is 849.92 fF and C_TB is 2549.84 fF, an error of +0.0033 %, which equals the bench's figure at tt.
 
-The mirror figure was compared with a second deck in which OUT is held by a plain voltage source at the bench's v(IN), on the schematic netlist with the kit's mismatch switched on. The two agreed to 1e-5 % at three seeds (0.253 %, -6.532 % and -11.646 %). These runs were made on the schematic netlist before the commit above, with the same mirror arguments.
+For nfet_g5v0d10v5 the kit applies mismatch as a threshold shift alone. In the device's subcircuit of the continuous FET models, delvto carries the term `sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5 * mismatch_factor * MC_MM_SWITCH * AGAUSS(0,1.0,1) / sqrt(l*w*mult)`, so every instance draws its own unit Gaussian. The matching constant is set to 8.2e-3 (V um) in the global parameters of the continuous models, noted there as 11.6 / sqrt(2) from data, and their heading gives the mismatch between two devices as the constant times sqrt(2 / area), so 8.2 mV um belongs to one device. The oxide term that would give a beta mismatch (`deltox` with `sw_mm_tox_hv`) is written for this device but commented out, as is `mulu0`, so neither the kit nor our Monte Carlo has a beta mismatch for it.
+
+The mirror's ratio error is then gm/ID times the difference between the mean thresholds of the input unit and the four output units. One 2 x 6 um finger has 8.2 / sqrt(12) = 2.37 mV, so the input unit (24 um2) has 1.67 mV, the output group (96 um2) 0.84 mV, and their difference 1.87 mV. We took gm/ID from an op run at tt of the bench deck that `signoff sim signoff/hb_prims.toml mirror --schematic --samples 0` writes, with mismatch off and a print added of the gm and id of XM6 and XM7 (the input unit). On commit e47b426 it gives 32.9 uS at 10.0 uA, or 3.29 /V. The expected sigma of the ratio error is 3.29 x 1.87 mV = 0.615 %.
+
+| Run on commit e47b426 | Sigma of the ratio error | Against the estimate |
+|---|---|---|
+| Pelgrom estimate | 0.615 % | |
+| `make signoff`, 40 samples, extracted | 0.645 % | +5 % |
+| `signoff sim ... --schematic --samples 40` | 0.707 % | +15 % |
+| `signoff sim ... --schematic --samples 300` | 0.630 % | +2 % |
+
+The schematic and the extracted netlist number their devices differently, so the same 40 seeds give them different draws. All three lie within the spread expected of their sample counts, so an error of a factor of 2 in the matching constant or in gm/ID would stand out.
+
+A designer can size a mirror of this library with the same rule. The sigma of the ratio error is gm/ID x 8.2 mV um x sqrt(1/A_in + 1/A_out), where A_in and A_out are the total gate areas of the input and output groups in um2. For a 1:4 mirror this is gm/ID x 8.2 mV um x sqrt(1.25 / A_in). At a fixed gm/ID the sigma falls as the root of the area, so four times the area halves it. At a fixed current in strong inversion, gm/ID itself falls as L grows and rises with W, and the sigma then goes nearly as 1/L whatever the width. W sets the overdrive and so the headroom. The table shows units of two fingers of W 2 um at 10 uA, from the two schematic runs above with only `-l` changed in cells/hb_prim_mirror.tcl and the netlist typed out again.
+
+| L (um) | Input unit (um2) | VGS at tt (V) | gm/ID (1/V) | Estimated sigma (%) | Monte Carlo sigma, 40 samples (%) |
+|---|---|---|---|---|---|
+| 1 | 4 | 1.002 | 8.83 | 4.05 | 4.55 |
+| 2 | 8 | 1.108 | 5.90 | 1.91 | 2.17 |
+| 4 | 16 | 1.263 | 4.07 | 0.93 | 1.07 |
+| 6 | 24 | 1.377 | 3.29 | 0.62 | 0.71 |
+| 8 | 32 | 1.473 | 2.83 | 0.46 | 0.53 |
+
+The 40-sample column runs 12 % to 16 % above the estimate at every L. The seeds, and so the draws, are the same at every size, so this is one sampling error seen five times rather than a trend with L. These figures hold only the threshold term. Silicon also has a beta mismatch, which the kit does not model for this device and whose share grows as gm/ID falls, so a mirror matched by a long L should keep some margin.
 
 ## Guard-ring check
 
