@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Iin forces 10 uA into the two input units (VGS about 1.0 V at tt).
+T {Iin forces 10 uA into the input unit of two fingers (VGS about 1.38 V at tt).
 Ehold holds OUT at v(IN), and Vin and Vout read the two currents.} -480 -300 0 0 0.3 0.3 {}
 N -480 -50 -480 -30 {lab=VDD}
 N -480 30 -480 50 {lab=GND}
