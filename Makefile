@@ -22,9 +22,21 @@ layout: $(GDS)
 netlists: $(SPICE)
 benches: $(DECKS)
 
+# Each Magic run's output, banner included, goes to its log. Magic exits 0 even when
+# scripts/layout.tcl stops on an error, so a missing GDS counts as a failure too, and then
+# the log after the banner is shown.
+LAYOUT_LOG = build/log/$*.layout.log
+
 build/gds/%.gds: cells/%.tcl scripts/layout.tcl $(LIBRARY)
-	HB_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) scripts/layout.tcl </dev/null
-	test -s $@
+	@mkdir -p build/log
+	@echo "layout $*: log in $(LAYOUT_LOG)"
+	@HB_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) scripts/layout.tcl </dev/null >$(LAYOUT_LOG) 2>&1; \
+	status=$$?; \
+	if [ $$status -ne 0 ] || [ ! -s $@ ]; then \
+	    { sed -n '/^Loading "scripts\/layout.tcl"/,$$p' $(LAYOUT_LOG) | sed 1d | grep . || tail -n 30 $(LAYOUT_LOG); } >&2; \
+	    echo "layout $*: failed with Magic exit status $$status and no $@, full log in $(LAYOUT_LOG)" >&2; \
+	    rm -f $@; exit 1; \
+	fi
 
 build/spice/%.spice: cells/%.tcl scripts/netlist.tcl $(LIBRARY)
 	tclsh scripts/netlist.tcl $* $@
