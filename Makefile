@@ -3,6 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYERS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 CELLS := hb_prim_mirror hb_prim_pair hb_prim_mim hb_prim_ring
 BENCHES := mirror mim pair
@@ -12,8 +13,9 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 DECKS := $(BENCHES:%=build/bench/%_tb.spice)
 SYMBOLS := $(wildcard xschem/*.sym)
+PICTURES := $(CELLS:%=build/pictures/%.png) $(patsubst bench/%.sch,build/pictures/%.svg,$(wildcard bench/*.sch))
 
-.PHONY: all layout netlists benches guardcheck test signoff check clean
+.PHONY: all layout netlists benches pictures guardcheck test signoff check clean
 .DELETE_ON_ERROR:
 
 all: layout netlists benches
@@ -24,7 +26,7 @@ benches: $(DECKS)
 
 # Each Magic run's output, banner included, goes to its log. Magic exits 0 even when
 # scripts/layout.tcl stops on an error, so a missing GDS counts as a failure too, and then
-# the log after the banner is shown.
+# the log after the banner is shown. The cell's picture is removed with its GDS.
 LAYOUT_LOG = build/log/$*.layout.log
 
 build/gds/%.gds: cells/%.tcl scripts/layout.tcl $(LIBRARY)
@@ -35,7 +37,7 @@ build/gds/%.gds: cells/%.tcl scripts/layout.tcl $(LIBRARY)
 	if [ $$status -ne 0 ] || [ ! -s $@ ]; then \
 	    { sed -n '/^Loading "scripts\/layout.tcl"/,$$p' $(LAYOUT_LOG) | sed 1d | grep . || tail -n 30 $(LAYOUT_LOG); } >&2; \
 	    echo "layout $*: failed with Magic exit status $$status and no $@, full log in $(LAYOUT_LOG)" >&2; \
-	    rm -f $@; exit 1; \
+	    rm -f $@ build/pictures/$*.png; exit 1; \
 	fi
 
 build/spice/%.spice: cells/%.tcl scripts/netlist.tcl $(LIBRARY)
@@ -46,6 +48,15 @@ build/bench/%_tb.spice: bench/%_tb.sch $(SYMBOLS) xschemrc
 	mkdir -p $(HOME)/.xschem build/bench
 	xschem -n -s -q -x --rcfile xschemrc -o build/bench $<
 	test -s $@
+
+# xschem draws without a display, so pictures need no X server
+pictures: $(PICTURES)
+
+build/pictures/%.png: build/gds/%.gds scripts/pictures.py $(LAYERS)
+	$(PYTHON_EXE) scripts/pictures.py layout --layers $(LAYERS) $< $@
+
+build/pictures/%.svg: bench/%.sch scripts/pictures.py scripts/schematic_svg.tcl $(SYMBOLS) xschemrc
+	$(PYTHON_EXE) scripts/pictures.py schematic --rcfile xschemrc $< $@
 
 guardcheck: $(GDS)
 	$(PYTHON_EXE) check/guardring.py $(GDS)

@@ -33,3 +33,11 @@ This runs the project's own tests and ends with the line "N passed, N failed":
     make test
 
 .ci/run installs what is missing, runs both and prints the open items.
+
+Each Magic run writes its output to build/log/CELL.layout.log, so a layout build prints one line a cell, and the end of that log when a cell fails.
+
+This draws every built layout to a PNG with the kit's KLayout layer colours and every testbench schematic to an SVG through xschem, all in build/pictures/, and builds the layouts first where needed:
+
+    make pictures
+
+Neither tool needs a display. A picture that cannot be drawn, for example from a missing or unreadable file, a symbol that is not found or an image with nothing on it, fails the make and leaves no file behind.
