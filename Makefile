@@ -24,9 +24,9 @@ layout: $(GDS)
 netlists: $(SPICE)
 benches: $(DECKS)
 
-# Each Magic run's output, banner included, goes to its log. Magic exits 0 even when
-# scripts/layout.tcl stops on an error, so a missing GDS counts as a failure too, and then
-# the log after the banner is shown. The cell's picture is removed with its GDS.
+# Each Magic run's output, banner included, goes to its log. A non-zero exit or a missing GDS
+# is a failure, and then the log after the banner is shown. The cell's picture is removed
+# with its GDS.
 LAYOUT_LOG = build/log/$*.layout.log
 
 build/gds/%.gds: cells/%.tcl scripts/layout.tcl $(LIBRARY)

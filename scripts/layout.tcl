@@ -23,7 +23,6 @@ if {[catch {
     puts stderr "layout $cell: $message"
     puts stderr $::errorInfo
     file delete -force [file join $root build gds $cell.gds]
-    quit -noprompt
     exit 1
 }
 quit -noprompt
