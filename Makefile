@@ -1,7 +1,9 @@
 # huebridge-cells build: layouts, cell netlists and testbench decks from source, then sign-off.
 
+# xschemrc and the tests read these from the environment
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
+export PDK_ROOT PYTHON_EXE
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYERS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 

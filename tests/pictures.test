@@ -232,7 +232,9 @@ test pictures-5.6 {a missing xschemrc fails} -body {
 
 test pictures-5.7 {xschem missing from PATH fails} -body {
     file mkdir [file join $work empty_path]
-    run env PATH=[file join $work empty_path] [auto_execok $python] $script schematic --rcfile $rcfile \
+    # A pyenv shim needs PATH, so the interpreter is named by its own path.
+    set interpreter [exec $python -c {import sys; print(sys.executable)}]
+    run env PATH=[file join $work empty_path] $interpreter $script schematic --rcfile $rcfile \
         [file join $cases pictures_wide.sch] [file join $work wide.svg]
 } -result {1 {pictures: xschem is not on PATH}}
 
