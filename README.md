@@ -41,3 +41,16 @@ This draws every built layout to a PNG with the kit's KLayout layer colours and 
     make pictures
 
 Neither tool needs a display. A picture that cannot be drawn, for example from a missing or unreadable file, a symbol that is not found or an image with nothing on it, fails the make and leaves no file behind.
+
+## Reading a sign-off run
+
+`make signoff` prints one line a check and ends with the verdict. The line `PASS  lock  3 of 3 items passed` says that the locked limits files (signoff/hb_prims.limits.toml and signoff/hb_nmccb.limits.toml) equal their copies in the shared lock, and that signoff/pending holds no row that the locked list does not allow. The specification is never edited here. When the lock moves on, that line fails until the copy is taken again with `rsync -rl --exclude pending ../shared/lock/ .` and signoff/pending is brought in line with the new locked rows.
+
+The figures of a run are in build/signoff/hb_prims/. The file spec/table.md there holds every row of the specification with its limit, its worst figure and the corner it came from, spec/values.csv holds every value of every corner and sample, and report.json holds the verdict and each check's items. Every run empties the folder first.
+
+While designing, one bench can be run by hand on the extracted netlist or on the schematic, at one corner or with mismatch samples, for example:
+
+    signoff sim signoff/hb_prims.toml mirror --corner ss_hot
+    signoff sim signoff/hb_prims.toml mirror --schematic --samples 40
+
+It prints everything the bench prints, judges the rows that the bench feeds, and leaves its own spec/table.md and spec/values.csv in build/signoff/hb_prims.sim.mirror/. Such a run is not a sign-off.
