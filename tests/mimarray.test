@@ -63,7 +63,7 @@ test mimarray-1.5 {every lane of the test cell has the same length} -body {
     set lengths {}
     foreach shape [dict get $drawn shapes] {
         lassign $shape layer x0 y0 x1 y1
-        if {$layer eq "m4" && abs($x1 - $x0 - $hbprim::mim_lane_width) < 1e-6} {
+        if {$layer eq "m4" && abs($x1 - $x0 - [hbprim::rule mim_lane_width]) < 1e-6} {
             lappend lengths [format %.3f [expr {$y1 - $y0}]]
         }
     }
@@ -209,6 +209,48 @@ test mimarray-5.3 {-at must be two numbers} -body {
 test mimarray-5.4 {a net name with a space is refused} -body {
     plan -map {{A}} -nets {A {T A}}
 } -returnCodes error -result {hbprim: 'T A' is not a usable net name}
+
+# wiring balance
+set lone {{D D D D D} {D B B B D} {D B A B D} {D B B B D} {D D D D D}}
+set near {{B A B B A B B} {B A A A B A B} {B A A A A A B} {A B A B B A A} {B A B B B B A}}
+
+test mimarray-7.1 {one A unit inside eight B units is refused for unequal wiring} -body {
+    plan -map $lone -nets {A TA B TB} -dummy D
+} -returnCodes error -result {hbprim: groups A and B get unequal wiring, 1 lane for 1 unit against 5 lanes for 8 units; deal the units so that both groups have the same lanes per unit}
+
+test mimarray-7.2 {the same map with the groups named the other way round is refused} -body {
+    plan -map $lone -nets {B TB A TA} -dummy D
+} -returnCodes error -result {hbprim: groups B and A get unequal wiring, 5 lanes for 8 units against 1 lane for 1 unit; deal the units so that both groups have the same lanes per unit}
+
+test mimarray-7.3 {7 lanes for 17 A units against 7 lanes for 18 B units is refused} -body {
+    plan -map $near -nets {A TA B TB}
+} -returnCodes error -result {hbprim: groups A and B get unequal wiring, 7 lanes for 17 units against 7 lanes for 18 units; deal the units so that both groups have the same lanes per unit}
+
+test mimarray-7.4 {the 17 to 18 map with the groups named the other way round is refused} -body {
+    plan -map $near -nets {B TB A TA}
+} -returnCodes error -result {hbprim: groups B and A get unequal wiring, 7 lanes for 18 units against 7 lanes for 17 units; deal the units so that both groups have the same lanes per unit}
+
+test mimarray-7.5 {a map of another layout with half a lane per unit in both groups is accepted} -body {
+    dict get [hbprim::mimarray_plan {-map {{A B B B} {A B B B} {B B B A} {B B B A}} -nets {A TA B TB}}] balance
+} -result {A 0.5 B 0.5}
+
+test mimarray-7.6 {a map of one group has no other group to balance against and is accepted} -body {
+    dict get [hbprim::mimarray_plan {-map {{A A A}} -nets {A TA}}] balance
+} -result {A 1.0}
+
+# outline
+test mimarray-8.1 {the test cell's bbox is the outline of its shapes and prints on the grid} -body {
+    set drawn [hbprim::mimarray_shapes [hbprim::mimarray_plan $cell_arguments]]
+    set xs {}
+    set ys {}
+    foreach shape [dict get $drawn shapes] {
+        lassign $shape layer x0 y0 x1 y1
+        lappend xs $x0 $x1
+        lappend ys $y0 $y1
+    }
+    list [dict get $drawn bbox] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]
+} -result {{0.0 0.0 84.9 77.0} 0.0 0.0 84.9 77.0}
 
 # Magic: a refused array must leave no paint, and an accepted one must paint.
 set pdk_root /opt/pdk

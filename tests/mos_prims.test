@@ -103,13 +103,95 @@ test mirror-4.3 {a ratio entry of 0 is refused} -body {
     hbprim::mirror $nfet -ratio {1 0}
 } -returnCodes error -result {hbprim: ratio entry must be a whole number of at least 1, not '0'}
 
-test mirror-4.4 {a ratio entry of 1 is accepted} -body {
-    dict get [hbprim::mirror_plan $nfet {-ratio {1 1}}] order
-} -result {0 1}
+# AB was drawn here before the centroid rule: A sits at unit 0 and B at unit 1.
+test mirror-4.4 {a ratio of {1 1} in two-finger units has no common-centroid order and is refused} -body {
+    hbprim::mirror $nfet -ratio {1 1}
+} -returnCodes error -result {hbprim: mirror ratio '1 1' has 2 groups of an odd unit count and so no symmetric order of whole units; give -fingers a multiple of 4 to split the units in halves or double the ratio}
 
 test mirror-4.5 {an empty ratio is refused} -body {
     hbprim::mirror $nfet -ratio {}
 } -returnCodes error -result {hbprim: ratio must be a non-empty list, not ''}
+
+test mirror-4.6 {a ratio of {1 1} in four-finger units is drawn as ABBA in two-finger halves} -body {
+    set plan [hbprim::mirror_plan $nfet {-ratio {1 1} -fingers 4}]
+    list [dict get $plan order] [dict get $plan unit]
+} -result {{0 1 1 0} 2}
+
+test mirror-4.7 {a ratio of {1 1} in six-finger units cannot be halved and is refused} -body {
+    hbprim::mirror $nfet -ratio {1 1} -fingers 6
+} -returnCodes error -result {hbprim: mirror ratio '1 1' has 2 groups of an odd unit count and so no symmetric order of whole units; give -fingers a multiple of 4 to split the units in halves or double the ratio}
+
+test mirror-4.8 {a ratio of {1 1} in eight-finger units is halved into four-finger units} -body {
+    set plan [hbprim::mirror_plan $nfet {-ratio {1 1} -fingers 8}]
+    list [dict get $plan order] [dict get $plan unit]
+} -result {{0 1 1 0} 4}
+
+test mirror-4.9 {a ratio of {2 2} is ABBA in whole units} -body {
+    set plan [hbprim::mirror_plan $nfet {-ratio {2 2}}]
+    list [dict get $plan order] [dict get $plan unit]
+} -result {{0 1 1 0} 2}
+
+test mirror-4.10 {a ratio of {1 2} has its one odd group in the middle} -body {
+    dict get [hbprim::mirror_plan $nfet {-ratio {1 2}}] order
+} -result {1 0 1}
+
+test mirror-4.11 {a ratio of {1 3} in two-finger units is refused} -body {
+    hbprim::mirror $nfet -ratio {1 3}
+} -returnCodes error -result {hbprim: mirror ratio '1 3' has 2 groups of an odd unit count and so no symmetric order of whole units; give -fingers a multiple of 4 to split the units in halves or double the ratio}
+
+test mirror-4.12 {a ratio of {1 3} in four-finger units is halved} -body {
+    set plan [hbprim::mirror_plan $nfet {-ratio {1 3} -fingers 4}]
+    list [dict get $plan order] [dict get $plan unit]
+} -result {{1 0 1 1 1 1 0 1} 2}
+
+test mirror-4.13 {a ratio of {3 3} in two-finger units is refused} -body {
+    hbprim::mirror $nfet -ratio {3 3}
+} -returnCodes error -result {hbprim: mirror ratio '3 3' has 2 groups of an odd unit count and so no symmetric order of whole units; give -fingers a multiple of 4 to split the units in halves or double the ratio}
+
+test mirror-4.14 {a ratio of {1 1 2} in two-finger units is refused} -body {
+    hbprim::mirror $nfet -ratio {1 1 2}
+} -returnCodes error -result {hbprim: mirror ratio '1 1 2' has 2 groups of an odd unit count and so no symmetric order of whole units; give -fingers a multiple of 4 to split the units in halves or double the ratio}
+
+test mirror-4.15 {a ratio of {1 1 2} in four-finger units is halved} -body {
+    dict get [hbprim::mirror_plan $nfet {-ratio {1 1 2} -fingers 4}] order
+} -result {2 0 1 2 2 1 0 2}
+
+test mirror-4.16 {a ratio of {3 3 1} is refused with a pattern named as a way out, because a common-centroid order exists} -body {
+    hbprim::mirror $nfet -ratio {3 3 1}
+} -returnCodes error -result {hbprim: mirror ratio '3 3 1' has 3 groups of an odd unit count and so no symmetric order of whole units; give -fingers a multiple of 4 to split the units in halves or double the ratio, or give a common-centroid -pattern}
+
+test mirror-4.17 {a ratio of {1 4} in four-finger units stays in whole units} -body {
+    set plan [hbprim::mirror_plan $nfet {-ratio {1 4} -fingers 4}]
+    list [dict get $plan order] [dict get $plan unit]
+} -result {{1 1 0 1 1} 4}
+
+test mirror-4.18 {every order drawn for ratios of two or three entries of 1 to 4 is common centroid and holds the ratio} -body {
+    set bad {}
+    foreach a {1 2 3 4} {
+        foreach b {1 2 3 4} {
+            foreach c {{} 1 2 3 4} {
+                set ratio [concat $a $b $c]
+                set plan [hbprim::mirror_plan $nfet [list -ratio $ratio -fingers 4]]
+                set order [dict get $plan order]
+                set factor [expr {4 / [dict get $plan unit]}]
+                if {[catch {hbprim::centroid_check $ratio $order [llength $ratio]}]} {
+                    lappend bad $ratio
+                }
+                set group 0
+                foreach entry $ratio {
+                    if {[llength [lsearch -all $order $group]] != $factor * $entry} {
+                        lappend bad "$ratio count"
+                    }
+                    incr group
+                }
+                if {$order ne [lreverse $order]} {
+                    lappend bad "$ratio symmetry"
+                }
+            }
+        }
+    }
+    set bad
+} -result {}
 
 # mirror nets
 test mirror-5.1 {one net for a ratio of two entries is refused} -body {
@@ -154,14 +236,52 @@ test mirror-6.4 {a pattern with too many A units is refused} -body {
     hbprim::mirror $nfet -ratio {1 4} -pattern BBAABB
 } -returnCodes error -result {hbprim: pattern 'BBAABB' does not hold 1 units of A}
 
-test mirror-6.5 {a pattern that matches the ratio is accepted} -body {
-    dict get [hbprim::mirror_plan $nfet {-ratio {1 4} -pattern BABBB}] order
-} -result {1 0 1 1 1}
+# BABBB was accepted here before the centroid rule, with A at unit 1 and B at 2.25.
+test mirror-6.5 {a pattern that holds the ratio off centre is refused} -body {
+    hbprim::mirror $nfet -ratio {1 4} -pattern BABBB
+} -returnCodes error -result {hbprim: pattern 'BABBB' is not common centroid, the centroid of A is at unit 1 and the row centre at unit 2}
+
+test mirror-6.6 {a common-centroid pattern that holds the ratio is accepted} -body {
+    dict get [hbprim::mirror_plan $nfet {-ratio {1 4} -pattern BBABB}] order
+} -result {1 1 0 1 1}
+
+test mirror-6.7 {a pattern one place off centre is refused} -body {
+    hbprim::mirror $nfet -ratio {1 4} -pattern BBBAB
+} -returnCodes error -result {hbprim: pattern 'BBBAB' is not common centroid, the centroid of A is at unit 3 and the row centre at unit 2}
+
+test mirror-6.8 {a common-centroid pattern that is not symmetric is accepted} -body {
+    dict get [hbprim::mirror_plan $nfet {-ratio {3 3 1} -pattern ABBCAAB}] order
+} -result {0 1 1 2 0 0 1}
+
+test mirror-6.9 {a pattern with A centred and B off centre names B} -body {
+    hbprim::mirror $nfet -ratio {3 3 1} -pattern ABBBAAC
+} -returnCodes error -result {hbprim: pattern 'ABBBAAC' is not common centroid, the centroid of B is at unit 2 and the row centre at unit 3}
+
+test mirror-6.10 {a pattern with B centred and A off centre names A} -body {
+    hbprim::mirror $nfet -ratio {3 3 1} -pattern BAAABBC
+} -returnCodes error -result {hbprim: pattern 'BAAABBC' is not common centroid, the centroid of A is at unit 2 and the row centre at unit 3}
+
+test mirror-6.11 {a pattern of twice the units in four-finger units is drawn in halves} -body {
+    set plan [hbprim::mirror_plan $nfet {-ratio {1 1} -fingers 4 -pattern ABBA}]
+    list [dict get $plan order] [dict get $plan unit] [llength [dict get $plan gates]]
+} -result {{0 1 1 0} 2 10}
+
+test mirror-6.12 {a pattern of twice the units in two-finger units is counted in whole units} -body {
+    hbprim::mirror $nfet -ratio {1 1} -pattern ABBA
+} -returnCodes error -result {hbprim: pattern 'ABBA' does not hold 1 units of A}
+
+test mirror-6.13 {a pattern in halves with the wrong count is refused} -body {
+    hbprim::mirror $nfet -ratio {1 3} -fingers 4 -pattern AAABBBBB
+} -returnCodes error -result {hbprim: pattern 'AAABBBBB' does not hold 2 half units of A}
+
+test mirror-6.14 {a pattern in halves off centre is refused} -body {
+    hbprim::mirror $nfet -ratio {1 1} -fingers 4 -pattern ABAB
+} -returnCodes error -result {hbprim: pattern 'ABAB' is not common centroid, the centroid of A is at unit 1 and the row centre at unit 1.5}
 
 # mirror options
 test mirror-7.1 {an unknown option is refused} -body {
     hbprim::mirror $nfet -width 2
-} -returnCodes error -result {hbprim: unknown option -width, expected one of -w -l -fingers -ratio -dummies -nets -source -ring -pattern -at}
+} -returnCodes error -result {hbprim: unknown option -width, expected one of -w -l -fingers -ratio -dummies -nets -source -body -ring -pattern -at}
 
 test mirror-7.2 {an option without its value is refused} -body {
     hbprim::mirror $nfet -w 2 -l
@@ -178,6 +298,31 @@ test mirror-7.4 {an off-grid place is refused} -body {
 test mirror-7.5 {an on-grid place is accepted} -body {
     dict get [hbprim::mirror_plan $nfet {-at {0.005 -1}}] at
 } -result {0.005 -1}
+
+# mirror body
+test mirror-8.1 {an nfet mirror on its own source takes VSS as its body} -body {
+    dict get [hbprim::mirror_plan $nfet {-source NX}] body
+} -result VSS
+
+test mirror-8.2 {a pfet mirror takes VDD as its body} -body {
+    dict get [hbprim::mirror_plan $pfet {-source NX}] body
+} -result VDD
+
+test mirror-8.3 {a body that is one of the mirror nets is refused} -body {
+    hbprim::mirror $nfet -nets {IN OUT} -body OUT
+} -returnCodes error -result {hbprim: mirror body 'OUT' must be the source or a net of its own, not one of the nets 'IN OUT'}
+
+test mirror-8.4 {a body that is the source is accepted} -body {
+    dict get [hbprim::mirror_plan $nfet {-source NX -body NX}] body
+} -result NX
+
+test mirror-8.5 {a body name with a dash is refused} -body {
+    hbprim::mirror $nfet -body V-SS
+} -returnCodes error -result {hbprim: 'V-SS' is not a usable net name}
+
+test mirror-8.6 {the devices of a mirror on NX have the body as their fourth terminal} -body {
+    lsort -unique [lmap line [hbprim::mirror_devices $pfet -ratio {1 2} -source NX -body VDD] {lrange $line 3 4}]
+} -result {{NX VDD}}
 
 # pair pattern rows
 test diffpair-1.1 {a pattern of one row is refused} -body {
@@ -294,6 +439,30 @@ test transistor-1.8 {a ring flag of 0 is accepted} -body {
 test transistor-1.9 {two nets are refused} -body {
     hbprim::transistor $nfet -nets {D G}
 } -returnCodes error -result {hbprim: a transistor needs three nets {drain gate source}, not 'D G'}
+
+test transistor-1.10 {a body that is the drain is refused} -body {
+    hbprim::transistor $nfet -nets {D G S} -body D
+} -returnCodes error -result {hbprim: transistor body 'D' must be the source or a net of its own, not the drain or the gate}
+
+test transistor-1.11 {a body that is the gate is refused} -body {
+    hbprim::transistor $nfet -nets {D G S} -body G
+} -returnCodes error -result {hbprim: transistor body 'G' must be the source or a net of its own, not the drain or the gate}
+
+test transistor-1.12 {a body that is the source is accepted} -body {
+    lsort -unique [lmap line [hbprim::transistor_devices $nfet -nets {D G S} -body S] {lindex $line 4}]
+} -result S
+
+test transistor-1.13 {an off-grid place is refused} -body {
+    hbprim::transistor $nfet -at {0 1.0025}
+} -returnCodes error -result {hbprim: 1.0025 um is off the 5 nm grid}
+
+test diffpair-4.8 {a place of three numbers is refused} -body {
+    hbprim::diffpair $nfet -at {0 0 0}
+} -returnCodes error -result {hbprim: -at must be {x y}, not '0 0 0'}
+
+test diffpair-4.9 {a ring flag of 2 is refused} -body {
+    hbprim::diffpair $nfet -ring 2
+} -returnCodes error -result {hbprim: ring must be 0 or 1, not '2'}
 
 # ring type
 test ring-1.1 {a ring of type q is refused} -body {

@@ -8,41 +8,11 @@
 # and the shorter spine is lengthened to the same length per unit, which gives every group the
 # same wiring per unit.
 
-namespace eval hbprim {
-    # capm.1 in the kit's Magic tech file and KLayout deck
-    variable mim_min 1.0
-    # metal3 beyond each mimcap
-    variable mim_plate_margin 0.2
-    # column gap for two lanes and a shield, row gap for a band
-    variable mim_gap_x 4.9
-    variable mim_gap_y 2.0
-    # bar and lane widths, lane offset from the mimcap edge, shield width
-    variable mim_bar_width 0.5
-    variable mim_bar_inset 0.2
-    variable mim_lane_width 0.4
-    variable mim_lane_offset 1.0
-    variable mim_shield_width 0.5
-    # spines outside the sheet, and the free end of a lane short of the far spine
-    variable mim_spine_width 0.5
-    variable mim_spine_gap 1.0
-    variable mim_lane_end 1.5
-    # dummy tie: a contact patch at the foot of the unit and a via3 in the band below
-    variable mim_tie_width 0.9
-    variable mim_tie_via 0.72
-}
-
-proc hbprim::mim_net_check {net} {
-    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
-        error "hbprim: '$net' is not a usable net name"
-    }
-}
-
 proc hbprim::mimarray_plan {arguments} {
-    variable mim_min
-
     set defaults {w 10 l 10 map {} nets {} bottom BOT dummy {} at {0 0}}
     set options [options $defaults $arguments]
     dict with options {}
+    set mim_min [rule mim_min]
 
     # unit size
     foreach {name value} [list W $w L $l] {
@@ -79,7 +49,7 @@ proc hbprim::mimarray_plan {arguments} {
     if {![string is list $nets] || [llength $nets] % 2 || [llength $nets] == 0} {
         error "hbprim: -nets must be a dict of group name to top-plate net, not '$nets'"
     }
-    mim_net_check $bottom
+    net_check $bottom
     set groups [dict keys $nets]
     if {[llength $groups] != [llength $nets] / 2} {
         error "hbprim: -nets names a group twice in '$nets'"
@@ -88,7 +58,7 @@ proc hbprim::mimarray_plan {arguments} {
         error "hbprim: a MIM array routes at most two groups in metal4, not [llength $groups] ($groups)"
     }
     dict for {group net} $nets {
-        mim_net_check $net
+        net_check $net
         if {$net eq $bottom} {
             error "hbprim: group $group has the bottom-plate net $bottom as its top plate"
         }
@@ -163,11 +133,7 @@ proc hbprim::mimarray_plan {arguments} {
         }
     }
 
-    if {[llength $at] != 2 || ![string is double -strict [lindex $at 0]] || ![string is double -strict [lindex $at 1]]} {
-        error "hbprim: -at must be {x y}, not '$at'"
-    }
-    units [lindex $at 0]
-    units [lindex $at 1]
+    at_check $at
 
     # Lane slots. Gap k lies left of column k, and its side 0 serves column k - 1, side 1 column k.
     # A column of one group deals its units to both sides in turn. In a column of two groups the
@@ -205,6 +171,9 @@ proc hbprim::mimarray_plan {arguments} {
         set slot [expr {$side eq "left" ? 1 : 0}]
         dict lappend lanes [list $gap $slot [lindex $map $r $c]] $r
     }
+    # Every lane has the same length and every unit the same stub, so the wiring per unit is
+    # equal only where the lanes per unit are. The fractions are compared cross-multiplied.
+    set lane_count [dict create]
     set balance [dict create]
     foreach group $groups {
         set n 0
@@ -213,7 +182,16 @@ proc hbprim::mimarray_plan {arguments} {
                 incr n
             }
         }
+        dict set lane_count $group $n
         dict set balance $group [expr {double($n) / [dict get $count $group]}]
+    }
+    set first [lindex $groups 0]
+    foreach group [lrange $groups 1 end] {
+        set a [dict get $lane_count $first]
+        set b [dict get $lane_count $group]
+        if {$a * [dict get $count $group] != $b * [dict get $count $first]} {
+            error "hbprim: groups $first and $group get unequal wiring, $a [lane_word $a] for [dict get $count $first] [unit_word [dict get $count $first]] against $b [lane_word $b] for [dict get $count $group] [unit_word [dict get $count $group]]; deal the units so that both groups have the same lanes per unit"
+        }
     }
 
     dict set options rows $rows
@@ -224,6 +202,14 @@ proc hbprim::mimarray_plan {arguments} {
     dict set options lanes $lanes
     dict set options balance $balance
     return $options
+}
+
+proc hbprim::lane_word {n} {
+    return [expr {$n == 1 ? "lane" : "lanes"}]
+}
+
+proc hbprim::unit_word {n} {
+    return [expr {$n == 1 ? "unit" : "units"}]
 }
 
 # Smaller group first, ties in the order of -nets.
@@ -237,11 +223,13 @@ proc hbprim::mim_group_order {count groups a b} {
 
 # Shapes of a planned array as {layer x0 y0 x1 y1}, with its pins and bounding box. Pure Tcl.
 proc hbprim::mimarray_shapes {plan} {
-    foreach name {plate_margin gap_x gap_y bar_width bar_inset lane_width lane_offset
-        shield_width spine_width spine_gap lane_end tie_width tie_via} {
-        variable mim_$name
-        set $name [set mim_$name]
+    foreach name {plate_margin gap_x gap_y bar_width bar_inset cc_width cc_inset lane_width
+        lane_offset shield_width spine_width spine_gap lane_end via3_size via3_m4_surround
+        tie_width tie_via tie_cc_low tie_cc_high tie_m4_high} {
+        set $name [rule mim_$name]
     }
+    set via3_half [expr {$via3_size / 2.0}]
+    set cc_half [expr {$cc_width / 2.0}]
 
     dict with plan {}
     lassign $at ax ay
@@ -297,15 +285,16 @@ proc hbprim::mimarray_shapes {plan} {
                 set vx1 [expr {$vx0 + $tie_via}]
                 set band_mid [lindex $band_mids [expr {$rows - 1 - $r}]]
                 set tx0 [snap [expr {$mid_x - $tie_width / 2.0}]]
-                lappend shapes [list mimcc $vx0 [expr {$cy0 + 0.1}] $vx1 [expr {$cy0 + 0.6}]]
-                lappend shapes [list via3 $vx0 [expr {$band_mid - 0.16}] $vx1 [expr {$band_mid + 0.16}]]
-                lappend shapes [list m4 $tx0 [expr {$band_mid - 0.225}] [expr {$tx0 + $tie_width}] [expr {$cy0 + 0.7}]]
+                lappend shapes [list mimcc $vx0 [expr {$cy0 + $tie_cc_low}] $vx1 [expr {$cy0 + $tie_cc_high}]]
+                lappend shapes [list via3 $vx0 [expr {$band_mid - $via3_half}] $vx1 [expr {$band_mid + $via3_half}]]
+                lappend shapes [list m4 $tx0 [expr {$band_mid - $via3_half - $via3_m4_surround}] \
+                    [expr {$tx0 + $tie_width}] [expr {$cy0 + $tie_m4_high}]]
                 continue
             }
 
             # contact bar across the unit; its stub to the lane follows below
-            lappend shapes [list mimcc [expr {$cx0 + $bar_inset + 0.1}] [expr {$mid_y - 0.17}] \
-                [expr {$cx1 - $bar_inset - 0.1}] [expr {$mid_y + 0.17}]]
+            lappend shapes [list mimcc [expr {$cx0 + $bar_inset + $cc_inset}] [expr {$mid_y - $cc_half}] \
+                [expr {$cx1 - $bar_inset - $cc_inset}] [expr {$mid_y + $cc_half}]]
             lappend shapes [list m4 [expr {$cx0 + $bar_inset}] [expr {$mid_y - $bar_width / 2.0}] \
                 [expr {$cx1 - $bar_inset}] [expr {$mid_y + $bar_width / 2.0}]]
         }
@@ -317,8 +306,8 @@ proc hbprim::mimarray_shapes {plan} {
         set hx0 [snap [expr {$gx - $shield_width / 2.0}]]
         lappend shapes [list m4 $hx0 $sheet_y0 [expr {$hx0 + $shield_width}] $sheet_y1]
         foreach band_mid $band_mids {
-            lappend shapes [list via3 [expr {$gx - 0.16}] [expr {$band_mid - 0.16}] \
-                [expr {$gx + 0.16}] [expr {$band_mid + 0.16}]]
+            lappend shapes [list via3 [expr {$gx - $via3_half}] [expr {$band_mid - $via3_half}] \
+                [expr {$gx + $via3_half}] [expr {$band_mid + $via3_half}]]
         }
     }
 
@@ -365,8 +354,6 @@ proc hbprim::mimarray_shapes {plan} {
         dict set spans $group [list $s0 $s1]
         set per_unit [expr {max($per_unit, ($s1 - $s0) / [dict get $count $group])}]
     }
-    set bbox_x0 $sheet_x0
-    set bbox_x1 $sheet_x1
     set k 0
     foreach group $groups {
         lassign [dict get $spans $group] s0 s1
@@ -380,13 +367,17 @@ proc hbprim::mimarray_shapes {plan} {
         }
         lappend shapes [list m4 {*}$box]
         pin_add pins [dict get $nets $group] m4 {*}$box
-        set bbox_x0 [expr {min($bbox_x0, $s0)}]
-        set bbox_x1 [expr {max($bbox_x1, $s1)}]
         incr k
     }
 
-    return [dict create shapes $shapes pins $pins sites $sites \
-        bbox [list $bbox_x0 $spine_low_y0 $bbox_x1 $spine_high_y1]]
+    # every shape is checked against the grid before it is rounded for printing
+    set shapes [lmap shape $shapes {
+        foreach value [lrange $shape 1 end] {
+            units $value
+        }
+        list [lindex $shape 0] {*}[lmap value [lrange $shape 1 end] {snap $value}]
+    }]
+    return [dict create shapes $shapes pins $pins sites $sites bbox [shapes_outline $shapes]]
 }
 
 # hbprim::mimarray ?-w W? ?-l L? -map {{D D D} {D A D} {D D D}} -nets {A TOP} ?-bottom BOT?

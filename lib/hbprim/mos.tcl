@@ -1,52 +1,48 @@
-# One row of MOS fingers on a single diffusion strip, the building block of mirror and diffpair.
+# MOS rows and the cell procedure that mirror, diffpair and transistor all draw with.
 #
-# Fingers share their source and drain regions with their neighbours. Every source or drain
-# region carries a contact column strapped in li and met1. A gate is contacted at the top or
-# bottom of its finger, and the contacts of one net on one side are joined by an li bar.
+# A row is a single diffusion strip of fingers that share their source and drain regions with
+# their neighbours. Every region carries a contact column strapped in li and met1, and a gate is
+# contacted at the top or bottom of its finger, the contacts of one net on one side joined by an
+# li bar. A cell stacks rows and met2 rails from the bottom up, runs every column and gate bar in
+# met1 to its rail, and puts the whole in a guard ring that is the body's pin.
 
-namespace eval hbprim {
-    # source and drain region width, contact inset, gate contact offsets (um)
-    variable sd_width 0.29
-    variable contact_inset 0.06
-    variable gate_pad 0.485
-    variable gate_contact_low 0.235
-    variable gate_contact_high 0.405
-    variable endcap 0.13
+proc hbprim::use_rules {args} {
+    variable rules
+    foreach name $args {
+        upvar 1 $name value
+        set value [dict get $rules $name]
+    }
 }
 
 # Pitch of one finger and the length of a row of n fingers.
 proc hbprim::row_pitch {length} {
-    variable sd_width
+    use_rules sd_width
     return [expr {$length + $sd_width}]
 }
 
 proc hbprim::row_length {length fingers} {
-    variable sd_width
+    use_rules sd_width
     return [snap [expr {$fingers * $length + ($fingers + 1) * $sd_width}]]
 }
 
 # Centre of source/drain column k and left edge of finger k, for a row starting at x.
 proc hbprim::column_x {x length k} {
-    variable sd_width
+    use_rules sd_width
     return [snap [expr {$x + $k * ($length + $sd_width) + $sd_width / 2.0}]]
 }
 
 proc hbprim::finger_x {x length k} {
-    variable sd_width
+    use_rules sd_width
     return [snap [expr {$x + $sd_width + $k * ($length + $sd_width)}]]
 }
 
 # Gates: a list of {net side ?group?} with side t or b. Fingers of one net, side and group
 # share one bar, so a group keeps two dummies of the same net apart. Columns: a list of nets,
 # one longer than the gates. Returns the diffusion box, the columns as {x net} and the
-# li gate bars as {net side x0 y0 x1 y1}.
+# li gate bars as {net side x0 y0 x1 y1 first last}.
 proc hbprim::mos_row {device x y width length gates columns} {
-    variable sd_width
-    variable contact_inset
-    variable gate_pad
-    variable gate_contact_low
-    variable gate_contact_high
-    variable endcap
+    use_rules contact_size diff_surround li_overhang column_m1 poly_surround \
+        gate_pad gate_contact_low gate_contact_high endcap
 
     set info [device $device]
     set fingers [llength $gates]
@@ -56,20 +52,21 @@ proc hbprim::mos_row {device x y width length gates columns} {
     row_check $gates
     set x1 [expr {$x + [row_length $length $fingers]}]
     set top [expr {$y + $width}]
+    set half [expr {$contact_size / 2.0}]
 
     # diffusion and source/drain columns
-    rect [dict get $info diff] $x $y $x1 $top
+    rect [dict get $info diff_type] $x $y $x1 $top
     set column_list {}
     for {set k 0} {$k <= $fingers} {incr k} {
         set cx [column_x $x $length $k]
-        set c0 [snap [expr {$cx - 0.085}]]
-        set c1 [snap [expr {$cx + 0.085}]]
-        set cy0 [expr {$y + $contact_inset}]
-        set cy1 [expr {$top - $contact_inset}]
-        rect [dict get $info contact] $c0 $cy0 $c1 $cy1
-        rect li $c0 [expr {$y - 0.02}] $c1 [expr {$top + 0.02}]
+        set c0 [snap [expr {$cx - $half}]]
+        set c1 [snap [expr {$cx + $half}]]
+        set cy0 [expr {$y + $diff_surround}]
+        set cy1 [expr {$top - $diff_surround}]
+        rect [dict get $info diff_contact_type] $c0 $cy0 $c1 $cy1
+        rect li $c0 [expr {$y - $li_overhang}] $c1 [expr {$top + $li_overhang}]
         rect mcon $c0 $cy0 $c1 $cy1
-        rect m1 [snap [expr {$cx - 0.115}]] $y [snap [expr {$cx + 0.115}]] $top
+        rect m1 [snap [expr {$cx - $column_m1 / 2.0}]] $y [snap [expr {$cx + $column_m1 / 2.0}]] $top
         lappend column_list [list $cx [lindex $columns $k]]
     }
 
@@ -88,7 +85,7 @@ proc hbprim::mos_row {device x y width length gates columns} {
             set py0 [expr {$y - $gate_contact_high}]
             set py1 [expr {$y - $gate_contact_low}]
         }
-        rect pc [expr {$gx + 0.08}] $py0 [expr {$gx1 - 0.08}] $py1
+        rect pc [expr {$gx + $poly_surround}] $py0 [expr {$gx1 - $poly_surround}] $py1
         rect li $gx $py0 $gx1 $py1
 
         set key [list $net $side $group]
@@ -114,8 +111,8 @@ proc hbprim::mos_row {device x y width length gates columns} {
                 continue
             }
             set cx [column_x $x $length $k]
-            set c0 [snap [expr {$cx - 0.085}]]
-            set c1 [snap [expr {$cx + 0.085}]]
+            set c0 [snap [expr {$cx - $half}]]
+            set c1 [snap [expr {$cx + $half}]]
             set b0 [expr {min($b0, $c0)}]
             set b1 [expr {max($b1, $c1)}]
             if {$side eq "t"} {
@@ -164,42 +161,193 @@ proc hbprim::row_check {gates} {
 # Runs a met1 line at x from the edge of a row (or a gate bar) to a met2 rail at
 # rail_y0..rail_y1, with a via1 at the rail.
 proc hbprim::column_to_rail {cx row_edge rail_y0 rail_y1} {
-    set via_y0 [snap [expr {($rail_y0 + $rail_y1) / 2.0 - 0.13}]]
-    set via_y1 [expr {$via_y0 + 0.26}]
-    set w0 [snap [expr {$cx - 0.115}]]
-    set w1 [snap [expr {$cx + 0.115}]]
+    use_rules via1_size via1_surround column_m1
+    set via_y0 [snap [expr {($rail_y0 + $rail_y1 - $via1_size) / 2.0}]]
+    set via_y1 [expr {$via_y0 + $via1_size}]
+    set w0 [snap [expr {$cx - $column_m1 / 2.0}]]
+    set w1 [snap [expr {$cx + $column_m1 / 2.0}]]
     if {$rail_y0 > $row_edge} {
-        rect m1 $w0 $row_edge $w1 [expr {$via_y1 + 0.03}]
+        rect m1 $w0 $row_edge $w1 [expr {$via_y1 + $via1_surround}]
     } else {
-        rect m1 $w0 [expr {$via_y0 - 0.03}] $w1 $row_edge
+        rect m1 $w0 [expr {$via_y0 - $via1_surround}] $w1 $row_edge
     }
-    rect m1 [snap [expr {$cx - 0.13}]] [expr {$via_y0 - 0.03}] [snap [expr {$cx + 0.13}]] [expr {$via_y1 + 0.03}]
-    rect via1 [snap [expr {$cx - 0.13}]] $via_y0 [snap [expr {$cx + 0.13}]] $via_y1
+    via1_pad $cx $via_y0 $via_y1
+}
+
+# A via1 of the rule size centred on x, with its met1 landing.
+proc hbprim::via1_pad {cx via_y0 via_y1} {
+    use_rules via1_size via1_surround
+    set x0 [snap [expr {$cx - $via1_size / 2.0}]]
+    set x1 [expr {$x0 + $via1_size}]
+    rect m1 $x0 [expr {$via_y0 - $via1_surround}] $x1 [expr {$via_y1 + $via1_surround}]
+    rect via1 $x0 $via_y0 $x1 $via_y1
 }
 
 # Gate bar to rail: an mcon on the bar at the centre of each of its fingers and a met1 line
 # from there to the rail.
 proc hbprim::bar_to_rail {x length bar rail_y0 rail_y1} {
+    use_rules contact_size mcon_end_surround
     lassign $bar net side b0 py0 b1 py1 first last
     for {set k $first} {$k <= $last} {incr k} {
         set cx [snap [expr {[finger_x $x $length $k] + $length / 2.0}]]
-        rect mcon [expr {$cx - 0.085}] $py0 [expr {$cx + 0.085}] $py1
+        rect mcon [expr {$cx - $contact_size / 2.0}] $py0 [expr {$cx + $contact_size / 2.0}] $py1
         if {$rail_y0 > $py1} {
-            column_to_rail $cx [expr {$py0 - 0.06}] $rail_y0 $rail_y1
+            column_to_rail $cx [expr {$py0 - $mcon_end_surround}] $rail_y0 $rail_y1
         } else {
-            column_to_rail $cx [expr {$py1 + 0.06}] $rail_y0 $rail_y1
+            column_to_rail $cx [expr {$py1 + $mcon_end_surround}] $rail_y0 $rail_y1
         }
     }
 }
 
 # met1 jumper at x between two met2 rails, with a via1 at each.
 proc hbprim::jumper {cx rail_a rail_b} {
+    use_rules via1_size via1_surround
     lassign $rail_a a0 a1
     lassign $rail_b b0 b1
-    set low [expr {min($a0, $b0)}]
-    set high [expr {max($a1, $b1)}]
-    rect m1 [snap [expr {$cx - 0.13}]] $low [snap [expr {$cx + 0.13}]] $high
+    set x0 [snap [expr {$cx - $via1_size / 2.0}]]
+    set x1 [expr {$x0 + $via1_size}]
+    rect m1 $x0 [expr {min($a0, $b0)}] $x1 [expr {max($a1, $b1)}]
     foreach {y0 y1} [list $a0 $a1 $b0 $b1] {
-        rect via1 [snap [expr {$cx - 0.13}]] [expr {$y0 + 0.03}] [snap [expr {$cx + 0.13}]] [expr {$y1 - 0.03}]
+        rect via1 $x0 [expr {$y0 + $via1_surround}] $x1 [expr {$y1 - $via1_surround}]
     }
+}
+
+# Draws a MOS cell from a plan (rules, device entries and options merged) and a layout dict:
+#   stack         rails and rows from the bottom, as {rail NAME} or {row INDEX}, first and
+#                 last a rail
+#   rows          {gates columns} of each row, all of one finger count
+#   rail_nets     rail name to net for the rails that are pins; the others span the tracks
+#   column_rails  for each row, net to rail name; every column runs to its rail
+#   bar_rails     for each row, net to rail name; bars of other nets stay in li
+#   tracks        jumper tracks at each side of the rows, numbered outward from the rows
+#   jumpers       {left|right track rail_a rail_b}
+# Returns the outline and the pins.
+proc hbprim::mos_cell {plan layout} {
+    use_rules ring_margin ring_width rail_height rail_pitch rail_gap gate_pad via1_size \
+        via1_surround track_pitch
+    foreach key {w l ring body at device ring_type well_type well_surround} {
+        set $key [dict get $plan $key]
+    }
+    foreach key {stack rows rail_nets column_rails bar_rails tracks jumpers} {
+        set $key [dict get $layout $key]
+    }
+
+    # horizontal plan: ring, tracks, rows, tracks, ring
+    lassign $at ax ay
+    set inner_x0 [expr {$ax + $ring * $ring_width}]
+    set inner_y0 [expr {$ay + $ring * $ring_width}]
+    set side $ring_margin
+    if {$tracks > 0} {
+        set side [expr {2 * $ring_margin + $via1_size + ($tracks - 1) * $track_pitch}]
+    }
+    set row_x [snap [expr {$inner_x0 + $side}]]
+    set row_x1 [expr {$row_x + [row_length $l [llength [lindex $rows 0 0]]]}]
+    set inner_x1 [snap [expr {$row_x1 + $side}]]
+    set outer_x1 [expr {$inner_x1 + $ring * $ring_width}]
+    set track_x {}
+    for {set k 0} {$k < $tracks} {incr k} {
+        dict set track_x left $k [snap [expr {$row_x - $ring_margin - $via1_size / 2.0 - $k * $track_pitch}]]
+        dict set track_x right $k [snap [expr {$row_x1 + $ring_margin + $via1_size / 2.0 + $k * $track_pitch}]]
+    }
+
+    # vertical plan
+    set rails {}
+    set row_y {}
+    set y [expr {$inner_y0 + $ring_margin}]
+    set previous {}
+    foreach item $stack {
+        lassign $item kind name
+        switch -- $previous/$kind {
+            /rail {}
+            rail/rail {set y [expr {$y + $rail_pitch}]}
+            rail/row {set y [expr {$y + $rail_height + $rail_gap + $gate_pad}]}
+            row/rail {set y [expr {$y + $w + $gate_pad + $rail_gap}]}
+            default {error "hbprim: a MOS stack cannot hold '$previous' then '$kind'"}
+        }
+        set y [snap $y]
+        if {$kind eq "rail"} {
+            dict set rails $name [list $y [expr {$y + $rail_height}]]
+        } else {
+            dict set row_y $name $y
+        }
+        set previous $kind
+    }
+    if {$previous ne "rail"} {
+        error "hbprim: a MOS stack must end with a rail"
+    }
+    set inner_y1 [snap [expr {$y + $rail_height + $ring_margin}]]
+    set outer_y1 [expr {$inner_y1 + $ring * $ring_width}]
+
+    set pins {}
+    set bbox [outline {
+        # rows, and for p devices their well, which the caller's n ring ties when -ring is 0
+        set diffs {}
+        set drawn_rows {}
+        dict for {index y} $row_y {
+            lassign [lindex $rows $index] gates columns
+            set drawn [mos_row $device $row_x $y $w $l $gates $columns]
+            dict set drawn_rows $index $drawn
+            lappend diffs [dict get $drawn diff]
+        }
+        if {$well_type ne ""} {
+            lassign [shapes_outline [lmap diff $diffs {list diff {*}$diff}]] d0 e0 d1 e1
+            rect $well_type [expr {$d0 - $well_surround}] [expr {$e0 - $well_surround}] \
+                [expr {$d1 + $well_surround}] [expr {$e1 + $well_surround}]
+        }
+
+        # rails; pins reach the frame's edges, the others span the tracks
+        dict for {name span} $rails {
+            lassign $span y0 y1
+            if {[dict exists $rail_nets $name]} {
+                rect m2 $ax $y0 $outer_x1 $y1
+                pin_add pins [dict get $rail_nets $name] m2 $ax $y0 $outer_x1 $y1
+            } else {
+                set far [expr {$tracks - 1}]
+                rect m2 [snap [expr {[dict get $track_x left $far] - $via1_size / 2.0}]] $y0 \
+                    [snap [expr {[dict get $track_x right $far] + $via1_size / 2.0}]] $y1
+            }
+        }
+
+        # columns and gate bars to their rails
+        dict for {index drawn} $drawn_rows {
+            set y [dict get $row_y $index]
+            set map [lindex $column_rails $index]
+            foreach column [dict get $drawn columns] {
+                lassign $column cx net
+                lassign [dict get $rails [dict get $map $net]] y0 y1
+                set edge [expr {$y0 > $y ? $y + $w : $y}]
+                column_to_rail $cx $edge $y0 $y1
+            }
+            set map [lindex $bar_rails $index]
+            foreach bar [dict get $drawn bars] {
+                set net [lindex $bar 0]
+                if {[dict exists $map $net]} {
+                    bar_to_rail $row_x $l $bar {*}[dict get $rails [dict get $map $net]]
+                }
+            }
+        }
+
+        foreach jumper $jumpers {
+            lassign $jumper toward track rail_a rail_b
+            jumper [dict get $track_x $toward $track] [dict get $rails $rail_a] [dict get $rails $rail_b]
+        }
+
+        # ring, strapped at both sides to the rail of the body net when the body has one
+        if {$ring} {
+            set ring_pins [guardring_draw $ring_type \
+                [list $inner_x0 $inner_y0 $inner_x1 $inner_y1] $ring_width]
+            dict for {name net} $rail_nets {
+                if {$net ne $body} {
+                    continue
+                }
+                lassign [dict get $rails $name] y0 y1
+                foreach cx [list [expr {$inner_x0 - $ring_width / 2.0}] [expr {$inner_x1 + $ring_width / 2.0}]] {
+                    via1_pad [snap $cx] [expr {$y0 + $via1_surround}] [expr {$y1 - $via1_surround}]
+                }
+            }
+            set pins [merge_pins $pins [dict create $body [dict get $ring_pins RING]]]
+        }
+    }]
+
+    return [dict create bbox $bbox pins $pins]
 }

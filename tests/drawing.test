@@ -1,0 +1,359 @@
+# What the hbprim primitives paint, recorded in a child interpreter with stand-in ::magic commands.
+
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require hbprim
+set nfet nfet_g5v0d10v5
+set pfet pfet_g5v0d10v5
+
+# The stand-ins keep every painted box as {layer x0 y0 x1 y1} in microns, so this
+# interpreter never has ::magic commands of its own.
+proc draw {script} {
+    set child [interp create]
+    try {
+        $child eval [list lappend auto_path [file join $::root lib]]
+        $child eval {
+            namespace eval ::magic {}
+            set ::painted {}
+            set ::box {}
+            proc ::magic::box {values args} {
+                set ::box [lmap value $args {expr {[string trimright $value i] * 5 / 1000.0}}]
+            }
+            proc ::magic::paint {layer} {
+                lappend ::painted [list $layer {*}$::box]
+            }
+            proc ::magic::label {args} {}
+            proc ::magic::port {args} {}
+            package require hbprim
+        }
+        set result [$child eval $script]
+        set painted [$child eval {set ::painted}]
+    } finally {
+        interp delete $child
+    }
+    return [list $result $painted]
+}
+
+proc outline {shapes} {
+    set x0 Inf
+    set y0 Inf
+    set x1 -Inf
+    set y1 -Inf
+    foreach shape $shapes {
+        lassign $shape layer a0 b0 a1 b1
+        set x0 [expr {min($x0, $a0)}]
+        set y0 [expr {min($y0, $b0)}]
+        set x1 [expr {max($x1, $a1)}]
+        set y1 [expr {max($y1, $b1)}]
+    }
+    return [lmap value [list $x0 $y0 $x1 $y1] {format %.3f $value}]
+}
+
+proc on_layer {shapes layer} {
+    lsearch -all -inline -index 0 -exact $shapes $layer
+}
+
+# The returned bbox against the outline of everything painted, both printed to 1 nm.
+proc bbox_check {script} {
+    lassign [draw $script] result painted
+    set bbox [lmap value [dict get $result bbox] {format %.3f $value}]
+    if {$bbox ne [outline $painted]} {
+        return "bbox $bbox, painted [outline $painted]"
+    }
+    return same
+}
+
+# A value prints cleanly when it has at most three decimals and lies on the 5 nm grid.
+proc unclean {values} {
+    set bad {}
+    foreach value $values {
+        if {![regexp {^-?[0-9]+(\.[0-9]{1,3})?$} $value] || abs(round($value * 200) - $value * 200) > 1e-6} {
+            lappend bad $value
+        }
+    }
+    return $bad
+}
+
+proc result_values {result} {
+    set values [dict get $result bbox]
+    dict for {net boxes} [dict get $result pins] {
+        foreach box $boxes {
+            lappend values {*}[lrange $box 1 end]
+        }
+    }
+    return $values
+}
+
+# Nwell boxes that fall short of the kit's 0.33 um around some MV p diffusion.
+proc well_short {painted} {
+    set short {}
+    foreach diff [on_layer $painted mvpdiff] {
+        lassign $diff layer d0 e0 d1 e1
+        set held 0
+        foreach well [on_layer $painted nwell] {
+            lassign $well layer w0 v0 w1 v1
+            if {$w0 <= $d0 - 0.33 + 1e-6 && $v0 <= $e0 - 0.33 + 1e-6 && $w1 >= $d1 + 0.33 - 1e-6 && $v1 >= $e1 + 0.33 - 1e-6} {
+                set held 1
+            }
+        }
+        if {!$held} {
+            lappend short $diff
+        }
+    }
+    return $short
+}
+
+# bbox
+test drawing-1.1 {an NMOS mirror in its p ring returns the outline of what it paints} -body {
+    bbox_check [list hbprim::mirror $nfet]
+} -result same
+
+test drawing-1.2 {a PMOS mirror in its n ring returns the outline of its nwell} -body {
+    lassign [draw [list hbprim::mirror $pfet -w 2 -l 1 -ratio {1 2}]] result painted
+    list [dict get $result bbox] [outline $painted]
+} -result {{-0.33 -0.33 12.42 6.42} {-0.330 -0.330 12.420 6.420}}
+
+test drawing-1.3 {a PMOS mirror without a ring returns the outline of what it paints} -body {
+    bbox_check [list hbprim::mirror $pfet -ring 0 -ratio {1 2}]
+} -result same
+
+test drawing-1.4 {an NMOS mirror without a ring returns the outline of what it paints} -body {
+    bbox_check [list hbprim::mirror $nfet -ring 0]
+} -result same
+
+test drawing-1.5 {PMOS and NMOS pairs with and without a ring return the outline of what they paint} -body {
+    lmap device [list $pfet $nfet $pfet $nfet] ring {1 1 0 0} {
+        bbox_check [list hbprim::diffpair $device -ring $ring -w 2]
+    }
+} -result {same same same same}
+
+test drawing-1.6 {PMOS and NMOS transistors with and without a ring return the outline of what they paint} -body {
+    lmap device [list $pfet $nfet $pfet $nfet] ring {1 1 0 0} {
+        bbox_check [list hbprim::transistor $device -ring $ring -at {1.005 -2}]
+    }
+} -result {same same same same}
+
+test drawing-1.7 {n and p guard rings return the outline of what they paint, nwell included} -body {
+    list [bbox_check {hbprim::guardring n {0 0 2 3}}] [bbox_check {hbprim::guardring p {0 0 2 3}}] \
+        [dict get [lindex [draw {hbprim::guardring n {0 0 2 3}}] 0] bbox]
+} -result {same same {-0.62 -0.62 2.62 3.62}}
+
+test drawing-1.8 {a MIM array returns the outline of what it paints} -body {
+    bbox_check {hbprim::mimarray -map {{D D D} {D A D} {D D D}} -nets {A TOP} -dummy D}
+} -result same
+
+test drawing-1.9 {a MIM array of one group returns the outline without an empty lower spine} -body {
+    lassign [draw {hbprim::mimarray -w 2 -l 2 -map {{A}} -nets {A TOP}}] result painted
+    list [dict get $result bbox] [outline $painted]
+} -result {{0.0 1.5 7.1 9.0} {0.000 1.500 7.100 9.000}}
+
+# grid
+test drawing-2.1 {a mirror placed at an odd place prints its bbox and pins on the grid} -body {
+    lassign [draw [list hbprim::mirror $pfet -w 2.005 -l 0.505 -ratio {1 2 2} -at {0.005 -1.115}]] result painted
+    unclean [result_values $result]
+} -result {}
+
+test drawing-2.2 {pairs, transistors, rings and arrays at odd places print their bbox and pins on the grid} -body {
+    set bad {}
+    foreach script [list \
+        [list hbprim::diffpair $pfet -w 2.005 -l 0.505 -at {0.015 -0.035}] \
+        [list hbprim::transistor $nfet -w 0.425 -l 0.505 -at {-0.005 0.115}] \
+        {hbprim::guardring n {0.005 0.035 1.505 2.115} -width 0.295} \
+        {hbprim::mimarray -w 1.005 -l 3.015 -map {{A B A}} -nets {A TA B TB} -at {0.005 0.035}}] {
+        lappend bad {*}[unclean [result_values [lindex [draw $script] 0]]]
+    }
+    set bad
+} -result {}
+
+test drawing-2.3 {a mirror's ring pin prints 0.03 where the sum in floating point would not} -body {
+    lassign [draw [list hbprim::mirror $nfet -at {0.03 0}]] result painted
+    lindex [dict get $result bbox] 0
+} -result 0.03
+
+# well
+test drawing-3.1 {every primitive without a ring paints an nwell 0.33 um round each PMOS diffusion} -body {
+    lmap script [list \
+        [list hbprim::mirror $pfet -ring 0 -ratio {1 2}] \
+        [list hbprim::diffpair $pfet -ring 0] \
+        [list hbprim::transistor $pfet -ring 0]] {
+        lassign [draw $script] result painted
+        list [llength [on_layer $painted nwell]] [llength [well_short $painted]]
+    }
+} -result {{1 0} {1 0} {1 0}}
+
+test drawing-3.2 {the nwell of a mirror without a ring is exactly the diffusion grown by 0.33 um} -body {
+    lassign [draw [list hbprim::mirror $pfet -ring 0 -ratio {1 2}]] result painted
+    set diff [outline [on_layer $painted mvpdiff]]
+    list [outline [on_layer $painted nwell]] [lmap value $diff grow {-0.33 -0.33 0.33 0.33} {format %.3f [expr {$value + $grow}]}]
+} -result {{0.120 1.125 11.390 3.785} {0.120 1.125 11.390 3.785}}
+
+test drawing-3.3 {PMOS primitives in their ring still hold every diffusion in nwell} -body {
+    lmap script [list \
+        [list hbprim::mirror $pfet -ratio {1 2}] \
+        [list hbprim::diffpair $pfet] \
+        [list hbprim::transistor $pfet]] {
+        llength [well_short [lindex [draw $script] 1]]
+    }
+} -result {0 0 0}
+
+test drawing-3.4 {NMOS primitives without a ring paint no nwell} -body {
+    lmap script [list \
+        [list hbprim::mirror $nfet -ring 0] \
+        [list hbprim::diffpair $nfet -ring 0] \
+        [list hbprim::transistor $nfet -ring 0]] {
+        llength [on_layer [lindex [draw $script] 1] nwell]
+    }
+} -result {0 0 0}
+
+# body
+# via1 cuts on the centre lines of the ring's sides, found from the body's m1 pins
+proc ring_straps {result painted body} {
+    set centres {}
+    foreach box [dict get $result pins $body] {
+        lassign $box layer x0 y0 x1 y1
+        if {$layer eq "m1" && $y1 - $y0 > $x1 - $x0} {
+            lappend centres [expr {($x0 + $x1) / 2.0}]
+        }
+    }
+    set straps 0
+    foreach via [on_layer $painted via1] {
+        lassign $via layer a0 b0 a1 b1
+        foreach centre $centres {
+            if {abs(($a0 + $a1) / 2.0 - $centre) < 1e-6} {
+                incr straps
+            }
+        }
+    }
+    return [list [llength $centres] $straps]
+}
+
+test drawing-4.1 {a mirror whose body is its source ties the ring to the source rail at both sides} -body {
+    lassign [draw [list hbprim::mirror $nfet]] result painted
+    list [ring_straps $result $painted VSS] [lsort -unique [lmap box [dict get $result pins VSS] {lindex $box 0}]]
+} -result {{2 2} {m1 m2}}
+
+test drawing-4.2 {a PMOS mirror on NX with a VDD body leaves its ring off the NX rail and gives VDD the ring} -body {
+    lassign [draw [list hbprim::mirror $pfet -ratio {1 2} -source NX -body VDD]] result painted
+    list [ring_straps $result $painted VDD] [dict keys [dict get $result pins]] \
+        [lsort -unique [lmap box [dict get $result pins VDD] {lindex $box 0}]] \
+        [lsort -unique [lmap box [dict get $result pins NX] {lindex $box 0}]]
+} -result {{2 0} {NX IN OUT VDD} m1 m2}
+
+test drawing-4.3 {a transistor whose body is its source ties the ring to the source rail} -body {
+    lassign [draw [list hbprim::transistor $nfet -nets {D G VSS} -body VSS]] result painted
+    ring_straps $result $painted VSS
+} -result {2 2}
+
+test drawing-4.4 {a transistor whose body is apart from its source leaves the ring off the rails} -body {
+    lassign [draw [list hbprim::transistor $nfet -nets {D G S} -body VSS]] result painted
+    ring_straps $result $painted VSS
+} -result {2 0}
+
+test drawing-4.5 {a PMOS mirror on VDD ties its n ring to the VDD rail at both sides} -body {
+    lassign [draw [list hbprim::mirror $pfet -ratio {1 2}]] result painted
+    ring_straps $result $painted VDD
+} -result {2 2}
+
+# order
+# Each via1 on a rail names the net of the column above or below it, so the drawn columns can
+# be read back in order and set against the returned ones.
+proc drawn_columns {result painted} {
+    set rails {}
+    dict for {net boxes} [dict get $result pins] {
+        foreach box $boxes {
+            lassign $box layer x0 y0 x1 y1
+            if {$layer eq "m2"} {
+                lappend rails [list $net $y0 $y1]
+            }
+        }
+    }
+    set columns {}
+    foreach via [lsort -real -index 1 [on_layer $painted via1]] {
+        lassign $via layer a0 b0 a1 b1
+        foreach rail $rails {
+            lassign $rail net y0 y1
+            if {$b0 >= $y0 - 1e-6 && $b1 <= $y1 + 1e-6} {
+                lappend columns $net
+            }
+        }
+    }
+    return $columns
+}
+
+test drawing-5.1 {a {1 1} mirror of four-finger units is drawn as the halves ABBA that it returns} -body {
+    lassign [draw [list hbprim::mirror $nfet -ratio {1 1} -fingers 4 -dummies 1 -ring 0]] result painted
+    list [dict get $result order] [dict get $result unit] [drawn_columns $result $painted] \
+        [llength [on_layer $painted poly]]
+} -result {{0 1 1 0} 2 {VSS VSS IN VSS OUT VSS OUT VSS IN VSS VSS} 10}
+
+test drawing-5.2 {the drawn columns of a mirror equal the returned columns and its devices} -body {
+    set arguments [list $pfet -ratio {1 3} -fingers 4 -source NX -body VDD -ring 0]
+    lassign [draw "hbprim::mirror $arguments"] result painted
+    lassign [draw "hbprim::mirror_devices $arguments"] devices
+    set drains [lmap line $devices {lindex $line 1}]
+    list [expr {[drawn_columns $result $painted] eq [dict get $result columns]}] \
+        [llength $devices] [llength [on_layer $painted poly]] \
+        [lrange $drains 1 4]
+} -result {1 18 18 {OUT OUT IN IN}}
+
+# outline and internal checks
+test drawing-6.1 {an outline of a script that paints nothing is an error and leaves no outline open} -body {
+    lindex [draw {
+        list [catch {hbprim::outline {}} message] $message $hbprim::outlines
+    }] 0
+} -result {1 {hbprim: the drawing painted nothing} {}}
+
+test drawing-6.2 {nested outlines each hold what was painted inside them} -body {
+    lindex [draw {
+        set inner {}
+        set outer [hbprim::outline {
+            hbprim::rect m1 0 0 1 1
+            set inner [hbprim::outline {hbprim::rect m2 2 2 3 4}]
+        }]
+        list $outer $inner $hbprim::outlines
+    }] 0
+} -result {{0.0 0.0 3.0 4.0} {2.0 2.0 3.0 4.0} {}}
+
+test drawing-6.3 {an error while drawing closes the outline} -body {
+    lindex [draw {
+        list [catch {hbprim::outline {hbprim::rect m1 0 0 1.0025 1}} message] $message $hbprim::outlines
+    }] 0
+} -result {1 {hbprim: 1.0025 um is off the 5 nm grid} {}}
+
+set layout_base {rows {{{{A t} {A t}} {S D S}}} rail_nets {S S D D} column_rails {{S S D D}}
+    bar_rails {{}} tracks 0 jumpers {}}
+
+test drawing-6.4 {a MOS stack of a row over a row is refused} -body {
+    set plan [hbprim::transistor_plan $nfet {}]
+    hbprim::mos_cell $plan [dict merge $layout_base {stack {{rail S} {row 0} {row 0} {rail D}}}]
+} -returnCodes error -result {hbprim: a MOS stack cannot hold 'row' then 'row'}
+
+test drawing-6.5 {a MOS stack that starts with a row is refused} -body {
+    set plan [hbprim::transistor_plan $nfet {}]
+    hbprim::mos_cell $plan [dict merge $layout_base {stack {{row 0} {rail D}}}]
+} -returnCodes error -result {hbprim: a MOS stack cannot hold '' then 'row'}
+
+test drawing-6.6 {a MOS stack that ends with a row is refused} -body {
+    set plan [hbprim::transistor_plan $nfet {}]
+    hbprim::mos_cell $plan [dict merge $layout_base {stack {{rail S} {row 0}}}]
+} -returnCodes error -result {hbprim: a MOS stack must end with a rail}
+
+test drawing-6.7 {a ring type that no device has is refused} -body {
+    hbprim::ring_layers q
+} -returnCodes error -result {hbprim: no device in the table has a ring of type 'q'}
+
+test drawing-6.8 {the ring layers come from the device table} -body {
+    list [hbprim::ring_layers p] [hbprim::ring_layers n]
+} -result {{mvpsd mvpsc} {mvnsd mvnsc}}
+
+test drawing-6.9 {this interpreter still has no ::magic commands} -body {
+    info commands ::magic::*
+} -result {}
+
+# A skipped test counts as a failure, as in tests/all.tcl.
+set failed [expr {$tcltest::numTests(Failed) + $tcltest::numTests(Skipped)}]
+cleanupTests
+exit [expr {$failed > 0}]
