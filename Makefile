@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-CELLS := hb_prim_mirror hb_prim_pair hb_prim_mim hb_prim_ring
+CELLS := hb_prim_mirror hb_prim_pair hb_prim_mim hb_prim_ring hb_prim_pmirror
 BENCHES := mirror mim pair
 LIBRARY := $(wildcard lib/hbprim/*.tcl)
 
