@@ -1,30 +1,72 @@
 # hbprim layout primitives
 
-hbprim is the Magic Tcl package that every huebridge-cells layout is drawn with. Each primitive takes its device and sizes as arguments, checks them in plain Tcl, and only then paints into the edit cell at the place given by `-at`. It returns a dict with the bounding box and the pins, each pin a list of `{layer x0 y0 x1 y1}` boxes in microns, so that a block script can route to them. Devices are drawn with plain layers on the 5 nm grid, and no kit cell is used.
+hbprim is the Magic Tcl package that every huebridge-cells layout is drawn with. Each primitive takes its device and sizes as arguments, checks them in plain Tcl, and only then paints into the edit cell at the place given by `-at`. It returns a dict with the outline of everything it painted (`bbox`) and its pins, each pin a list of `{layer x0 y0 x1 y1}` boxes in microns, so that a block script can place the next part and route to it. Devices are drawn with plain layers on the 5 nm grid, and no kit cell is used.
 
-The package is loaded from a Magic session started with the kit's magicrc:
+## Using the package
+
+A block script runs in a Magic session started with the kit's magicrc, for example `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc hb_example.tcl`. This one draws the mirror test cell's mirror and a PMOS pair beside it, labels their pins as ports and writes the GDS:
 
 ```tcl
+# the checkout holds lib/hbprim
+set root [file normalize ~/huebridge-cells]
 lappend auto_path [file join $root lib]
 package require hbprim
 
-set mirror [hbprim::mirror nfet_g5v0d10v5 -w 2 -l 1 -fingers 2 -ratio {1 4} -dummies 1 -nets {IN OUT} -source VSS]
-hbprim::port_label OUT {*}[lindex [dict get $mirror pins OUT] 0]
+load hb_example -silent
+
+# 1:4 NMOS mirror in its p ring, at the origin
+set mirror [hbprim::mirror nfet_g5v0d10v5 -w 2 -l 6 -fingers 2 -ratio {1 4} -nets {IN OUT} -source VSS]
+
+# PMOS pair 2 um to the right of the mirror's outline
+lassign [dict get $mirror bbox] x0 y0 x1 y1
+set pair [hbprim::diffpair pfet_g5v0d10v5 -w 6 -l 3 -pattern ABBA/BAAB -tail TAIL -body VDD \
+    -at [list [expr {$x1 + 2}] $y0]]
+
+# ports on the first box of each pin
+foreach net {IN OUT VSS} {
+    hbprim::port_label $net {*}[lindex [dict get $mirror pins $net] 0]
+}
+foreach net {INP INN DP DN TAIL VDD} {
+    hbprim::port_label $net {*}[lindex [dict get $pair pins $net] 0]
+}
+
+save hb_example
+gds write hb_example.gds
+quit -noprompt
 ```
+
+The mirror returns a `bbox` of 0 0 77.25 6.09 and the pair one of 78.92 -0.33 116.87 21.11, because the pair's n ring carries its nwell 0.33 um beyond the tap. The cell is clean in Magic's full DRC. scripts/layout.tcl draws the test cells in cells/ the same way, and each of them is a shorter example.
+
+`-at` is the lower left corner of the guard ring's outer edge, or of where the ring would be with `-ring 0`. The outline can reach past it (the nwell of an n ring) or start inside it (without a ring, the outline begins at the source rail, 0.45 um above `-at`), so parts are spaced by their returned outlines, never by their arguments.
 
 ## Primitives
 
 | Procedure | Arguments | What it draws |
 |---|---|---|
-| `mirror` | device, `-w`, `-l`, `-fingers`, `-ratio`, `-dummies`, `-nets`, `-source`, `-pattern`, `-ring` | units of an even finger count interdigitated in common centroid on one diffusion strip, dummies at both ends tied to the source, the first group diode-connected, one met2 rail per output and a source rail below |
-| `diffpair` | device, `-w`, `-l`, `-fingers`, `-pattern`, `-dummies`, `-gates`, `-drains`, `-tail`, `-body`, `-ring` | two rows in two-dimensional common centroid (for example ABBA over BAAB) with a shared tail, symmetric under a half turn with A and B exchanged, and dummies at the row ends |
-| `transistor` | device, `-w`, `-l`, `-fingers`, `-dummies`, `-nets`, `-body`, `-ring` | one device with dummies, its source rail below and its gate and drain rails above |
-| `mimarray` | `-w`, `-l`, `-map`, `-nets`, `-bottom`, `-dummy` | cap_mim_m3_1 units on one metal3 bottom-plate sheet, each group's top plates joined in metal4 with the same wiring per unit, and a ring of dummies tied to the bottom plate |
-| `guardring` | type `p` or `n`, box, `-width` | a closed tap frame around the box, contacted along every side and strapped in li and met1, with the nwell for an n ring |
+| `mirror` | device, `-w`, `-l`, `-fingers`, `-ratio`, `-dummies`, `-nets`, `-source`, `-body`, `-pattern`, `-ring`, `-at` | units of an even finger count in common centroid on one diffusion strip, dummies at both ends tied to the source, the first group diode-connected, one met2 rail per output and a source rail below |
+| `diffpair` | device, `-w`, `-l`, `-fingers`, `-pattern`, `-dummies`, `-gates`, `-drains`, `-tail`, `-body`, `-ring`, `-at` | two rows in two-dimensional common centroid with a shared tail, symmetric under a half turn with A and B exchanged, and dummies at the row ends |
+| `transistor` | device, `-w`, `-l`, `-fingers`, `-dummies`, `-nets`, `-body`, `-ring`, `-at` | one device with dummies, its source rail below and its gate and drain rails above |
+| `mimarray` | `-w`, `-l`, `-map`, `-nets`, `-bottom`, `-dummy`, `-at` | cap_mim_m3_1 units on one metal3 bottom-plate sheet, each group's top plates joined in metal4 with the same wiring per unit, and a ring of dummies tied to the bottom plate |
+| `guardring` | type `p` or `n`, box `{x0 y0 x1 y1}`, `-width` | a closed tap frame around the box, contacted along every side and strapped in li and met1, with the nwell for an n ring |
 
-The MOS primitives put their devices in a guard ring of the device's type (`-ring 1`, the default), and the ring is the pin of the body net. The devices are nfet_g5v0d10v5 and pfet_g5v0d10v5, with L of at least 0.5 um and W of at least 0.42 um. A mimarray unit must be at least 1.0 um a side (capm.1), the map must be rectangular, every group must be common-centroid about the array's centre, and the dummies, when given, must form exactly the outer ring. At most two groups can be routed with equal wiring.
+The patterns are written as follows.
 
-Each primitive has a `_devices` procedure that takes the same arguments and returns the SPICE lines of what it draws, dummies included. The netlist of a test cell is typed out from these (`tclsh scripts/netlist.tcl CELL OUTPUT`) and committed beside the cell's script, and sign-off compares the committed netlist with the one built from source.
+| Pattern | Format | Example |
+|---|---|---|
+| mirror `-pattern` | one letter per drawn unit from left to right, A for the first ratio entry, B for the second and so on | BBABB for `-ratio {1 4}` |
+| mirror `-pattern` in halves | twice as many letters, one per half unit, when `-fingers` is a multiple of 4 | ABBA for `-ratio {1 1} -fingers 4` |
+| diffpair `-pattern` | two rows of A and B joined by a slash, the lower row first | ABBA/BAAB |
+| mimarray `-map` | a list of rows of group names, row 0 at the top | `{D D D} {D A D} {D D D}` |
+
+The devices are nfet_g5v0d10v5 and pfet_g5v0d10v5, with L of at least 0.5 um and W of at least 0.42 um. The MOS primitives put their devices in a guard ring of the device's type (`-ring 1`, the default), and the ring is the pin of the body net. The body defaults to VSS for an nfet and VDD for a pfet. A p device always gets an nwell 0.33 um around its diffusion (diff/tap.17). With `-ring 0` such a part must be placed inside the caller's own n ring, because a lone nwell fails nwell.4 and LU.3.
+
+The mirror's ring is strapped to the source rail only when `-body` and `-source` are the same net, and every device in `mirror_devices` has the body as its fourth terminal, so a mirror on its own source NX (a degenerated or cascoded mirror) keeps NX apart from the substrate or the well. The test cell hb_prim_pmirror holds such a mirror in sign-off's LVS. A body that is one of the mirror's nets is refused, and so is a transistor body that is its drain or gate.
+
+The mirror places its units in a symmetric order, which exists when at most one group has an odd unit count (BBABB for `{1 4}`, BAB for `{1 2}`). Otherwise, when `-fingers` is a multiple of 4, each unit is split into two halves of half the fingers, so a `{1 1}` mirror of four-finger units is drawn as ABBA in two-finger halves. Any other ratio is refused, because in one row a group of n units out of N can be centred only when n (N - 1) is even. A `-pattern` need not be symmetric (ABBCAAB is accepted for `{3 3 1}`), but every group's centroid must lie at the centre of the row. The returned `order` lists the group of every drawn unit from left to right, and `unit` gives the fingers per drawn unit. The pattern check compares the first moment only, so only the automatic orders are also symmetric.
+
+A mimarray unit must be at least 1.0 um a side (capm.1), the map must be rectangular, every group must be common centroid about the array's centre, and the dummies, when given, must form exactly the outer ring. At most two groups can be routed with equal wiring. A map whose groups get unequal lanes per unit is refused, because every lane has the same length and every unit the same stub, so the lanes per unit set each group's wiring per unit. A single A unit inside a ring of eight B units is refused for that reason.
+
+Every layout rule the primitives use (contact, via and enclosure sizes, finger and rail pitches, ring and MIM dimensions) is held in one dictionary, `hbprim::rules`, read with `hbprim::rule NAME`. Each MOS primitive merges it with its device's entries and its own options, as the kit's device generators merge their defaults. Each primitive has a `_devices` procedure that takes the same arguments and returns the SPICE lines of what it draws, dummies included. The netlist of a test cell is typed out from these (`tclsh scripts/netlist.tcl CELL OUTPUT`) and committed beside the cell's script, and sign-off compares the committed netlist with the one built from source.
 
 An argument outside the kit's rules or the primitive's sense stops with a Tcl error that starts with `hbprim:` and names the value, and nothing is drawn. For example:
 
@@ -43,6 +85,7 @@ Each test cell is drawn by a short script in cells/ and held by signoff/hb_prims
 | hb_prim_pair | PMOS pair ABBA over BAAB, two fingers of W 6 um and L 3 um a unit, dummies, n ring | INP INN DP DN TAIL VDD | 813.65 um2 |
 | hb_prim_mim | 4 x 4 cap_mim_m3_1 array of 10 x 10 um units, TA 4 and TB 12 in common centroid, 20 dummies around it | TA TB BOT | 6537.3 um2 |
 | hb_prim_ring | an NMOS in a p ring and a PMOS in an n ring | ND NG NS VSS PD PG PS VDD | 111.54 um2 |
+| hb_prim_pmirror | 1:2 PMOS mirror on source NX, units of two fingers of W 2 um and L 1 um, one dummy at each end, n ring on VDD | IN OUT NX VDD | 86.06 um2 |
 
 The testbenches are xschem schematics in bench/, around symbols in xschem/ that call the cells by name.
 
