@@ -2,12 +2,14 @@
 
 Every MOS gate (poly over diff) must lie wholly inside the hole of a closed tap
 ring of its own type: a p-tap ring in substrate for an nfet, an n-tap ring in
-the gate's own nwell for a pfet. Each gate without one is reported with its
-kind, the cell that holds its poly and its centre in top-cell coordinates.
+the gate's own nwell for a pfet. A gate that crosses an nwell edge is neither
+and no ring guards it. Each gate without a ring is reported with its kind, the
+cell that holds most of its poly and its centre in top-cell coordinates.
 
 Usage: python3 guardring.py FILE.gds [FILE.gds ...]
 Exit status: 0 when every gate is guarded, 1 when any gate is unguarded,
-2 when there are no arguments or a file cannot be checked.
+2 when there are no arguments or a file cannot be checked (this includes any
+file with deep nwell).
 """
 
 import os
@@ -19,6 +21,7 @@ DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
 NWELL = (64, 20)
+DNWELL = (64, 18)
 NSDM = (93, 44)
 PSDM = (94, 20)
 
@@ -59,22 +62,25 @@ def holes(rings):
 
 
 def poly_cell(layout, top, gate):
-    """Name of the cell whose poly shape covers most of the gate."""
+    """Name of the cell whose poly covers most of the gate, on a tie the name that sorts first."""
     index = layout.find_layer(*POLY)
-    best_area, best_name = 0, top.name
+    poly = {}
     for item in db.RecursiveShapeIterator(layout, top, index, gate.bbox()).each():
         polygon = item.shape().polygon
-        if polygon is None:
-            continue
-        area = (db.Region(polygon.transformed(item.trans())) & db.Region(gate)).area()
-        if area > best_area:
-            best_area, best_name = area, item.cell().name
-    return best_name
+        if polygon is not None:
+            poly.setdefault(item.cell().name, db.Region()).insert(polygon.transformed(item.trans()))
+    areas = {name: (region & db.Region(gate)).area() for name, region in poly.items()}
+    return min(areas, key=lambda name: (-areas[name], name))
 
 
 def check(path):
     """Print the findings for one file and return its number of unguarded gates."""
     layout, top = load(path)
+    # The isolated pwell of a deep nwell needs rings the check does not know, so
+    # such a file is refused rather than judged as plain substrate.
+    if not flat(layout, top, DNWELL).is_empty():
+        raise CheckError("has deep nwell, which the check does not handle")
+
     layers = {layer: flat(layout, top, layer) for layer in (DIFF, TAP, POLY, NWELL, NSDM, PSDM)}
     nwell = layers[NWELL].merged()
 
@@ -82,12 +88,21 @@ def check(path):
     if gates.is_empty():
         print("%s: no MOS gates" % path)
         return 0
-    pfets = gates.inside(nwell)
-    nfets = gates.not_inside(nwell)
+
+    # split by the gate area in nwell
+    nfets, pfets, unguarded = db.Region(), db.Region(), []
+    for gate in gates.each():
+        in_well = (db.Region(gate) & nwell).area()
+        if in_well == 0:
+            nfets.insert(gate)
+        elif in_well == gate.area():
+            pfets.insert(gate)
+        else:
+            unguarded.append(("well-edge gate", gate))
 
     # nfets in substrate
     ptap = (layers[TAP] & layers[PSDM]) - nwell
-    unguarded = [("nfet", gate) for gate in nfets.not_inside(holes(ptap)).each()]
+    unguarded += [("nfet", gate) for gate in nfets.not_inside(holes(ptap)).each()]
 
     # pfets, one nwell at a time
     ntap = layers[TAP] & layers[NSDM]
