@@ -148,6 +148,6 @@ The 40-sample column runs 12 % to 16 % above the estimate at every L. The seeds,
 
 ## Guard-ring check
 
-`check/guardring.py` reads a built GDS with KLayout's Python module and finds every MOS gate (poly over diffusion). An nfet must lie inside the hole of a closed p tap ring in the substrate and a pfet inside a closed n tap ring in its own nwell. Each unguarded gate is printed with its type, the cell that holds its poly and its centre, and the check exits 1. It exits 2 when a file is missing or cannot be read. `make guardcheck` runs it on every built layout, and the planted fault guard_removed (the mirror drawn with `-ring 0`) must make it fail.
+`check/guardring.py` reads a built GDS with KLayout's Python module and finds every MOS gate (poly over diffusion). A gate with no area in nwell is an nfet and must lie inside the hole of a closed p tap ring in the substrate. A gate wholly in nwell is a pfet and must lie inside a closed n tap ring in that nwell. A gate with only part of its area in nwell is a broken device, so it is reported as a well-edge gate whatever ring surrounds it. Any break in the tap opens a ring, even a single 5 nm grid step, and p tap drawn on nwell is not part of a substrate ring. Each unguarded gate is printed with its type, the cell whose poly covers most of the gate and its centre, in order of x and then y, and the check exits 1. It exits 2 when a file is missing, cannot be read or contains deep nwell, and the other files are still checked and reported. `make guardcheck` runs it on every built layout, and the planted fault guard_removed (the mirror drawn with `-ring 0`) must make it fail.
 
-The check asks for a closed ring of the right tap, and no more. It passes a gate that shares one ring with other groups, it does not look for contacts or metal on the ring, it does not handle deep nwell, and it counts a varactor as a pfet.
+The check asks for a closed ring of the right tap, and no more. It passes a gate that shares one ring with other groups, it does not look for contacts or metal on the ring, and it counts a varactor as a pfet. A layout with deep nwell is refused rather than judged, because the check does not know the rings of an isolated pwell.
