@@ -21,7 +21,7 @@ proc hbprim::diffpair_plan {device arguments} {
         error "hbprim: a pair unit needs an even finger count (tail at both ends), not $fingers"
     }
     count "dummies" $dummies 0
-    if {[llength $gates] != 2 || [llength $drains] != 2} {
+    if {![string is list $gates] || ![string is list $drains] || [llength $gates] != 2 || [llength $drains] != 2} {
         error "hbprim: a pair needs two gate nets and two drain nets, not gates '$gates' and drains '$drains'"
     }
     set names [concat $gates $drains [list $tail $body]]
@@ -58,7 +58,7 @@ proc hbprim::diffpair_plan {device arguments} {
     }
     lassign [dict get $sum A] na ax ay
     lassign [dict get $sum B] nb bx by
-    if {$na != $nb || $na == 0} {
+    if {$na != $nb} {
         error "hbprim: pair pattern '$pattern' must hold as many A units as B units"
     }
     if {$ax != $bx || $ay != $by} {

@@ -164,7 +164,7 @@ proc hbprim::net_check {net} {
 }
 
 proc hbprim::at_check {at} {
-    if {[llength $at] != 2 || ![string is double -strict [lindex $at 0]] || ![string is double -strict [lindex $at 1]]} {
+    if {![string is list $at] || [llength $at] != 2 || ![string is double -strict [lindex $at 0]] || ![string is double -strict [lindex $at 1]]} {
         error "hbprim: -at must be {x y}, not '$at'"
     }
     units [lindex $at 0]

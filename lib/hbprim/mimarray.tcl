@@ -28,13 +28,20 @@ proc hbprim::mimarray_plan {arguments} {
         error "hbprim: -map must be a list of rows of group names, not '$map'"
     }
     set rows [llength $map]
+    set r 0
+    foreach row $map {
+        if {![string is list $row]} {
+            error "hbprim: map row $r is not a list of group names, not '$row'"
+        }
+        incr r
+    }
     set columns [llength [lindex $map 0]]
     if {$columns == 0} {
         error "hbprim: the first row of the map is empty"
     }
     set r 0
     foreach row $map {
-        if {![string is list $row] || [llength $row] != $columns} {
+        if {[llength $row] != $columns} {
             error "hbprim: map row $r holds [llength $row] units where row 0 holds $columns, so the map is ragged"
         }
         foreach name $row {
@@ -67,7 +74,7 @@ proc hbprim::mimarray_plan {arguments} {
         error "hbprim: the groups in '$nets' must have nets of their own"
     }
     if {$dummy ne ""} {
-        if {[llength $dummy] != 1 || ![regexp {^[A-Za-z0-9_]+$} $dummy]} {
+        if {![regexp {^[A-Za-z0-9_]+$} $dummy]} {
             error "hbprim: -dummy must be one group name, not '$dummy'"
         }
         if {[dict exists $nets $dummy]} {

@@ -79,7 +79,7 @@ proc hbprim::mirror_plan {device arguments} {
             lappend nets OUT$k
         }
     }
-    if {[llength $nets] != [llength $ratio]} {
+    if {![string is list $nets] || [llength $nets] != [llength $ratio]} {
         error "hbprim: mirror needs one net for each ratio entry, got '$nets' for '$ratio'"
     }
     foreach net [concat $nets [list $source $body]] {

@@ -10,7 +10,7 @@ proc hbprim::transistor_plan {device arguments} {
 
     count "fingers" $fingers 1
     count "dummies" $dummies 0
-    if {[llength $nets] != 3} {
+    if {![string is list $nets] || [llength $nets] != 3} {
         error "hbprim: a transistor needs three nets {drain gate source}, not '$nets'"
     }
     lassign $nets drain gate source
