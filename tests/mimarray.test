@@ -125,6 +125,58 @@ test mimarray-2.8 {a negative W is refused} -body {
     plan -w -10 {*}$small
 } -returnCodes error -result {hbprim: W must be a positive number, not '-10'}
 
+test mimarray-2.9 {a unit W of 1,5 with a decimal comma is refused} -body {
+    plan -w 1,5 {*}$small
+} -returnCodes error -result {hbprim: W must be a positive number, not '1,5'}
+
+test mimarray-2.10 {a unit W of NaN is refused with the library's message} -body {
+    plan -w NaN {*}$small
+} -returnCodes error -result {hbprim: W must be a positive number, not 'NaN'}
+
+test mimarray-2.11 {a unit W of 1000000.005 um is over the 1e6 um bound} -body {
+    plan -w 1000000.005 {*}$small
+} -returnCodes error -result {hbprim: W must be a positive number, not '1000000.005'}
+
+test mimarray-2.12 {a unit L of 1,5 with a decimal comma is refused} -body {
+    plan -l 1,5 {*}$small
+} -returnCodes error -result {hbprim: L must be a positive number, not '1,5'}
+
+test mimarray-2.13 {a unit L of NaN is refused with the library's message} -body {
+    plan -l NaN {*}$small
+} -returnCodes error -result {hbprim: L must be a positive number, not 'NaN'}
+
+test mimarray-2.14 {a unit L of 0 is refused as not positive} -body {
+    plan -l 0 {*}$small
+} -returnCodes error -result {hbprim: L must be a positive number, not '0'}
+
+test mimarray-2.15 {a unit L of 1000000.005 um is over the 1e6 um bound} -body {
+    plan -l 1000000.005 {*}$small
+} -returnCodes error -result {hbprim: L must be a positive number, not '1000000.005'}
+
+test mimarray-2.16 {a unit of 1e6 um by 1e6 um is planned} -body {
+    plan -w 1000000 -l 1000000 {*}$small
+} -result accepted
+
+test mimarray-2.17 {a unit W 2e-9 um off the grid is refused} -body {
+    plan -w 10.000000002 {*}$small
+} -returnCodes error -result {hbprim: 10.000000002 um is off the 5 nm grid}
+
+test mimarray-2.18 {a unit W 5e-10 um off the grid is within the tolerance and accepted} -body {
+    plan -w 10.0000000005 {*}$small
+} -result accepted
+
+test mimarray-2.19 {a unit L 2e-9 um off the grid is refused} -body {
+    plan -l 10.000000002 {*}$small
+} -returnCodes error -result {hbprim: 10.000000002 um is off the 5 nm grid}
+
+test mimarray-2.20 {a unit L 5e-10 um off the grid is within the tolerance and accepted} -body {
+    plan -l 10.0000000005 {*}$small
+} -result accepted
+
+test mimarray-2.21 {a unit W of 0 is refused as not positive} -body {
+    plan -w 0 {*}$small
+} -returnCodes error -result {hbprim: W must be a positive number, not '0'}
+
 # map
 test mimarray-3.1 {a ragged map is refused} -body {
     plan -map {{A B A} {B A}} -nets {A TA B TB}
@@ -163,6 +215,42 @@ test mimarray-3.9 {a group on the bottom-plate net is refused} -body {
     plan -map {{A}} -nets {A BOT}
 } -returnCodes error -result {hbprim: group A has the bottom-plate net BOT as its top plate}
 
+test mimarray-3.10 {a map with an open brace is not a list and is refused} -body {
+    plan -map "\{A" -nets {A TA}
+} -returnCodes error -result "hbprim: -map must be a list of rows of group names, not '\{A'"
+
+test mimarray-3.11 {a map whose first row is empty is refused} -body {
+    plan -map {{} {A}} -nets {A TA}
+} -returnCodes error -result {hbprim: the first row of the map is empty}
+
+test mimarray-3.12 {a second row with an open brace is not a list and is refused} -body {
+    plan -map [list A "\{B"] -nets {A TA B TB}
+} -returnCodes error -result "hbprim: map row 1 is not a list of group names, not '\{B'"
+
+test mimarray-3.13 {a first row with an open brace is not a list and is refused} -body {
+    plan -map [list "\{A" B] -nets {A TA B TB}
+} -returnCodes error -result "hbprim: map row 0 is not a list of group names, not '\{A'"
+
+test mimarray-3.14 {a group name with a dash is refused} -body {
+    plan -map {{A-1}} -nets {A-1 TA}
+} -returnCodes error -result {hbprim: map row 0 holds 'A-1', which is not a group name}
+
+test mimarray-3.15 {a ragged map with the longer row second is refused} -body {
+    plan -map {{A} {B B B}} -nets {A TA B TB}
+} -returnCodes error -result {hbprim: map row 1 holds 3 units where row 0 holds 1, so the map is ragged}
+
+test mimarray-3.16 {a map of one column with A at the top is not common centroid} -body {
+    plan -map {{A} {B} {B} {B}} -nets {A TA B TB}
+} -returnCodes error -result {hbprim: group A is not common centroid, its centroid is at row 0 column 0 and the array centre at row 1.5 column 0}
+
+test mimarray-3.17 {a map of one column with A at the bottom is not common centroid} -body {
+    plan -map {{B} {B} {B} {A}} -nets {A TA B TB}
+} -returnCodes error -result {hbprim: group A is not common centroid, its centroid is at row 3 column 0 and the array centre at row 1.5 column 0}
+
+test mimarray-3.18 {the second group on the bottom-plate net is refused} -body {
+    plan -map {{A B A}} -nets {A TA B BOT}
+} -returnCodes error -result {hbprim: group B has the bottom-plate net BOT as its top plate}
+
 # dummy ring
 test mimarray-4.1 {a TB unit in the dummy ring is refused} -body {
     cell_plan -map [map_set $cell_map 0 2 B]
@@ -193,6 +281,30 @@ test mimarray-4.7 {a dummy ring needs at least 3 by 3 sites} -body {
     plan -map {{D A D}} -nets {A TA} -dummy D
 } -returnCodes error -result {hbprim: a dummy ring needs a map of at least 3 by 3, not 1 by 3}
 
+test mimarray-4.8 {a dummy name with a dash is refused} -body {
+    plan -map {{D D D} {D A D} {D D D}} -nets {A TA} -dummy D-1
+} -returnCodes error -result {hbprim: -dummy must be one group name, not 'D-1'}
+
+test mimarray-4.9 {a dummy with an open brace is refused} -body {
+    plan -map {{D D D} {D A D} {D D D}} -nets {A TA} -dummy "\{D"
+} -returnCodes error -result "hbprim: -dummy must be one group name, not '\{D'"
+
+test mimarray-4.10 {two dummy names are refused} -body {
+    plan -map {{D D D} {D A D} {D D D}} -nets {A TA} -dummy {D E}
+} -returnCodes error -result {hbprim: -dummy must be one group name, not 'D E'}
+
+test mimarray-4.11 {a dummy ring on a map of 3 rows by 2 columns is refused} -body {
+    plan -map {{D D} {D A} {D D}} -nets {A TA} -dummy D
+} -returnCodes error -result {hbprim: a dummy ring needs a map of at least 3 by 3, not 3 by 2}
+
+test mimarray-4.12 {a dummy ring on a map of 2 rows by 3 columns is refused} -body {
+    plan -map {{D D D} {D A D}} -nets {A TA} -dummy D
+} -returnCodes error -result {hbprim: a dummy ring needs a map of at least 3 by 3, not 2 by 3}
+
+test mimarray-4.13 {a dummy ring on a map of 3 by 3 is accepted} -body {
+    plan -map {{D D D} {D A D} {D D D}} -nets {A TA} -dummy D
+} -result accepted
+
 # options
 test mimarray-5.1 {an unknown option is refused} -body {
     plan -width 10 {*}$small
@@ -209,6 +321,38 @@ test mimarray-5.3 {-at must be two numbers} -body {
 test mimarray-5.4 {a net name with a space is refused} -body {
     plan -map {{A}} -nets {A {T A}}
 } -returnCodes error -result {hbprim: 'T A' is not a usable net name}
+
+test mimarray-5.5 {an option name without its dash is refused} -body {
+    plan xw 10 {*}$small
+} -returnCodes error -result {hbprim: unknown option xw, expected one of -w -l -map -nets -bottom -dummy -at}
+
+test mimarray-5.6 {a place of three numbers is refused} -body {
+    plan -at {0 0 0} {*}$small
+} -returnCodes error -result {hbprim: -at must be {x y}, not '0 0 0'}
+
+test mimarray-5.7 {a place with an x that is not a number is refused} -body {
+    plan -at {a 0} {*}$small
+} -returnCodes error -result {hbprim: -at must be {x y}, not 'a 0'}
+
+test mimarray-5.8 {a place with a y that is not a number is refused} -body {
+    plan -at {0 a} {*}$small
+} -returnCodes error -result {hbprim: -at must be {x y}, not '0 a'}
+
+test mimarray-5.9 {a place with an open brace is not a list and is refused} -body {
+    plan -at "\{0 0" {*}$small
+} -returnCodes error -result "hbprim: -at must be {x y}, not '\{0 0'"
+
+test mimarray-5.10 {a place with an x 2e-9 um off the grid is refused} -body {
+    plan -at {1.000000002 0} {*}$small
+} -returnCodes error -result {hbprim: 1.000000002 um is off the 5 nm grid}
+
+test mimarray-5.11 {a place with a y 2e-9 um off the grid is refused} -body {
+    plan -at {0 -1.000000002} {*}$small
+} -returnCodes error -result {hbprim: -1.000000002 um is off the 5 nm grid}
+
+test mimarray-5.12 {a place 5e-10 um off the grid in x and y is within the tolerance and accepted} -body {
+    plan -at {1.0000000005 -1.0000000005} {*}$small
+} -result accepted
 
 # wiring balance
 set lone {{D D D D D} {D B B B D} {D B A B D} {D B B B D} {D D D D D}}
@@ -251,6 +395,27 @@ test mimarray-8.1 {the test cell's bbox is the outline of its shapes and prints 
     list [dict get $drawn bbox] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
         [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]
 } -result {{0.0 0.0 84.9 77.0} 0.0 0.0 84.9 77.0}
+
+# nets
+test mimarray-9.1 {nets with an open brace are not a list and are refused} -body {
+    plan -map {{A}} -nets "\{A TA"
+} -returnCodes error -result "hbprim: -nets must be a dict of group name to top-plate net, not '\{A TA'"
+
+test mimarray-9.2 {nets of odd length are refused} -body {
+    plan -map {{A}} -nets {A TA B}
+} -returnCodes error -result {hbprim: -nets must be a dict of group name to top-plate net, not 'A TA B'}
+
+test mimarray-9.3 {empty nets are refused} -body {
+    plan -map {{A}} -nets {}
+} -returnCodes error -result {hbprim: -nets must be a dict of group name to top-plate net, not ''}
+
+test mimarray-9.4 {a group named twice in -nets is refused} -body {
+    plan -map {{A}} -nets {A TA A TB}
+} -returnCodes error -result {hbprim: -nets names a group twice in 'A TA A TB'}
+
+test mimarray-9.5 {a bottom-plate name with a dash is refused} -body {
+    plan -bottom B-OT {*}$small
+} -returnCodes error -result {hbprim: 'B-OT' is not a usable net name}
 
 # Magic: a refused array must leave no paint, and an accepted one must paint.
 set pdk_root /opt/pdk
