@@ -353,6 +353,88 @@ test drawing-6.9 {this interpreter still has no ::magic commands} -body {
     info commands ::magic::*
 } -result {}
 
+# internal grid and row checks
+test drawing-7.1 {a port label 2e-9 um off the grid is refused} -body {
+    lindex [draw {
+        list [catch {hbprim::port_label A m1 0 0 1 1.000000002} message] $message
+    }] 0
+} -result {1 {hbprim: 1.000000002 um is off the 5 nm grid}}
+
+test drawing-7.2 {a port label 5e-10 um off the grid is within the tolerance and labelled} -body {
+    lindex [draw {
+        hbprim::port_label A m1 0 0 1 1.0000000005
+        set ::box
+    }] 0
+} -result {0.0 0.0 1.0 1.0}
+
+test drawing-7.3 {an outline of shapes with one corner 2e-9 um off the grid is refused} -body {
+    hbprim::shapes_outline {{m1 0 0 1 1} {m2 2 2 3.000000002 4}}
+} -returnCodes error -result {hbprim: 3.000000002 um is off the 5 nm grid}
+
+test drawing-7.4 {an outline of two shapes is the same in either order} -body {
+    list [hbprim::shapes_outline {{m1 0 0 1 1} {m2 2 2 3 4}}] \
+        [hbprim::shapes_outline {{m2 2 2 3 4} {m1 0 0 1 1}}]
+} -result {{0.0 0.0 3.0 4.0} {0.0 0.0 3.0 4.0}}
+
+test drawing-7.5 {a pin 2e-9 um off the grid is refused} -body {
+    set pins {}
+    hbprim::pin_add pins A m1 0 0 1 1.000000002
+} -returnCodes error -result {hbprim: 1.000000002 um is off the 5 nm grid}
+
+test drawing-7.6 {a pin 5e-10 um off the grid is within the tolerance and kept on the grid} -body {
+    set pins {}
+    hbprim::pin_add pins A m1 0 0 1 1.0000000005
+} -result {A {{m1 0.0 0.0 1.0 1.0}}}
+
+test drawing-7.7 {a row of two fingers with two source/drain nets is refused} -body {
+    lindex [draw {
+        list [catch {hbprim::mos_row nfet_g5v0d10v5 0 0 2 1 {{A t} {A t}} {S D}} message] $message
+    }] 0
+} -result {1 {hbprim: a row of 2 fingers needs 3 source/drain nets}}
+
+test drawing-7.8 {a row of two fingers with four source/drain nets is refused} -body {
+    lindex [draw {
+        list [catch {hbprim::mos_row nfet_g5v0d10v5 0 0 2 1 {{A t} {A t}} {S D S D}} message] $message
+    }] 0
+} -result {1 {hbprim: a row of 2 fingers needs 3 source/drain nets}}
+
+test drawing-7.9 {a row of two fingers with three source/drain nets is drawn} -body {
+    dict get [lindex [draw {hbprim::mos_row nfet_g5v0d10v5 0 0 2 1 {{A t} {A t}} {S D S}}] 0] diff
+} -result {0 0 2.87 2}
+
+test drawing-7.10 {a gate side other than t or b is refused} -body {
+    hbprim::row_check {{A t} {A x}}
+} -returnCodes error -result {hbprim: gate side must be t or b, not 'x'}
+
+test drawing-7.11 {gates of two nets side by side on one side are refused} -body {
+    hbprim::row_check {{A t} {B t}}
+} -returnCodes error -result {hbprim: the gate bar of B on side t would run into the gate of A}
+
+test drawing-7.12 {the same two gates in the other order are refused} -body {
+    hbprim::row_check {{B t} {A t}}
+} -returnCodes error -result {hbprim: the gate bar of A on side t would run into the gate of B}
+
+test drawing-7.13 {dummies of one net side by side in two groups are refused} -body {
+    hbprim::row_check {{S b left} {S b right}}
+} -returnCodes error -result {hbprim: the gate bar of S on side b would run into the gate of S}
+
+test drawing-7.14 {gates of two nets one finger apart on one side are accepted} -body {
+    hbprim::row_check {{A t} {C b} {B t}}
+} -result {}
+
+test drawing-7.15 {a box painted 2e-9 um off the grid is refused} -body {
+    lindex [draw {
+        list [catch {hbprim::outline {hbprim::rect m1 0 0 1.000000002 1}} message] $message
+    }] 0
+} -result {1 {hbprim: 1.000000002 um is off the 5 nm grid}}
+
+test drawing-7.16 {a box painted 5e-10 um off the grid is within the tolerance and painted on the grid} -body {
+    lindex [draw {
+        hbprim::rect m1 0 0 1.0000000005 1
+        set ::painted
+    }] 0
+} -result {{m1 0.0 0.0 1.0 1.0}}
+
 # A skipped test counts as a failure, as in tests/all.tcl.
 set failed [expr {$tcltest::numTests(Failed) + $tcltest::numTests(Skipped)}]
 cleanupTests
