@@ -99,7 +99,7 @@ The mirror's L of 6 um is chosen for matching (see the hand checks below). At 10
 
 ## Sign-off results
 
-These figures come from `make clean` followed by `make signoff` on commit e47b426 with nothing uncommitted, which ended in SIGNOFF PASS. The mirror is extracted with wire resistance (`parasitics = "rc"`), the others with capacitance only.
+These figures come from `.ci/run` (which calls `make signoff`) on a fresh clone of commit 704f87f with an empty HOME, which ended in SIGNOFF PASS. The mirror and mim figures are the same as those of the run on commit e47b426 that set the mirror's size. The mirror is extracted with wire resistance (`parasitics = "rc"`), the others with capacitance only.
 
 | Row | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
@@ -113,7 +113,7 @@ The two stretch rows are read from 40 fixed-seed Monte Carlo samples at tt on th
 | pair_offset_3sigma (mV) | -0.15 | 1.26 | -3.94 | 3.64 | -6 to 6 |
 | mirror_match_3sigma (%) | -0.077 | 0.645 | -2.01 | 1.86 | -3 to 3 |
 
-Extracted wiring is 36.0 fF and 355 resistors on the mirror, 189.5 fF on the pair, 231.7 fF on the array and 18.5 fF on the ring cell. The guard-ring check found 12, 20 and 8 gates in the mirror, pair and ring cells, all guarded, and no MOS in the array. With the planted fault guard_removed, it reported all 12 gates of the mirror as unguarded.
+Extracted wiring is 36.0 fF and 355 resistors on the mirror, 189.5 fF on the pair, 231.7 fF on the array, 18.5 fF on the ring cell and 22.3 fF on the PMOS mirror. The guard-ring check found 12, 20, 8 and 8 gates in the mirror, pair, ring and PMOS mirror cells, all guarded, and no MOS in the array. hb_prim_pmirror has no bench. Sign-off holds it in DRC and LVS, where its extracted devices have NX as their source and VDD as their body. With the planted fault guard_removed, it reported all 12 gates of the mirror as unguarded.
 
 ## Hand checks
 
