@@ -306,25 +306,17 @@ def main(folder):
     case.write()
 
     # report order, each case drawn against it
-    case = Case(folder, "order_x")
-    bare(case, "nfet", "nfet_a", 8.0, 2.0)
-    bare(case, "pfet", "pfet_a", 2.0, 2.0)
-    case.write()
-
-    case = Case(folder, "order_x_before_y")
-    bare(case, "nfet", "nfet_a", 6.0, 2.0)
-    bare(case, "nfet", "nfet_b", 2.0, 8.0)
-    case.write()
-
-    case = Case(folder, "order_y_nfet_low")
-    bare(case, "pfet", "pfet_a", 2.0, 8.0)
-    bare(case, "nfet", "nfet_a", 2.0, 2.0)
-    case.write()
-
-    case = Case(folder, "order_y_pfet_low")
-    bare(case, "nfet", "nfet_a", 2.0, 8.0)
-    bare(case, "pfet", "pfet_a", 2.0, 2.0)
-    case.write()
+    orders = {
+        "order_x": [("nfet", "nfet_a", 8.0, 2.0), ("pfet", "pfet_a", 2.0, 2.0)],
+        "order_x_before_y": [("nfet", "nfet_a", 6.0, 2.0), ("nfet", "nfet_b", 2.0, 8.0)],
+        "order_y_nfet_low": [("pfet", "pfet_a", 2.0, 8.0), ("nfet", "nfet_a", 2.0, 2.0)],
+        "order_y_pfet_low": [("nfet", "nfet_a", 2.0, 8.0), ("pfet", "pfet_a", 2.0, 2.0)],
+    }
+    for name, devices in orders.items():
+        case = Case(folder, name)
+        for kind, cell, x, y in devices:
+            bare(case, kind, cell, x, y)
+        case.write()
 
     # deep nwell under a guarded nfet, and away from it
     case = Case(folder, "dnw_under")
