@@ -210,8 +210,8 @@ proc hbprim::check_size {name width length} {
 }
 
 # Options of a MOS primitive with the checks they all share, merged over the rules and the
-# device's entries. The defaults hold body, ring and at among their own options, and the
-# body defaults to the rail of the device's type.
+# device's entries. The defaults hold body, ring and at among their own options. The plan's
+# rail is the supply of the device's type (VSS or VDD), which the body defaults to.
 proc hbprim::mos_options {device defaults arguments} {
     variable rules
     set info [device $device]
@@ -223,8 +223,9 @@ proc hbprim::mos_options {device defaults arguments} {
     if {[dict get $plan ring] ni {0 1}} {
         error "hbprim: ring must be 0 or 1, not '[dict get $plan ring]'"
     }
+    dict set plan rail [expr {[dict get $info polarity] eq "n" ? "VSS" : "VDD"}]
     if {[dict get $plan body] eq ""} {
-        dict set plan body [expr {[dict get $info polarity] eq "n" ? "VSS" : "VDD"}]
+        dict set plan body [dict get $plan rail]
     }
     at_check [dict get $plan at]
     return $plan

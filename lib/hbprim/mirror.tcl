@@ -54,7 +54,7 @@ proc hbprim::mirror_plan {device arguments} {
     set defaults {w 2 l 1 fingers 2 ratio {1 4} dummies 1 nets {} source {} body {} ring 1
         pattern {} at {0 0}}
     set plan [mos_options $device $defaults $arguments]
-    foreach key {fingers ratio dummies nets source body pattern polarity} {
+    foreach key {fingers ratio dummies nets source body pattern} {
         set $key [dict get $plan $key]
     }
 
@@ -71,7 +71,7 @@ proc hbprim::mirror_plan {device arguments} {
     }
     count "dummies" $dummies 0
     if {$source eq ""} {
-        set source [expr {$polarity eq "n" ? "VSS" : "VDD"}]
+        set source [dict get $plan rail]
     }
     if {$nets eq ""} {
         set nets [list IN OUT]
