@@ -43,24 +43,28 @@ C {devices/code_shown.sym} -480 200 0 0 {name=measure only_toplevel=false value=
 set num_threads=1
 dc vsupply 3.0 3.6 0.05
 
-* 3.3 V point found by its voltage
-* The sweep's points carry rounding, so 3.3 V is matched within 1 uV.
-let supply = v(vdd)
-let sink = i(viout)
-let point = vector(length(supply))
-let nominal_index = vecmax((abs(supply - 3.3) lt 1u) * (point + 1)) - 1
-
-if nominal_index lt 0
-  echo no deviation printed because the sweep has no 3.3 V point
+* every node within the rails and IOUT near the reference's operating current, at every point
+set filetype=ascii
+write operating_point.raw all
+shell tclsh $ROOT/check/operating_point.tcl operating_point.raw hb_iref
+if $shellstatus ne 0
+  echo no deviation printed because the operating point is refused
 else
-  let nominal = sink[nominal_index]
-  if nominal gt 0
+  * 3.3 V point found by its voltage
+  * The sweep's points carry rounding, so 3.3 V is matched within 1 uV.
+  let supply = v(vdd)
+  let sink = i(viout)
+  let point = vector(length(supply))
+  let nominal_index = vecmax((abs(supply - 3.3) lt 1u) * (point + 1)) - 1
+
+  if nominal_index lt 0
+    echo no deviation printed because the sweep has no 3.3 V point
+  else
+    let nominal = sink[nominal_index]
     let dev_high_pct = (vecmax(sink) / nominal - 1) * 100
     let dev_low_pct = (vecmin(sink) / nominal - 1) * 100
     print dev_high_pct
     print dev_low_pct
-  else
-    echo no deviation printed because the IOUT current at 3.3 V is not positive
   end
 end
 .endc

@@ -43,77 +43,103 @@ C {devices/capa.sym} 360 0 0 0 {name=Cload m=1 value=\{cload\} footprint=1206 de
 C {devices/lab_pin.sym} 360 -50 1 1 {name=p20 sig_type=std_logic lab=OUT}
 C {devices/gnd.sym} 360 50 0 0 {name=l21 lab=GND}
 C {devices/code_shown.sym} -480 200 0 0 {name=measure only_toplevel=false value=".param cload=100p
-* Gmin stepping is left out, because at some corners the model of the xhigh_po resistor on V1
-* overflows during it, and ngspice reports that as an error. Source stepping takes its place.
+* Newton starts the op with the bias lines where a power-up leaves them. Gmin stepping is left
+* out, because the xhigh_po model on V1 overflows during it. Source stepping, which follows when
+* Newton fails, can land on kilovolts across the reference's resistor string without these lines,
+* a solution that the model's voltage coefficient allows.
+.param vbn_start=0 vbp_start=0
+.nodeset v(x1.vbn)=\{vbn_start\} v(x1.vbp)=\{vbp_start\}
 .option gminsteps=0
 .control
 set num_threads=1
 
-* voltage injection, current injection, then the closed loop from INP
-ac dec 100 1m 1g
-alter @vprobe[acmag] = 0
-alter @iprobe[acmag] = 1
-ac dec 100 1m 1g
-alter @iprobe[acmag] = 0
-alter @vin[acmag] = 1
-ac dec 100 1m 1g
+* power-up from zero, every node at 0 V and the supply stepped to its full value
+tran 1u 200u 0 1u uic
+let last = length(time) - 1
+let vbn_end = v(x1.vbn)[last]
+let vbp_end = v(x1.vbp)[last]
+set vbn_value = \"$&vbn_end\"
+set vbp_value = \"$&vbp_end\"
+alterparam vbn_start = $vbn_value
+alterparam vbp_start = $vbp_value
+reset
 
-* Tian's loop gain from the two injections
-* ia and ib are the currents into the OUT side and the INN side of the probe in the second
-* run. The products are kept over one denominator because ib is exactly 0 into an ideal input.
-let va = ac1.v(out)
-let vb = ac1.v(inn)
-let ia = 1 + ac2.i(vprobe)
-let ib = -ac2.i(vprobe)
-let loop = -(va * ia + vb * ib) / (vb * ia - va * ib + 2 * vb * ib)
-let loop_db = db(loop)
-let phase = cph(loop) * 180 / pi
-let hertz = real(frequency)
-let points = length(hertz)
-let point = vector(points)
-let gain_db = loop_db[0]
-print gain_db
+* operating point of the closed follower
+op
 
-* dominant pole, where the loop gain first falls 3 dB below its low-frequency value
-let low = loop_db lt (gain_db - 3)
-if vecmax(low) gt 0.5
-  let drop = points - 1 - vecmax(low[1, points - 1] * (points - 1 - point[1, points - 1]))
-  let share = (loop_db[drop - 1] - gain_db + 3) / (loop_db[drop - 1] - loop_db[drop])
-  let pole_hz = hertz[drop - 1] * (hertz[drop] / hertz[drop - 1]) ^ share
-  print pole_hz
-end
-
-* 0 dB crossings, counted both ways
-let above = loop_db ge 0
-let change = abs(above[1, points - 1] - above[0, points - 2])
-let crossings = mean(change) * (points - 1)
-if gain_db le 0
-  echo no crossing printed because the loop gain is not above 0 dB at the lowest frequency
+* every node within the rails and the reference at its operating current
+set filetype=ascii
+write operating_point.raw all
+shell tclsh $ROOT/check/operating_point.tcl operating_point.raw hb_nmccb
+if $shellstatus ne 0
+  echo no loop figure printed because the operating point is refused
 else
-  if crossings lt 0.5
-    echo no crossing printed because the loop gain stays above 0 dB to the end of the sweep
+  * voltage injection, current injection, then the closed loop from INP
+  ac dec 100 1m 1g
+  alter @vprobe[acmag] = 0
+  alter @iprobe[acmag] = 1
+  ac dec 100 1m 1g
+  alter @iprobe[acmag] = 0
+  alter @vin[acmag] = 1
+  ac dec 100 1m 1g
+
+  * Tian's loop gain from the two injections
+  * ia and ib are the currents into the OUT side and the INN side of the probe in the second
+  * run. The products are kept over one denominator because ib is exactly 0 into an ideal input.
+  let va = ac1.v(out)
+  let vb = ac1.v(inn)
+  let ia = 1 + ac2.i(vprobe)
+  let ib = -ac2.i(vprobe)
+  let loop = -(va * ia + vb * ib) / (vb * ia - va * ib + 2 * vb * ib)
+  let loop_db = db(loop)
+  let phase = cph(loop) * 180 / pi
+  let hertz = real(frequency)
+  let points = length(hertz)
+  let point = vector(points)
+  let gain_db = loop_db[0]
+  print gain_db
+
+  * dominant pole, where the loop gain first falls 3 dB below its low-frequency value
+  let low = loop_db lt (gain_db - 3)
+  if vecmax(low) gt 0.5
+    let drop = points - 1 - vecmax(low[1, points - 1] * (points - 1 - point[1, points - 1]))
+    let share = (loop_db[drop - 1] - gain_db + 3) / (loop_db[drop - 1] - loop_db[drop])
+    let pole_hz = hertz[drop - 1] * (hertz[drop] / hertz[drop - 1]) ^ share
+    print pole_hz
+  end
+
+  * 0 dB crossings, counted both ways
+  let above = loop_db ge 0
+  let change = abs(above[1, points - 1] - above[0, points - 2])
+  let crossings = mean(change) * (points - 1)
+  if gain_db le 0
+    echo no crossing printed because the loop gain is not above 0 dB at the lowest frequency
   else
-    * first crossing, interpolated in dB against log frequency
-    let first = points - 1 - vecmax(change * (points - 1 - point[0, points - 2]))
-    let share = loop_db[first] / (loop_db[first] - loop_db[first + 1])
-    let gbw_mhz = hertz[first] * (hertz[first + 1] / hertz[first]) ^ share / 1e6
-    print gbw_mhz
-    if crossings gt 1.5
-      echo no phase margin printed because the loop gain crosses 0 dB more than once
+    if crossings lt 0.5
+      echo no crossing printed because the loop gain stays above 0 dB to the end of the sweep
     else
-      if real(loop[0]) le 0
-        echo no phase margin printed because the loop gain is not positive at the lowest frequency
+      * first crossing, interpolated in dB against log frequency
+      let first = points - 1 - vecmax(change * (points - 1 - point[0, points - 2]))
+      let share = loop_db[first] / (loop_db[first] - loop_db[first + 1])
+      let gbw_mhz = hertz[first] * (hertz[first + 1] / hertz[first]) ^ share / 1e6
+      print gbw_mhz
+      if crossings gt 1.5
+        echo no phase margin printed because the loop gain crosses 0 dB more than once
       else
-        let pm_deg = 180 + phase[first] + (phase[first + 1] - phase[first]) * share
-        print pm_deg
+        if real(loop[0]) le 0
+          echo no phase margin printed because the loop gain is not positive at the lowest frequency
+        else
+          let pm_deg = 180 + phase[first] + (phase[first + 1] - phase[first]) * share
+          print pm_deg
+        end
       end
     end
   end
-end
 
-* closed-loop peak above the low-frequency value
-let closed_db = db(v(out) / v(inp))
-let peaking_db = vecmax(closed_db) - closed_db[0]
-print peaking_db
+  * closed-loop peak above the low-frequency value
+  let closed_db = db(v(out) / v(inp))
+  let peaking_db = vecmax(closed_db) - closed_db[0]
+  print peaking_db
+end
 .endc
 "}

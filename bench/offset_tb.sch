@@ -32,13 +32,38 @@ C {devices/capa.sym} 120 0 0 0 {name=Cload m=1 value=\{cload\} footprint=1206 de
 C {devices/lab_pin.sym} 120 -50 1 1 {name=p14 sig_type=std_logic lab=OUT}
 C {devices/gnd.sym} 120 50 0 0 {name=l15 lab=GND}
 C {devices/code_shown.sym} -480 200 0 0 {name=measure only_toplevel=false value=".param cload=100p
-* Gmin stepping is left out, because in some mismatch samples the model of the xhigh_po resistor
-* on V1 overflows during it, and ngspice reports that as an error. Source stepping takes its place.
+* Newton starts the op with the bias lines where a power-up leaves them. Gmin stepping is left
+* out, because the xhigh_po model on V1 overflows during it. Source stepping, which follows when
+* Newton fails, can land on kilovolts across the reference's resistor string without these lines,
+* a solution that the model's voltage coefficient allows.
+.param vbn_start=0 vbp_start=0
+.nodeset v(x1.vbn)=\{vbn_start\} v(x1.vbp)=\{vbp_start\}
 .option gminsteps=0
 .control
 set num_threads=1
+
+* power-up from zero, every node at 0 V and the supply stepped to its full value
+tran 1u 200u 0 1u uic
+let last = length(time) - 1
+let vbn_end = v(x1.vbn)[last]
+let vbp_end = v(x1.vbp)[last]
+set vbn_value = \"$&vbn_end\"
+set vbp_value = \"$&vbp_end\"
+alterparam vbn_start = $vbn_value
+alterparam vbp_start = $vbp_value
+reset
+
 op
-let vos_mv = (v(out) - v(inp)) * 1000
-print vos_mv
+
+* every node within the rails and the reference at its operating current
+set filetype=ascii
+write operating_point.raw all
+shell tclsh $ROOT/check/operating_point.tcl operating_point.raw hb_nmccb
+if $shellstatus ne 0
+  echo no offset printed because the operating point is refused
+else
+  let vos_mv = (v(out) - v(inp)) * 1000
+  print vos_mv
+end
 .endc
 "}

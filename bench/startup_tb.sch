@@ -62,44 +62,52 @@ let full = v(vdd)
 set operating_current = \\"$&operating\\"
 set full_supply = \\"$&full\\"
 
-* power-up from zero
-tran 0.1u $&stop_time 0 0.1u
-let operating = $operating_current
-let level = 0.9 * $full_supply
-let sink = i(viout)
-let supply = v(vdd)
-let points = length(time)
-let point = vector(points)
-let iout_ua = sink[points - 1] * 1e6
-print iout_ua
-
-* first sample at 90 % of the supply, and last sample outside the band
-let reached = points - vecmax((supply ge level) * (points - point))
-let excess = abs(sink - operating) - 0.05 * operating
-let last_out = vecmax((excess gt 0) * (point + 1)) - 1
-
-if operating le 0
-  echo no settling time printed because the operating current is not positive
+* every node within the rails
+set filetype=ascii
+write operating_point.raw all
+shell tclsh $ROOT/check/operating_point.tcl operating_point.raw
+if $shellstatus ne 0
+  echo no start-up figure printed because the operating point is refused
 else
-  if reached ge points
-    echo no settling time printed because the supply never reaches 90 %
+  * power-up from zero
+  tran 0.1u $&stop_time 0 0.1u
+  let operating = $operating_current
+  let level = 0.9 * $full_supply
+  let sink = i(viout)
+  let supply = v(vdd)
+  let points = length(time)
+  let point = vector(points)
+  let iout_ua = sink[points - 1] * 1e6
+  print iout_ua
+
+  * first sample at 90 % of the supply, and last sample outside the band
+  let reached = points - vecmax((supply ge level) * (points - point))
+  let excess = abs(sink - operating) - 0.05 * operating
+  let last_out = vecmax((excess gt 0) * (point + 1)) - 1
+
+  if operating le 0
+    echo no settling time printed because the operating current is not positive
   else
-    if last_out ge points - 1
-      echo no settling time printed because the IOUT current ends outside the band
+    if reached ge points
+      echo no settling time printed because the supply never reaches 90 %
     else
-      let t90 = time[0]
-      if reached gt 0
-        let t90 = time[reached - 1] + (time[reached] - time[reached - 1]) * (level - supply[reached - 1]) / (supply[reached] - supply[reached - 1])
+      if last_out ge points - 1
+        echo no settling time printed because the IOUT current ends outside the band
+      else
+        let t90 = time[0]
+        if reached gt 0
+          let t90 = time[reached - 1] + (time[reached] - time[reached - 1]) * (level - supply[reached - 1]) / (supply[reached] - supply[reached - 1])
+        end
+        let entry = time[0]
+        if last_out ge 0
+          let entry = time[last_out] + (time[last_out + 1] - time[last_out]) * excess[last_out] / (excess[last_out] - excess[last_out + 1])
+        end
+        let settle_us = 0
+        if entry gt t90
+          let settle_us = (entry - t90) * 1e6
+        end
+        print settle_us
       end
-      let entry = time[0]
-      if last_out ge 0
-        let entry = time[last_out] + (time[last_out + 1] - time[last_out]) * excess[last_out] / (excess[last_out] - excess[last_out + 1])
-      end
-      let settle_us = 0
-      if entry gt t90
-        let settle_us = (entry - t90) * 1e6
-      end
-      print settle_us
     end
   end
 end

@@ -33,83 +33,107 @@ C {devices/capa.sym} 120 0 0 0 {name=Cload m=1 value=\{cload\} footprint=1206 de
 C {devices/lab_pin.sym} 120 -50 1 1 {name=p14 sig_type=std_logic lab=OUT}
 C {devices/gnd.sym} 120 50 0 0 {name=l15 lab=GND}
 C {devices/code_shown.sym} -480 200 0 0 {name=measure only_toplevel=false value=".param cload=100p
-* Gmin stepping is left out, because at some corners the model of the xhigh_po resistor on V1
-* overflows during it, and ngspice reports that as an error. Source stepping takes its place.
+* Newton starts the op with the bias lines where a power-up leaves them. Gmin stepping is left
+* out, because the xhigh_po model on V1 overflows during it. Source stepping, which follows when
+* Newton fails, can land on kilovolts across the reference's resistor string without these lines,
+* a solution that the model's voltage coefficient allows.
+.param vbn_start=0 vbp_start=0
+.nodeset v(x1.vbn)=\{vbn_start\} v(x1.vbp)=\{vbp_start\}
 .option gminsteps=0
 .csparam level = \{vdd/2\}
 .control
 set num_threads=1
 
+* power-up from zero, every node at 0 V and the supply stepped to its full value
+tran 1u 200u 0 1u uic
+let last = length(time) - 1
+let vbn_end = v(x1.vbn)[last]
+let vbp_end = v(x1.vbp)[last]
+set vbn_value = \"$&vbn_end\"
+set vbp_value = \"$&vbp_end\"
+alterparam vbn_start = $vbn_value
+alterparam vbp_start = $vbp_value
+reset
+
 * final value of the 10 mV step, from the operating points on either side of it
 op
 let low = v(out)
 set low_output = \"$&low\"
-alter @vin[dc] = $&level + 10m
-op
-let high = v(out)
-set high_output = \"$&high\"
-alter @vin[dc] = $&level
 
-tran 10n 101u 0 10n
-let output = v(out)
-let input = v(inp)
-let points = length(time)
-let point = vector(points)
-
-* 10 mV step at 1 us, judged up to 41 us
-let step = 10m
-let dc_step = $high_output - $low_output
-if abs(dc_step / step - 1) gt 0.5
-  echo no step figures printed because the DC step of the output is not within half of the 10 mV input step
+* every node within the rails and the reference at its operating current
+set filetype=ascii
+write operating_point.raw all
+shell tclsh $ROOT/check/operating_point.tcl operating_point.raw hb_nmccb
+if $shellstatus ne 0
+  echo no step figure printed because the operating point is refused
 else
-  let start = vecmax((time le 1u) * (point + 1)) - 1
-  let stop = vecmax((time le 41u) * (point + 1)) - 1
-  let window = (time ge 1u) * (time le 41u)
-  let final = output[start] + dc_step
-  let peak = vecmax(window * output + (1 - window) * output[start])
-  let overshoot_pct = 0
-  if peak gt final
-    let overshoot_pct = (peak - final) / step * 100
-  end
-  print overshoot_pct
+  alter @vin[dc] = $&level + 10m
+  op
+  let high = v(out)
+  set high_output = \"$&high\"
+  alter @vin[dc] = $&level
 
-  * last sample outside the band of 1 % of the step
-  let excess = abs(output - final) - 0.01 * step
-  let last_out = vecmax((excess gt 0) * window * (point + 1)) - 1
-  if last_out ge stop
-    echo no settling time printed because the output ends the 10 mV step outside its band
-  else
-    let entry = time[last_out] + (time[last_out + 1] - time[last_out]) * excess[last_out] / (excess[last_out] - excess[last_out + 1])
-    let settle_us = (entry - 1u) * 1e6
-    print settle_us
-  end
-end
+  tran 10n 101u 0 10n
+  let output = v(out)
+  let input = v(inp)
+  let points = length(time)
+  let point = vector(points)
 
-* 1 V edges at 61 us and 81 us, each timed from 20 % to 80 % of its swing
-let edges = vector(2)
-let edges[0] = 61u
-let edges[1] = 81u
-let ends = vector(2)
-let ends[0] = 81u
-let ends[1] = 101u
-let edge = 0
-while edge lt 2
-  let first = vecmax((time le edges[edge]) * (point + 1)) - 1
-  let last = vecmax((time le ends[edge]) * (point + 1)) - 1
-  let swing = output[last] - output[first]
-  if abs(output[last] - input[last]) gt 10m
-    echo no slew rate printed for an edge that the output ends more than 10 mV from its input
+  * 10 mV step at 1 us, judged up to 41 us
+  let step = 10m
+  let dc_step = $high_output - $low_output
+  if abs(dc_step / step - 1) gt 0.5
+    echo no step figures printed because the DC step of the output is not within half of the 10 mV input step
   else
-    let progress = (output - output[first]) / swing
-    let inside = (time ge edges[edge]) * (time le ends[edge])
-    let low_index = points - vecmax(inside * (progress ge 0.2) * (points - point))
-    let high_index = points - vecmax(inside * (progress ge 0.8) * (points - point))
-    let t20 = time[low_index - 1] + (time[low_index] - time[low_index - 1]) * (0.2 - progress[low_index - 1]) / (progress[low_index] - progress[low_index - 1])
-    let t80 = time[high_index - 1] + (time[high_index] - time[high_index - 1]) * (0.8 - progress[high_index - 1]) / (progress[high_index] - progress[high_index - 1])
-    let slew_vus = 0.6 * abs(swing) / (t80 - t20) / 1e6
-    print slew_vus
+    let start = vecmax((time le 1u) * (point + 1)) - 1
+    let stop = vecmax((time le 41u) * (point + 1)) - 1
+    let window = (time ge 1u) * (time le 41u)
+    let final = output[start] + dc_step
+    let peak = vecmax(window * output + (1 - window) * output[start])
+    let overshoot_pct = 0
+    if peak gt final
+      let overshoot_pct = (peak - final) / step * 100
+    end
+    print overshoot_pct
+
+    * last sample outside the band of 1 % of the step
+    let excess = abs(output - final) - 0.01 * step
+    let last_out = vecmax((excess gt 0) * window * (point + 1)) - 1
+    if last_out ge stop
+      echo no settling time printed because the output ends the 10 mV step outside its band
+    else
+      let entry = time[last_out] + (time[last_out + 1] - time[last_out]) * excess[last_out] / (excess[last_out] - excess[last_out + 1])
+      let settle_us = (entry - 1u) * 1e6
+      print settle_us
+    end
   end
-  let edge = edge + 1
+
+  * 1 V edges at 61 us and 81 us, each timed from 20 % to 80 % of its swing
+  let edges = vector(2)
+  let edges[0] = 61u
+  let edges[1] = 81u
+  let ends = vector(2)
+  let ends[0] = 81u
+  let ends[1] = 101u
+  let edge = 0
+  while edge lt 2
+    let first = vecmax((time le edges[edge]) * (point + 1)) - 1
+    let last = vecmax((time le ends[edge]) * (point + 1)) - 1
+    let swing = output[last] - output[first]
+    if abs(output[last] - input[last]) gt 10m
+      echo no slew rate printed for an edge that the output ends more than 10 mV from its input
+    else
+      let progress = (output - output[first]) / swing
+      let inside = (time ge edges[edge]) * (time le ends[edge])
+      let low_index = points - vecmax(inside * (progress ge 0.2) * (points - point))
+      let high_index = points - vecmax(inside * (progress ge 0.8) * (points - point))
+      let t20 = time[low_index - 1] + (time[low_index] - time[low_index - 1]) * (0.2 - progress[low_index - 1]) / (progress[low_index] - progress[low_index - 1])
+      let t80 = time[high_index - 1] + (time[high_index] - time[high_index - 1]) * (0.8 - progress[high_index - 1]) / (progress[high_index] - progress[high_index - 1])
+      let slew_vus = 0.6 * abs(swing) / (t80 - t20) / 1e6
+      print slew_vus
+    end
+    let edge = edge + 1
+  end
 end
 .endc
 "}

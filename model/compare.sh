@@ -26,8 +26,8 @@ header() {
     echo ".include $netlist"
 }
 
-# loop bench, its title line replaced
-{ header; echo ".param cload=100p"; sed 1d build/bench/loop_tb.spice; } > "$work/loop.spice"
+# loop bench, its title line replaced and $ROOT given as signoff gives it
+{ header; echo ".param cload=100p"; sed -e 1d -e "s|\$ROOT\b|$root|g" build/bench/loop_tb.spice; } > "$work/loop.spice"
 
 # .pz of the follower, poles and zeros in runs of their own
 for kind in pol zer; do

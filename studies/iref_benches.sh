@@ -36,7 +36,7 @@ deck() {
         echo "* hb_iref $bench bench at $name"
         corner_header $process $res $cap $temp $vdd
         scale_resistors $factor < "$netlist"
-        sed -e '1d' -e '/^\.subckt hb_iref /,/^\.ends/d' -e '/^\.end$/d' build/bench/${bench}_tb.spice
+        sed -e '1d' -e '/^\.subckt hb_iref /,/^\.ends/d' -e '/^\.end$/d' -e "s|\$ROOT\b|$PWD|g" build/bench/${bench}_tb.spice
         [ -z "$parameters" ] || echo ".param $parameters"
         echo ".param vdd=$vdd"
         echo ".end"

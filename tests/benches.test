@@ -50,11 +50,13 @@ proc deck {bench} {
     file join $::work ${bench}_tb.spice
 }
 
-# The deck's own .end is moved below the stand-in, and vdd and the bench's parameters are
-# given as signoff gives them.
+# The deck's own .end is moved below the stand-in, and vdd, the bench's parameters and $ROOT
+# are given as signoff gives them. ngspice runs in the work folder, where the decks write their
+# operating point.
 proc simulate {bench standin {parameters {}}} {
     set text [read_file [deck $bench]]
     regsub {\n\.end\s*$} $text \n text
+    regsub -all {\$ROOT\y} $text $::root text
     foreach {name value} [list vdd 3.3 {*}$parameters] {
         append text ".param $name=$value\n"
     }
@@ -65,7 +67,11 @@ proc simulate {bench standin {parameters {}}} {
     set name [expr {$standin eq "" ? "no_cell" : [file rootname $standin]}]
     set path [file join $::work [join [list $bench $name {*}$parameters] .].spice]
     write_file $path $text
-    lrange [run ngspice -b -n $path] 1 end
+    set here [pwd]
+    cd $::work
+    set lines [lrange [run ngspice -b -n $path] 1 end]
+    cd $here
+    return $lines
 }
 
 proc figures {lines name} {
@@ -290,11 +296,11 @@ test benches-6.6 {a sweep with no 3.3 V point prints no deviation} -body {
         [llength [lsearch -all $lines "*sweep has no 3.3 V point*"]]
 } -result {{} {} 1}
 
-test benches-6.7 {a sink that is zero at 3.3 V and 0.5 uA elsewhere prints no deviation} -body {
+test benches-6.7 {a sink that is zero at 3.3 V and 0.5 uA elsewhere is refused and prints no deviation} -body {
     set lines [simulate iref iref_zero_at_nominal.spice]
     list [figures $lines dev_high_pct] [figures $lines dev_low_pct] \
-        [llength [lsearch -all $lines "*at 3.3 V is not positive*"]]
-} -result {{} {} 1}
+        [said $lines "refused at point 6 (3.3 V): the IOUT current is 0 uA"] [said $lines "operating point is refused"]
+} -result {{} {} 1 1}
 
 test benches-6.8 {a stand-in that shorts IOUT fails the sweep and prints no deviation} -body {
     set lines [simulate iref iref_shorted.spice]
@@ -401,8 +407,9 @@ test benches-8.6 {the powerup deck ramps the supply from zero with no initial co
 } -result {1 0 0}
 
 test benches-8.7 {the loop deck sweeps 1 mHz to 1 GHz in each of its three runs, and the step deck steps at most 10 ns} -body {
-    list [llength [lsearch -all [split [read_file [deck loop]] \n] {ac dec 100 1m 1g}]] \
-        [lsearch -all -inline [split [read_file [deck step]] \n] {tran *}]
+    set step [lmap line [split [read_file [deck step]] \n] {string trim $line}]
+    list [llength [lsearch -all [split [read_file [deck loop]] \n] {  ac dec 100 1m 1g}]] \
+        [lsearch -all -inline $step {tran 10n *}]
 } -result {3 {{tran 10n 101u 0 10n}}}
 
 # loop
@@ -617,6 +624,58 @@ test benches-14.7 {the powerup bench prints no figure when the cell is missing} 
 test benches-14.8 {the powerup bench prints no figure when ramp_us is not given} -body {
     figures [simulate powerup nmccb_powerup_past.spice] settle_us
 } -result {}
+
+# operating point
+test benches-15.1 {every amplifier deck powers up, starts the op from the bias lines it reached, and checks the op} -body {
+    lmap bench {loop step supply offset noise} {
+        set lines [lmap line [split [read_file [deck $bench]] \n] {string trim $line}]
+        list [expr {"tran 1u 200u 0 1u uic" in $lines}] \
+            [expr {".nodeset v(x1.vbn)={vbn_start} v(x1.vbp)={vbp_start}" in $lines}] \
+            [expr {"reset" in $lines}] [expr {".option gminsteps=0" in $lines}] \
+            [llength [lsearch -all $lines {shell tclsh $ROOT/check/operating_point.tcl operating_point.raw hb_nmccb}]]
+    }
+} -result {{1 1 1 1 1} {1 1 1 1 1} {1 1 1 1 1} {1 1 1 1 1} {1 1 1 1 1}}
+
+test benches-15.2 {the iref deck checks every point of its sweep, and the startup deck its op for the rails alone} -body {
+    list [llength [lsearch -all [split [read_file [deck iref]] \n] {shell tclsh $ROOT/check/operating_point.tcl operating_point.raw hb_iref}]] \
+        [llength [lsearch -all [split [read_file [deck startup]] \n] {shell tclsh $ROOT/check/operating_point.tcl operating_point.raw}]]
+} -result {1 1}
+
+# At 3.0 V the follower of nmccb_quiet reads (1e5 * 2 mV - 1.5 V) / (1 + 1e5) = 1.985 mV.
+test benches-15.3 {an inner node 90 mV above a 3.0 V supply is accepted and the offset printed} -body {
+    figure offset nmccb_rail_inside.spice vos_mv {vdd 3.0}
+} -result 1.985
+
+test benches-15.4 {an inner node 110 mV above a 3.0 V supply is refused by every amplifier bench} -body {
+    lmap {bench names} {loop {gain_db gbw_mhz pm_deg peaking_db} step {overshoot_pct settle_us slew_vus}
+            supply idd_ua offset vos_mv noise vn_1k_nv} {
+        set lines [simulate $bench nmccb_rail_past.spice {vdd 3.0}]
+        list [concat {*}[lmap name $names {figures $lines $name}]] \
+            [said $lines "v(x1.above) is 3.11 V, outside the rails by more than 0.1 V"] \
+            [said $lines "operating point is refused"]
+    }
+} -result {{{} 1 1} {{} 1 1} {{} 1 1} {{} 1 1} {{} 1 1}}
+
+test benches-15.5 {a block drawing 4 nA, as with its reference dead, is refused by every amplifier bench} -body {
+    lmap {bench names} {loop {gain_db gbw_mhz pm_deg peaking_db} step {overshoot_pct settle_us slew_vus}
+            supply idd_ua offset vos_mv noise vn_1k_nv} {
+        set lines [simulate $bench nmccb_dead_reference.spice]
+        list [concat {*}[lmap name $names {figures $lines $name}]] \
+            [said $lines "the supply current is 0.004 uA, outside 6 uA to 50 uA"]
+    }
+} -result {{{} 1} {{} 1} {{} 1} {{} 1} {{} 1}}
+
+test benches-15.6 {VBN 110 mV above VDD is refused by the iref bench at every point} -body {
+    set lines [simulate iref iref_rail_past.spice]
+    list [figures $lines dev_high_pct] [said $lines "v(vbn) is * V, outside the rails"] [said $lines "operating point is refused"]
+} -result {{} 13 1}
+
+test benches-15.7 {VBN 110 mV above VDD is refused by the startup bench at both ramps} -body {
+    lmap ramp {10 1000} {
+        set lines [simulate startup startup_rail_past.spice [list ramp_us $ramp]]
+        list [figures $lines settle_us] [figures $lines iout_ua] [said $lines "operating point is refused"]
+    }
+} -result {{{} {} 1} {{} {} 1}}
 
 # A skipped test is never a pass.
 set passed [expr {$tcltest::numTests(Failed) == 0 && $tcltest::numTests(Skipped) == 0}]

@@ -2,4 +2,8 @@
 .subckt hb_nmccb INP INN OUT VDD VSS
 Eout M1 VSS INP VSS 1
 Voffset OUT M1 32m
+* bias lines and supply current for the benches' operating-point check
+Isupply VDD VSS 20u
+Rvbn VBN VSS 1meg
+Rvbp VBP VDD 1meg
 .ends hb_nmccb

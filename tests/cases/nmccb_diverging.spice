@@ -10,4 +10,8 @@ Ethird M3 VSS N2 VSS 1
 Rthird M3 N3 1k
 Cthird N3 VSS {1 / (2 * 3.141592653589793 * 300k * 1k)}
 Eout OUT VSS N3 VSS 1
+* bias lines and supply current for the benches' operating-point check
+Isupply VDD VSS 20u
+Rvbn VBN VSS 1meg
+Rvbp VBP VDD 1meg
 .ends hb_nmccb

@@ -9,4 +9,8 @@ Csecond N2 VSS {1 / (2 * 3.141592653589793 * 1.5meg * 1k)}
 Eout M3 VSS N2 VSS 1
 Rout M3 OUT 10k
 Rinn INN VSS 10k
+* bias lines and supply current for the benches' operating-point check
+Isupply VDD VSS 20u
+Rvbn VBN VSS 1meg
+Rvbp VBP VDD 1meg
 .ends hb_nmccb

@@ -8,4 +8,7 @@ Rfirst N1 VSS 100meg
 Cfirst N1 VSS {1 / (2 * 3.141592653589793 * 10 * 100meg)}
 Eout OUT VSS N1 VSS 1
 Isupply VDD VSS 20u
+* bias lines for the benches' operating-point check
+Rvbn VBN VSS 1meg
+Rvbp VBP VDD 1meg
 .ends hb_nmccb

@@ -7,4 +7,8 @@ Esecond M2 VSS N1 VSS 1
 Rsecond M2 N2 1k
 Csecond N2 VSS {1 / (2 * 3.141592653589793 * 595.7k * 1k)}
 Eout OUT VSS N2 VSS 1
+* bias lines and supply current for the benches' operating-point check
+Isupply VDD VSS 20u
+Rvbn VBN VSS 1meg
+Rvbp VBP VDD 1meg
 .ends hb_nmccb

@@ -3,4 +3,8 @@
 .subckt hb_nmccb INP INN OUT VDD VSS
 Vshape SHAPE VSS dc 1 pwl(0 0 {0.9 * ramp_us * 1u + 139.7u} 0 {0.9 * ramp_us * 1u + 139.7u + 10u} 1)
 Bout OUT VSS V = v(INP, VSS) * v(SHAPE, VSS)
+* bias lines and supply current for the benches' operating-point check
+Isupply VDD VSS 20u
+Rvbn VBN VSS 1meg
+Rvbp VBP VDD 1meg
 .ends hb_nmccb

@@ -8,4 +8,8 @@ Rseries M2 M3 {1 / (2 * 3.141592653589793 * 3meg * 10 * 1n)}
 Lseries M3 N2 {1 / ((2 * 3.141592653589793 * 3meg) ^ 2 * 1n)}
 Cshunt N2 VSS 1n
 Eout OUT VSS N2 VSS 1
+* bias lines and supply current for the benches' operating-point check
+Isupply VDD VSS 20u
+Rvbn VBN VSS 1meg
+Rvbp VBP VDD 1meg
 .ends hb_nmccb

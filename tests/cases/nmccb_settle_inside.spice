@@ -4,4 +4,8 @@ Gfirst VSS N1 INP INN 1m
 Rfirst N1 VSS 100meg
 Cfirst N1 VSS 2.16n
 Eout OUT VSS N1 VSS 1
+* bias lines and supply current for the benches' operating-point check
+Isupply VDD VSS 20u
+Rvbn VBN VSS 1meg
+Rvbp VBP VDD 1meg
 .ends hb_nmccb

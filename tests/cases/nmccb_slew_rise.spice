@@ -5,4 +5,8 @@ Bfirst VSS N1 I = min(max(6.283u * v(INP, INN), -0.3u), 0.5u)
 Rfirst N1 VSS 1t
 Cfirst N1 VSS 1p
 Eout OUT VSS N1 VSS 1
+* bias lines and supply current for the benches' operating-point check
+Isupply VDD VSS 20u
+Rvbn VBN VSS 1meg
+Rvbp VBP VDD 1meg
 .ends hb_nmccb

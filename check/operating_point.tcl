@@ -1,0 +1,164 @@
+#!/usr/bin/env tclsh
+# Refuses an operating point that no real supply produces. The benches write their operating
+# point (or every point of a DC sweep) as an ASCII raw file, and this check holds every node
+# voltage within the rails and, when a cell is named, its bias current within a window around
+# the reference's operating value. It prints one line for each fault, naming the worst node.
+#
+# Usage: tclsh check/operating_point.tcl RAWFILE [CELL]
+# Exit status: 0 when the point is accepted, 1 when it is refused, 2 when it cannot be judged.
+
+# A node may sit this far outside the rails, in volts, before the point is refused.
+set margin 0.1
+
+# The bias current of each cell, in amperes, as the raw file names it. hb_nmccb's mirrors carry
+# about 35 units of the reference's 0.5 uA (17.5 uA at tt, 28 uA at ff_hot and about 35 uA
+# with the resistor's coefficient), so outside 6 uA to 50 uA its reference is dead or sits at
+# another solution. hb_iref's IOUT is one 0.5 uA unit.
+set windows {
+    hb_nmccb {vector i(vsupply) sign -1 low 6e-6 high 50e-6 what "the supply current"}
+    hb_iref {vector i(viout) sign 1 low 0.15e-6 high 1.5e-6 what "the IOUT current"}
+}
+
+proc fail {message} {
+    puts "operating point: $message"
+    exit 2
+}
+
+proc number {text} {
+    if {![string is double -strict $text]} {
+        fail "\"$text\" in the raw file is not a number"
+    }
+    return $text
+}
+
+# Reads an ASCII raw file into its variable names, types and points.
+proc read_raw {path} {
+    if {[catch {open $path} channel]} {
+        fail "cannot read $path"
+    }
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set header {}
+    set index 0
+    while {$index < [llength $lines]} {
+        set line [lindex $lines $index]
+        incr index
+        if {$line eq "Variables:"} {
+            break
+        }
+        if {[regexp {^([^:]+):\s*(.*)$} $line -> key value]} {
+            dict set header $key $value
+        }
+    }
+    foreach key {Flags {No. Variables} {No. Points}} {
+        if {![dict exists $header $key]} {
+            fail "$path has no \"$key\" line"
+        }
+    }
+    if {[dict get $header Flags] ne "real"} {
+        fail "$path holds [dict get $header Flags] data, not the real data of an operating point"
+    }
+    set count [dict get $header {No. Variables}]
+    set points [dict get $header {No. Points}]
+    if {![string is integer -strict $count] || $count < 1 || ![string is integer -strict $points] || $points < 1} {
+        fail "$path gives $count variables and $points points"
+    }
+
+    set names {}
+    set types {}
+    for {set variable 0} {$variable < $count} {incr variable} {
+        if {![regexp {^\s+(\d+)\s+(\S+)\s+(\S+)\s*$} [lindex $lines $index] -> number name type] || $number != $variable} {
+            fail "variable $variable of $path is garbled: \"[lindex $lines $index]\""
+        }
+        lappend names [string tolower $name]
+        lappend types $type
+        incr index
+    }
+    if {[lindex $lines $index] ne "Values:"} {
+        fail "$path has no values after its variables"
+    }
+    incr index
+
+    # Each point starts with its number, and then one value a line.
+    set values [lsearch -all -inline -not [lrange $lines $index end] {}]
+    if {[llength $values] != $count * $points} {
+        fail "$path holds [llength $values] values, not $count variables at $points points"
+    }
+    set data {}
+    foreach line $values {
+        set words [regexp -all -inline {\S+} $line]
+        lappend data [number [lindex $words end]]
+    }
+    return [list $names $types $points $data]
+}
+
+if {[llength $argv] < 1 || [llength $argv] > 2} {
+    puts "usage: operating_point.tcl RAWFILE \[CELL\]"
+    exit 2
+}
+lassign $argv path cell
+if {$cell ne "" && ![dict exists $windows $cell]} {
+    fail "no bias current window for the cell \"$cell\""
+}
+lassign [read_raw $path] names types points data
+set count [llength $names]
+
+set supply [lsearch -exact $names v(vdd)]
+if {$supply < 0} {
+    fail "$path has no v(vdd), so the rails are not known"
+}
+if {$cell ne ""} {
+    set window [dict get $windows $cell]
+    set vector [dict get $window vector]
+    set current [lsearch -exact $names $vector]
+    if {$current < 0} {
+        set current [lsearch -exact $names [regsub {^i\((.*)\)$} $vector {\1#branch}]]
+    }
+    if {$current < 0} {
+        fail "$path has no $vector"
+    }
+}
+
+set refused 0
+for {set point 0} {$point < $points} {incr point} {
+    set row [lrange $data [expr {$point * $count}] [expr {($point + 1) * $count - 1}]]
+    set rail [lindex $row $supply]
+    set where [expr {$points > 1 ? [format " at point %d (%g V)" $point $rail] : ""}]
+
+    # every node within the rails
+    set worst ""
+    set excess 0.0
+    set outside 0
+    foreach name $names type $types value $row {
+        if {$type ne "voltage"} {
+            continue
+        }
+        set beyond [expr {max(-$margin - $value, $value - $rail - $margin)}]
+        if {$beyond > 0} {
+            incr outside
+            if {$beyond > $excess} {
+                set worst $name
+                set excess $beyond
+            }
+        }
+    }
+    if {$outside > 0} {
+        set value [lindex $row [lsearch -exact $names $worst]]
+        puts [format "operating point refused%s: %s is %.6g V, outside the rails by more than %g V (%d nodes outside)" \
+            $where $worst $value $margin $outside]
+        set refused 1
+    }
+
+    # bias current near the reference's operating value
+    if {$cell ne ""} {
+        set amperes [expr {[dict get $window sign] * [lindex $row $current]}]
+        if {$amperes < [dict get $window low] || $amperes > [dict get $window high]} {
+            puts [format "operating point refused%s: %s is %.4g uA, outside %g uA to %g uA, so the reference is not at its operating point" \
+                $where [dict get $window what] [expr {$amperes * 1e6}] \
+                [expr {[dict get $window low] * 1e6}] [expr {[dict get $window high] * 1e6}]]
+            set refused 1
+        }
+    }
+}
+exit $refused
