@@ -97,7 +97,9 @@ def draw_layout(gds, layers, scratch):
 
     blank = lay.PixelBuffer(width, height)
     blank.fill(BACKGROUND)
-    if pixels.to_bytes() == blank.to_bytes():
+    # PixelBuffer.to_bytes is missing from KLayout 0.30.8, so the buffers are compared with ==,
+    # which 0.30.8 and 0.30.12 both have
+    if pixels == blank:
         raise PictureError("%s: no layer of %s is drawn with %s" % (gds, tops[0].name, layers))
     pixels.write_png(scratch)
     if os.path.getsize(scratch) == 0:

@@ -144,6 +144,10 @@ test pictures-2.5 {a PNG goes into a folder that does not exist yet} -body {
         [file isfile [file join $work new wide.png]]
 } -result {0 1}
 
+test pictures-2.6 {a listed shape of one database unit beside an unlisted one draws one pixel, which is enough} -body {
+    list [layout one_pixel] [png_size one_pixel]
+} -result {0 {1600 800}}
+
 # layouts that fail
 test pictures-3.1 {a missing GDS fails and removes the earlier PNG} -body {
     stale missing png

@@ -32,7 +32,11 @@ def main(folder):
     write(folder, "short_199", [(MET1, 0, 0, 16, 1.99)])
 
     write(folder, "empty_cell", [])
+
+    # a blank image, and one drawn pixel just past it
     write(folder, "unlisted_layer", [(UNLISTED, 0, 0, 16, 8)])
+    write(folder, "one_pixel", [(UNLISTED, 0, 0, 16, 8), (MET1, 8, 4, 8.001, 4.001)])
+
     write(folder, "two_tops", [(MET1, 0, 0, 16, 8)], extra_top=True)
     write(folder, "no_cell", [], top=False)
     return 0
