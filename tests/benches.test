@@ -477,6 +477,53 @@ test benches-9.11 {the loop bench prints no figure when the cell is missing} -bo
     list [lmap name {gain_db gbw_mhz pm_deg peaking_db} {figures $lines $name}] [said $lines "unknown subckt"]
 } -result {{{} {} {} {}} 1}
 
+# loop broken ideally
+# The second simulation for the loaded stand-ins drives INN from a source of its own. A second
+# copy of the stand-in hangs its inputs on OUT beside Cload, so OUT carries the load that INN puts
+# on it in the closed loop. ngspice finds the crossing on a grid of 10000 points a decade.
+write_file [deck open_loop] {* hb_nmccb loop broken at INN by an ideal source
+Vsupply VDD GND {vdd}
+Vin INP GND {vdd/2}
+Vtest INN GND dc {vdd/2} ac 1
+x1 INP INN OUT VDD GND hb_nmccb
+x2 OUT OUT COPY VDD GND hb_nmccb
+Cload OUT GND {cload}
+.param cload=100p
+.control
+set num_threads=1
+ac dec 10000 1m 1g
+let loop = -v(out) / v(inn)
+let loop_db = db(loop)
+let phase = cph(loop) * 180 / pi
+let gain_db = loop_db[0]
+print gain_db
+meas ac crossing when loop_db=0
+let gbw_mhz = crossing / 1e6
+print gbw_mhz
+meas ac phase_at find phase at=crossing
+let pm_deg = 180 + phase_at
+print pm_deg
+.endc
+.end
+}
+
+test benches-9.15 {broken ideally, nmccb_loaded reads 93.979 dB, 0.336 MHz and 30.862 degrees and nmccb_loaded_rc 100 dB, 0.272 MHz and 41.414 degrees} -body {
+    lmap standin {nmccb_loaded.spice nmccb_loaded_rc.spice} {readings open_loop $standin {gain_db gbw_mhz pm_deg}}
+} -result {{93.979 0.336 30.862} {100.000 0.272 41.414}}
+
+# Figures from 9.15. The INN load of nmccb_loaded_rc draws current from the probe only at
+# frequency, so its gain stays 100 dB while its crossing and margin rest on ib and the 2 vb ib
+# term of Tian's combination.
+test benches-9.16 {10 kOhm out and 10 kOhm into INN read the 0.336 MHz and 30.86 degrees of the ideally broken loop} -body {
+    lassign [readings loop nmccb_loaded.spice {gbw_mhz pm_deg}] gbw margin
+    list $gbw [near $margin 30.86 0.01]
+} -result {0.336 30.86}
+
+test benches-9.17 {10 kOhm out and 5 kOhm and 400 pF into INN read the 100 dB, 0.272 MHz and 41.41 degrees of the ideally broken loop} -body {
+    lassign [readings loop nmccb_loaded_rc.spice {gain_db gbw_mhz pm_deg}] gain gbw margin
+    list $gain $gbw [near $margin 41.41 0.01]
+} -result {100.000 0.272 41.41}
+
 # step
 # One-pole stand-ins settle at tau ln(100 G) with tau = R C / (1 + A0) and G = A0 / (1 + A0).
 test benches-10.1 {a closed-loop time constant of 2.160 us settles in 9.947 us, inside the 10 us of settling} -body {

@@ -1,0 +1,14 @@
+* hb_nmccb stand-in: the two-pole amplifier with 10 kOhm in series with OUT, and 5 kOhm and 400 pF in series from INN to VSS
+.subckt hb_nmccb INP INN OUT VDD VSS
+Gfirst VSS N1 INP INN 1m
+Rfirst N1 VSS 100meg
+Cfirst N1 VSS {1 / (2 * 3.141592653589793 * 10 * 100meg)}
+Esecond M2 VSS N1 VSS 1
+Rsecond M2 N2 1k
+Csecond N2 VSS {1 / (2 * 3.141592653589793 * 1.5meg * 1k)}
+Eout M3 VSS N2 VSS 1
+Rout M3 OUT 10k
+Rinn INN M4 5k
+Cinn M4 VSS 400p
+Isupply VDD VSS 20u
+.ends hb_nmccb
