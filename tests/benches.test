@@ -477,6 +477,15 @@ test benches-9.11 {the loop bench prints no figure when the cell is missing} -bo
     list [lmap name {gain_db gbw_mhz pm_deg peaking_db} {figures $lines $name}] [said $lines "unknown subckt"]
 } -result {{{} {} {} {}} 1}
 
+# |A| = 1 solved on a grid of 2000 points a decade gives crossings at 0.7914 and 3.810 MHz. Well
+# between 10 Hz and 30 MHz the two paths sit near -90 and +90 degrees, so |A| is near
+# |1 MHz/f - f/3 MHz|, which is 1 at 0.791 MHz.
+test benches-9.14 {a loop gain that dips below 0 dB and comes back crosses twice and prints its first crossing but no margin} -body {
+    set lines [simulate loop nmccb_two_crossings.spice]
+    list [near [format %.3f [figures $lines gbw_mhz]] 0.791 0.001] [figures $lines pm_deg] \
+        [said $lines "crosses 0 dB more than once"]
+} -result {0.791 {} 1}
+
 # loop broken ideally
 # The second simulation for the loaded stand-ins drives INN from a source of its own. A second
 # copy of the stand-in hangs its inputs on OUT beside Cload, so OUT carries the load that INN puts
@@ -578,6 +587,34 @@ test benches-10.11 {the step bench prints no figure when the cell is missing} -b
     list [lmap name {overshoot_pct settle_us slew_vus} {figures $lines $name}] [said $lines "unknown subckt"]
 } -result {{{} {} {}} 1}
 
+# These stand-ins follow INP at once, so OUT moves along the 1 ns edge of Vin and enters the
+# 0.1 mV band 1 - 0.1/5.1 or 1 - 0.1/14.9 of the way along it, 0.98 or 0.99 ns after 1 us.
+# Their 1 V edges end far from INP and print no slew rate.
+test benches-10.12 {DC steps of 0.51 and 1.49 of the input step are inside the DC-step check and print the step figures} -body {
+    lmap standin {nmccb_dc_step_low_inside.spice nmccb_dc_step_high_inside.spice} {
+        readings step $standin {overshoot_pct settle_us slew_vus}
+    }
+} -result {{0.000 0.001 {}} {0.000 0.001 {}}}
+
+test benches-10.13 {DC steps of 0.49 and 1.51 of the input step are just past the DC-step check and print no step figures} -body {
+    lmap standin {nmccb_dc_step_low_past.spice nmccb_dc_step_high_past.spice} {
+        set lines [simulate step $standin]
+        list [figures $lines overshoot_pct] [figures $lines settle_us] [said $lines "DC step of the output"]
+    }
+} -result {{{} {} 1} {{} {} 1}}
+
+# The integrators slew from 20 % to 80 % of each edge, as in 10.8 and 10.9, so the edge that is
+# printed is told by its rate, 0.5 V/us up and 0.3 V/us down.
+test benches-10.14 {an output 10.5 mV above INP at the end of the rising edge and 9.5 mV at the end of the falling edge prints only the falling rate} -body {
+    set lines [simulate step nmccb_slew_end_high.spice]
+    list [lmap value [figures $lines slew_vus] {format %.3f $value}] [said $lines "no slew rate printed"]
+} -result {0.300 1}
+
+test benches-10.15 {an output 9.5 mV above INP at the end of the rising edge and 10.5 mV at the end of the falling edge prints only the rising rate} -body {
+    set lines [simulate step nmccb_slew_end_low.spice]
+    list [lmap value [figures $lines slew_vus] {format %.3f $value}] [said $lines "no slew rate printed"]
+} -result {0.500 1}
+
 # supply, offset and noise
 test benches-11.1 {a cell that draws 20 uA from VDD reads 20 uA, and the 1.65 uA into its INP is not counted} -body {
     figure supply nmccb_quiet.spice idd_ua
@@ -627,8 +664,8 @@ test benches-13.3 {the noise bench prints no figure when the cell is missing} -b
 } -result {{} 1}
 
 # powerup
-proc powerups {standin} {
-    lmap ramp {10 1000} {figures [simulate powerup $standin [list ramp_us $ramp]] settle_us}
+proc powerups {standin {parameters {}}} {
+    lmap ramp {10 1000} {figures [simulate powerup $standin [list ramp_us $ramp {*}$parameters]] settle_us}
 }
 
 test benches-14.1 {a follower that tracks the ramp reads 0 at both ramps} -body {
@@ -664,6 +701,16 @@ test benches-14.7 {the powerup bench prints no figure when the cell is missing} 
 test benches-14.8 {the powerup bench prints no figure when ramp_us is not given} -body {
     figures [simulate powerup nmccb_powerup_past.spice] settle_us
 } -result {}
+
+# The band follows the corner's supply, 30 mV at 3.0 V and 36 mV at 3.6 V. simulate gives vdd
+# twice, and ngspice keeps the later value.
+test benches-14.9 {at 3.0 V an output 29 mV above INP reads 0 and one 31 mV above it prints no settling time} -body {
+    lmap standin {nmccb_band_low_inside.spice nmccb_band_low_outside.spice} {powerups $standin {vdd 3.0}}
+} -result {{0.000000e+00 0.000000e+00} {{} {}}}
+
+test benches-14.10 {at 3.6 V an output 35 mV above INP reads 0 and one 37 mV above it prints no settling time} -body {
+    lmap standin {nmccb_band_high_inside.spice nmccb_band_high_outside.spice} {powerups $standin {vdd 3.6}}
+} -result {{0.000000e+00 0.000000e+00} {{} {}}}
 
 # A skipped test is never a pass.
 set passed [expr {$tcltest::numTests(Failed) == 0 && $tcltest::numTests(Skipped) == 0}]

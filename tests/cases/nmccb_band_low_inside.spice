@@ -1,0 +1,6 @@
+* hb_nmccb stand-in: OUT follows INP at once with 29 mV of offset
+.subckt hb_nmccb INP INN OUT VDD VSS
+Eout M1 VSS INP VSS 1
+Voffset OUT M1 29m
+Isupply VDD VSS 20u
+.ends hb_nmccb

@@ -1,0 +1,10 @@
+* hb_nmccb stand-in: the nmccb_slew_rise integrator following INP with 10 mV of offset and a gain of
+* 1.001 about half the supply, so OUT ends the rising edge 10.5 mV and the falling edge 9.5 mV above INP
+.subckt hb_nmccb INP INN OUT VDD VSS
+Bshift M1 VSS V = 1.001 * v(INP, VSS) - 0.0005 * v(VDD, VSS) + 10m
+Bfirst VSS N1 I = min(max(6.283u * v(M1, INN), -0.3u), 0.5u)
+Rfirst N1 VSS 1t
+Cfirst N1 VSS 1p
+Eout OUT VSS N1 VSS 1
+Isupply VDD VSS 20u
+.ends hb_nmccb
