@@ -484,6 +484,62 @@ test benches-9.11 {the loop bench prints no figure when the cell is missing} -bo
     list [lmap name {gain_db gbw_mhz pm_deg peaking_db} {figures $lines $name}] [said $lines "unknown subckt"]
 } -result {{{} {} {} {}} 1}
 
+# |A| = 1 solved on a grid of 2000 points a decade gives crossings at 0.7914 and 3.810 MHz. Well
+# between 10 Hz and 30 MHz the two paths sit near -90 and +90 degrees, so |A| is near
+# |1 MHz/f - f/3 MHz|, which is 1 at 0.791 MHz.
+test benches-9.14 {a loop gain that dips below 0 dB and comes back crosses twice and prints its first crossing but no margin} -body {
+    set lines [simulate loop nmccb_two_crossings.spice]
+    list [near [format %.3f [figures $lines gbw_mhz]] 0.791 0.001] [figures $lines pm_deg] \
+        [said $lines "crosses 0 dB more than once"]
+} -result {0.791 {} 1}
+
+# loop broken ideally
+# The second simulation for the loaded stand-ins drives INN from a source of its own. A second
+# copy of the stand-in hangs its inputs on OUT beside Cload, so OUT carries the load that INN puts
+# on it in the closed loop. ngspice finds the crossing on a grid of 10000 points a decade.
+write_file [deck open_loop] {* hb_nmccb loop broken at INN by an ideal source
+Vsupply VDD GND {vdd}
+Vin INP GND {vdd/2}
+Vtest INN GND dc {vdd/2} ac 1
+x1 INP INN OUT VDD GND hb_nmccb
+x2 OUT OUT COPY VDD GND hb_nmccb
+Cload OUT GND {cload}
+.param cload=100p
+.control
+set num_threads=1
+ac dec 10000 1m 1g
+let loop = -v(out) / v(inn)
+let loop_db = db(loop)
+let phase = cph(loop) * 180 / pi
+let gain_db = loop_db[0]
+print gain_db
+meas ac crossing when loop_db=0
+let gbw_mhz = crossing / 1e6
+print gbw_mhz
+meas ac phase_at find phase at=crossing
+let pm_deg = 180 + phase_at
+print pm_deg
+.endc
+.end
+}
+
+test benches-9.15 {broken ideally, nmccb_loaded reads 93.979 dB, 0.336 MHz and 30.862 degrees and nmccb_loaded_rc 100 dB, 0.272 MHz and 41.414 degrees} -body {
+    lmap standin {nmccb_loaded.spice nmccb_loaded_rc.spice} {readings open_loop $standin {gain_db gbw_mhz pm_deg}}
+} -result {{93.979 0.336 30.862} {100.000 0.272 41.414}}
+
+# Figures from 9.15. The INN load of nmccb_loaded_rc draws current from the probe only at
+# frequency, so its gain stays 100 dB while its crossing and margin rest on ib and the 2 vb ib
+# term of Tian's combination.
+test benches-9.16 {10 kOhm out and 10 kOhm into INN read the 0.336 MHz and 30.86 degrees of the ideally broken loop} -body {
+    lassign [readings loop nmccb_loaded.spice {gbw_mhz pm_deg}] gbw margin
+    list $gbw [near $margin 30.86 0.01]
+} -result {0.336 30.86}
+
+test benches-9.17 {10 kOhm out and 5 kOhm and 400 pF into INN read the 100 dB, 0.272 MHz and 41.41 degrees of the ideally broken loop} -body {
+    lassign [readings loop nmccb_loaded_rc.spice {gain_db gbw_mhz pm_deg}] gain gbw margin
+    list $gain $gbw [near $margin 41.41 0.01]
+} -result {100.000 0.272 41.41}
+
 # step
 # One-pole stand-ins settle at tau ln(100 G) with tau = R C / (1 + A0) and G = A0 / (1 + A0).
 test benches-10.1 {a closed-loop time constant of 2.160 us settles in 9.947 us, inside the 10 us of settling} -body {
@@ -538,6 +594,34 @@ test benches-10.11 {the step bench prints no figure when the cell is missing} -b
     list [lmap name {overshoot_pct settle_us slew_vus} {figures $lines $name}] [said $lines "unknown subckt"]
 } -result {{{} {} {}} 1}
 
+# These stand-ins follow INP at once, so OUT moves along the 1 ns edge of Vin and enters the
+# 0.1 mV band 1 - 0.1/5.1 or 1 - 0.1/14.9 of the way along it, 0.98 or 0.99 ns after 1 us.
+# Their 1 V edges end far from INP and print no slew rate.
+test benches-10.12 {DC steps of 0.51 and 1.49 of the input step are inside the DC-step check and print the step figures} -body {
+    lmap standin {nmccb_dc_step_low_inside.spice nmccb_dc_step_high_inside.spice} {
+        readings step $standin {overshoot_pct settle_us slew_vus}
+    }
+} -result {{0.000 0.001 {}} {0.000 0.001 {}}}
+
+test benches-10.13 {DC steps of 0.49 and 1.51 of the input step are just past the DC-step check and print no step figures} -body {
+    lmap standin {nmccb_dc_step_low_past.spice nmccb_dc_step_high_past.spice} {
+        set lines [simulate step $standin]
+        list [figures $lines overshoot_pct] [figures $lines settle_us] [said $lines "DC step of the output"]
+    }
+} -result {{{} {} 1} {{} {} 1}}
+
+# The integrators slew from 20 % to 80 % of each edge, as in 10.8 and 10.9, so the edge that is
+# printed is told by its rate, 0.5 V/us up and 0.3 V/us down.
+test benches-10.14 {an output 10.5 mV above INP at the end of the rising edge and 9.5 mV at the end of the falling edge prints only the falling rate} -body {
+    set lines [simulate step nmccb_slew_end_high.spice]
+    list [lmap value [figures $lines slew_vus] {format %.3f $value}] [said $lines "no slew rate printed"]
+} -result {0.300 1}
+
+test benches-10.15 {an output 9.5 mV above INP at the end of the rising edge and 10.5 mV at the end of the falling edge prints only the rising rate} -body {
+    set lines [simulate step nmccb_slew_end_low.spice]
+    list [lmap value [figures $lines slew_vus] {format %.3f $value}] [said $lines "no slew rate printed"]
+} -result {0.500 1}
+
 # supply, offset and noise
 test benches-11.1 {a cell that draws 20 uA from VDD reads 20 uA, and the 1.65 uA into its INP is not counted} -body {
     figure supply nmccb_quiet.spice idd_ua
@@ -587,8 +671,8 @@ test benches-13.3 {the noise bench prints no figure when the cell is missing} -b
 } -result {{} 1}
 
 # powerup
-proc powerups {standin} {
-    lmap ramp {10 1000} {figures [simulate powerup $standin [list ramp_us $ramp]] settle_us}
+proc powerups {standin {parameters {}}} {
+    lmap ramp {10 1000} {figures [simulate powerup $standin [list ramp_us $ramp {*}$parameters]] settle_us}
 }
 
 test benches-14.1 {a follower that tracks the ramp reads 0 at both ramps} -body {
@@ -624,6 +708,16 @@ test benches-14.7 {the powerup bench prints no figure when the cell is missing} 
 test benches-14.8 {the powerup bench prints no figure when ramp_us is not given} -body {
     figures [simulate powerup nmccb_powerup_past.spice] settle_us
 } -result {}
+
+# The band follows the corner's supply, 30 mV at 3.0 V and 36 mV at 3.6 V. simulate gives vdd
+# twice, and ngspice keeps the later value.
+test benches-14.9 {at 3.0 V an output 29 mV above INP reads 0 and one 31 mV above it prints no settling time} -body {
+    lmap standin {nmccb_band_low_inside.spice nmccb_band_low_outside.spice} {powerups $standin {vdd 3.0}}
+} -result {{0.000000e+00 0.000000e+00} {{} {}}}
+
+test benches-14.10 {at 3.6 V an output 35 mV above INP reads 0 and one 37 mV above it prints no settling time} -body {
+    lmap standin {nmccb_band_high_inside.spice nmccb_band_high_outside.spice} {powerups $standin {vdd 3.6}}
+} -result {{0.000000e+00 0.000000e+00} {{} {}}}
 
 # operating point
 test benches-15.1 {every amplifier deck powers up, starts the op from the bias lines it reached, and checks the op} -body {
