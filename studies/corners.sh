@@ -65,6 +65,31 @@ tc_factor() {
         printf "%.5f\n", 1 + tc1 * d + 2.7e-6 * d * d }'
 }
 
+# The passives corner and temperature of a deck, read from its header as corner_header and
+# signoff write it. Prints "RES TEMP" and fails unless the deck has exactly one .temp and one
+# rescap include. deck_corner DECK
+deck_corner() {
+    awk -v deck="$1" '
+        tolower($1) == ".temp" { temps++; temp = NF == 2 ? $2 : "" }
+        tolower($1) == ".include" && $0 ~ /\/rescap\/res_/ && $0 !~ /__lin\.spice"?[ \t]*$/ {
+            includes++
+            passives = $0
+            sub(/.*\/rescap\/res_/, "", passives)
+            sub(/__cap_.*/, "", passives)
+        }
+        END {
+            if (temps != 1 || temp !~ /^-?[0-9]+(\.[0-9]+)?$/) {
+                printf "deck_corner: %s has %d .temp lines, the last reading \"%s\"\n", deck, temps, temp > "/dev/stderr"
+                exit 1
+            }
+            if (includes != 1 || passives !~ /^(typical|high|low)$/) {
+                printf "deck_corner: %s has %d rescap includes, the last for passives \"%s\"\n", deck, includes, passives > "/dev/stderr"
+                exit 1
+            }
+            print passives, temp
+        }' "$1"
+}
+
 # Scales the length of every res_xhigh_po in a netlist by a factor, on stdin to stdout. The
 # body is rs (l - 0.0592) / w against a head of about 100 Ohm, so scaling l scales the body.
 # scale_resistors FACTOR

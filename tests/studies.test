@@ -193,4 +193,177 @@ test studies-9.6 {a print without the output voltage fails} -body {
     lindex [headroom "device xm5 0.6 0.05\ndevice xm7 0.2 0.05"] 0
 } -result 1
 
+# deck headers of a sign-off run
+set cases [file join $root tests cases]
+
+test studies-10.1 {passives and temperature of a deck that signoff wrote} -body {
+    corners "deck_corner [file join $cases nmccb_tc_header.sp]"
+} -result {high -40}
+
+test studies-10.2 {every locked corner read back from its own header} -body {
+    corners {echo "$locked_corners" | while read -r name process res cap temp vdd; do
+        [ -n "$name" ] || continue
+        corner_header $process $res $cap $temp $vdd | deck_corner /dev/stdin; done}
+} -result "typical 27\nhigh 125\nhigh -40\nlow -40\nlow 125"
+
+foreach {number name message} {
+    3 no_temp {*0 .temp lines*}
+    4 two_temps {*2 .temp lines*}
+    5 garbled_temp {*the last reading "{temp}"*}
+    6 no_rescap {*0 rescap includes*}
+    7 garbled_rescap {*passives "nominal"*}
+} {
+    test studies-10.$number "a header with [string map {_ { }} $name] fails" -body {
+        catch {corners "deck_corner [file join $cases nmccb_tc_header_$name.sp]"} message
+        set message
+    } -match glob -result $message
+}
+
+test studies-10.8 {a deck that is not there fails} -body {
+    catch {corners "deck_corner [file join $cases nmccb_tc_header_absent.sp]"}
+} -result 1
+
+# tables with and without the coefficient
+set tabulator [file join $root studies nmccb_tc.awk]
+set scratch [file join $root build tests nmccb_tc]
+file mkdir $scratch
+
+# Runs the tabulation on lines given as text and returns its exit status, stdout and stderr.
+proc tabulate {text} {
+    set errors [file join $::scratch tabulate.err]
+    set status 0
+    if {[catch {exec awk -f $::tabulator << $text 2> $errors} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    set channel [open $errors]
+    set messages [string trim [read $channel]]
+    close $channel
+    list $status $output $messages
+}
+
+proc case_text {name} {
+    set channel [open [file join $::cases $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc reversed {text} {
+    join [lreverse [split [string trim $text] \n]] \n
+}
+
+proc row_line {output name} {
+    lsearch -inline [split $output \n] "| $name |*"
+}
+
+set worst [case_text nmccb_tc_worst.txt]
+set offset [case_text nmccb_tc_offset.txt]
+
+test studies-11.1 {worst of a min row, the worst without first and the worst with last} -body {
+    lassign [tabulate $worst] status output
+    list $status [row_line $output gbw]
+} -result {0 {| gbw | at least 0.5 | MHz | 0.42 | ss_hot cload=100p | 0.48 | ff_hot cload=100p | no |}}
+
+test studies-11.2 {worst of a min row in the other order} -body {
+    lassign [tabulate [reversed $worst]] status output
+    list $status [row_line $output gbw]
+} -result {0 {| gbw | at least 0.5 | MHz | 0.42 | ss_hot cload=100p | 0.48 | ff_hot cload=100p | no |}}
+
+test studies-11.3 {worst of a max row in both orders} -body {
+    list [row_line [lindex [tabulate $worst] 1] settling] [row_line [lindex [tabulate [reversed $worst]] 1] settling]
+} -result [lrepeat 2 {| settling | at most 10 | us | 2.7 | ss_hot cload=100p | 9.5 | ff_hot cload=100p | yes |}]
+
+test studies-11.4 {3 sigma of the samples, worked by hand} -body {
+    # without: -2 -4 -4 -4 -5 -5 -7 -9, mean -5, squares 9 1 1 1 0 0 4 16 = 32,
+    # sigma sqrt(32 / 7) = 2.1381 over n - 1, so -5 - 6.4143 = -11.414 against 1.4143
+    # (over n it would be -11). With: a tenth of those negated, mean 0.5, 1.1414 against -0.14143.
+    lassign [tabulate $offset] status output
+    list $status [row_line $output offset_3sigma]
+} -result {0 {| offset_3sigma | at least -6, at most 6 | mV | -11.414 | tt cload=100p, 3 sigma of 8 samples | 1.1414 | tt cload=100p, 3 sigma of 8 samples | yes |}}
+
+test studies-11.5 {the samples in the other order} -body {
+    row_line [lindex [tabulate [reversed $offset]] 1] offset_3sigma
+} -match glob -result {| offset_3sigma | *| -11.414 | * | 1.1414 | * | yes |}
+
+test studies-11.6 {figures of every run beside each other} -body {
+    lrange [split [lindex [tabulate $worst] 1] \n] 7 8
+} -result {{| tt | loop | gbw_mhz | 0.58 | 0.59 |} {| tt | step | settle_us | 1.8 | 1.9 |}}
+
+test studies-11.7 {sign-off's own worst figure agrees} -body {
+    lindex [tabulate [string map {"cload=100p -\nspec settling" "cload=100p 0.42\nspec settling"} $worst]] 0
+} -result 0
+
+test studies-11.8 {sign-off's own worst figure disagrees} -body {
+    lassign [tabulate [string map {"cload=100p -\nspec settling" "cload=100p 0.43\nspec settling"} $worst]] status output messages
+    list $status $messages
+} -result {1 {nmccb_tc: gbw reads 0.42 without the coefficient, against 0.43 in sign-off's table}}
+
+# missing figures are never a pass
+test studies-12.1 {a figure not printed with the coefficient} -body {
+    tabulate [string map {"gbw_mhz 0.42 0.50" "gbw_mhz 0.42 -"} $worst]
+} -match glob -result {1 {*| gbw | at least 0.5 | MHz | 0.42 | ss_hot cload=100p | none | ss_hot cload=100p | no |*| ss_hot | loop | gbw_mhz | 0.42 | none |*} {nmccb_tc: loop/ss_hot_cload_100p printed 0 gbw_mhz with the coefficient, not 1}}
+
+test studies-12.2 {a garbled figure without the coefficient} -body {
+    lassign [tabulate [string map {"settle_us 1.8 1.9" "settle_us nan 1.9"} $worst]] status output messages
+    list $status [row_line $output settling] $messages
+} -result {1 {| settling | at most 10 | us | none | tt cload=100p | 9.5 | ff_hot cload=100p | yes |} {nmccb_tc: step/tt_cload_100p printed settle_us = nan without the coefficient, which is not a number}}
+
+test studies-12.3 {a corner with no run} -body {
+    set text [join [lsearch -all -inline -not [split $worst \n] {* loop ff_hot_cload_100p*}] \n]
+    lassign [tabulate $text] status output messages
+    list $status [row_line $output gbw] $messages
+} -result {1 {| gbw | at least 0.5 | MHz | none | ff_hot cload=100p | none | ff_hot cload=100p | no |} {nmccb_tc: no run of loop at ff_hot cload=100p}}
+
+test studies-12.4 {a missing sample leaves no statistic} -body {
+    set text [join [lsearch -all -inline -not [split $offset \n] {*_sample_8*}] \n]
+    lassign [tabulate $text] status output messages
+    list $status [row_line $output offset_3sigma] $messages
+} -result {1 {| offset_3sigma | at least -6, at most 6 | mV | none | tt cload=100p | none | tt cload=100p | no |} {nmccb_tc: no run of offset at tt cload=100p sample 8}}
+
+test studies-12.5 {a slew rate printed for one edge of two} -body {
+    tabulate [case_text nmccb_tc_slew.txt]
+} -match glob -result {1 {*| slew | at least 0.2 | V/us | 0.069 | tt cload=100p | none | tt cload=100p | no (stretch) |*| tt | step | slew_vus | 0.069, 0.51 | 0.51, none |*} {nmccb_tc: step/tt_cload_100p printed 1 slew_vus with the coefficient, not 2}}
+
+test studies-12.6 {a row that no run feeds} -body {
+    lassign [tabulate "corner tt\nspec noise_1k noise vn_1k_nv - 100 nV/rtHz - 0 stretch cload=100p -"] status output messages
+    list $status [row_line $output noise_1k] $messages
+} -result {1 {| noise_1k | at most 100 | nV/rtHz | none | tt cload=100p | none | tt cload=100p | no (stretch) |} {nmccb_tc: no run of noise at tt cload=100p}}
+
+# The resistor coefficient worked by hand on one hb_iref segment, res_xhigh_po_1p41 of L 20:
+#   weff = 1.41 - 0.056 = 1.354, body rs (20 - 0.0592) / 1.354, head 188.2 / (1.354 + 1.41)
+#   = 68.090 times sw_poly_head_res (1.125 high, 0.875 low) at each end. ngspice applies the
+#   head's own tc1 = -4.3e-4 and tc2 = -1.3e-5 about 25 C but nothing to the body.
+# -40 C, high (rs 2300): body 33872.85, tc1 = -2.62e-3, body factor 1 + 0.1703 + 0.0114 =
+#   1.18171, so 40027.81, heads 153.202 * 0.973025 = 149.07, total 40176.9 Ohm.
+# 125 C, low (rs 1700): body 25036.46, tc1 = -2.32e-3, body factor 1 - 0.232 + 0.027 = 0.795,
+#   so 19903.99, heads 119.157 * 0.827 = 98.543, total 20002.5 Ohm.
+# -40 C, high, unscaled: 33872.85 + 149.07 = 34021.9 Ohm.
+proc segment_ohms {process passives temp scaled} {
+    set deck [file join $::scratch segment.sp]
+    set factor [expr {$scaled ? [corners "tc_factor $passives $temp"] : 1}]
+    corners "{ corner_header $process $passives $passives $temp 3.3; scale_resistors $factor < [file join $::cases nmccb_tc_segment.sp]; } > $deck"
+    set log [exec ngspice -b $deck 2>@1]
+    if {![regexp {resistance = (\S+)} $log -> ohms]} {
+        return "no resistance printed"
+    }
+    return $ohms
+}
+
+proc near {value expected} {
+    expr {abs($value / $expected - 1) < 1e-5 ? "near" : "$value against $expected"}
+}
+
+test studies-13.1 {a scaled segment at -40 C with high passives, against the hand figure} -body {
+    near [segment_ohms ss high -40 1] 40176.9
+} -result near
+
+test studies-13.2 {a scaled segment at 125 C with low passives, against the hand figure} -body {
+    near [segment_ohms ff low 125 1] 20002.5
+} -result near
+
+test studies-13.3 {an unscaled segment keeps its body flat over temperature} -body {
+    near [segment_ohms ss high -40 0] 34021.9
+} -result near
+
 cleanupTests

@@ -1,0 +1,133 @@
+#!/bin/bash
+# Reruns every amplifier bench deck of a finished hb_nmccb sign-off run with the resistor's
+# temperature coefficient applied, and tabulates each amplifier row of the specification with
+# and without it. Each deck is copied to a scratch folder with its cells scaled by tc_factor
+# for the corner read from its own header, and the figures are read only as the bench prints
+# them. The figures without the coefficient are the run's own logs.
+# Usage: studies/nmccb_tc.sh [-j JOBS] [RUN]   (RUN defaults to build/signoff/hb_nmccb, left by
+#   `signoff run signoff/hb_nmccb.toml`; JOBS to the number of cores)
+set -eu
+root=$(cd "$(dirname "$0")/.." && pwd)
+jobs=$(nproc)
+run=$root/build/signoff/hb_nmccb
+while [ $# -gt 0 ]; do
+    case $1 in
+        -j) [ $# -ge 2 ] && [[ $2 =~ ^[1-9][0-9]*$ ]] || { echo "usage: studies/nmccb_tc.sh [-j JOBS] [RUN]" >&2; exit 2; }
+            jobs=$2; shift ;;
+        -*) echo "usage: studies/nmccb_tc.sh [-j JOBS] [RUN]" >&2; exit 2 ;;
+        *) run=$(cd "$1" && pwd) ;;
+    esac
+    shift
+done
+cd "$root"
+source studies/corners.sh
+limits=signoff/hb_nmccb.limits.toml
+benches="loop step supply offset noise powerup"
+for file in "$run/spice/.spiceinit" "$limits"; do
+    [ -s "$file" ] || { echo "nmccb_tc: no $file" >&2; exit 1; }
+done
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+failed=0
+
+# corners and amplifier rows, with sign-off's own worst figure of each
+python3 - "$limits" "$run/spec/table.md" "$benches" > "$work/rows" <<'PYTHON'
+import sys, tomllib
+limits, table, benches = sys.argv[1], sys.argv[2], sys.argv[3].split()
+with open(limits, "rb") as handle:
+    specification = tomllib.load(handle)
+worst = {}
+try:
+    for line in open(table):
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) >= 3:
+            worst[cells[0]] = cells[2]
+except FileNotFoundError:
+    print(f"nmccb_tc: no {table}, so nothing is compared with sign-off", file=sys.stderr)
+for corner in specification["corner"]:
+    print("corner", corner["name"])
+for row in specification["spec"]:
+    bench, figure = row["figure"].split(".", 1)
+    if bench not in benches:
+        continue
+    groups = []
+    for key in sorted(row.get("at", {})):
+        values = row["at"][key]
+        values = values if isinstance(values, list) else [values]
+        groups.append(key + "=" + ",".join(str(value) for value in values))
+    print("spec", row["name"], bench, figure, row.get("min", "-"), row.get("max", "-"), row["unit"],
+          row.get("statistic", "-"), row.get("samples", 0), "stretch" if row.get("stretch") else "binding",
+          ";".join(groups) or "-", worst.get(row["about"]) or "-")
+PYTHON
+
+# Each copy holds the whole run folder, so a deck that includes more than cells.spice still
+# finds it, and ngspice writes only into the copy.
+queue=$work/queue
+: > "$queue"
+for bench in $benches; do
+    for folder in "$run"/spec/$bench/*/; do
+        [ -d "$folder" ] || continue
+        folder=${folder%/}
+        name=${folder##*/}
+        copy=$work/$bench/$name
+        mkdir -p "$copy"
+        echo "folder $bench $name" >> "$work/folders"
+        if ! header=$(deck_corner "$folder/run.sp"); then
+            echo "nmccb_tc: $bench/$name is not rerun" >&2
+            failed=1
+            continue
+        fi
+        read -r passives temperature <<< "$header"
+        if ! grep -qi 'res_xhigh_po' "$folder/cells.spice" 2>/dev/null; then
+            echo "nmccb_tc: $bench/$name has no res_xhigh_po in cells.spice to scale" >&2
+            failed=1
+            continue
+        fi
+        factor=$(tc_factor $passives $temperature)
+        cp -R "$folder/." "$copy/"
+        rm -f "$copy"/run.log*
+        scale_resistors "$factor" < "$folder/cells.spice" > "$copy/cells.spice"
+        echo "$copy" >> "$queue"
+    done
+done
+[ -s "$work/folders" ] || { echo "nmccb_tc: no amplifier bench runs in $run/spec" >&2; exit 1; }
+
+# The run's own start-up file keeps sign-off's compatibility mode and mismatch draws.
+export SPICE_USERINIT_DIR=$run/spice OMP_NUM_THREADS=1
+xargs -P "$jobs" -I{} sh -c 'cd "$1" && { ngspice -b run.sp > run.log 2>&1; echo $? > status; }' sh {} < "$queue"
+
+# figures of both runs, side by side
+while read -r _ bench name; do
+    copy=$work/$bench/$name
+    without=$run/spec/$bench/$name/run.log
+    with=$copy/run.log
+    if [ ! -s "$without" ]; then
+        echo "nmccb_tc: $bench/$name has no run.log from sign-off" >&2
+        failed=1
+        without=/dev/null
+    fi
+    if [ ! -s "$copy/status" ]; then
+        with=/dev/null
+    elif [ "$(cat "$copy/status")" != 0 ]; then
+        echo "nmccb_tc: $bench/$name failed with the coefficient, ngspice exit status $(cat "$copy/status")" >&2
+        failed=1
+        with=/dev/null
+    fi
+    echo "folder $bench $name"
+    awk -v bench=$bench -v folder=$name -v without="$without" '
+        $2 == "=" && NF >= 3 {
+            mode = FILENAME == without ? 1 : 2
+            if (!($1 in seen)) order[++count] = $1
+            seen[$1]
+            values[$1, mode] = values[$1, mode] (values[$1, mode] == "" ? "" : ",") $3
+        }
+        END {
+            for (i = 1; i <= count; i++) {
+                name = order[i]
+                print "run", bench, folder, name, values[name, 1] == "" ? "-" : values[name, 1], values[name, 2] == "" ? "-" : values[name, 2]
+            }
+        }' "$without" "$with"
+done < "$work/folders" > "$work/figures"
+
+cat "$work/rows" "$work/figures" | awk -v benches="$benches" -f studies/nmccb_tc.awk || failed=1
+exit $failed
