@@ -241,3 +241,81 @@ part that will cover it.
        10, 25, 50 and 100 pF, and at tt the least damping ratio is 0.38 at 10 pF. The step bench
        at every corner and load holds overshoot within 17.7 % and settling within 2.84 us
        (signoff run on commit b2b4c86).
+
+Third review: fresh seeds and a mutation probe
+----------------------------------------------
+
+The third review ran fresh Monte Carlo seeds on the schematic and changed the landed model and
+benches to see which changes no test caught. It found D1 and D2 of the design review. The
+same probe found three more faults of the benches and tests, filed beside them, which are named
+here by what they concern. Every figure in this table comes from a run in this project, named
+beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 25 29
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At seed 8675309, sample 9 of the offset bench read -16.24 mV from a state with VBN at
+       0.301 V and the reference's resistor string at 7.9 kV to 36 kV, which the res_xhigh_po
+       model's voltage coefficient allows. Source stepping found it once gmin stepping was left
+       out.
+     - high
+     - Each amplifier bench powers the block up from zero with a transient, starts the op from
+       the bias lines where that left them, and hands the op to check/operating_point.tcl, which
+       refuses a node more than 0.1 V outside the rails or a supply current outside 6 uA to
+       50 uA. The iref bench checks every point of its sweep, the startup bench its op for the
+       rails. The decks give the reason for ``.option gminsteps=0`` again, to match.
+     - Covered on the schematic. tests/operating_point.test holds the check on each side of its
+       margin and window, in both orders, and on garbled and missing files. benches-15.1 to 15.7
+       run the benches on stand-ins 90 mV and 110 mV past the rail at a 3.0 V supply and with a
+       dead reference. The seed run again
+       (``signoff sim signoff/hb_nmccb.toml offset --schematic --samples 40 --seed 8675309`` on
+       commit 3bdbbf6) finds every sample physical: sample 9 reads 0.84 mV with VBN at 0.770 V,
+       and the draw gives -6.06 mV for mean less 3 sigma, a score that stands as
+       miss:offset_seed_8675309 (the amplifier study, section "Offset at other seeds").
+   * - D2
+     - Sign-off sees the reference flat over temperature, because ngspice applies no coefficient
+       to res_xhigh_po, and no pending row said what the amplifier's rows read with it.
+     - high
+     - Every amplifier row tabulated with the kit's coefficient applied, and each row missed with
+       it listed as a 'tool:' row with its figure.
+     - Covered on the schematic. ``studies/nmccb_tc.sh`` on the run of
+       ``signoff run signoff/hb_nmccb.toml`` on commit 3bdbbf6 gives 35.4 uA of supply current
+       at ff_hot and 0.432 MHz of GBW at ss_cold, both in signoff/pending as 'tool:' rows (the
+       amplifier study, section "The resistor's temperature coefficient"). studies-13.1 to 13.3
+       compare one scaled segment with the kit's formula worked by hand at -40 C and 125 C.
+   * - Loop bench current half
+     - The Tian combination of the loop bench was held only at DC. Doubling its 2 vb ib term or
+       flipping the sign of ia moved GBW and phase margin on tests/cases/nmccb_loaded.spice and
+       no test failed.
+     - high
+     - A case whose break point is loaded at frequency, against the loop opened ideally.
+     - Covered. benches-9.15 to 9.17 run tests/cases/nmccb_loaded_rc.spice, with an RC load on
+       INN, on the loop bench and on the same network opened ideally in the test, and compare
+       gain, crossing and margin. Doubling or halving the 2 vb ib term and flipping the sign of
+       ia each fail them.
+   * - Bench guards
+     - No case sat just past the step bench's DC-step guard, its slew-end guard, the loop
+       bench's count of 0 dB crossings, or the power-up band, which was tested only at 3.3 V, so
+       a band fixed at the nominal supply would pass.
+     - medium
+     - A case just past and one just inside each guard, at a supply other than 3.3 V where the
+       supply enters.
+     - Covered. benches-10.12 and 10.13 (DC step), 10.14 and 10.15 (slew end), 9.14 (exactly two
+       crossings), 14.9 and 14.10 (the band at 3.0 V and 3.6 V). A mutant of each guard fails
+       its case.
+   * - Pictures on KLayout 0.30.8
+     - On the distribution's KLayout Python module (0.30.8), six pictures tests failed, because
+       scripts/pictures.py called PixelBuffer.to_bytes, which that version lacks.
+     - medium
+     - The blank check compares the drawn image with a blank one by ==, which both versions
+       have.
+     - Covered. tests/pictures.test passes with KLayout 0.30.8 and 0.30.12, and pictures-2.6
+       keeps a drawing of one pixel. .ci/run was run on a fresh clone with the distribution's
+       python3 first on PATH and no PYTHON_EXE.

@@ -101,6 +101,11 @@ current there. On the 1 ms ramp the loop runs long before that point. The startu
 VBN and VBP with 5 pF each, an estimate of the amplifier's mirror gates, since the amplifier is
 not drawn yet. A block whose mirrors present more must be run with its own figure.
 
+The iref bench refuses any point of its sweep with a node more than 0.1 V outside the rails or
+with IOUT outside 0.15 uA to 1.5 uA (check/operating_point.tcl), and the startup bench refuses
+an op with a node outside the rails. The startup bench does not hold its op's current to a
+window, because a dead reference there is the fault that iref_started catches.
+
 ## What sign-off does not simulate
 
 ngspice applies no temperature coefficient to res_xhigh_po, so sign-off judges the reference

@@ -367,3 +367,74 @@ The pair is NMOS because its tail keeps more headroom than a PMOS tail would. Th
 | fs_hot | 3.30 | 0.698 | 0.075 | 0.123 | XM7 |
 
 The tail keeps at least 0.448 V (ss_cold_low), and every device stays in saturation. The tightest is the stage-2 sink M7, 77 mV over its saturation voltage at fs_cold. The hand model's own op deck (`model/op.sh tt`) prints the same tail voltage at tt, 0.644 V, and 0.174 V across M7.
+
+## Operating points of the benches
+
+The third design review (finding D1) found a sample whose operating point no supply produces. At seed 8675309, sample 9 of the offset bench read -16.24 mV with VBN at 0.301 V and the reference's resistor-string nodes at 7.9 kV to 36 kV. The res_xhigh_po model's voltage coefficient takes a 20 um segment's body to zero resistance at about 130 V across it, so the state is a solution of the model. The benches then left gmin stepping out (the xhigh_po model on V1 overflows during it), and the source stepping that follows a failed Newton start found that state.
+
+Every amplifier bench that starts from `op` (loop, step, supply, offset and noise) now works in three steps:
+
+1. A transient of 200 us with `uic` powers the block up from zero: every node starts at 0 V and the supply is at its full value from the first step, as a supply switched on hard would give. The reference's start-up circuit starts the loop, as in the power-up bench.
+2. The op is solved with `.nodeset` on VBN and VBP at the values the power-up left, so Newton starts on the reference's running state. gmin stepping stays out, for the reason above.
+3. The op is written as an ASCII raw file and check/operating_point.tcl reads it. It refuses the point when any node lies more than 0.1 V outside the rails, or when the supply current lies outside 6 uA to 50 uA (the mirrors carry about 35 units of the reference's 0.5 uA). A bench whose op is refused prints a line that says so in place of its figure.
+
+The iref bench checks each point of its supply sweep the same way, with IOUT's current held within 0.15 uA to 1.5 uA. The startup bench checks its op for the rails only: its band is taken from that op, and a dead reference there is a fault that iref_started is meant to catch (finding R3). The power-up bench has no op. tests/operating_point.test holds the check to its limits, and benches-15.1 to 15.7 in tests/benches.test run the benches on stand-ins with a node 90 mV and 110 mV past the rail at a 3.0 V supply, and with a dead reference at 4 nA.
+
+`signoff sim signoff/hb_nmccb.toml offset --schematic --samples 40 --seed 8675309` on commit 3bdbbf6 now finds every sample physical. Sample 9 reads 0.84 mV, with VBN at 0.770 V, VBP at 2.123 V and 18.1 uA from the supply. The check was also run on that sample's old state, which it refuses: a string node at 36059 V and 0.0041 uA from the supply.
+
+We also tried ngspice's `optran`, which reaches the op through a transient inside the op. It was not kept. On these decks it returned states with garbage branch currents, dead references, or kilovolts on the string, and the point it gives is not polished by a final Newton solve.
+
+Beside the run on commit b2b4c86, whose benches took a plain op, the figures of `signoff run signoff/hb_nmccb.toml` on commit 3bdbbf6 moved by less than 1 % in every amplifier row but two. Overshoot moved by at most 0.15 % points (ff_cold) and settling by at most 0.13 us (ss_cold, 2.34 us to 2.47 us). Both benches take their start from the op, and the op now converges from another start point. We take the change to lie within Newton's tolerance but have not traced it.
+
+## Offset at other seeds
+
+Finding D1 asked for the offset bench at fresh seeds after the repair. These runs are a score, not a gate. Each is `signoff sim signoff/hb_nmccb.toml offset --schematic --samples 40 --seed SEED` on commit 3bdbbf6, with the CI draw (seed 0) taken from `signoff run signoff/hb_nmccb.toml` on the same commit. Sigma is over n - 1.
+
+| Seed | Mean (mV) | Sigma (mV) | Least sample (mV) | Greatest sample (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) | Within 6 mV |
+|---|---|---|---|---|---|---|---|
+| 0 (sign-off) | 0.201 | 1.526 | | | -4.378 | 4.779 | yes |
+| 4242 | -0.335 | 1.849 | -4.24 | 3.18 | -5.881 | 5.210 | yes |
+| 8675309 | -0.237 | 1.942 | -4.47 | 5.87 | -6.064 | 5.591 | no |
+
+Before the repair, seed 8675309 read -10.21 mV. With its spurious sample gone it misses by 0.06 mV, and it stands as `miss:offset_seed_8675309` in signoff/pending. Over 120 samples the sigma is about 1.78 mV, so a 40-sample draw misses 6 mV now and then. The hand model's budget (1.56 mV sigma) and the CI draw (1.53 mV) lie below that sigma. Closing this margin belongs to the second part of the study.
+
+## The resistor's temperature coefficient
+
+ngspice applies no temperature coefficient to the body of res_xhigh_po, so sign-off sees the reference flat over temperature. The kit gives the body tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6 about 25 C, with rs the corner's sheet resistance. The reference's datasheet shows its current 1.25 times higher at ff_hot with that coefficient applied (finding D2).
+
+`studies/nmccb_tc.sh` reruns every amplifier deck of a finished sign-off run in a scratch folder, with each res_xhigh_po body lengthened or shortened by the coefficient's factor at the deck's own corner and temperature, and with the run's own start-up file, so the mismatch draws are sign-off's. The benches themselves were left as they are: the coefficient is applied by editing the netlist per corner, which a bench cannot do to the netlist that sign-off hands it. The table below is `signoff run signoff/hb_nmccb.toml` followed by `studies/nmccb_tc.sh` on that run, both on commit 3bdbbf6. "Without" is the run's own figure and "With" the rerun's, each the worst over the five corners.
+
+| Row | Limit | Without | Where | With | Where | Met with |
+|---|---|---|---|---|---|---|
+| gain_dc (dB) | at least 90 | 118.09 | ss_hot | 118.17 | ss_hot | yes |
+| gbw (MHz) | at least 0.5 | 0.422 | ss_hot | 0.432 | ss_cold | no |
+| phase_margin (deg) | at least 55 | 61.56 | ff_hot | 57.26 | ff_hot | yes |
+| overshoot (%) | at most 25 | 17.85 | ff_cold | 19.50 | ff_cold | yes |
+| peaking (dB) | at most 3 | 0.48 | ff_hot | 0.82 | ff_hot | yes |
+| settling (us) | at most 10 | 2.71 | ss_hot | 2.26 | ss_cold | yes |
+| peaking_light (dB) | at most 3 | 0.34 | ff_hot, 50 pF | 0.59 | ff_hot, 50 pF | yes |
+| overshoot_light (%) | at most 25 | 5.77 | ff_hot, 25 pF | 8.42 | ff_hot, 50 pF | yes |
+| settling_light (us) | at most 10 | 2.84 | ss_hot, 1 pF | 2.62 | ss_cold, 1 pF | yes |
+| supply_current (uA) | at most 30 | 28.08 | ff_hot | 35.40 | ff_hot | no |
+| offset_3sigma (mV) | within 6 | 4.779 | tt | 4.788 | tt | yes |
+| powerup (us) | at most 150 | 36.5 | ss_cold, 10 us ramp | 42.1 | ss_cold, 10 us ramp | yes |
+| slew (V/us), stretch | at least 0.2 | none | ss_cold | none | ss_cold | no |
+| noise_1k (nV/rtHz), stretch | at most 100 | 218.6 | ss_hot | 213.9 | ss_hot | no |
+
+At 100 pF, corner by corner:
+
+| Corner | GBW without (MHz) | GBW with (MHz) | Phase margin without (deg) | with (deg) | Supply without (uA) | with (uA) |
+|---|---|---|---|---|---|---|
+| tt | 0.584 | 0.586 | 72.6 | 72.5 | 17.46 | 17.55 |
+| ss_hot | 0.422 | 0.505 | 74.2 | 68.9 | 20.18 | 26.48 |
+| ss_cold | 0.469 | 0.432 | 80.7 | 84.2 | 11.28 | 9.54 |
+| ff_cold | 0.854 | 0.798 | 68.9 | 71.7 | 16.08 | 13.85 |
+| ff_hot | 0.754 | 0.862 | 61.6 | 57.3 | 28.08 | 35.40 |
+
+Two rows miss with the coefficient. The supply current reaches 35.4 uA at ff_hot, and GBW falls to 0.432 MHz at ss_cold. At ss_hot the hotter reference lifts GBW to 0.505 MHz, so with the coefficient the gbw row misses at ss_cold alone. Both stand in signoff/pending as 'tool:' rows with these figures, because sign-off's simulator cannot show them. The second part of the study judges its attempts on these figures as well as on sign-off's.
+
+The step bench prints one slew edge of two at ss_cold in both runs, and at ff_cold with the coefficient, so the slew stretch row's worst figure is "none" there. The script says so and exits 1. The bench's log says why: the rising edge, driven by the class-A source, does not end within 10 mV of its input by the end of its 20 us window, so the slowest edge gets no figure at all. That is a fault of the step bench's window, which was not mended here.
+
+The factor on the body runs from 0.765 (high passives, 125 C) to 1.182 (high passives, -40 C). Lengthening the body also changes what the kit ties to the resistor's length: its mismatch, the field across it for a given voltage, and its capacitance to the substrate. We did not separate those effects from the coefficient's.
+
+The factor was checked on one segment of the reference's string, res_xhigh_po_1p41 of L 20, against the kit's formula worked by hand (studies-13.1 to 13.3 in tests/studies.test). At -40 C with high passives the hand figure is 40176.9 Ohm and ngspice gives 40176.88 Ohm on the scaled segment. At 125 C with low passives they are 20002.5 Ohm and 20002.48 Ohm. The unscaled segment at -40 C reads 34021.9 Ohm, the body flat, so the scaling is what brings the coefficient in.
