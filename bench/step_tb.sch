@@ -73,66 +73,73 @@ else
   set high_output = \"$&high\"
   alter @vin[dc] = $&level
 
-  tran 10n 101u 0 10n
-  let output = v(out)
-  let input = v(inp)
-  let points = length(time)
-  let point = vector(points)
-
-  * 10 mV step at 1 us, judged up to 41 us
-  let step = 10m
-  let dc_step = $high_output - $low_output
-  if abs(dc_step / step - 1) gt 0.5
-    echo no step figures printed because the DC step of the output is not within half of the 10 mV input step
+  * the op 10 mV up, held to the same check
+  write operating_point_high.raw all
+  shell tclsh $ROOT/check/operating_point.tcl operating_point_high.raw hb_nmccb
+  if $shellstatus ne 0
+    echo no step figures printed because the operating point 10 mV up is refused
   else
-    let start = vecmax((time le 1u) * (point + 1)) - 1
-    let stop = vecmax((time le 41u) * (point + 1)) - 1
-    let window = (time ge 1u) * (time le 41u)
-    let final = output[start] + dc_step
-    let peak = vecmax(window * output + (1 - window) * output[start])
-    let overshoot_pct = 0
-    if peak gt final
-      let overshoot_pct = (peak - final) / step * 100
-    end
-    print overshoot_pct
+    tran 10n 101u 0 10n
+    let output = v(out)
+    let input = v(inp)
+    let points = length(time)
+    let point = vector(points)
 
-    * last sample outside the band of 1 % of the step
-    let excess = abs(output - final) - 0.01 * step
-    let last_out = vecmax((excess gt 0) * window * (point + 1)) - 1
-    if last_out ge stop
-      echo no settling time printed because the output ends the 10 mV step outside its band
+    * 10 mV step at 1 us, judged up to 41 us
+    let step = 10m
+    let dc_step = $high_output - $low_output
+    if abs(dc_step / step - 1) gt 0.5
+      echo no step figures printed because the DC step of the output is not within half of the 10 mV input step
     else
-      let entry = time[last_out] + (time[last_out + 1] - time[last_out]) * excess[last_out] / (excess[last_out] - excess[last_out + 1])
-      let settle_us = (entry - 1u) * 1e6
-      print settle_us
-    end
-  end
+      let start = vecmax((time le 1u) * (point + 1)) - 1
+      let stop = vecmax((time le 41u) * (point + 1)) - 1
+      let window = (time ge 1u) * (time le 41u)
+      let final = output[start] + dc_step
+      let peak = vecmax(window * output + (1 - window) * output[start])
+      let overshoot_pct = 0
+      if peak gt final
+        let overshoot_pct = (peak - final) / step * 100
+      end
+      print overshoot_pct
 
-  * 1 V edges at 61 us and 81 us, each timed from 20 % to 80 % of its swing
-  let edges = vector(2)
-  let edges[0] = 61u
-  let edges[1] = 81u
-  let ends = vector(2)
-  let ends[0] = 81u
-  let ends[1] = 101u
-  let edge = 0
-  while edge lt 2
-    let first = vecmax((time le edges[edge]) * (point + 1)) - 1
-    let last = vecmax((time le ends[edge]) * (point + 1)) - 1
-    let swing = output[last] - output[first]
-    if abs(output[last] - input[last]) gt 10m
-      echo no slew rate printed for an edge that the output ends more than 10 mV from its input
-    else
-      let progress = (output - output[first]) / swing
-      let inside = (time ge edges[edge]) * (time le ends[edge])
-      let low_index = points - vecmax(inside * (progress ge 0.2) * (points - point))
-      let high_index = points - vecmax(inside * (progress ge 0.8) * (points - point))
-      let t20 = time[low_index - 1] + (time[low_index] - time[low_index - 1]) * (0.2 - progress[low_index - 1]) / (progress[low_index] - progress[low_index - 1])
-      let t80 = time[high_index - 1] + (time[high_index] - time[high_index - 1]) * (0.8 - progress[high_index - 1]) / (progress[high_index] - progress[high_index - 1])
-      let slew_vus = 0.6 * abs(swing) / (t80 - t20) / 1e6
-      print slew_vus
+      * last sample outside the band of 1 % of the step
+      let excess = abs(output - final) - 0.01 * step
+      let last_out = vecmax((excess gt 0) * window * (point + 1)) - 1
+      if last_out ge stop
+        echo no settling time printed because the output ends the 10 mV step outside its band
+      else
+        let entry = time[last_out] + (time[last_out + 1] - time[last_out]) * excess[last_out] / (excess[last_out] - excess[last_out + 1])
+        let settle_us = (entry - 1u) * 1e6
+        print settle_us
+      end
     end
-    let edge = edge + 1
+
+    * 1 V edges at 61 us and 81 us, each timed from 20 % to 80 % of its swing
+    let edges = vector(2)
+    let edges[0] = 61u
+    let edges[1] = 81u
+    let ends = vector(2)
+    let ends[0] = 81u
+    let ends[1] = 101u
+    let edge = 0
+    while edge lt 2
+      let first = vecmax((time le edges[edge]) * (point + 1)) - 1
+      let last = vecmax((time le ends[edge]) * (point + 1)) - 1
+      let swing = output[last] - output[first]
+      if abs(output[last] - input[last]) gt 10m
+        echo no slew rate printed for an edge that the output ends more than 10 mV from its input
+      else
+        let progress = (output - output[first]) / swing
+        let inside = (time ge edges[edge]) * (time le ends[edge])
+        let low_index = points - vecmax(inside * (progress ge 0.2) * (points - point))
+        let high_index = points - vecmax(inside * (progress ge 0.8) * (points - point))
+        let t20 = time[low_index - 1] + (time[low_index] - time[low_index - 1]) * (0.2 - progress[low_index - 1]) / (progress[low_index] - progress[low_index - 1])
+        let t80 = time[high_index - 1] + (time[high_index] - time[high_index - 1]) * (0.8 - progress[high_index - 1]) / (progress[high_index] - progress[high_index - 1])
+        let slew_vus = 0.6 * abs(swing) / (t80 - t20) / 1e6
+        print slew_vus
+      end
+      let edge = edge + 1
+    end
   end
 end
 .endc

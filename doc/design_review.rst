@@ -272,9 +272,10 @@ beside it.
        50 uA. The iref bench checks every point of its sweep, the startup bench its op for the
        rails. The decks give the reason for ``.option gminsteps=0`` again, to match.
      - Covered on the schematic. tests/operating_point.test holds the check on each side of its
-       margin and window, in both orders, and on garbled and missing files. benches-15.1 to 15.7
-       run the benches on stand-ins 90 mV and 110 mV past the rail at a 3.0 V supply and with a
-       dead reference. The seed run again
+       margin and window, in both orders, and on garbled and missing files. benches-15.1 to 15.9
+       run the benches on stand-ins 90 mV and 110 mV past the rail at a 3.0 V supply, with a
+       dead reference, and with a node past the margin only in the step bench's second op, taken
+       10 mV up. The seed run again
        (``signoff sim signoff/hb_nmccb.toml offset --schematic --samples 40 --seed 8675309`` on
        commit 3bdbbf6) finds every sample physical: sample 9 reads 0.84 mV with VBN at 0.770 V,
        and the draw gives -6.06 mV for mean less 3 sigma, a score that stands as

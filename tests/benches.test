@@ -771,6 +771,19 @@ test benches-15.7 {VBN 110 mV above VDD is refused by the startup bench at both 
     }
 } -result {{{} {} 1} {{} {} 1}}
 
+# The step bench solves a second op with INP 10 mV up for the DC step, and checks it too.
+test benches-15.8 {a node 99 mV above a 3.0 V supply in the op 10 mV up is accepted and the step figures printed} -body {
+    set lines [simulate step nmccb_rail_high_inside.spice {vdd 3.0}]
+    list [llength [figures $lines overshoot_pct]] [llength [figures $lines settle_us]] [said $lines "refused"]
+} -result {1 1 0}
+
+test benches-15.9 {a node 101 mV above a 3.0 V supply in the op 10 mV up alone is refused} -body {
+    set lines [simulate step nmccb_rail_high_past.spice {vdd 3.0}]
+    list [figures $lines overshoot_pct] [figures $lines settle_us] [figures $lines slew_vus] \
+        [said $lines "v(x1.above) is 3.101 V, outside the rails by more than 0.1 V"] \
+        [said $lines "operating point 10 mV up is refused"]
+} -result {{} {} {} 1 1}
+
 # A skipped test is never a pass.
 set passed [expr {$tcltest::numTests(Failed) == 0 && $tcltest::numTests(Skipped) == 0}]
 cleanupTests

@@ -376,9 +376,9 @@ Every amplifier bench that starts from `op` (loop, step, supply, offset and nois
 
 1. A transient of 200 us with `uic` powers the block up from zero: every node starts at 0 V and the supply is at its full value from the first step, as a supply switched on hard would give. The reference's start-up circuit starts the loop, as in the power-up bench.
 2. The op is solved with `.nodeset` on VBN and VBP at the values the power-up left, so Newton starts on the reference's running state. gmin stepping stays out, for the reason above.
-3. The op is written as an ASCII raw file and check/operating_point.tcl reads it. It refuses the point when any node lies more than 0.1 V outside the rails, or when the supply current lies outside 6 uA to 50 uA (the mirrors carry about 35 units of the reference's 0.5 uA). A bench whose op is refused prints a line that says so in place of its figure.
+3. The op is written as an ASCII raw file and check/operating_point.tcl reads it. It refuses the point when any node lies more than 0.1 V outside the rails, or when the supply current lies outside 6 uA to 50 uA (the mirrors carry about 35 units of the reference's 0.5 uA). A bench whose op is refused prints a line that says so in place of its figure. The step bench solves a second op with INP 10 mV up, for the DC step, and checks that one the same way.
 
-The iref bench checks each point of its supply sweep the same way, with IOUT's current held within 0.15 uA to 1.5 uA. The startup bench checks its op for the rails only: its band is taken from that op, and a dead reference there is a fault that iref_started is meant to catch (finding R3). The power-up bench has no op. tests/operating_point.test holds the check to its limits, and benches-15.1 to 15.7 in tests/benches.test run the benches on stand-ins with a node 90 mV and 110 mV past the rail at a 3.0 V supply, and with a dead reference at 4 nA.
+The iref bench checks each point of its supply sweep the same way, with IOUT's current held within 0.15 uA to 1.5 uA. The startup bench checks its op for the rails only: its band is taken from that op, and a dead reference there is a fault that iref_started is meant to catch (finding R3). The power-up bench has no op. tests/operating_point.test holds the check to its limits, and benches-15.1 to 15.9 in tests/benches.test run the benches on stand-ins with a node 90 mV and 110 mV past the rail at a 3.0 V supply, with a dead reference at 4 nA, and (for the step bench's second op) with a node that passes the margin only when INP is 10 mV up.
 
 `signoff sim signoff/hb_nmccb.toml offset --schematic --samples 40 --seed 8675309` on commit 3bdbbf6 now finds every sample physical. Sample 9 reads 0.84 mV, with VBN at 0.770 V, VBP at 2.123 V and 18.1 uA from the supply. The check was also run on that sample's old state, which it refuses: a string node at 36059 V and 0.0041 uA from the supply.
 
