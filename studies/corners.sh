@@ -47,6 +47,24 @@ corner_header() {
 HEADER
 }
 
+# A bench deck at one corner, built as signoff builds it: the corner's header, the cells of the
+# netlists with every res_xhigh_po body scaled by FACTOR, and the bench as xschem wrote it with
+# $ROOT set to the working folder, which must be the project's root. The bench's own copy of a
+# cell is dropped, and PARAMETERS ("cload=10p ramp_us=10" or "") come after the bench, so they
+# override its defaults.
+# bench_deck TITLE BENCH_DECK FACTOR PROCESS RES CAP TEMP VDD PARAMETERS NETLIST ...
+bench_deck() {
+    local title=$1 bench=$2 factor=$3 process=$4 res=$5 cap=$6 temp=$7 vdd=$8 parameters=$9
+    shift 9
+    echo "* $title"
+    corner_header $process $res $cap $temp $vdd
+    cat "$@" | scale_resistors $factor || return 1
+    sed -e '1d' -e '/^\.subckt /,/^\.ends/d' -e '/^\.end$/d' -e "s|\$ROOT\b|$PWD|g" "$bench"
+    [ -z "$parameters" ] || echo ".param $parameters"
+    echo ".param vdd=$vdd"
+    echo ".end"
+}
+
 # The kit's res_xhigh_po body coefficient, which ngspice does not apply to the behavioural
 # body: tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6 about tnom = 25 C, with rs the sheet
 # resistance of the corner (2000, 2300 high, 1700 low). Prints the factor on the body.

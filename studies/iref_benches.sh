@@ -26,21 +26,13 @@ done
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
-# The bench's own copy of the cell is dropped and the chosen netlist put in, as signoff does.
 # deck BENCH NAME PROCESS RES CAP TEMP VDD [PARAMETERS]
 deck() {
     local bench=$1 name=$2 process=$3 res=$4 cap=$5 temp=$6 vdd=$7 parameters=${8:-}
     local factor=1
     [ $tcmode = tc ] && factor=$(tc_factor $res $temp)
-    {
-        echo "* hb_iref $bench bench at $name"
-        corner_header $process $res $cap $temp $vdd
-        scale_resistors $factor < "$netlist"
-        sed -e '1d' -e '/^\.subckt hb_iref /,/^\.ends/d' -e '/^\.end$/d' -e "s|\$ROOT\b|$PWD|g" build/bench/${bench}_tb.spice
-        [ -z "$parameters" ] || echo ".param $parameters"
-        echo ".param vdd=$vdd"
-        echo ".end"
-    } > "$work/$bench.$name.sp"
+    bench_deck "hb_iref $bench bench at $name" build/bench/${bench}_tb.spice $factor \
+        $process $res $cap $temp $vdd "$parameters" "$netlist" > "$work/$bench.$name.sp"
 }
 
 echo "| Corner | dev_high_pct | dev_low_pct | settle_us, 10 us | iout_ua, 10 us | settle_us, 1 ms | iout_ua, 1 ms |"

@@ -31,34 +31,7 @@ trap 'rm -rf "$work"' EXIT
 failed=0
 
 # corners and amplifier rows, with sign-off's own worst figure of each
-python3 - "$limits" "$run/spec/table.md" "$benches" > "$work/rows" <<'PYTHON'
-import sys, tomllib
-limits, table, benches = sys.argv[1], sys.argv[2], sys.argv[3].split()
-with open(limits, "rb") as handle:
-    specification = tomllib.load(handle)
-worst = {}
-try:
-    for line in open(table):
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) >= 3:
-            worst[cells[0]] = cells[2]
-except FileNotFoundError:
-    print(f"nmccb_tc: no {table}, so nothing is compared with sign-off", file=sys.stderr)
-for corner in specification["corner"]:
-    print("corner", corner["name"])
-for row in specification["spec"]:
-    bench, figure = row["figure"].split(".", 1)
-    if bench not in benches:
-        continue
-    groups = []
-    for key in sorted(row.get("at", {})):
-        values = row["at"][key]
-        values = values if isinstance(values, list) else [values]
-        groups.append(key + "=" + ",".join(str(value) for value in values))
-    print("spec", row["name"], bench, figure, row.get("min", "-"), row.get("max", "-"), row["unit"],
-          row.get("statistic", "-"), row.get("samples", 0), "stretch" if row.get("stretch") else "binding",
-          ";".join(groups) or "-", worst.get(row["about"]) or "-")
-PYTHON
+python3 studies/nmccb_rows.py "$limits" "$benches" "$run/spec/table.md" > "$work/rows"
 
 # Each copy holds the whole run folder, so a deck that includes more than cells.spice still
 # finds it, and ngspice writes only into the copy.
