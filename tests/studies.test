@@ -366,4 +366,184 @@ test studies-13.3 {an unscaled segment keeps its body flat over temperature} -bo
     near [segment_ohms ss high -40 0] 34021.9
 } -result near
 
+
+# bench figures at the crossings, judged against the rows
+set judging [file join $root studies nmccb_crossings.awk]
+set logs [file join $root build tests nmccb_crossings]
+file mkdir $logs
+
+# A case log with some of its lines changed, written to the scratch folder.
+proc bench_log {name bench changes} {
+    set path [file join $::logs $name.log]
+    set channel [open $path w]
+    puts -nonewline $channel [string map $changes [case_text nmccb_crossings_$bench.txt]]
+    close $channel
+    return $path
+}
+
+# Judges the rows named on runs given as {CROSSING BENCH WHERE STATUS LOG} and returns the
+# exit status, stdout and stderr.
+proc judge {rows runs {crossings ff_hot_3v0}} {
+    set lines [lsearch -all -inline -regexp [split [case_text nmccb_crossings_rows.txt] \n] "^spec ([join $rows |]) "]
+    foreach crossing $crossings {
+        lappend lines "crossing $crossing"
+    }
+    foreach run $runs {
+        lappend lines "run [join $run]"
+    }
+    set errors [file join $::logs judge.err]
+    set status 0
+    if {[catch {exec awk -f $::judging << [join $lines \n] 2> $errors} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    set channel [open $errors]
+    set messages [string trim [read $channel]]
+    close $channel
+    list $status $output $messages
+}
+
+proc supply_run {log {status 0}} {
+    list [list ff_hot_3v0 supply cload=100p $status $log]
+}
+
+proc misses {output} {
+    lsearch -all -inline -regexp [split $output \n] {^(miss|stretch):}
+}
+
+set supply_line {idd_ua = 1.745914e+01}
+set gbw_line {gbw_mhz = 5.844770e-01}
+set peaking_line {peaking_db = 1.301248e-01}
+set slew_lines "slew_vus = 6.898592e-02\nslew_vus = 5.066154e-01"
+
+test studies-14.1 {a supply current just past a max row misses} -body {
+    judge supply_current [supply_run [bench_log past supply [list $supply_line {idd_ua = 30.01}]]]
+} -result {1 {| Corner | Load | supply.idd_ua (uA) |
+|---|---|---|
+| ff_hot_3v0 | cload=100p | 30.01 |
+
+miss:crossing_ff_hot_3v0 30.01 supply_current} {}}
+
+test studies-14.2 {a supply current just inside a max row passes} -body {
+    judge supply_current [supply_run [bench_log inside supply [list $supply_line {idd_ua = 29.99}]]]
+} -result {0 {| Corner | Load | supply.idd_ua (uA) |
+|---|---|---|
+| ff_hot_3v0 | cload=100p | 29.99 |} {}}
+
+test studies-14.3 {a GBW just past and just inside a min row} -body {
+    set past [bench_log past loop [list $gbw_line {gbw_mhz = 0.499}]]
+    set inside [bench_log inside loop [list $gbw_line {gbw_mhz = 0.501}]]
+    lassign [judge gbw [list [list ff_hot_3v0 loop cload=100p 0 $past]]] status output
+    set first [list $status [misses $output]]
+    lassign [judge gbw [list [list ff_hot_3v0 loop cload=100p 0 $inside]]] status output
+    list $first [list $status [misses $output]]
+} -result {{1 {{miss:crossing_ff_hot_3v0 0.499 gbw}}} {0 {}}}
+
+test studies-14.4 {the worst peaking over two loads, in both orders} -body {
+    set light [bench_log light loop [list $peaking_line {peaking_db = 2.5}]]
+    set heavier [bench_log heavier loop [list $peaking_line {peaking_db = 3.2}]]
+    set runs [list [list ff_hot_3v0 loop cload=10p 0 $light] [list ff_hot_3v0 loop cload=50p 0 $heavier]]
+    lassign [judge peaking_light $runs] status output
+    set first [list $status [misses $output]]
+    lassign [judge peaking_light [lreverse $runs]] status output
+    list $first [list $status [misses $output]]
+} -result [lrepeat 2 {1 {{miss:crossing_ff_hot_3v0 3.2 peaking_light}}}]
+
+test studies-14.5 {the slower slew edge of two, in both orders, listed apart as a stretch row} -body {
+    set falling [bench_log falling step [list $slew_lines "slew_vus = 0.25\nslew_vus = 0.15"]]
+    set rising [bench_log rising step [list $slew_lines "slew_vus = 0.15\nslew_vus = 0.25"]]
+    lassign [judge slew [list [list ff_hot_3v0 step cload=100p 0 $falling]]] status output
+    set first [list $status [misses $output]]
+    lassign [judge slew [list [list ff_hot_3v0 step cload=100p 0 $rising]]] status output
+    list $first [list $status [misses $output]]
+} -result [lrepeat 2 {0 {{stretch:crossing_ff_hot_3v0 0.15 slew}}}]
+
+test studies-14.6 {both edges shown in the table, and a bench that does not run at a load} -body {
+    set log [bench_log both step {}]
+    set loop_light [bench_log loop_light loop {}]
+    set loop_heavier [bench_log loop_heavier loop {}]
+    lassign [judge {slew|peaking_light} [list [list ff_hot_3v0 step cload=100p 0 $log] \
+        [list ff_hot_3v0 loop cload=10p 0 $loop_light] [list ff_hot_3v0 loop cload=50p 0 $loop_heavier]]] status output
+    lrange [split $output \n] 0 4
+} -result {{| Corner | Load | loop.peaking_db (dB) | step.slew_vus (V/us) |} |---|---|---|---| {| ff_hot_3v0 | cload=100p | - | 0.068986, 0.50662 |} {| ff_hot_3v0 | cload=10p | 0.13012 | - |} {| ff_hot_3v0 | cload=50p | 0.13012 | - |}}
+
+test studies-14.7 {the worst of two crossings is kept to each} -body {
+    set low [bench_log low supply [list $supply_line {idd_ua = 12}]]
+    set high [bench_log high supply [list $supply_line {idd_ua = 31}]]
+    lassign [judge supply_current [list [list sf_cold supply cload=100p 0 $low] [list ff_hot_3v0 supply cload=100p 0 $high]] {sf_cold ff_hot_3v0}] status output
+    list $status [misses $output]
+} -result {1 {{miss:crossing_ff_hot_3v0 31 supply_current}}}
+
+# a figure that is not there is a miss, and a log that cannot be read fails
+test studies-15.1 {a refused operating point is a miss} -body {
+    judge supply_current [supply_run [bench_log refused supply [list $supply_line {no supply current printed because the operating point is refused}]]]
+} -result {1 {| Corner | Load | supply.idd_ua (uA) |
+|---|---|---|
+| ff_hot_3v0 | cload=100p | none |
+
+miss:crossing_ff_hot_3v0 none supply_current} {}}
+
+test studies-15.2 {one slew edge of two not printed is a miss} -body {
+    set log [bench_log one_edge step [list $slew_lines "slew_vus = 0.5\nno slew rate printed for an edge that the output ends more than 10 mV from its input"]]
+    lassign [judge slew [list [list ff_hot_3v0 step cload=100p 0 $log]]] status output messages
+    list $status [misses $output] $messages
+} -result {0 {{stretch:crossing_ff_hot_3v0 none slew}} {}}
+
+test studies-15.3 {a missing log fails} -body {
+    lassign [judge supply_current [supply_run [file join $logs absent.log]]] status output messages
+    list $status [misses $output] $messages
+} -match glob -result {1 {{miss:crossing_ff_hot_3v0 none supply_current}} {nmccb_crossings: supply at ff_hot_3v0 cload=100p: no log */absent.log}}
+
+test studies-15.4 {an empty log fails} -body {
+    lassign [judge supply_current [supply_run [bench_log empty supply [list [case_text nmccb_crossings_supply.txt] {}]]]] status output messages
+    list $status [misses $output] $messages
+} -match glob -result {1 {{miss:crossing_ff_hot_3v0 none supply_current}} {nmccb_crossings: supply at ff_hot_3v0 cload=100p: empty log */empty.log}}
+
+test studies-15.5 {a garbled figure fails} -body {
+    lassign [judge supply_current [supply_run [bench_log garbled supply [list $supply_line {idd_ua = nan}]]]] status output messages
+    list $status [misses $output] $messages
+} -match glob -result {1 {{miss:crossing_ff_hot_3v0 none supply_current}} {nmccb_crossings: supply at ff_hot_3v0 cload=100p printed "idd_ua = nan" in */garbled.log}}
+
+test studies-15.6 {a log cut off before its figure fails} -body {
+    lassign [judge supply_current [supply_run [bench_log cut supply [list $supply_line {}]]]] status output messages
+    list $status [misses $output] $messages
+} -result {1 {{miss:crossing_ff_hot_3v0 none supply_current}} {nmccb_crossings: supply at ff_hot_3v0 cload=100p printed no idd_ua and no line that says why}}
+
+test studies-15.7 {a failed run fails, and its figure is not read} -body {
+    lassign [judge supply_current [supply_run [bench_log failed supply {}] 1]] status output messages
+    list $status [misses $output] $messages
+} -result {1 {{miss:crossing_ff_hot_3v0 none supply_current}} {nmccb_crossings: supply at ff_hot_3v0 cload=100p: ngspice exit status 1}}
+
+test studies-15.8 {a figure printed twice fails} -body {
+    lassign [judge supply_current [supply_run [bench_log twice supply [list $supply_line "$supply_line\n$supply_line"]]]] status output messages
+    list $status [misses $output] $messages
+} -result {1 {{miss:crossing_ff_hot_3v0 none supply_current}} {nmccb_crossings: supply at ff_hot_3v0 cload=100p printed 2 idd_ua, not 1}}
+
+test studies-15.9 {a load with no run fails} -body {
+    lassign [judge peaking_light [list [list ff_hot_3v0 loop cload=10p 0 [bench_log one_load loop {}]]]] status output messages
+    list $status [misses $output] $messages
+} -result {1 {{miss:crossing_ff_hot_3v0 none peaking_light}} {nmccb_crossings: no run of loop at ff_hot_3v0 cload=50p}}
+
+test studies-15.10 {a crossing with no run fails} -body {
+    lassign [judge supply_current [supply_run [bench_log listed supply {}]] {ff_hot_3v0 fs_hot}] status output messages
+    list $status [misses $output] $messages
+} -result {1 {{miss:crossing_fs_hot none supply_current}} {nmccb_crossings: no run of supply at fs_hot cload=100p}}
+
+test studies-15.11 {no rows fail} -body {
+    lindex [judge nothing [supply_run [bench_log no_rows supply {}]]] 0
+} -result 1
+
+# runs that the rows ask for
+proc plan {text} {
+    exec awk -v plan=1 -f $::judging << $text
+}
+
+test studies-16.1 {every combination of two parameters, each once} -body {
+    plan "spec powerup powerup settle_us - 150 us - 0 binding cload=100p;ramp_us=10,1000 -\nspec other powerup settle_us - 150 us - 0 binding cload=100p;ramp_us=10 -"
+} -result "powerup cload=100p;ramp_us=10\npowerup cload=100p;ramp_us=1000"
+
+test studies-16.2 {a row without parameters runs once} -body {
+    plan "spec supply_current supply idd_ua - 30 uA - 0 binding - -"
+} -result {supply -}
+
 cleanupTests

@@ -78,4 +78,5 @@ The scripts in studies/ make the tables of the design studies, outside sign-off.
 | studies/nmccb_ideal.sh | the ideal NMCCB loop model at swept sizings, stepped at every load and opened at 100 pF, with the closed-loop poles of a chosen point; awk -f studies/nmccb_summary.awk prints the passing points (doc/hb_nmccb_study.md) |
 | studies/nmccb_headroom.sh | the follower's tail voltage and the least saturation margin of any core device at every corner and crossing, on the schematic or a netlist given |
 | studies/nmccb_tc.sh | every amplifier row of a finished hb_nmccb sign-off run with and without the resistor's temperature coefficient, and every bench figure at 100 pF at each corner, from the run's own decks rerun in a scratch folder |
+| studies/nmccb_crossings.sh | the amplifier bench figures of hb_nmccb at the crossings (or with --locked at the corners) for each load its rows name, with every amplifier row a crossing misses, on the schematic or the netlists given, with --tc for the coefficient, from the supply bench or the benches named with -b |
 | model/compare.sh | the hand model beside the loop bench and .pz of the follower at tt, for one netlist (tests/pz.test runs it) |
