@@ -140,6 +140,13 @@ else
   let closed_db = db(v(out) / v(inp))
   let peaking_db = vecmax(closed_db) - closed_db[0]
   print peaking_db
+
+  * waveforms for the plots, in the run folder
+  let closed_deg = cph(v(out) / v(inp)) * 180 / pi
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop_gain.txt loop_db phase
+  wrdata closed_loop.txt closed_db closed_deg
 end
 .endc
 "}

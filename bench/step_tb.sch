@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {x1 is a unity-gain follower. Vin steps INP by 10 mV at 1 us, then from half the supply
-minus 0.5 V to plus 0.5 V at 61 us and back at 81 us.} -480 -300 0 0 0.3 0.3 {}
+minus 0.5 V to plus 0.5 V at 61 us and back at 121 us.} -480 -300 0 0 0.3 0.3 {}
 N -480 -50 -480 -30 {lab=VDD}
 N -480 30 -480 50 {lab=GND}
 N -340 -50 -340 -30 {lab=INP}
@@ -20,7 +20,7 @@ N 120 30 120 50 {lab=GND}
 C {devices/vsource.sym} -480 0 0 0 {name=Vsupply value=\{vdd\} savecurrent=false}
 C {devices/lab_pin.sym} -480 -50 1 1 {name=p2 sig_type=std_logic lab=VDD}
 C {devices/gnd.sym} -480 50 0 0 {name=l3 lab=GND}
-C {devices/vsource.sym} -340 0 0 0 {name=Vin value="dc \{vdd/2\} pwl(0 \{vdd/2\} 1u \{vdd/2\} 1.001u \{vdd/2 + 10m\} 41u \{vdd/2 + 10m\} 41.001u \{vdd/2 - 0.5\} 61u \{vdd/2 - 0.5\} 61.001u \{vdd/2 + 0.5\} 81u \{vdd/2 + 0.5\} 81.001u \{vdd/2 - 0.5\})" savecurrent=false}
+C {devices/vsource.sym} -340 0 0 0 {name=Vin value="dc \{vdd/2\} pwl(0 \{vdd/2\} 1u \{vdd/2\} 1.001u \{vdd/2 + 10m\} 41u \{vdd/2 + 10m\} 41.001u \{vdd/2 - 0.5\} 61u \{vdd/2 - 0.5\} 61.001u \{vdd/2 + 0.5\} 121u \{vdd/2 + 0.5\} 121.001u \{vdd/2 - 0.5\})" savecurrent=false}
 C {devices/lab_pin.sym} -340 -50 1 1 {name=p5 sig_type=std_logic lab=INP}
 C {devices/gnd.sym} -340 50 0 0 {name=l6 lab=GND}
 C {hb_nmccb.sym} -80 0 0 0 {name=x1}
@@ -79,9 +79,15 @@ else
   if $shellstatus ne 0
     echo no step figures printed because the operating point 10 mV up is refused
   else
-    tran 10n 101u 0 10n
+    tran 10n 181u 0 10n
     let output = v(out)
     let input = v(inp)
+
+    * waveforms for the plots, in the run folder
+    set wr_singlescale
+    set wr_vecnames
+    wrdata step.txt input output
+
     let points = length(time)
     let point = vector(points)
 
@@ -114,13 +120,15 @@ else
       end
     end
 
-    * 1 V edges at 61 us and 81 us, each timed from 20 % to 80 % of its swing
+    * 1 V edges at 61 us and 121 us, each timed from 20 % to 80 % of its swing
+    * Each edge is judged for 60 us. The class-A source M10 alone drives the rising edge, and at
+    * ss_cold it reaches the 10 mV band around its input only about 30 us after the edge.
     let edges = vector(2)
     let edges[0] = 61u
-    let edges[1] = 81u
+    let edges[1] = 121u
     let ends = vector(2)
-    let ends[0] = 81u
-    let ends[1] = 101u
+    let ends[0] = 121u
+    let ends[1] = 181u
     let edge = 0
     while edge lt 2
       let first = vecmax((time le edges[edge]) * (point + 1)) - 1

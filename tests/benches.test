@@ -410,7 +410,7 @@ test benches-8.7 {the loop deck sweeps 1 mHz to 1 GHz in each of its three runs,
     set step [lmap line [split [read_file [deck step]] \n] {string trim $line}]
     list [llength [lsearch -all [split [read_file [deck loop]] \n] {  ac dec 100 1m 1g}]] \
         [lsearch -all -inline $step {tran 10n *}]
-} -result {3 {{tran 10n 101u 0 10n}}}
+} -result {3 {{tran 10n 181u 0 10n}}}
 
 # loop
 # Hand figures of the two-pole stand-ins, A0 = 1e5 with poles f1 = 10 Hz and f2: the crossing
@@ -622,6 +622,25 @@ test benches-10.15 {an output 9.5 mV above INP at the end of the rising edge and
     list [lmap value [figures $lines slew_vus] {format %.3f $value}] [said $lines "no slew rate printed"]
 } -result {0.500 1}
 
+# Each edge is judged for 60 us, up to the next edge or the end of the run. The integrators
+# climb at their rate until they are within 2.6 mV of INP, so a rising edge at rate r ends
+# 1 V - 60 us r short of its input when it has not yet arrived.
+test benches-10.16 {an integrator that reaches the 10 mV band 24.75 us after the rising edge, later than 20 us, reads 0.04 V/us up and 0.3 V/us down} -body {
+    set lines [simulate step nmccb_slew_late.spice]
+    list [lmap value [figures $lines slew_vus] {format %.4f $value}] [said $lines "no slew rate printed"]
+} -result {{0.0400 0.3000} 0}
+
+test benches-10.17 {a rising edge that ends 9.5 mV short of INP at the end of its 60 us reads its rate of 0.01651 V/us} -body {
+    set lines [simulate step nmccb_slew_window_inside.spice]
+    list [lmap value [figures $lines slew_vus] {format %.5f $value}] [said $lines "no slew rate printed"]
+} -result {{0.01651 0.30000} 0}
+
+test benches-10.18 {a rising edge that ends 10.5 mV short of INP at the end of its 60 us prints the no-figure line and only the falling rate} -body {
+    set lines [simulate step nmccb_slew_window_past.spice]
+    list [lmap value [figures $lines slew_vus] {format %.4f $value}] \
+        [said $lines "no slew rate printed for an edge that the output ends more than 10 mV from its input"]
+} -result {0.3000 1}
+
 # supply, offset and noise
 test benches-11.1 {a cell that draws 20 uA from VDD reads 20 uA, and the 1.65 uA into its INP is not counted} -body {
     figure supply nmccb_quiet.spice idd_ua
@@ -783,6 +802,43 @@ test benches-15.9 {a node 101 mV above a 3.0 V supply in the op 10 mV up alone i
         [said $lines "v(x1.above) is 3.101 V, outside the rails by more than 0.1 V"] \
         [said $lines "operating point 10 mV up is refused"]
 } -result {{} {} {} 1 1}
+
+# waveforms
+# The loop and step benches write ASCII tables beside their logs for scripts/plot_nmccb.py. Each
+# test removes the tables first, so what it reads was written by its own run.
+proc table {name} {
+    set lines [split [string trimright [read_file [file join $::work $name]] \n] \n]
+    list [regexp -all -inline {\S+} [lindex $lines 0]] [expr {[llength $lines] - 1}] \
+        [lmap value [regexp -all -inline {\S+} [lindex $lines 1]] {format %.4g $value}] \
+        [lmap value [regexp -all -inline {\S+} [lindex $lines end]] {format %.4g $value}]
+}
+
+proc remove_tables {} {
+    file delete [file join $::work loop_gain.txt] [file join $::work closed_loop.txt] [file join $::work step.txt]
+}
+
+# The sweep has 100 points a decade from 1 mHz to 1 GHz. The stand-in of benches-9.1 reads
+# -atan(1 mHz / 10 Hz) at 1 mHz and 100 dB - 160 dB - 56.5 dB at 1 GHz, and its follower
+# A0 / (1 + A0) with its pole near 1 MHz.
+test benches-16.1 {the loop bench writes the loop gain and the closed loop at each of its 1201 frequencies} -body {
+    remove_tables
+    simulate loop nmccb_two_pole.spice
+    list [table loop_gain.txt] [table closed_loop.txt]
+} -result {{{frequency loop_db phase} 1201 {0.001 100 -0.00573} {1e+09 -116.5 -179.9}} {{frequency closed_db closed_deg} 1201 {0.001 -8.686e-05 -5.73e-08} {1e+09 -116.5 -179.9}}}
+
+test benches-16.2 {the step bench writes INP and OUT from 0 to 181 us} -body {
+    remove_tables
+    simulate step nmccb_slew_rise.spice
+    lassign [table step.txt] names rows first last
+    list $names [expr {$rows > 18100}] $first $last
+} -result {{time input output} 1 {0 1.65 1.65} {0.000181 1.15 1.15}}
+
+test benches-16.3 {a loop or step bench whose operating point is refused writes no waveform} -body {
+    remove_tables
+    simulate loop nmccb_rail_past.spice {vdd 3.0}
+    simulate step nmccb_rail_past.spice {vdd 3.0}
+    lmap name {loop_gain.txt closed_loop.txt step.txt} {file exists [file join $work $name]}
+} -result {0 0 0}
 
 # A skipped test is never a pass.
 set passed [expr {$tcltest::numTests(Failed) == 0 && $tcltest::numTests(Skipped) == 0}]

@@ -1,0 +1,12 @@
+* hb_nmccb stand-in: the nmccb_slew_rise integrator charged with at most 16.5083 nA, so its rising
+* edge climbs 0.9905 V in 60 us and ends 9.5 mV short of INP
+.subckt hb_nmccb INP INN OUT VDD VSS
+Bfirst VSS N1 I = min(max(6.283u * v(INP, INN), -0.3u), 16.5083n)
+Rfirst N1 VSS 1t
+Cfirst N1 VSS 1p
+Eout OUT VSS N1 VSS 1
+* bias lines and supply current for the benches' operating-point check
+Isupply VDD VSS 20u
+Rvbn VBN VSS 1meg
+Rvbp VBP VDD 1meg
+.ends hb_nmccb
