@@ -2,7 +2,7 @@
 
 huebridge-cells is a small analog IP library for sensor readout chips on SKY130 (sky130A). Its lower layer is a Magic Tcl package of parameterised layout primitives, `hbprim`, in lib/hbprim: current mirrors with dummies, common-centroid differential pairs, cap_mim_m3_1 arrays and guard rings. Its upper layer is a set of blocks drawn with those primitives. The first block, hb_nmccb, is a three-stage nested-Miller amplifier with two current buffers and its self-biased reference. The reference, hb_iref, is built and held to its rows of signoff/hb_nmccb.limits.toml. The amplifier exists as a schematic (hb_nmccb_core, and hb_nmccb with the reference), which sign-off holds to the amplifier's rows until its layout is drawn.
 
-Each primitive has a test cell in cells/, drawn by a short script and held to the specification in signoff/hb_prims.limits.toml after extraction at five corners. doc/hbprim.md describes the primitives and their test cells. doc/hb_iref.md is the reference's datasheet and doc/hb_iref_study.md the study that chose its circuit. doc/hb_nmccb_study.md is the amplifier's study and doc/hb_nmccb_model.md describes its hand model in model/, which works the poles, zeros, margins and offset budget from an ngspice operating point. tests/pz.test compares that model with the loop bench and with ngspice .pz at tt.
+Each primitive has a test cell in cells/, drawn by a short script and held to the specification in signoff/hb_prims.limits.toml after extraction at five corners. doc/hbprim.md describes the primitives and their test cells. doc/hb_iref.md is the reference's datasheet and doc/hb_iref_study.md the study that chose its circuit. doc/hb_nmccb.md is the amplifier's datasheet draft, with its figures and plots from a sign-off run on the schematic. doc/hb_nmccb_study.md is the amplifier's study and doc/hb_nmccb_model.md describes its hand model in model/, which works the poles, zeros, margins and offset budget from an ngspice operating point. tests/pz.test compares that model with the loop bench and with ngspice .pz at tt.
 
 A block has an xschem schematic and symbol in xschem/, from which the Makefile writes its LVS netlist (the committed copy is cells/BLOCK.spice), and a layout script in cells/ drawn with the primitives. The amplifier's schematics are written by scripts/label_schematic.py from the device tables xschem/hb_nmccb_core.table and xschem/hb_nmccb.table, so a size is changed in the table and the schematic written again.
 
@@ -49,6 +49,8 @@ Neither tool needs a display. A picture that cannot be drawn, for example from a
 `make signoff` prints one line a check and ends with the verdict. The line `PASS  lock  3 of 3 items passed` says that the locked limits files (signoff/hb_prims.limits.toml and signoff/hb_nmccb.limits.toml) equal their copies in the shared lock, and that signoff/pending holds no row that the locked list does not allow. The specification is never edited here. When the lock moves on, that line fails until the copy is taken again with `rsync -rl --exclude pending ../shared/lock/ .` and signoff/pending is brought in line with the new locked rows.
 
 The figures of a run are in build/signoff/hb_prims/ and build/signoff/hb_nmccb/. The file spec/table.md there holds every row of the specification with its limit, its worst figure and the corner it came from, spec/values.csv holds every value of every corner and sample, and report.json holds the verdict and each check's items. Every run empties the folder first.
+
+The loop and step benches of hb_nmccb also write their waveforms as ASCII tables into their own run folders (spec/loop/CORNER_cload_LOAD/loop_gain.txt and closed_loop.txt, spec/step/CORNER_cload_LOAD/step.txt). scripts/plot_nmccb.py draws the loop gain and the 10 mV step from them as SVG, and scripts/spec_table.py prints one cell's rows of spec/table.md for its datasheet. doc/hb_nmccb.md gives the commands.
 
 While designing, one bench can be run by hand on the extracted netlist or on the schematic, at one corner or with mismatch samples, for example:
 

@@ -433,7 +433,7 @@ At 100 pF, corner by corner:
 
 Two rows miss with the coefficient. The supply current reaches 35.4 uA at ff_hot, and GBW falls to 0.432 MHz at ss_cold. At ss_hot the hotter reference lifts GBW to 0.505 MHz, so with the coefficient the gbw row misses at ss_cold alone. Both stand in signoff/pending as 'tool:' rows with these figures, because sign-off's simulator cannot show them. The second part of the study judges its attempts on these figures as well as on sign-off's.
 
-The step bench prints one slew edge of two at ss_cold in both runs, and at ff_cold with the coefficient, so the slew stretch row's worst figure is "none" there. The script says so and exits 1. The bench's log says why: the rising edge, driven by the class-A source, does not end within 10 mV of its input by the end of its 20 us window, so the slowest edge gets no figure at all. That is a fault of the step bench's window, which was not mended here.
+The step bench prints one slew edge of two at ss_cold in both runs, and at ff_cold with the coefficient, so the slew stretch row's worst figure is "none" there. The script says so and exits 1. The bench's log says why: the rising edge, driven by the class-A source, does not end within 10 mV of its input by the end of its 20 us window, so the slowest edge gets no figure at all. That is a fault of the step bench's window, which was not mended here. The step bench now judges each edge for 60 us. On commit f4a3053 every corner prints both edges, and the rising edge reads 0.0464 V/us at ss_cold without the coefficient and 0.0396 V/us with it (`signoff run signoff/hb_nmccb.toml` followed by `studies/nmccb_tc.sh -j 2` on that run).
 
 The factor on the body runs from 0.765 (high passives, 125 C) to 1.182 (high passives, -40 C). Lengthening the body also changes what the kit ties to the resistor's length: its mismatch, the field across it for a given voltage, and its capacitance to the substrate. We did not separate those effects from the coefficient's.
 

@@ -1,0 +1,152 @@
+# hb_nmccb, three-stage follower amplifier
+
+hb_nmccb is a three-stage amplifier with nested Miller compensation through two current buffers
+(NMCCB), together with its own self-biased reference, hb_iref. It is meant to be used as a
+unity-gain follower (INN tied to OUT) that holds a node at the voltage of INP while driving up
+to 100 pF. At tt the follower draws 17.5 uA, has 121 dB of loop gain at DC and crosses 0 dB at
+0.58 MHz with 72.6 degrees of phase margin. The block exists as a schematic only, so every figure
+below is a schematic figure. The hb_nmccb compensation study gives the sizing and the reasons
+for it (sections "The schematic at tt" and "Operating points of the benches").
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| INP | input | non-inverting input, NMOS gate (M1) |
+| INN | input | inverting input, NMOS gate (M2), tied to OUT in the follower |
+| OUT | output | drain of the NMOS driver M9 and of the PMOS source M10 |
+| VDD | supply | 3.0 V to 3.6 V |
+| VSS | supply | ground |
+
+The reference's bias lines stay inside the block, and its IOUT test sink is tied to VSS.
+
+## Circuit
+
+Stage 1 is the NMOS pair M1 and M2 with the PMOS mirror M3 and M4 and the tail M5. Stage 2
+(M6) drives V2 through the common-gate device M8, whose source X is held by the sink M7.
+Stage 3 is class-A: M9 drives OUT against M10, a fixed PMOS source of 16 reference units
+(7.49 uA at tt). The inner compensation capacitor CC2 (2.30 pF) feeds OUT into X, and the outer
+one, CC1 (4.13 pF), feeds OUT into Y, the diode of the outer buffer, whose cascoded mirror sinks
+the current from V1. R1 in series with C3 damps V1. Every bias current is a whole number of the
+reference's unit, 0.494 uA at tt (the hb_iref datasheet).
+
+Because OUT is pulled down by M9 and pulled up only by M10, the output falls fast and rises at
+M10's current divided by the load. At 100 pF a large rising step is slew limited at all five
+corners.
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply | 3.0 V to 3.6 V |
+| Load on OUT | 1 pF to 100 pF to VSS |
+| Input common mode | half the supply |
+| Configuration | unity-gain follower |
+
+Sign-off runs the five locked corners of signoff/hb_nmccb.limits.toml. The passives (the
+resistors' and the MIM capacitors' corners) move with the transistors.
+
+| Corner | Process | Supply (V) | Temperature (C) | Passives |
+|---|---|---|---|---|
+| tt | tt | 3.3 | 27 | typical |
+| ss_hot | ss | 3.0 | 125 | high |
+| ss_cold | ss | 3.0 | -40 | high |
+| ff_cold | ff | 3.6 | -40 | low |
+| ff_hot | ff | 3.6 | 125 | low |
+
+## Specification
+
+The rows are the amplifier's rows of signoff/hb_nmccb.limits.toml. Until the layout is drawn,
+sign-off holds each of them to the schematic as ROW/schematic. The figures are from
+`signoff run signoff/hb_nmccb.toml` on commit f4a3053, and the table was printed from that
+run's spec/table.md by scripts/spec_table.py. Worst is the worst figure over the five corners
+and every load of the row, and Where is the corner and load it came from.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| gain_dc | at least 90 dB | 118.09 dB | ss_hot cload=100p | met on the schematic |
+| gbw | at least 0.5 MHz | 0.42225 MHz | ss_hot cload=100p | missed on the schematic |
+| phase_margin | at least 55 deg | 61.558 deg | ff_hot cload=100p | met on the schematic |
+| overshoot | at most 25 % | 17.847 % | ff_cold cload=100p | met on the schematic |
+| peaking | at most 3 dB | 0.48036 dB | ff_hot cload=100p | met on the schematic |
+| settling | at most 10 us | 2.7149 us | ss_hot cload=100p | met on the schematic |
+| peaking_light | at most 3 dB | 0.34223 dB | ff_hot cload=50p | met on the schematic |
+| overshoot_light | at most 25 % | 5.7691 % | ff_hot cload=25p | met on the schematic |
+| settling_light | at most 10 us | 2.8407 us | ss_hot cload=1p | met on the schematic |
+| supply_current | at most 30 uA | 28.079 uA | ff_hot cload=100p | met on the schematic |
+| offset_3sigma | at least -6 mV, at most 6 mV | 4.7791 mV | tt cload=100p, 3sigma of 40 samples | met on the schematic |
+| powerup | at most 150 us | 36.481 us | ss_cold cload=100p ramp_us=10 | met on the schematic |
+| area | at most 40000 um2 | none |  | not measured (stretch) |
+| slew | at least 0.2 V/us | 0.046442 V/us | ss_cold cload=100p | missed on the schematic (stretch) |
+| noise_1k | at most 100 nV/rtHz | 218.55 nV/rtHz | ss_hot cload=100p | missed on the schematic (stretch) |
+
+gbw misses on the schematic at ss_hot (0.422 MHz) and at ss_cold (0.469 MHz), and that miss
+stands in signoff/pending. Every other binding row holds at every corner and load. Of the
+stretch rows, slew misses on the rising edge and noise_1k misses at every corner, and area is
+not measured because nothing is drawn.
+
+The slew row takes both edges of a 1 V step at 100 pF. The rising edge, carried by M10 alone,
+reads 0.046 V/us (ss_cold) to 0.107 V/us (ff_hot), and the falling edge, pulled by M9, reads
+0.375 V/us (ss_cold) to 0.807 V/us (ff_hot). The step bench judges each edge for 60 us. At
+ss_cold the rising edge stays within 10 mV of its input from 30 us after the edge on, the
+latest of the five corners.
+
+As a hand check of the rising rate at tt, M10 carries 16 times the current of the reference's
+PMOS diode, which is half of the reference's 0.941 uA, so 7.53 uA. With M9 off, that current
+charges the load and both compensation capacitors, whose far ends sit on the low-impedance nodes
+X and Y, so 100 pF + 4.13 pF + 2.30 pF = 106.4 pF. The hand figure is 0.0707 V/us against 0.0690
+V/us from the bench. In a rerun by hand of the step bench's tt deck with M10's drain current
+saved, the current falls to 7.36 uA on average between 20 % and 80 % of the edge, because M10's
+source-drain voltage shrinks as OUT rises, and that current gives 0.0691 V/us.
+
+## Plots
+
+Each plot is drawn by scripts/plot_nmccb.py from the waveform tables that the loop and step
+benches write into their run folders, and its caption names the run. The dots mark each curve's
+first 0 dB crossing, and the legend gives the crossing and the phase margin there. On the run
+of commit f4a3053 they equal the gbw_mhz and pm_deg that the loop bench printed at each corner
+and load, to the five digits the script prints.
+
+![Loop gain at 100 pF at the five corners](hb_nmccb_loop_corners.svg)
+
+![10 mV step at 100 pF at the five corners](hb_nmccb_step_corners.svg)
+
+![Loop gain at tt with 1 pF to 100 pF](hb_nmccb_loop_loads.svg)
+
+![10 mV step at tt with 1 pF to 100 pF](hb_nmccb_step_loads.svg)
+
+The step plots show OUT and INP less their values just before the 10 mV step. The step bench
+also writes the two 1 V edges into the same table (spec/step/CORNER_cload_LOAD/step.txt), and
+the loop bench writes the follower's closed-loop response beside the loop gain
+(closed_loop.txt). These tables are build output and are not committed.
+
+## Regenerating the figures
+
+The figures must come from a sign-off run on a clean checkout of a commit, which the captions
+and this page then name. From the project's root:
+
+    make -j2 all
+    signoff run signoff/hb_nmccb.toml
+    python3 scripts/spec_table.py signoff/hb_nmccb.limits.toml build/signoff/hb_nmccb hb_nmccb
+    python3 scripts/plot_nmccb.py --run "signoff run signoff/hb_nmccb.toml on commit $(git rev-parse --short HEAD)" build/signoff/hb_nmccb doc
+
+The third command prints the specification table above. The fourth writes the four SVG files
+into doc/ and prints the crossing and margin of every curve it draws. It fails with a message
+and writes no plot when a table is missing, garbled or shorter than the plotted range.
+
+## What sign-off does not simulate
+
+- The resistor's temperature coefficient. ngspice applies none to res_xhigh_po, so the
+  reference and every bias current are flat over temperature in sign-off. With the kit's
+  coefficient applied (`studies/nmccb_tc.sh` on the run of commit f4a3053), the supply current
+  reaches 35.4 uA at ff_hot against 30 uA, GBW falls to 0.432 MHz at ss_cold against 0.5 MHz,
+  and the rising slew falls to 0.040 V/us at ss_cold. Both binding misses stand in
+  signoff/pending as 'tool:' rows. The hb_nmccb compensation study, section "The resistor's
+  temperature coefficient", gives the method and every row.
+- Layout. Nothing is drawn yet, so no wiring capacitance or resistance is in any figure.
+- The crossings of the specification's ranges (the sf and fs processes, and supply and
+  passives away from the locked corners) are not run for the amplifier.
+- Mismatch enters the offset row only, as 40 samples at tt. Every other row is nominal.
+- Past its 20 % to 80 % rate, nothing judges the 1 V step. The run's tables show OUT rising
+  well past its input after the rising edge from 25 pF up, before M9 takes over, and this has
+  not been studied yet.
