@@ -52,7 +52,7 @@ N 920 -230 920 -250 {lab=VDD}
 C {devices/lab_pin.sym} 920 -250 3 1 {name=l22 sig_type=std_logic lab=VDD}
 N 920 -200 940 -200 {lab=VDD}
 C {devices/lab_pin.sym} 940 -200 2 0 {name=l23 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 -200 0 0 {name=M5 W=2.5 L=2 nf=1 mult=16 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 -200 0 0 {name=M5 W=2.5 L=2 nf=1 mult=22 model=nfet_g5v0d10v5 spiceprefix=X}
 N 1220 -230 1220 -250 {lab=TAIL}
 C {devices/lab_pin.sym} 1220 -250 3 1 {name=l24 sig_type=std_logic lab=TAIL}
 N 1180 -200 1160 -200 {lab=VBN}
@@ -70,7 +70,7 @@ N 1520 -230 1520 -250 {lab=VDD}
 C {devices/lab_pin.sym} 1520 -250 3 1 {name=l30 sig_type=std_logic lab=VDD}
 N 1520 -200 1540 -200 {lab=VDD}
 C {devices/lab_pin.sym} 1540 -200 2 0 {name=l31 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -200 0 0 {name=M7 W=2.5 L=2 nf=1 mult=24 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -200 0 0 {name=M7 W=2.5 L=2 nf=1 mult=20 model=nfet_g5v0d10v5 spiceprefix=X}
 N 1820 -230 1820 -250 {lab=X}
 C {devices/lab_pin.sym} 1820 -250 3 1 {name=l32 sig_type=std_logic lab=X}
 N 1780 -200 1760 -200 {lab=VBN}
@@ -88,7 +88,7 @@ N 2120 -170 2120 -150 {lab=X}
 C {devices/lab_pin.sym} 2120 -150 1 1 {name=l38 sig_type=std_logic lab=X}
 N 2120 -200 2140 -200 {lab=VSS}
 C {devices/lab_pin.sym} 2140 -200 2 0 {name=l39 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M9 W=10 L=0.5 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M9 W=10 L=0.5 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
 N 20 -30 20 -50 {lab=OUT}
 C {devices/lab_pin.sym} 20 -50 3 1 {name=l40 sig_type=std_logic lab=OUT}
 N -20 0 -40 0 {lab=V2}
@@ -97,7 +97,7 @@ N 20 30 20 50 {lab=VSS}
 C {devices/lab_pin.sym} 20 50 1 1 {name=l42 sig_type=std_logic lab=VSS}
 N 20 0 40 0 {lab=VSS}
 C {devices/lab_pin.sym} 40 0 2 0 {name=l43 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 0 0 0 {name=M10 W=1 L=8 nf=1 mult=64 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 0 0 0 {name=M10 W=1 L=8 nf=1 mult=72 model=pfet_g5v0d10v5 spiceprefix=X}
 N 320 30 320 50 {lab=OUT}
 C {devices/lab_pin.sym} 320 50 1 1 {name=l44 sig_type=std_logic lab=OUT}
 N 280 0 260 0 {lab=VBP}
@@ -124,7 +124,7 @@ N 920 30 920 50 {lab=VSS}
 C {devices/lab_pin.sym} 920 50 1 1 {name=l54 sig_type=std_logic lab=VSS}
 N 920 0 940 0 {lab=VSS}
 C {devices/lab_pin.sym} 940 0 2 0 {name=l55 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=M13 W=2 L=16 nf=1 mult=24 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=M13 W=2 L=16 nf=1 mult=16 model=pfet_g5v0d10v5 spiceprefix=X}
 N 1220 30 1220 50 {lab=YC}
 C {devices/lab_pin.sym} 1220 50 1 1 {name=l56 sig_type=std_logic lab=YC}
 N 1180 0 1160 0 {lab=VBP}
@@ -133,7 +133,7 @@ N 1220 -30 1220 -50 {lab=VDD}
 C {devices/lab_pin.sym} 1220 -50 3 1 {name=l58 sig_type=std_logic lab=VDD}
 N 1220 0 1240 0 {lab=VDD}
 C {devices/lab_pin.sym} 1240 0 2 0 {name=l59 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 0 0 0 {name=M14 W=2 L=16 nf=1 mult=24 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 0 0 0 {name=M14 W=2 L=16 nf=1 mult=16 model=pfet_g5v0d10v5 spiceprefix=X}
 N 1520 30 1520 50 {lab=V1}
 C {devices/lab_pin.sym} 1520 50 1 1 {name=l60 sig_type=std_logic lab=V1}
 N 1480 0 1460 0 {lab=VBP}
@@ -183,12 +183,12 @@ N 600 170 600 150 {lab=Y}
 C {devices/lab_pin.sym} 600 150 3 1 {name=l80 sig_type=std_logic lab=Y}
 N 600 230 600 250 {lab=OUT}
 C {devices/lab_pin.sym} 600 250 1 1 {name=l81 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 200 0 0 {name=C2 W=15 L=15 MF=5 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 200 0 0 {name=C2 W=15 L=15 MF=6 model=cap_mim_m3_1 spiceprefix=X}
 N 900 170 900 150 {lab=X}
 C {devices/lab_pin.sym} 900 150 3 1 {name=l82 sig_type=std_logic lab=X}
 N 900 230 900 250 {lab=OUT}
 C {devices/lab_pin.sym} 900 250 1 1 {name=l83 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=C3 W=15 L=15 MF=12 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=C3 W=15 L=15 MF=14 model=cap_mim_m3_1 spiceprefix=X}
 N 1200 170 1200 150 {lab=V1R}
 C {devices/lab_pin.sym} 1200 150 3 1 {name=l84 sig_type=std_logic lab=V1R}
 N 1200 230 1200 250 {lab=VDD}
