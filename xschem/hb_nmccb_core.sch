@@ -97,7 +97,7 @@ N 20 30 20 50 {lab=VSS}
 C {devices/lab_pin.sym} 20 50 1 1 {name=l42 sig_type=std_logic lab=VSS}
 N 20 0 40 0 {lab=VSS}
 C {devices/lab_pin.sym} 40 0 2 0 {name=l43 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 0 0 0 {name=M10 W=1 L=8 nf=1 mult=72 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 0 0 0 {name=M10 W=1 L=8 nf=1 mult=76 model=pfet_g5v0d10v5 spiceprefix=X}
 N 320 30 320 50 {lab=OUT}
 C {devices/lab_pin.sym} 320 50 1 1 {name=l44 sig_type=std_logic lab=OUT}
 N 280 0 260 0 {lab=VBP}
