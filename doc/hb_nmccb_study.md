@@ -296,6 +296,8 @@ kind to the design.
 
 ## The schematic at tt
 
+This section describes the schematic as the first part of the study left it (commit b2b4c86). Attempt 1 of the second part changed seven of its sizes, and the section "The design to be laid out" gives the sizes now in the table.
+
 The schematic (xschem/hb_nmccb_core.sch, written from xschem/hb_nmccb_core.table) follows the topology of the NMCCB paper, Section IV, with three additions that the transistor-level runs asked for. It is the class-A attempt, sized by hand on the transistor netlist at tt and then run at the five corners, and it was drawn before the ideal sweeps above had finished. Every figure of this section whose run is not named came from exploratory runs on a parameterised copy of the netlist, made by hand and not committed. Every bias current is a mirror of the reference's unit (0.494 uA at tt).
 
 | Devices | Role | Size | Current at tt |
@@ -341,7 +343,7 @@ Two more findings changed the sizes. The kit divides each device's threshold mis
 
 At 1 pF to 50 pF the worst figures over the five corners are 0.34 dB of peaking (ff_hot, 50 pF), 5.8 % of overshoot (ff_hot, 25 pF) and 2.84 us of settling (ss_hot, 1 pF). The offset over the 40 samples at tt is 0.20 mV mean and 1.53 mV sigma, so mean plus 3 sigma is 4.78 mV against 6 mV. Power-up takes 36.5 us at worst (ss_cold, 10 us ramp) and 0 on the 1 ms ramp. The slew stretch row reads 0.065 V/us to 0.11 V/us on the rising edge, where the class-A source M10 charges 100 pF with 7.5 uA, and 0.44 V/us to 0.81 V/us on the falling edge.
 
-Every amplifier row holds at tt. gbw is short at ss_hot (0.423 MHz) and ss_cold (0.469 MHz), and that row stands as hb_nmccb:spec:gbw/schematic in signoff/pending. Raising the tail to 5 units lifted GBW at ss_hot above 0.5 MHz in an exploratory run but brought a 2.4 MHz pair at ff_cold with 36 % overshoot, so closing the corners is left to the recorded attempts of the next part of the study, starting from this class-A schematic and the push-pull point 6225. The current at the highest-current corner (ff_hot) is 28.08 uA, inside 30 uA.
+Every amplifier row holds at tt. gbw is short at ss_hot (0.423 MHz) and ss_cold (0.469 MHz), and that row stood as hb_nmccb:spec:gbw/schematic in signoff/pending until attempt 1 closed it. Raising the tail to 5 units lifted GBW at ss_hot above 0.5 MHz in an exploratory run but brought a 2.4 MHz pair at ff_cold with 36 % overshoot, so closing the corners is left to the recorded attempts of the next part of the study, starting from this class-A schematic and the push-pull point 6225. The current at the highest-current corner (ff_hot) is 28.08 uA, inside 30 uA.
 
 ### Hand model and offset budget
 
@@ -396,7 +398,7 @@ Finding D1 asked for the offset bench at fresh seeds after the repair. These run
 | 4242 | -0.335 | 1.849 | -4.24 | 3.18 | -5.881 | 5.210 | yes |
 | 8675309 | -0.237 | 1.942 | -4.47 | 5.87 | -6.064 | 5.591 | no |
 
-Before the repair, seed 8675309 read -10.21 mV. With its spurious sample gone it misses by 0.06 mV, and it stands as `miss:offset_seed_8675309` in signoff/pending. Over 120 samples the sigma is about 1.78 mV, so a 40-sample draw misses 6 mV now and then. The hand model's budget (1.56 mV sigma) and the CI draw (1.53 mV) lie below that sigma. Closing this margin belongs to the second part of the study.
+Before the repair, seed 8675309 read -10.21 mV. With its spurious sample gone it missed by 0.06 mV, and it stood as `miss:offset_seed_8675309` in signoff/pending until attempt 1 (section "Offset budget of the design"). Over 120 samples the sigma is about 1.78 mV, so a 40-sample draw misses 6 mV now and then. The hand model's budget (1.56 mV sigma) and the CI draw (1.53 mV) lie below that sigma. Closing this margin belongs to the second part of the study.
 
 ## The resistor's temperature coefficient
 
@@ -431,10 +433,142 @@ At 100 pF, corner by corner:
 | ff_cold | 0.854 | 0.798 | 68.9 | 71.7 | 16.08 | 13.85 |
 | ff_hot | 0.754 | 0.862 | 61.6 | 57.3 | 28.08 | 35.40 |
 
-Two rows miss with the coefficient. The supply current reaches 35.4 uA at ff_hot, and GBW falls to 0.432 MHz at ss_cold. At ss_hot the hotter reference lifts GBW to 0.505 MHz, so with the coefficient the gbw row misses at ss_cold alone. Both stand in signoff/pending as 'tool:' rows with these figures, because sign-off's simulator cannot show them. The second part of the study judges its attempts on these figures as well as on sign-off's.
+Two rows miss with the coefficient. The supply current reaches 35.4 uA at ff_hot, and GBW falls to 0.432 MHz at ss_cold. At ss_hot the hotter reference lifts GBW to 0.505 MHz, so with the coefficient the gbw row misses at ss_cold alone. Both stood in signoff/pending as 'tool:' rows with these figures, because sign-off's simulator cannot show them. Attempt 1 closed the gbw row with the coefficient, and the supply row stands with attempt 1's figure. The second part of the study judges its attempts on these figures as well as on sign-off's.
 
 The step bench prints one slew edge of two at ss_cold in both runs, and at ff_cold with the coefficient, so the slew stretch row's worst figure is "none" there. The script says so and exits 1. The bench's log says why: the rising edge, driven by the class-A source, does not end within 10 mV of its input by the end of its 20 us window, so the slowest edge gets no figure at all. That is a fault of the step bench's window, which was not mended here. The step bench now judges each edge for 60 us. On commit f4a3053 every corner prints both edges, and the rising edge reads 0.0464 V/us at ss_cold without the coefficient and 0.0396 V/us with it (`signoff run signoff/hb_nmccb.toml` followed by `studies/nmccb_tc.sh -j 2` on that run).
 
 The factor on the body runs from 0.765 (high passives, 125 C) to 1.182 (high passives, -40 C). Lengthening the body also changes what the kit ties to the resistor's length: its mismatch, the field across it for a given voltage, and its capacitance to the substrate. We did not separate those effects from the coefficient's.
 
 The factor was checked on one segment of the reference's string, res_xhigh_po_1p41 of L 20, against the kit's formula worked by hand (studies-13.1 to 13.3 in tests/studies.test). At -40 C with high passives the hand figure is 40176.9 Ohm and ngspice gives 40176.88 Ohm on the scaled segment. At 125 C with low passives they are 20002.5 Ohm and 20002.48 Ohm. The unscaled segment at -40 C reads 34021.9 Ohm, the body flat, so the scaling is what brings the coefficient in.
+
+## Every row at every corner
+
+The second part of the study holds every amplifier row on the schematic at the five locked corners. The class-A schematic of the first part missed gbw at ss_hot (0.422 MHz) and ss_cold (0.469 MHz). Attempt 1 below resized it, and it now meets every amplifier row at every corner as sign-off simulates it, with 28.35 uA at ff_hot against 30 uA. With the kit's resistor coefficient applied, only the supply row misses (35.7 uA at ff_hot). The push-pull stage 3 of attempt 2 met fewer rows than attempt 1, and attempt 3, a flatter reference, was worked by hand and not built. Attempt 1 is the design to be laid out.
+
+### Why the corners pull apart
+
+GBW follows gm1/CC1. The beta reference runs in weak inversion, where every mirrored gm is close to ln(8)/R, so gm falls with the resistor corner and not with temperature. The compensation capacitors follow the capacitor corner. The locked corners pair high resistors with high capacitors (ss_hot, ss_cold) and low with low (ff_cold, ff_hot), so GBW spreads by about the product of the two passive spreads. On the final design the loop bench reads 0.528 MHz at ss_hot and 1.084 MHz at ff_cold, a ratio of 2.05, and a VGS/R reference would not narrow it much, because it too scales every gm with 1/R.
+
+The fast cold corner is then where the class-A stage 3 runs short. The 10 mV step's steepest slope is about 2 pi GBW times 10 mV, so at 1.08 MHz it asks 6.8 uA of the load, while the reference unit at ff_cold (0.468 uA) is the lowest of the fast corners. The rising step is carried by the source M10 alone, so once the slope asks for more than its bias, the step slews and overshoots. In one exploratory sizing, raising M10 from 58 to 96 fingers took the overshoot at ff_cold from 44 % to 15 %. The supply row, though, is summed at ff_hot, where the unit is 0.771 uA, so each finger of M10 costs 1.65 times more at ff_hot than it buys at ff_cold.
+
+## Attempts
+
+### Attempt 1: class-A stage 3, resized
+
+We kept the topology and resized seven devices. The sizing was found with the hand model (`model/op.sh` and `tclsh model/report.tcl` on edited copies of the netlist, at the five corners) and then with sign-off's own loop, step and supply decks of the run on commit 7393274, rerun with the edited core in place of the schematic's. Those exploratory runs and their scripts were not committed. The hand model's nodal GBW and margin track the loop bench within a few percent at every corner (see the corner table), but its least closed-loop damping ratio does not predict the step's overshoot once stage 3 slews, so every candidate was judged on the benches.
+
+| Device | First part (b2b4c86) | Attempt 1 (87770ca) | Why |
+|---|---|---|---|
+| M5, tail | 16 unit fingers | 22 | gm1 up by about 1.3, for GBW at ss_hot |
+| M7, stage-2 sink | 24 unit fingers | 20 | less current |
+| M9, stage-3 driver | W 10 L 0.5, 4 fingers | 2 fingers | less gate capacitance on V2 |
+| M10, stage-3 source | 64 unit fingers | 76 | the step's slope at ff_cold |
+| M13, M14, buffer sources | 24 fingers each | 16 each | less current, a lower gmBU and a smaller buffer share of the offset |
+| CC2 (C2) | 5 MIM units | 6 | damps the inner loop at ff_cold |
+| C3 | 12 MIM units | 14 | keeps the damping zero below the buffer's pole |
+
+Single changes to the first part's schematic, read from the hand model at ss_hot and ff_hot (nodal GBW and margin), show which way each device moves the loop. Raising gm2 (M6 from 6 to 9 fingers) or cutting CC2 to 4 units lifts GBW and the margin together, but the bench then finds a closed-loop pair near 2.5 MHz at ff_cold with 9.7 dB of peaking and 49 % overshoot (tail 20 fingers with M6 9). That pair belongs to the damped V1 loop, and R1 moves it most (R1 of 28 um raises its damping ratio to 0.44 in the hand model and costs about 10 degrees of margin at ff_hot). Attempt 1 therefore leaves M6 and R1 as they were and buys GBW with the tail alone.
+
+| Change | GBW at ss_hot (MHz) | Margin at ff_hot (deg) |
+|---|---|---|
+| none (first part) | 0.420 | 62.0 |
+| tail 20 fingers | 0.515 | 59.9 |
+| M6 9 fingers | 0.459 | 64.8 |
+| CC2 4 units | 0.460 | 64.9 |
+| C3 9 units | 0.464 | 59.3 |
+
+An intermediate sizing with M10 at 72 fingers (commit aa849cf, `signoff run signoff/hb_nmccb.toml`) met every row with 27.62 uA at ff_hot, but with the coefficient applied (`studies/nmccb_tc.sh` on that run) its overshoot at ff_cold reached 25.68 %. Four more fingers on M10 took it to 22.78 % for 0.73 uA more at ff_hot.
+
+Attempt 1 meets every amplifier row at every corner as sign-off simulates it (next section). With the coefficient, every row holds except supply_current, 35.66 uA at ff_hot.
+
+### Attempt 2: push-pull stage 3 that stays inverting
+
+A push-pull stage 3 doubles gm3 for its current and can source more than its quiescent current, so it could answer both the step at ff_cold and the supply row with the coefficient, which asks for about 23.8 uA at ff_hot as sign-off simulates it. We drew it with a floating class-AB control after Monticelli. M6 drives V2P, the gate of a PMOS M10 of W 10 um and L 1 um. A floating pair (M19, PMOS, and M20, NMOS) joins V2P to V2, the gate of M9 and the drain of M8, so CC2's current still enters through X and M8, and stage 3 stays inverting. Two bias stacks, each of one reference unit (a source into two NMOS diodes for the gate of M20, a sink under two PMOS diodes for the gate of M19), set the quiescent current of M9 and M10 by translinear loops. The front end is attempt 1's.
+
+About 45 sizings were run on sign-off's loop, step and supply decks of the run on commit 7393274, with the push-pull core in place of the schematic's. These runs were exploratory and were not committed. No sizing met every row.
+
+| Corner | GBW (MHz) | Margin (deg) | Peaking (dB) | Overshoot (%) | Settling (us) | Supply (uA) | 1 V edges |
+|---|---|---|---|---|---|---|---|
+| tt | 0.567 | 82.9 | 0.00 | 0.2 | 1.77 | 15.7 | settle |
+| ss_hot | 0.361 | 87.8 | 0.00 | 0.3 | 2.12 | 18.1 | settle |
+| ss_cold | 0.512 | 88.3 | 0.00 | 0.0 | 2.83 | 9.9 | fail at 10 pF |
+| ff_cold | 0.994 | 61.9 | 2.29 | 0.8 | 1.52 | 14.5 | settle |
+| ff_hot | 0.658 | 71.9 | 0.00 | 1.5 | 1.33 | 26.0 | settle |
+
+This is the best sizing, at 100 pF (tail 14 fingers, M7 40, floating pair 6 fingers each of W 4 um and L 4 um, CC1 13 units, CC2 7, R1 48 um). It misses gbw at ss_hot by 0.139 MHz, draws 26.0 uA at ff_hot (about 32.8 uA with the coefficient), and at ss_cold with 10 pF both 1 V edges end more than 10 mV from their input. A sizing with attempt 1's tail and sink (CC1 13, CC2 7, R1 48) met every loop row at 100 pF with 23.9 uA at ff_hot, but after each 1 V edge its output swung from rail to rail, and at 1 pF it peaked by 8 dB to 14 dB at four corners.
+
+The swing is a large-signal limit cycle of the inner loop. On a fast edge CC2 draws more than M7's bias out of X, M8 turns off, and V2 and V2P are left to the floating pair. The inner loop's crossing, gm3 CC2/(C2 CT), grows with stage 3's current, which a push-pull stage lets rise tenfold or more on an edge, while the pole at X stays at gm8/Cx. The ringing near 6 MHz seen in the runs matches the square root of gm3 gm8/(C_V2 CL). A larger M7 holds M8 on and stopped the swing, and a smaller tail slows the kick, but both cost gm1 or current, which is how the best sizing lost gbw at ss_hot. A Miller capacitor from V2 or V2P to OUT would change the two integrators into one, but it changes the compensation topology and was not tried.
+
+### Attempt 3: a flatter reference
+
+The hb_iref study (sections "Choice" and "The chosen design with the resistor coefficient") compared the beta multiplier with a VGS/R reference and chose the beta multiplier, because sign-off judges the design without the coefficient. We worked the third attempt by hand from that study's figures instead of building it. The supply current of a sizing that keeps the same least gm scales with the least gm per uA of the highest current. As simulated, the VGS/R reference gives 6.94 uS/uA against 9.89 uS/uA, so attempt 1 would draw about 28.35 x 9.89/6.94 = 40 uA at its highest case and miss the supply row as sign-off sees it. With the coefficient it gives 10.38 uS/uA against 6.96 uS/uA, which would bring the 35.66 uA down to about 24 uA. The flatter reference therefore moves the miss from silicon to sign-off, where no row may be missed, and the hb_iref study's choice stands.
+
+### What stays open
+
+Every amplifier row holds on the schematic at every corner as sign-off simulates it, so no [[spec]] row needs an out_of_reach record. The supply current with the coefficient applied, 35.66 uA at ff_hot, stands in signoff/pending as the 'tool:' row hb_nmccb:spec:supply_current/tc, with the three attempts above as its record. A class-AB stage 3 that settles on large edges is the way to close it, which the next release's rail-to-rail option (unbuilt:hb_nmccb_rr) will need anyway.
+
+## Corner table of the design
+
+`signoff run signoff/hb_nmccb.toml` on commit 87770ca, every figure on the schematic at 100 pF unless a load is named. Beside each loop figure, in brackets, is the hand model's nodal figure from `model/op.sh CORNER > CORNER.op` and `tclsh model/report.tcl CORNER.op 100` on the same commit. The hand model prints no closed-loop peaking, so that row has none.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| gain_db (dB) | at least 90 | 126.5 (126.4) | 123.6 (123.5) | 127.7 (127.6) | 129.4 (129.4) | 123.8 (123.9) |
+| dominant pole (Hz) | | 0.464 (0.465) | 0.480 (0.486) | 0.302 (0.308) | 0.461 (0.457) | 0.829 (0.827) |
+| gbw_mhz (MHz) | at least 0.5 | 0.748 (0.729) | 0.528 (0.521) | 0.628 (0.607) | 1.084 (1.049) | 0.896 (0.881) |
+| pm_deg (deg) | at least 55 | 73.6 (73.4) | 76.8 (76.7) | 80.9 (80.7) | 67.7 (67.4) | 62.6 (62.8) |
+| peaking_db (dB) | at most 3 | 0.24 | 0.24 | 0.06 | 0.26 | 0.59 |
+| overshoot_pct (%) | at most 25 | 4.5 | 4.3 | 2.9 | 19.3 | 11.6 |
+| settle_us (us) | at most 10 | 2.28 | 2.53 | 2.65 | 1.29 | 1.40 |
+| peaking_db, 1 pF to 50 pF (dB) | at most 3 | 0.21 | 0.22 | 0.06 | 0.22 | 0.48 |
+| overshoot_pct, 1 pF to 50 pF (%) | at most 25 | 4.5 | 4.4 | 2.9 | 4.2 | 6.5 |
+| settle_us, 1 pF to 50 pF (us) | at most 10 | 2.36 | 2.62 | 2.75 | 1.38 | 1.51 |
+| idd_ua (uA) | at most 30 | 17.82 | 20.43 | 11.67 | 16.51 | 28.35 |
+| powerup settle_us, 10 us ramp (us) | at most 150 | 20.6 | 17.8 | 31.6 | 23.9 | 12.5 |
+| slew_vus, rising and falling (V/us), stretch | at least 0.2 | 0.082, 0.94 | 0.091, 0.80 | 0.055, 0.71 | 0.077, 1.15 | 0.127, 1.31 |
+| vn_1k_nv (nV/rtHz), stretch | at most 100 | 129 | 156 | 114 | 110 | 149 |
+
+On the 1 ms ramp the power-up time is 0 at every corner. The paper's closed form (gm1/CC1 and its phase margin) reads 0.977 MHz and 75.0 degrees at tt and 0.731 MHz and 71.4 degrees at ss_hot, well above the nodal model and the bench, because it leaves out the third pole, which sits at 0.27 MHz at ss_hot.
+
+The slew stretch row misses at every corner on the rising edge, where M10 alone charges the load (finding R10, the class-AB stage of the next release). The noise stretch row misses by 10 % to 56 %.
+
+## Offset budget of the design
+
+The hand model's offset budget (doc/hb_nmccb_model.md, section "Offset budget") at tt on commit 87770ca, beside the offset bench's 40 samples from `signoff run signoff/hb_nmccb.toml` on the same commit. The outer buffer's bias path is in the budget twice: its mirror M11 M12 sinks the bias from V1, and its sources M13 M14 feed the mirror and return the bias at V1 (finding R6).
+
+| Share | Devices | Sigma (mV) |
+|---|---|---|
+| pair | M1, M2 | 0.917 |
+| load mirror | M3, M4 | 0.357 |
+| outer buffer's mirror | M11, M12 | 0.508 |
+| outer buffer's sources | M13, M14 | 0.365 |
+| second stage | M6 against M3 | 0.004 |
+| root-sum-square | | 1.166 |
+
+The 40 samples give a mean of -0.036 mV and a sigma of 1.103 mV, so mean less 3 sigma is -3.345 mV and mean plus 3 sigma 3.274 mV, against 6 mV. Cutting the buffer's sources from 24 to 16 fingers and raising the tail took the buffer's two shares from 1.03 mV and 0.60 mV to 0.51 mV and 0.37 mV, because gmBU/gm1 fell from 1.95 to 0.96.
+
+The two fresh seeds of the section "Offset at other seeds", run again on this design with `signoff sim signoff/hb_nmccb.toml offset --schematic --samples 40 --seed SEED` on commit 87770ca:
+
+| Seed | Mean (mV) | Sigma (mV) | Least sample (mV) | Greatest sample (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) | Within 6 mV |
+|---|---|---|---|---|---|---|---|
+| 0 (sign-off) | -0.036 | 1.103 | -2.34 | 1.92 | -3.345 | 3.274 | yes |
+| 4242 | -0.397 | 1.522 | -3.17 | 2.64 | -4.962 | 4.168 | yes |
+| 8675309 | -0.289 | 1.335 | -3.25 | 3.74 | -4.294 | 3.715 | yes |
+
+Over the 120 samples the sigma is 1.33 mV, 14 % above the hand budget. Seed 8675309 no longer misses, so its row has left signoff/pending.
+
+## Crossings
+
+`studies/nmccb_crossings.sh -b supply,loop,step` ran the supply, loop and step benches once at the seven crossings of studies/corners.sh on commit 87770ca, and again with `--tc`. The figures below are at 100 pF. At 1 pF to 50 pF the worst crossing figures are 0.48 dB of peaking and 6.5 % of overshoot (ff_hot_3v0, 50 pF) and 2.54 us of settling (ff_hot_high, 1 pF).
+
+| Crossing | Supply (uA) | With the coefficient (uA) | GBW (MHz) | Margin (deg) | Peaking (dB) | Overshoot (%) | Settling (us) |
+|---|---|---|---|---|---|---|---|
+| ff_hot_3v0 | 27.79 | 34.99 | 0.861 | 62.8 | 0.59 | 9.7 | 1.40 |
+| ss_cold_low | 15.78 | 13.58 | none | none | none | 12.1 | 1.35 |
+| ff_hot_high | 21.00 | 27.37 | 0.593 | 76.2 | 0.22 | 3.9 | 2.43 |
+| sf_cold | 13.73 | 11.75 | 0.825 | 73.5 | 0.14 | 7.5 | 1.96 |
+| sf_hot | 23.81 | 30.52 | 0.699 | 68.5 | 0.39 | 5.1 | 1.84 |
+| fs_cold | 13.75 | 11.77 | 0.812 | 76.7 | 0.13 | 5.3 | 1.79 |
+| fs_hot | 23.81 | 30.51 | 0.675 | 72.2 | 0.34 | 5.0 | 1.92 |
+
+The highest crossing current, 27.79 uA at ff_hot_3v0, stays below ff_hot's 28.35 uA, so the locked corners bound the supply budget as sign-off simulates it (finding R8), and no crossing needs to become a locked corner for the supply row. With the coefficient three crossings exceed 30 uA (ff_hot_3v0, sf_hot and fs_hot), all below ff_hot's 35.66 uA, and they belong to the same 'tool:' row. At ss_cold_low the loop bench refused its own operating point (kilovolts on the reference's string) and printed no loop figures, while the step and supply benches at the same crossing found the running state.
