@@ -720,15 +720,15 @@ test benches-14.10 {at 3.6 V an output 35 mV above INP reads 0 and one 37 mV abo
 } -result {{0.000000e+00 0.000000e+00} {{} {}}}
 
 # operating point
-test benches-15.1 {every amplifier deck powers up, starts the op from the bias lines it reached, and checks the op} -body {
+test benches-15.1 {every amplifier deck powers up, starts the op from the bias lines it reached, and checks the op, and only the loop deck keeps gmin stepping} -body {
     lmap bench {loop step supply offset noise} {
         set lines [lmap line [split [read_file [deck $bench]] \n] {string trim $line}]
         list [expr {"tran 1u 200u 0 1u uic" in $lines}] \
             [expr {".nodeset v(x1.vbn)={vbn_start} v(x1.vbp)={vbp_start}" in $lines}] \
-            [expr {"reset" in $lines}] [expr {".option gminsteps=0" in $lines}] \
+            [expr {"reset" in $lines}] [lsearch -all -inline $lines {.option gminsteps=*}] \
             [llength [lsearch -all $lines {shell tclsh $ROOT/check/operating_point.tcl operating_point.raw hb_nmccb}]]
     }
-} -result {{1 1 1 1 1} {1 1 1 1 1} {1 1 1 1 1} {1 1 1 1 1} {1 1 1 1 1}}
+} -result {{1 1 1 {{.option gminsteps=1}} 1} {1 1 1 {{.option gminsteps=0}} 1} {1 1 1 {{.option gminsteps=0}} 1} {1 1 1 {{.option gminsteps=0}} 1} {1 1 1 {{.option gminsteps=0}} 1}}
 
 test benches-15.2 {the iref deck checks every point of its sweep, and the startup deck its op for the rails alone} -body {
     list [llength [lsearch -all [split [read_file [deck iref]] \n] {shell tclsh $ROOT/check/operating_point.tcl operating_point.raw hb_iref}]] \
@@ -783,6 +783,37 @@ test benches-15.9 {a node 101 mV above a 3.0 V supply in the op 10 mV up alone i
         [said $lines "v(x1.above) is 3.101 V, outside the rails by more than 0.1 V"] \
         [said $lines "operating point 10 mV up is refused"]
 } -result {{} {} {} 1 1}
+
+# A bench deck on the schematic netlists at one corner of studies/corners.sh, built as
+# studies/nmccb_crossings.sh builds it and run in a folder of its own with the same start-up file.
+proc corner_run {bench name process res cap temp vdd} {
+    set folder [file join $::work ${bench}_$name]
+    file mkdir $folder
+    set here [pwd]
+    cd $::root
+    set status [catch {exec bash -c {source studies/corners.sh && bench_deck "$@"} bash "$bench at $name" \
+        [deck $bench] 1 $process $res $cap $temp $vdd {} cells/hb_iref.spice cells/hb_nmccb.spice \
+        > [file join $folder run.sp]} message]
+    cd $here
+    if {$status} {
+        return [list "bench_deck failed: $message"]
+    }
+    write_file [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n"
+    set ::env(SPICE_USERINIT_DIR) $folder
+    cd $folder
+    set lines [lrange [run ngspice -b run.sp] 1 end]
+    cd $here
+    unset ::env(SPICE_USERINIT_DIR)
+    return $lines
+}
+
+# At ss, -40 C, 3.0 V with low passives the op once came from source stepping, which found 42 kV
+# on the reference's resistor string and 0.0028 uA from the supply, and the bench printed no
+# figure.
+test benches-15.10 {the loop bench on the schematic at the crossing ss_cold_low prints its gbw, and reaches its op without source stepping} -body {
+    set lines [corner_run loop ss_cold_low ss low low -40 3.0]
+    list [llength [figures $lines gbw_mhz]] [said $lines "refused"] [said $lines "source stepping"]
+} -result {1 0 0}
 
 # A skipped test is never a pass.
 set passed [expr {$tcltest::numTests(Failed) == 0 && $tcltest::numTests(Skipped) == 0}]
