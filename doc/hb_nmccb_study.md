@@ -375,7 +375,7 @@ The third design review (finding D1) found a sample whose operating point no sup
 Every amplifier bench that starts from `op` (loop, step, supply, offset and noise) now works in three steps:
 
 1. A transient of 200 us with `uic` powers the block up from zero: every node starts at 0 V and the supply is at its full value from the first step, as a supply switched on hard would give. The reference's start-up circuit starts the loop, as in the power-up bench.
-2. The op is solved with `.nodeset` on VBN and VBP at the values the power-up left, so Newton starts on the reference's running state. gmin stepping stays out, for the reason above.
+2. The op is solved with `.nodeset` on VBN and VBP at the values the power-up left, so Newton starts on the reference's running state. gmin stepping stays out, for the reason above, except in the loop bench (see "The loop bench's operating point" below).
 3. The op is written as an ASCII raw file and check/operating_point.tcl reads it. It refuses the point when any node lies more than 0.1 V outside the rails, or when the supply current lies outside 6 uA to 50 uA (the mirrors carry about 35 units of the reference's 0.5 uA). A bench whose op is refused prints a line that says so in place of its figure. The step bench solves a second op with INP 10 mV up, for the DC step, and checks that one the same way.
 
 The iref bench checks each point of its supply sweep the same way, with IOUT's current held within 0.15 uA to 1.5 uA. The startup bench checks its op for the rails only: its band is taken from that op, and a dead reference there is a fault that iref_started is meant to catch (finding R3). The power-up bench has no op. tests/operating_point.test holds the check to its limits, and benches-15.1 to 15.9 in tests/benches.test run the benches on stand-ins with a node 90 mV and 110 mV past the rail at a 3.0 V supply, with a dead reference at 4 nA, and (for the step bench's second op) with a node that passes the margin only when INP is 10 mV up.
@@ -385,6 +385,44 @@ The iref bench checks each point of its supply sweep the same way, with IOUT's c
 We also tried ngspice's `optran`, which reaches the op through a transient inside the op. It was not kept. On these decks it returned states with garbage branch currents, dead references, or kilovolts on the string, and the point it gives is not polished by a final Newton solve.
 
 Beside the run on commit b2b4c86, whose benches took a plain op, the figures of `signoff run signoff/hb_nmccb.toml` on commit 3bdbbf6 moved by less than 1 % in every amplifier row but two. Overshoot moved by at most 0.15 % points (ff_cold) and settling by at most 0.13 us (ss_cold, 2.34 us to 2.47 us). Both benches take their start from the op, and the op now converges from another start point. We take the change to lie within Newton's tolerance but have not traced it.
+
+### The loop bench's operating point
+
+`studies/nmccb_crossings.sh -b loop` on commit 1449e5e printed no loop figure at the crossing ss_cold_low (ss, -40 C, 3.0 V, low resistors and capacitors). check/operating_point.tcl refused the op, with a node of the reference's resistor string at 42493 V and 0.0028 uA drawn from the supply. The supply and step benches found the physical point at the same crossing.
+
+The power-up is not the cause. In all three benches it leaves VBN at 0.8866 V and VBP at 1.7136 V, and in the loop bench it ends in the running state, with OUT at 1.5015 V and 15.3 uA from the supply. The op is the cause. Newton does not converge from the nodeset on VBN and VBP in any amplifier bench at any locked corner or crossing, because every node of the core starts at 0 V. At ss_cold_low its last two iterates put OUT and INN at 35 V and TAIL at 23 V. Every op of these benches, and the op that each `ac` analysis solves again, therefore came from source stepping. Every loop log of `signoff run signoff/hb_nmccb.toml` on commit 1449e5e records it, and so does every step, supply, noise and offset log of the same command on commit 661af1f. The nodeset does not guide source stepping, and where it ends depends on the circuit's matrix. The loop bench breaks the follower with Vprobe between OUT and INN, a branch that the supply and step benches (INN tied to OUT) do not have. At ss_cold_low the loop bench's source stepping ended on the string's kilovolt state and theirs on the physical point.
+
+Source stepping also stops short of the solution. It ends once a Newton step falls below the default tolerance (reltol 1e-3), and the loop bench's figures feel what is left. At ff_cold with 100 pF the old bench read 0.8544 MHz of gbw. The same start with reltol 1e-4 reads 0.8454 MHz, and a Newton solve from a nodeset on every node of the core at the power-up's values reads 0.8454 MHz at reltol 1e-3 and at 1e-6. This is the untraced move between commits b2b4c86 and 3bdbbf6 in the paragraph above. The supply current hardly feels it, and the supply bench reads within 0.02 % of the gmin-stepping value at every locked corner and crossing.
+
+The loop bench now keeps gmin stepping, which ngspice tries after Newton and before source stepping. Over the five locked corners and the seven crossings at 1 pF to 100 pF, with and without the resistor's coefficient (120 runs), every op came from gmin stepping and none from source stepping. Wherever the Newton solve from the full power-up state converged, gain, gbw and phase margin agree with it within 0.002 % and peaking within 0.1 %. The nodeset on VBN and VBP stays, because without it dynamic gmin stepping at ss_hot overflows in the xhigh_po model on V1 before true gmin stepping finds the point. A nodeset on every node of the core was tried and not kept, for two reasons. It names nodes inside hb_nmccb_core (x1.xcore.tail and so on), which the stand-ins of tests/benches.test and an extracted netlist do not have, and ngspice stops on a nodeset for a node that does not exist. It also needs a power-up that ends in the running state, and 3 of those 60 power-ups without the coefficient and 6 with it do not. benches-15.10 in tests/benches.test runs the loop bench on the schematic netlists at ss_cold_low and expects a gbw figure, no refused op and no source stepping. The old bench fails it.
+
+At the locked corners the figures move to the solved point. `signoff run signoff/hb_nmccb.toml` on commit 1449e5e (before) and on commit 661af1f (after), at 100 pF:
+
+| Corner | gbw before (MHz) | after (MHz) | Phase margin before (deg) | after (deg) | Peaking before (dB) | after (dB) |
+|---|---|---|---|---|---|---|
+| tt | 0.5845 | 0.5827 | 72.61 | 72.62 | 0.1301 | 0.1293 |
+| ss_hot | 0.4223 | 0.4222 | 74.15 | 74.15 | 0.1268 | 0.1268 |
+| ss_cold | 0.4687 | 0.4685 | 80.75 | 80.75 | 0.0102 | 0.0102 |
+| ff_cold | 0.8544 | 0.8454 | 68.88 | 69.00 | 0.1583 | 0.1552 |
+| ff_hot | 0.7535 | 0.7507 | 61.56 | 61.61 | 0.4804 | 0.4777 |
+
+gain_dc moves by 0.07 dB at most, and peaking at 1 pF to 50 pF by 1.9 % at most (ff_cold). No other bench's figure moves, and no row changes its verdict. With the resistor's coefficient, `studies/nmccb_tc.sh` on the run of commit 661af1f puts gbw at 0.427 MHz at ss_cold, against 0.432 MHz in "The resistor's temperature coefficient". The other loop figures in this study were made before the change and name their runs.
+
+`studies/nmccb_crossings.sh -b loop` on commit 661af1f, at 100 pF:
+
+| Crossing | gain_dc (dB) | gbw (MHz) | Phase margin (deg) | Peaking (dB) |
+|---|---|---|---|---|
+| ff_hot_3v0 | 116.84 | 0.720 | 61.9 | 0.454 |
+| ss_cold_low | 122.82 | 0.759 | 69.0 | 0.160 |
+| ff_hot_high | 118.23 | 0.462 | 74.1 | 0.118 |
+| sf_cold | 124.72 | 0.634 | 74.8 | 0.055 |
+| sf_hot | 118.05 | 0.568 | 67.1 | 0.270 |
+| fs_cold | 121.94 | 0.612 | 76.6 | 0.050 |
+| fs_hot | 117.83 | 0.549 | 70.0 | 0.219 |
+
+gbw misses 0.5 MHz at ff_hot_high, as it does at ss_hot and ss_cold. Every other loop row holds at every crossing and load.
+
+The power-up can itself leave the core off its running state. In one time step of the transient Newton lands beyond the voltage at which the coefficient of res_xhigh_po takes R1's body to zero resistance (about 240 V across its 40 um), and V1R then runs away to kilovolts on C3. At ss_cold_low the supply bench's power-up ends with V1R at 180 kV and 4.3 mA flowing back into the supply. The benches take only VBN and VBP from the power-up, and in every such case seen those ended at their values in the op, so no figure of theirs depends on it. The power-up bench was not checked for it.
 
 ## Offset at other seeds
 
