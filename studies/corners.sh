@@ -151,3 +151,93 @@ core_devices() {
             for (i = 2; i <= NF; i++) if ($i ~ /^sky130_fd_pr__/) { print; break }
         }'
 }
+
+# Scales the width of one kit device of a subcircuit by a factor, on stdin to stdout, and keeps
+# its length and fingers. Fails unless the instance stands exactly once in that subcircuit with
+# one readable width. scale_width SUBCKT INSTANCE FACTOR
+scale_width() {
+    [[ $3 =~ ^[0-9]+(\.[0-9]+)?$ ]] || { echo "scale_width: factor '$3' is not a number" >&2; return 1; }
+    awk -v cell="$1" -v instance="$2" -v k=$3 '
+        tolower($1) == ".subckt" { inside = (tolower($2) == tolower(cell)) }
+        tolower($1) == ".ends" { inside = 0 }
+        inside && tolower($1) == tolower(instance) {
+            found++
+            widths = 0
+            for (i = 2; i <= NF; i++)
+                if ($i ~ /^[wW]=/) {
+                    widths++
+                    value = substr($i, 3)
+                    unit = ""
+                    if (value ~ /u$/) { value = substr(value, 1, length(value) - 1); unit = "u" }
+                    if (value !~ /^[0-9]+(\.[0-9]*)?([eE][+-]?[0-9]+)?$/) {
+                        print "scale_width: cannot read the width in: " $0 > "/dev/stderr"
+                        failed = 1
+                    }
+                    $i = sprintf("%s%.6g%s", substr($i, 1, 2), value * k, unit)
+                }
+            if (widths != 1) {
+                printf "scale_width: %d widths in: %s\n", widths, $0 > "/dev/stderr"
+                failed = 1
+            }
+        }
+        { print }
+        END {
+            if (found != 1) {
+                printf "scale_width: %s stands %d times in %s\n", instance, found, cell > "/dev/stderr"
+                failed = 1
+            }
+            exit failed
+        }'
+}
+
+# Rows of a limits file for the benches given, as "corner NAME" and
+# "spec NAME BENCH FIGURE MIN MAX UNIT STATISTIC SAMPLES KIND AT SIGNOFF" lines, with "-" for
+# none. AT is key=value[,value...] joined by ";" and SIGNOFF the row's worst figure in a
+# sign-off run's table. spec_rows LIMITS TABLE "BENCH ..."
+spec_rows() {
+    python3 - "$1" "$2" "$3" <<'PYTHON'
+import sys, tomllib
+limits, table, benches = sys.argv[1], sys.argv[2], sys.argv[3].split()
+with open(limits, "rb") as handle:
+    specification = tomllib.load(handle)
+worst = {}
+try:
+    for line in open(table):
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) >= 3:
+            worst[cells[0]] = cells[2]
+except FileNotFoundError:
+    print(f"spec_rows: no {table}, so nothing is compared with sign-off", file=sys.stderr)
+for corner in specification["corner"]:
+    print("corner", corner["name"])
+for row in specification["spec"]:
+    bench, figure = row["figure"].split(".", 1)
+    if bench not in benches:
+        continue
+    groups = []
+    for key in sorted(row.get("at", {})):
+        values = row["at"][key]
+        values = values if isinstance(values, list) else [values]
+        groups.append(key + "=" + ",".join(str(value) for value in values))
+    print("spec", row["name"], bench, figure, row.get("min", "-"), row.get("max", "-"), row["unit"],
+          row.get("statistic", "-"), row.get("samples", 0), "stretch" if row.get("stretch") else "binding",
+          ";".join(groups) or "-", worst.get(row["about"]) or "-")
+PYTHON
+}
+
+# Copies one bench run of a sign-off run to a scratch folder, without its logs. The copy holds
+# the whole run folder, so a deck that includes more than cells.spice still finds it, and
+# ngspice writes only into the copy. copy_deck FOLDER COPY
+copy_deck() {
+    mkdir -p "$2"
+    cp -R "$1/." "$2/"
+    rm -f "$2"/run.log*
+}
+
+# Runs ngspice on run.sp in every folder named on stdin, JOBS at once, and leaves run.log and
+# status (ngspice's exit status) in each. The sign-off run's own start-up file keeps its
+# compatibility mode and mismatch draws. rerun_decks RUN JOBS
+rerun_decks() {
+    SPICE_USERINIT_DIR=$1/spice OMP_NUM_THREADS=1 \
+        xargs -P "$2" -I{} sh -c 'cd "$1" && { ngspice -b run.sp > run.log 2>&1; echo $? > status; }' sh {}
+}

@@ -31,37 +31,9 @@ trap 'rm -rf "$work"' EXIT
 failed=0
 
 # corners and amplifier rows, with sign-off's own worst figure of each
-python3 - "$limits" "$run/spec/table.md" "$benches" > "$work/rows" <<'PYTHON'
-import sys, tomllib
-limits, table, benches = sys.argv[1], sys.argv[2], sys.argv[3].split()
-with open(limits, "rb") as handle:
-    specification = tomllib.load(handle)
-worst = {}
-try:
-    for line in open(table):
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) >= 3:
-            worst[cells[0]] = cells[2]
-except FileNotFoundError:
-    print(f"nmccb_tc: no {table}, so nothing is compared with sign-off", file=sys.stderr)
-for corner in specification["corner"]:
-    print("corner", corner["name"])
-for row in specification["spec"]:
-    bench, figure = row["figure"].split(".", 1)
-    if bench not in benches:
-        continue
-    groups = []
-    for key in sorted(row.get("at", {})):
-        values = row["at"][key]
-        values = values if isinstance(values, list) else [values]
-        groups.append(key + "=" + ",".join(str(value) for value in values))
-    print("spec", row["name"], bench, figure, row.get("min", "-"), row.get("max", "-"), row["unit"],
-          row.get("statistic", "-"), row.get("samples", 0), "stretch" if row.get("stretch") else "binding",
-          ";".join(groups) or "-", worst.get(row["about"]) or "-")
-PYTHON
+spec_rows "$limits" "$run/spec/table.md" "$benches" > "$work/rows"
 
-# Each copy holds the whole run folder, so a deck that includes more than cells.spice still
-# finds it, and ngspice writes only into the copy.
+# decks with the coefficient
 queue=$work/queue
 : > "$queue"
 for bench in $benches; do
@@ -70,7 +42,6 @@ for bench in $benches; do
         folder=${folder%/}
         name=${folder##*/}
         copy=$work/$bench/$name
-        mkdir -p "$copy"
         echo "folder $bench $name" >> "$work/folders"
         if ! header=$(deck_corner "$folder/run.sp"); then
             echo "nmccb_tc: $bench/$name is not rerun" >&2
@@ -84,17 +55,14 @@ for bench in $benches; do
             continue
         fi
         factor=$(tc_factor $passives $temperature)
-        cp -R "$folder/." "$copy/"
-        rm -f "$copy"/run.log*
+        copy_deck "$folder" "$copy"
         scale_resistors "$factor" < "$folder/cells.spice" > "$copy/cells.spice"
         echo "$copy" >> "$queue"
     done
 done
 [ -s "$work/folders" ] || { echo "nmccb_tc: no amplifier bench runs in $run/spec" >&2; exit 1; }
 
-# The run's own start-up file keeps sign-off's compatibility mode and mismatch draws.
-export SPICE_USERINIT_DIR=$run/spice OMP_NUM_THREADS=1
-xargs -P "$jobs" -I{} sh -c 'cd "$1" && { ngspice -b run.sp > run.log 2>&1; echo $? > status; }' sh {} < "$queue"
+rerun_decks "$run" "$jobs" < "$queue"
 
 # figures of both runs, side by side
 while read -r _ bench name; do

@@ -366,4 +366,243 @@ test studies-13.3 {an unscaled segment keeps its body flat over temperature} -bo
     near [segment_ohms ss high -40 0] 34021.9
 } -result near
 
+# common-gate width sweep, read and judged
+set sweeper [file join $root studies nmccb_cg_sweep.awk]
+set sweep [case_text nmccb_cg_sweep.txt]
+
+# Runs the sweep's tables on lines given as text and returns its exit status, stdout and stderr.
+proc sweep {text} {
+    set errors [file join $::scratch sweep.err]
+    set status 0
+    if {[catch {exec awk -f $::sweeper << $text 2> $errors} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    set channel [open $errors]
+    set messages [string trim [read $channel]]
+    close $channel
+    list $status $output $messages
+}
+
+# the case with one figure of one run replaced, the run named by factor, bench and load
+proc sweep_case {factor bench load old new} {
+    set blocks [run_blocks $::sweep]
+    set index [lsearch [lindex $blocks 1] "run $factor * $bench tt_cload_$load *"]
+    if {$index < 0} {
+        error "no run $factor $bench $load in the case"
+    }
+    set block [lindex $blocks 1 $index]
+    if {[string first "log $old" $block] < 0} {
+        error "no \"$old\" in run $factor $bench $load"
+    }
+    lset blocks 1 $index [string map [list "log $old" "log $new"] $block]
+    join [concat [list [lindex $blocks 0]] [lindex $blocks 1]] \n
+}
+
+# the text before the first run, and each run with its log
+proc run_blocks {text} {
+    set head {}
+    set blocks {}
+    foreach line [split [string trimright $text \n] \n] {
+        if {[string match {run *} $line]} {
+            lappend blocks $line
+        } elseif {[llength $blocks] == 0} {
+            lappend head $line
+        } else {
+            lset blocks end "[lindex $blocks end]\n$line"
+        }
+    }
+    list [join $head \n] $blocks
+}
+
+proc runs_reversed {text} {
+    lassign [run_blocks $text] head blocks
+    join [concat [list $head] [lreverse $blocks]] \n
+}
+
+proc factor_line {output factor} {
+    lsearch -inline [split $output \n] "| $factor | *"
+}
+
+proc failing {output factor} {
+    string trim [lindex [split [factor_line $output $factor] |] end-1]
+}
+
+test studies-14.1 {the table of a sweep in which nothing fails} -body {
+    lassign [sweep $sweep] status output messages
+    list $status [lindex [split $output \n] 2] [factor_line $output 1] [factor_line $output tt] $messages
+} -result {0 {| Factor | W (um) | gmCG at 100p (uS) | Phase margin at 100p (deg) | Worst peaking (dB) | Worst overshoot (%) | Worst settling (us) | Rows that fail |} {| 1 | 20 | 50.8 | 72.6 | 0.13 (100p) | 17.8 (100p) | 2.47 (100p) | - |} {| tt | none down to 0.25 | none down to 0.25 |} {}}
+
+# a figure just past and just inside each limit, at factor 0.5
+foreach {number row bench load old past inside} {
+    1 phase_margin loop 100p {pm_deg = 6.84e+01} 54.99 55.01
+    2 peaking loop 100p {peaking_db = 4.1e-01} 3.01 2.99
+    3 peaking_light loop 1p {peaking_db = 2.1e-01} 3.01 2.99
+    4 peaking_light loop 50p {peaking_db = 3.3e-01} 3.01 2.99
+    5 overshoot step 100p {overshoot_pct = 1.92e+01} 25.01 24.99
+    6 overshoot_light step 1p {overshoot_pct = 4.12e+00} 25.01 24.99
+    7 overshoot_light step 50p {overshoot_pct = 5.04e+00} 25.01 24.99
+    8 settling step 100p {settle_us = 3.05e+00} 10.01 9.99
+    9 settling_light step 1p {settle_us = 1.52e+00} 10.01 9.99
+    10 settling_light step 50p {settle_us = 1.61e+00} 10.01 9.99
+} {
+    set name [lindex $old 0]
+    test studies-15.$number "$row just past and just inside its limit, $load" -body {
+        set results {}
+        foreach figure [list $past $inside] {
+            lassign [sweep [sweep_case 0.5 $bench $load $old "$name = $figure"]] status output
+            lappend results $status [failing $output 0.5]
+        }
+        set results
+    } -result [list 0 $row 0 -]
+}
+
+test studies-16.1 {worst of the loads, the worst first and last} -body {
+    set text [string map {"peaking_db = 2.1e-01" "peaking_db = 2.5" "settle_us = 1.61e+00" "settle_us = 9.6" "settle_us = 1.52e+00" "settle_us = 9.5"} $::sweep]
+    list [factor_line [lindex [sweep $text] 1] 0.5] [factor_line [lindex [sweep [runs_reversed $text]] 1] 0.5]
+} -result [lrepeat 2 {| 0.5 | 10 | 46.6 | 68.4 | 2.5 (1p) | 19.2 (100p) | 9.6 (50p) | - |}]
+
+test studies-16.2 {worst of the loads, the other way round} -body {
+    set text [string map {"peaking_db = 2.1e-01" "peaking_db = 1.5" "peaking_db = 3.3e-01" "peaking_db = 1.6" "overshoot_pct = 4.12e+00" "overshoot_pct = 20.5" "overshoot_pct = 5.04e+00" "overshoot_pct = 20.4"} $::sweep]
+    list [factor_line [lindex [sweep $text] 1] 0.5] [factor_line [lindex [sweep [runs_reversed $text]] 1] 0.5]
+} -result [lrepeat 2 {| 0.5 | 10 | 46.6 | 68.4 | 1.6 (50p) | 20.5 (1p) | 3.05 (100p) | - |}]
+
+test studies-16.3 {the largest failing factor, in both orders of the runs} -body {
+    set text [string map {"settle_us = 3.05e+00" "settle_us = 12" "settle_us = 4.44e+00" "settle_us = 14"} $::sweep]
+    set text [string map {"pm_deg = 6.17e+01" "pm_deg = 50"} $text]
+    list [factor_line [lindex [sweep $text] 1] tt] [factor_line [lindex [sweep [runs_reversed $text]] 1] tt]
+} -result [lrepeat 2 {| tt | 0.25 | 0.5 |}]
+
+test studies-16.4 {a factor that passes below the largest failing one is named} -body {
+    set text [string map {"settle_us = 2.47e+00" "settle_us = 12" "settle_us = 4.44e+00" "settle_us = 14"} $::sweep]
+    factor_line [lindex [sweep $text] 1] tt
+} -result {| tt | none down to 0.25 | 1, passing again at 0.5 |}
+
+# lines a bench prints in place of a figure
+test studies-17.1 {no phase margin printed fails phase_margin} -body {
+    lassign [sweep [sweep_case 0.25 loop 100p {pm_deg = 6.17e+01} {no phase margin printed because the loop gain crosses 0 dB more than once}]] status output
+    list $status [factor_line $output 0.25] [factor_line $output tt]
+} -result {0 {| 0.25 | 5 | 39.9 | none | 0.92 (100p) | 21.3 (100p) | 4.44 (100p) | phase_margin |} {| tt | 0.25 | none down to 0.25 |}}
+
+test studies-17.2 {no crossing printed fails phase_margin} -body {
+    set text [sweep_case 0.25 loop 100p {pm_deg = 6.17e+01} {no crossing printed because the loop gain stays above 0 dB to the end of the sweep}]
+    set text [string map {"log gbw_mhz = 5.84e-01\nlog no crossing" "log no crossing"} $text]
+    lassign [sweep $text] status output
+    list $status [failing $output 0.25]
+} -result {0 phase_margin}
+
+test studies-17.3 {a refused operating point fails every row of the loop bench} -body {
+    set text [sweep_case 0.25 loop 50p {gain_db = 1.21e+02} {no loop figure printed because the operating point is refused}]
+    set text [string map {"operating point is refused\nlog gbw_mhz = 5.84e-01\nlog pm_deg = 6.66e+01\nlog peaking_db = 5.7e-01" "operating point is refused"} $text]
+    lassign [sweep $text] status output messages
+    list $status [factor_line $output 0.25] $messages
+} -result {0 {| 0.25 | 5 | 39.9 | 61.7 | none (50p) | 21.3 (100p) | 4.44 (100p) | peaking_light |} {}}
+
+test studies-17.4 {no settling time printed fails settling_light} -body {
+    lassign [sweep [sweep_case 0.25 step 50p {settle_us = 1.84e+00} {no settling time printed because the output ends the 10 mV step outside its band}]] status output
+    list $status [factor_line $output 0.25]
+} -result {0 {| 0.25 | 5 | 39.9 | 61.7 | 0.92 (100p) | 21.3 (100p) | none (50p) | settling_light |}}
+
+test studies-17.5 {no step figures printed fails overshoot and settling} -body {
+    set text [sweep_case 0.25 step 100p {overshoot_pct = 2.13e+01} {no step figures printed because the DC step of the output is not within half of the 10 mV input step}]
+    set text [string map {"input step\nlog settle_us = 4.44e+00\nlog slew_vus = 4.4e-01\nlog slew_vus = 6.3e-01" "input step"} $text]
+    lassign [sweep $text] status output
+    list $status [failing $output 0.25]
+} -result {0 {overshoot, settling}}
+
+test studies-17.6 {a slew rate not printed fails none of the judged rows} -body {
+    lassign [sweep [sweep_case 0.25 step 100p {slew_vus = 4.4e-01} {no slew rate printed for an edge that the output ends more than 10 mV from its input}]] status output messages
+    list $status [failing $output 0.25] $messages
+} -result {0 - {}}
+
+# runs that cannot be read
+foreach {number title factor bench load old new message} {
+    1 {a crashed run} 0.5 step 100p {Circuit: * run at tt, 3.3 v, 27 c} {Circuit: * run at tt, 3.3 v, 27 c} {*step/tt_cload_100p at factor 0.5 ended with ngspice exit status 139*}
+    2 {a figure missing with no line that says why} 0.5 step 100p {settle_us = 3.05e+00} {} {*step/tt_cload_100p at factor 0.5 printed no settle_us and no line that says why*}
+    3 {a garbled figure} 0.5 loop 100p {pm_deg = 6.84e+01} {pm_deg = nan} {*printed pm_deg = nan, which is not a number*}
+    4 {a figure printed twice} 0.5 loop 1p {peaking_db = 2.1e-01} "peaking_db = 2.1e-01\nlog peaking_db = 2.2e-01" {*printed peaking_db 2 times*}
+    5 {a line the sweep cannot read} 0.5 loop 1p {gain_db = 1.21e+02} {no margin printed because of something new} {*printed a line this sweep cannot read: no margin printed*}
+    6 {an ngspice error} 0.5 loop 100p {gain_db = 1.21e+02} {Error: no such vector gm_cg} {*loop/tt_cload_100p at factor 0.5 stopped: Error: no such vector*}
+    7 {a figure printed beside the line that says none} 0.5 loop 100p {gain_db = 1.21e+02} {no phase margin printed because the loop gain crosses 0 dB more than once} {*printed pm_deg and also that it printed none*}
+    8 {no gm} 0.5 loop 100p {gm_cg = 4.66e-05} {} {*printed no gm_cg and no line that says why*}
+    9 {a timestep too small} 0.5 step 50p {overshoot_pct = 5.04e+00} {doAnalyses: TRAN:  Timestep too small; time = 4.1e-05} {*stopped: doAnalyses: TRAN:  Timestep too small*}
+} {
+    test studies-18.$number "$title fails" -body {
+        set text [sweep_case $factor $bench $load $old $new]
+        if {$number == 1} {
+            set text [string map {"run 0.5 10 step tt_cload_100p 0" "run 0.5 10 step tt_cload_100p 139"} $text]
+        }
+        lassign [sweep $text] status output messages
+        list $status $messages
+    } -match glob -result [list 1 $message]
+}
+
+test studies-18.10 {a run that is not there fails} -body {
+    lassign [run_blocks $sweep] head blocks
+    set blocks [lsearch -all -inline -not $blocks "run 0.5 10 step tt_cload_50p *"]
+    lassign [sweep [join [concat [list $head] $blocks] \n]] status output messages
+    list $status [failing $output 0.5] $messages
+} -result {1 {overshoot_light (error), settling_light (error)} {nmccb_cg_sweep: no step run at tt, 50p, factor 0.5}}
+
+test studies-18.11 {a run with no log fails} -body {
+    set text [regsub {(run 0.5 10 loop tt_cload_1p 0)\n(log [^\n]*\n)+} $sweep "\\1\n"]
+    lassign [sweep $text] status output messages
+    list $status [string match {*loop/tt_cload_1p at factor 0.5 has no log*} $messages]
+} -result {1 1}
+
+test studies-18.12 {a row missing from the specification fails} -body {
+    lassign [sweep [regsub {spec settling_light [^\n]*\n} $sweep {}]] status output messages
+    list $status $messages
+} -result {1 {nmccb_cg_sweep: no row settling_light in the specification}}
+
+test studies-18.13 {an empty input fails} -body {
+    lindex [sweep ""] 0
+} -result 1
+
+test studies-18.14 {a garbled line fails} -body {
+    lassign [sweep "$sweep\nfigures follow"] status output messages
+    list $status $messages
+} -result {1 {nmccb_cg_sweep: cannot read the line: figures follow}}
+
+# the width of one device scaled
+proc scaled {factor {instance XM8} {file nmccb_cg_cells.spice}} {
+    corners "scale_width hb_nmccb_core $instance $factor < [file join $::cases $file]"
+}
+
+test studies-19.1 {only the core's XM8 is scaled, its length and fingers kept} -body {
+    set lines [split [scaled 0.05] \n]
+    list [lsearch -inline $lines {XM8 V2 *}] [lsearch -inline $lines {XM8 KICK *}] [llength $lines]
+} -result {{XM8 V2 VCG X VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 nf=1 m=2 mult=2} {XM8 KICK SENSE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 l=2 w=1 nf=1 m=1 mult=1} 11}
+
+test studies-19.2 {a width in microns keeps its suffix} -body {
+    corners {printf '.subckt hb_nmccb_core a b\nXM8 a b a a sky130_fd_pr__nfet_g5v0d10v5 L=0.5u W=20u m=2\n.ends\n' | scale_width hb_nmccb_core XM8 0.35}
+} -result ".subckt hb_nmccb_core a b\nXM8 a b a a sky130_fd_pr__nfet_g5v0d10v5 L=0.5u W=7u m=2\n.ends"
+
+foreach {number title instance file message} {
+    3 {an instance that is not there} XM19 nmccb_cg_cells.spice {*XM19 stands 0 times in hb_nmccb_core*}
+    4 {an instance that stands twice} XM8 nmccb_cg_cells_twice.spice {*XM8 stands 2 times in hb_nmccb_core*}
+    5 {a garbled width} XM8 nmccb_cg_cells_garbled.spice {*cannot read the width in: XM8 V2*}
+    6 {no width} XM8 nmccb_cg_cells_no_width.spice {*0 widths in: XM8 V2*}
+} {
+    test studies-19.$number "$title fails" -body {
+        list [catch {scaled 0.5 $instance $file} message] $message
+    } -match glob -result [list 1 $message]
+}
+
+test studies-19.7 {a garbled factor fails} -body {
+    list [catch {scaled half} message] $message
+} -match glob -result {1 {*factor 'half' is not a number*}}
+
+# gmCG as the sweep prints it, both fingers, against the slope of the drain current over
+# 2 mV of gate voltage, at the tt op of the loop bench
+test studies-19.8 {gm of the m=2 device against its slope} -body {
+    set deck [file join $::scratch gm.sp]
+    corners "{ corner_header tt typical typical 27 3.3; cat [file join $::cases nmccb_cg_gm.sp]; } > $deck"
+    set log [exec ngspice -b $deck 2>@1]
+    if {![regexp {gm_cg = (\S+)} $log -> gm] || ![regexp {slope = (\S+)} $log -> slope]} {
+        return "no gm or slope printed"
+    }
+    expr {abs($gm / $slope - 1) < 0.01 ? "near" : "$gm against $slope"}
+} -result near
+
 cleanupTests

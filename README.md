@@ -78,4 +78,5 @@ The scripts in studies/ make the tables of the design studies, outside sign-off.
 | studies/nmccb_ideal.sh | the ideal NMCCB loop model at swept sizings, stepped at every load and opened at 100 pF, with the closed-loop poles of a chosen point; awk -f studies/nmccb_summary.awk prints the passing points (doc/hb_nmccb_study.md) |
 | studies/nmccb_headroom.sh | the follower's tail voltage and the least saturation margin of any core device at every corner and crossing, on the schematic or a netlist given |
 | studies/nmccb_tc.sh | every amplifier row of a finished hb_nmccb sign-off run with and without the resistor's temperature coefficient, and every bench figure at 100 pF at each corner, from the run's own decks rerun in a scratch folder |
+| studies/nmccb_cg_sweep.sh | the loop and step figures of hb_nmccb with the width of the common-gate buffer M8 scaled by each of a list of factors, at every corner and load of a finished sign-off run, the rows that fail, and the largest factor at which phase_margin and settling fail |
 | model/compare.sh | the hand model beside the loop bench and .pz of the follower at tt, for one netlist (tests/pz.test runs it) |
