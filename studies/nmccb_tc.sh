@@ -31,10 +31,9 @@ trap 'rm -rf "$work"' EXIT
 failed=0
 
 # corners and amplifier rows, with sign-off's own worst figure of each
-python3 studies/nmccb_rows.py "$limits" "$benches" "$run/spec/table.md" > "$work/rows"
+spec_rows "$limits" "$run/spec/table.md" "$benches" > "$work/rows"
 
-# Each copy holds the whole run folder, so a deck that includes more than cells.spice still
-# finds it, and ngspice writes only into the copy.
+# decks with the coefficient
 queue=$work/queue
 : > "$queue"
 for bench in $benches; do
@@ -43,7 +42,6 @@ for bench in $benches; do
         folder=${folder%/}
         name=${folder##*/}
         copy=$work/$bench/$name
-        mkdir -p "$copy"
         echo "folder $bench $name" >> "$work/folders"
         if ! header=$(deck_corner "$folder/run.sp"); then
             echo "nmccb_tc: $bench/$name is not rerun" >&2
@@ -57,17 +55,14 @@ for bench in $benches; do
             continue
         fi
         factor=$(tc_factor $passives $temperature)
-        cp -R "$folder/." "$copy/"
-        rm -f "$copy"/run.log*
+        copy_deck "$folder" "$copy"
         scale_resistors "$factor" < "$folder/cells.spice" > "$copy/cells.spice"
         echo "$copy" >> "$queue"
     done
 done
 [ -s "$work/folders" ] || { echo "nmccb_tc: no amplifier bench runs in $run/spec" >&2; exit 1; }
 
-# The run's own start-up file keeps sign-off's compatibility mode and mismatch draws.
-export SPICE_USERINIT_DIR=$run/spice OMP_NUM_THREADS=1
-xargs -P "$jobs" -I{} sh -c 'cd "$1" && { ngspice -b run.sp > run.log 2>&1; echo $? > status; }' sh {} < "$queue"
+rerun_decks "$run" "$jobs" < "$queue"
 
 # figures of both runs, side by side
 while read -r _ bench name; do
