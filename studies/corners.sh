@@ -170,32 +170,58 @@ core_devices() {
         }'
 }
 
-# Scales the width of one kit device of a subcircuit by a factor, on stdin to stdout, and keeps
-# its length and fingers. Fails unless the instance stands exactly once in that subcircuit with
-# one readable width. scale_width SUBCKT INSTANCE FACTOR
+# Scales W/L of one kit device of a subcircuit by a factor, on stdin to stdout, and keeps its
+# fingers. Without MINIMUM only the width is scaled and the length is kept. With MINIMUM (um)
+# the width stops there and the length grows instead, so W/L still falls by exactly the factor,
+# and a length past LONGEST (um) is refused. Fails unless the instance stands exactly once in
+# that subcircuit with one readable width, and one readable length where it is needed.
+# scale_width SUBCKT INSTANCE FACTOR [MINIMUM LONGEST]
 scale_width() {
-    [[ $3 =~ ^[0-9]+(\.[0-9]+)?$ ]] || { echo "scale_width: factor '$3' is not a number" >&2; return 1; }
-    awk -v cell="$1" -v instance="$2" -v k=$3 '
+    [[ $3 =~ ^[0-9]+(\.[0-9]+)?$ ]] && awk -v k=$3 'BEGIN { exit !(k > 0) }' ||
+        { echo "scale_width: factor '$3' is not a number above 0" >&2; return 1; }
+    [ $# -eq 3 ] || { [ $# -eq 5 ] && [[ $4 =~ ^[0-9]+(\.[0-9]+)?$ && $5 =~ ^[0-9]+(\.[0-9]+)?$ ]]; } ||
+        { echo "scale_width: the least width and the longest length must both be numbers in um" >&2; return 1; }
+    awk -v cell="$1" -v instance="$2" -v k=$3 -v minimum="${4:-}" -v longest="${5:-}" '
+        # the value of NAME=VALUE in um, or -1 when unreadable
+        function microns(field,    value) {
+            value = substr(field, 3)
+            if (value ~ /u$/) value = substr(value, 1, length(value) - 1)
+            return value ~ /^[0-9]+(\.[0-9]*)?([eE][+-]?[0-9]+)?$/ ? value + 0 : -1
+        }
+        function suffix(field) {
+            return field ~ /u$/ ? "u" : ""
+        }
+
         tolower($1) == ".subckt" { inside = (tolower($2) == tolower(cell)) }
         tolower($1) == ".ends" { inside = 0 }
         inside && tolower($1) == tolower(instance) {
             found++
             widths = 0
-            for (i = 2; i <= NF; i++)
-                if ($i ~ /^[wW]=/) {
-                    widths++
-                    value = substr($i, 3)
-                    unit = ""
-                    if (value ~ /u$/) { value = substr(value, 1, length(value) - 1); unit = "u" }
-                    if (value !~ /^[0-9]+(\.[0-9]*)?([eE][+-]?[0-9]+)?$/) {
-                        print "scale_width: cannot read the width in: " $0 > "/dev/stderr"
-                        failed = 1
-                    }
-                    $i = sprintf("%s%.6g%s", substr($i, 1, 2), value * k, unit)
-                }
+            lengths = 0
+            for (i = 2; i <= NF; i++) {
+                if ($i ~ /^[wW]=/) { widths++; w = i }
+                if ($i ~ /^[lL]=/) { lengths++; l = i }
+            }
             if (widths != 1) {
                 printf "scale_width: %d widths in: %s\n", widths, $0 > "/dev/stderr"
                 failed = 1
+            } else if (microns($w) < 0) {
+                print "scale_width: cannot read the width in: " $0 > "/dev/stderr"
+                failed = 1
+            } else if (minimum == "" || microns($w) * k >= minimum * (1 - 1e-9)) {
+                $w = sprintf("%s%.6g%s", substr($w, 1, 2), microns($w) * k, suffix($w))
+            } else if (lengths != 1 || microns($l) < 0) {
+                print "scale_width: cannot read the one length in: " $0 > "/dev/stderr"
+                failed = 1
+            } else {
+                # Below the least width the length takes the rest of the factor.
+                length_um = microns($l) * minimum / (microns($w) * k)
+                if (length_um > longest * (1 + 1e-9)) {
+                    printf "scale_width: factor %s needs L=%.6g, past the longest length %s um of the kit, in: %s\n", k, length_um, longest, $0 > "/dev/stderr"
+                    failed = 1
+                }
+                $w = sprintf("%s%.6g%s", substr($w, 1, 2), minimum, suffix($w))
+                $l = sprintf("%s%.6g%s", substr($l, 1, 2), length_um, suffix($l))
             }
         }
         { print }
@@ -206,6 +232,53 @@ scale_width() {
             }
             exit failed
         }'
+}
+
+# The least width of any model bin of a kit device, and the longest length of the bins at
+# that width, both in um, from the .model lines inside the device's subcircuit in the kit's
+# model file. Fails unless every bin gives one of each. kit_bounds DEVICE
+kit_bounds() {
+    local file=$models/continuous/models_fet.spice
+    [ -s "$file" ] || { echo "kit_bounds: no $file" >&2; return 1; }
+    awk -v device="$1" -v file="$file" '
+        function close_bin() {
+            if (bins == 0) return
+            if (wmins[bins] != 1 || lmaxes[bins] != 1) {
+                printf "kit_bounds: bin %s of %s has %d wmin and %d lmax\n", name[bins], device, wmins[bins], lmaxes[bins] > "/dev/stderr"
+                failed = 1
+            }
+        }
+
+        tolower($1) == ".subckt" { inside = (tolower($2) == tolower(device)); if (inside) subckts++ }
+        tolower($1) == ".ends" { inside = 0 }
+        inside && tolower($1) == ".model" { close_bin(); name[++bins] = $2 }
+        inside && bins > 0 && ($1 == "+" || tolower($1) == ".model") {
+            for (i = 1; i + 2 <= NF; i++) {
+                if ($(i + 1) != "=") continue
+                key = tolower($i)
+                if (key != "wmin" && key != "lmax") continue
+                if ($(i + 2) !~ /^[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$/) {
+                    printf "kit_bounds: cannot read %s in bin %s of %s: %s\n", key, name[bins], device, $(i + 2) > "/dev/stderr"
+                    failed = 1
+                    continue
+                }
+                if (key == "wmin") { wmins[bins]++; wmin[bins] = $(i + 2) * 1e6 }
+                else { lmaxes[bins]++; lmax[bins] = $(i + 2) * 1e6 }
+            }
+        }
+        END {
+            close_bin()
+            if (subckts != 1 || bins == 0) {
+                printf "kit_bounds: %s stands %d times in %s, with %d bins\n", device, subckts, file, bins > "/dev/stderr"
+                exit 1
+            }
+            if (failed) exit 1
+            least = wmin[1]
+            for (b = 2; b <= bins; b++) if (wmin[b] < least) least = wmin[b]
+            longest = 0
+            for (b = 1; b <= bins; b++) if (wmin[b] == least && lmax[b] > longest) longest = lmax[b]
+            printf "%.6g %.6g\n", least, longest
+        }' "$file"
 }
 
 # Rows of a limits file for the benches given, as "corner NAME" and

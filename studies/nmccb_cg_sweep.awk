@@ -2,7 +2,7 @@
 # studies/nmccb_cg_sweep.sh gathers:
 #   corner NAME
 #   spec NAME BENCH FIGURE MIN MAX UNIT STATISTIC SAMPLES KIND AT SIGNOFF
-#   run FACTOR WIDTH BENCH FOLDER STATUS
+#   run FACTOR WIDTH LENGTH BENCH FOLDER STATUS
 #   log TEXT
 # The log lines after a run line are that run's ngspice log. The rows named in rows are judged,
 # and the summary gives the largest factor at which each row named in edges fails. A figure
@@ -118,12 +118,13 @@ $1 == "spec" && NF == 12 {
     next
 }
 
-$1 == "run" && NF == 6 {
+$1 == "run" && NF == 7 {
     r = ++runs
-    factor_of[r] = $2; width_of[r] = $3; bench_of[r] = $4; folder_of[r] = $5; status_of[r] = $6
+    factor_of[r] = $2; width_of[r] = $3; length_of[r] = $4; bench_of[r] = $5; folder_of[r] = $6; status_of[r] = $7
     if (!number($2) || $2 <= 0) complain("factor " $2 " is not a number above 0")
     if (!number($3)) complain(where(r) " has the width " $3 ", which is not a number")
-    if ($6 != "0") complain(where(r) " ended with ngspice exit status " $6)
+    if (!number($4)) complain(where(r) " has the length " $4 ", which is not a number")
+    if ($7 != "0") complain(where(r) " ended with ngspice exit status " $7)
     next
 }
 
@@ -185,7 +186,10 @@ END {
         run_at[best, factor_of[r], bench_of[r], load] = r
         if (!(factor_of[r] in factor_seen)) factor_list[++factors] = factor_of[r]
         factor_seen[factor_of[r]]
-        if (!((best, factor_of[r]) in width_at) || bench_of[r] == "loop") width_at[best, factor_of[r]] = width_of[r]
+        if (!((best, factor_of[r]) in width_at) || bench_of[r] == "loop") {
+            width_at[best, factor_of[r]] = width_of[r]
+            length_at[best, factor_of[r]] = length_of[r]
+        }
     }
     if (factors == 0) complain("no runs")
 
@@ -225,17 +229,18 @@ END {
     gm_load = column_loads[1] > 0 ? column_load[1, 1] : "100p"
 
     for (c = 1; c <= corners; c++) {
-        printf "### %s\n\n| Factor | W (um) | gmCG at %s (uS)", corner[c], gm_load
+        printf "### %s\n\n| Factor | W (um) | L (um) | gmCG at %s (uS)", corner[c], gm_load
         for (j = 1; j <= columns; j++) printf " | %s", column_title[j]
         print " | Rows that fail |"
-        printf "|---|---|---"
+        printf "|---|---|---|---"
         for (j = 1; j <= columns; j++) printf "|---"
         print "|---|"
         for (n = 1; n <= factors; n++) {
             f = factor_list[n]
             r = run_at[corner[c], f, "loop", gm_load]
             gm = r == "" ? "" : figure(r, "gm_cg")
-            line = sprintf("| %s | %s | %s", f, (corner[c], f) in width_at ? sprintf("%.4g", width_at[corner[c], f]) : "none", gm == "" ? "error" : gm == "none" ? "none" : sprintf("%.4g", gm * 1e6))
+            sized = (corner[c], f) in width_at
+            line = sprintf("| %s | %s | %s | %s", f, sized ? sprintf("%.4g", width_at[corner[c], f]) : "none", sized ? sprintf("%.4g", length_at[corner[c], f]) : "none", gm == "" ? "error" : gm == "none" ? "none" : sprintf("%.4g", gm * 1e6))
             for (j = 1; j <= columns; j++) {
                 worst = ""
                 worst_load = ""

@@ -1,9 +1,10 @@
 #!/bin/bash
-# Reruns the loop and step decks of a finished hb_nmccb sign-off run with the width of the
-# common-gate buffer device (XM8 of hb_nmccb_core) scaled by each factor of a list, its length
-# and fingers kept, and tabulates corner by corner the figures and the rows that fail. The decks
-# are copied to a scratch folder as studies/nmccb_tc.sh copies them, and every figure is read as
-# the bench prints it. gmCG is the device's gm in the loop bench's op, with both fingers.
+# Reruns the loop and step decks of a finished hb_nmccb sign-off run with W/L of the common-gate
+# buffer device (XM8 of hb_nmccb_core) scaled by each factor of a list, its fingers kept, and
+# tabulates corner by corner the figures and the rows that fail. The width is scaled down to the
+# least width of the device's model bins in the kit, and below that the length grows instead.
+# The decks are copied to a scratch folder as studies/nmccb_tc.sh copies them, and every figure
+# is read as the bench prints it. gmCG is the device's gm in the loop bench's op, with both fingers.
 # Usage: studies/nmccb_cg_sweep.sh [-j JOBS] [-d INSTANCE] [RUN [FACTOR ...]]
 #   RUN defaults to build/signoff/hb_nmccb, left by `signoff run signoff/hb_nmccb.toml`, JOBS to
 #   the number of cores, INSTANCE to XM8, and the factors to 1 0.7 0.5 0.35 0.25 0.18 0.12 0.08 0.05
@@ -84,6 +85,9 @@ for folder in "$run"/spec/loop/*/; do
     break
 done
 [ -n "$device" ] || { echo "nmccb_cg_sweep: no $instance in $cell of the loop decks in $run/spec" >&2; exit 1; }
+model=$(awk '{ for (i = 2; i <= NF; i++) if ($i ~ /^sky130_fd_pr__/) print $i }' <<< "$device")
+bounds=$(kit_bounds "$model") || exit 1
+read -r least_width longest_length <<< "$bounds"
 
 # scaled decks
 queue=$work/queue
@@ -97,11 +101,17 @@ for factor in $factors; do
             name=${folder##*/}
             copy=$work/$factor/$bench/$name
             copy_deck "$folder" "$copy"
-            scale_width $cell $instance $factor < "$folder/cells.spice" > "$copy/cells.spice"
+            scale_width $cell $instance $factor $least_width $longest_length < "$folder/cells.spice" > "$copy/cells.spice"
             [ $bench = step ] || probe_gm "$copy"
-            width=$(core_devices "$copy/cells.spice" | awk -v name="$instance" '
-                tolower($1) == tolower(name) { for (i = 2; i <= NF; i++) if ($i ~ /^[wW]=/) print substr($i, 3) + 0 }')
-            echo "$factor $width $bench $name $copy" >> "$work/runs"
+            size=$(core_devices "$copy/cells.spice" | awk -v name="$instance" '
+                tolower($1) == tolower(name) {
+                    for (i = 2; i <= NF; i++) {
+                        if ($i ~ /^[wW]=/) width = substr($i, 3) + 0
+                        if ($i ~ /^[lL]=/) length_um = substr($i, 3) + 0
+                    }
+                    print width, length_um
+                }')
+            echo "$factor $size $bench $name $copy" >> "$work/runs"
             echo "$copy" >> "$queue"
         done
     done
@@ -113,8 +123,9 @@ done
 rerun_decks "$run" "$jobs" < "$queue"
 
 echo "$instance of $cell as the run has it: $device"
+echo "Least width of $model in the kit's model bins: $least_width um, longest length there: $longest_length um"
 echo
-while read -r factor width bench name copy; do
-    echo "run $factor $width $bench $name $(cat "$copy/status" 2>/dev/null || echo -)"
+while read -r factor width length_um bench name copy; do
+    echo "run $factor $width $length_um $bench $name $(cat "$copy/status" 2>/dev/null || echo -)"
     [ ! -f "$copy/run.log" ] || sed 's/^/log /' "$copy/run.log"
 done < "$work/runs" | cat "$work/rows" - | awk -f studies/nmccb_cg_sweep.awk

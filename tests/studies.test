@@ -612,7 +612,7 @@ proc failing {output factor} {
 test studies-17.1 {the table of a sweep in which nothing fails} -body {
     lassign [sweep $sweep] status output messages
     list $status [lindex [split $output \n] 2] [factor_line $output 1] [factor_line $output tt] $messages
-} -result {0 {| Factor | W (um) | gmCG at 100p (uS) | Phase margin at 100p (deg) | Worst peaking (dB) | Worst overshoot (%) | Worst settling (us) | Rows that fail |} {| 1 | 20 | 50.8 | 72.6 | 0.13 (100p) | 17.8 (100p) | 2.47 (100p) | - |} {| tt | none down to 0.25 | none down to 0.25 |} {}}
+} -result {0 {| Factor | W (um) | L (um) | gmCG at 100p (uS) | Phase margin at 100p (deg) | Worst peaking (dB) | Worst overshoot (%) | Worst settling (us) | Rows that fail |} {| 1 | 20 | 0.5 | 50.8 | 72.6 | 0.13 (100p) | 17.8 (100p) | 2.47 (100p) | - |} {| tt | none down to 0.25 | none down to 0.25 |} {}}
 
 # a figure just past and just inside each limit, at factor 0.5
 foreach {number row bench load old past inside} {
@@ -641,12 +641,12 @@ foreach {number row bench load old past inside} {
 test studies-19.1 {worst of the loads, the worst first and last} -body {
     set text [string map {"peaking_db = 2.1e-01" "peaking_db = 2.5" "settle_us = 1.61e+00" "settle_us = 9.6" "settle_us = 1.52e+00" "settle_us = 9.5"} $::sweep]
     list [factor_line [lindex [sweep $text] 1] 0.5] [factor_line [lindex [sweep [runs_reversed $text]] 1] 0.5]
-} -result [lrepeat 2 {| 0.5 | 10 | 46.6 | 68.4 | 2.5 (1p) | 19.2 (100p) | 9.6 (50p) | - |}]
+} -result [lrepeat 2 {| 0.5 | 10 | 0.5 | 46.6 | 68.4 | 2.5 (1p) | 19.2 (100p) | 9.6 (50p) | - |}]
 
 test studies-19.2 {worst of the loads, the other way round} -body {
     set text [string map {"peaking_db = 2.1e-01" "peaking_db = 1.5" "peaking_db = 3.3e-01" "peaking_db = 1.6" "overshoot_pct = 4.12e+00" "overshoot_pct = 20.5" "overshoot_pct = 5.04e+00" "overshoot_pct = 20.4"} $::sweep]
     list [factor_line [lindex [sweep $text] 1] 0.5] [factor_line [lindex [sweep [runs_reversed $text]] 1] 0.5]
-} -result [lrepeat 2 {| 0.5 | 10 | 46.6 | 68.4 | 1.6 (50p) | 20.5 (1p) | 3.05 (100p) | - |}]
+} -result [lrepeat 2 {| 0.5 | 10 | 0.5 | 46.6 | 68.4 | 1.6 (50p) | 20.5 (1p) | 3.05 (100p) | - |}]
 
 test studies-19.3 {the largest failing factor, in both orders of the runs} -body {
     set text [string map {"settle_us = 3.05e+00" "settle_us = 12" "settle_us = 4.44e+00" "settle_us = 14"} $::sweep]
@@ -663,7 +663,7 @@ test studies-19.4 {a factor that passes below the largest failing one is named} 
 test studies-20.1 {no phase margin printed fails phase_margin} -body {
     lassign [sweep [sweep_case 0.25 loop 100p {pm_deg = 6.17e+01} {no phase margin printed because the loop gain crosses 0 dB more than once}]] status output
     list $status [factor_line $output 0.25] [factor_line $output tt]
-} -result {0 {| 0.25 | 5 | 39.9 | none | 0.92 (100p) | 21.3 (100p) | 4.44 (100p) | phase_margin |} {| tt | 0.25 | none down to 0.25 |}}
+} -result {0 {| 0.25 | 5 | 0.5 | 39.9 | none | 0.92 (100p) | 21.3 (100p) | 4.44 (100p) | phase_margin |} {| tt | 0.25 | none down to 0.25 |}}
 
 test studies-20.2 {no crossing printed fails phase_margin} -body {
     set text [sweep_case 0.25 loop 100p {pm_deg = 6.17e+01} {no crossing printed because the loop gain stays above 0 dB to the end of the sweep}]
@@ -677,12 +677,12 @@ test studies-20.3 {a refused operating point fails every row of the loop bench} 
     set text [string map {"operating point is refused\nlog gbw_mhz = 5.84e-01\nlog pm_deg = 6.66e+01\nlog peaking_db = 5.7e-01" "operating point is refused"} $text]
     lassign [sweep $text] status output messages
     list $status [factor_line $output 0.25] $messages
-} -result {0 {| 0.25 | 5 | 39.9 | 61.7 | none (50p) | 21.3 (100p) | 4.44 (100p) | peaking_light |} {}}
+} -result {0 {| 0.25 | 5 | 0.5 | 39.9 | 61.7 | none (50p) | 21.3 (100p) | 4.44 (100p) | peaking_light |} {}}
 
 test studies-20.4 {no settling time printed fails settling_light} -body {
     lassign [sweep [sweep_case 0.25 step 50p {settle_us = 1.84e+00} {no settling time printed because the output ends the 10 mV step outside its band}]] status output
     list $status [factor_line $output 0.25]
-} -result {0 {| 0.25 | 5 | 39.9 | 61.7 | 0.92 (100p) | 21.3 (100p) | none (50p) | settling_light |}}
+} -result {0 {| 0.25 | 5 | 0.5 | 39.9 | 61.7 | 0.92 (100p) | 21.3 (100p) | none (50p) | settling_light |}}
 
 test studies-20.5 {no step figures printed fails overshoot and settling} -body {
     set text [sweep_case 0.25 step 100p {overshoot_pct = 2.13e+01} {no step figures printed because the DC step of the output is not within half of the 10 mV input step}]
@@ -711,7 +711,7 @@ foreach {number title factor bench load old new message} {
     test studies-18.$number "$title fails" -body {
         set text [sweep_case $factor $bench $load $old $new]
         if {$number == 1} {
-            set text [string map {"run 0.5 10 step tt_cload_100p 0" "run 0.5 10 step tt_cload_100p 139"} $text]
+            set text [string map {"run 0.5 10 0.5 step tt_cload_100p 0" "run 0.5 10 0.5 step tt_cload_100p 139"} $text]
         }
         lassign [sweep $text] status output messages
         list $status $messages
@@ -720,13 +720,13 @@ foreach {number title factor bench load old new message} {
 
 test studies-21.10 {a run that is not there fails} -body {
     lassign [run_blocks $sweep] head blocks
-    set blocks [lsearch -all -inline -not $blocks "run 0.5 10 step tt_cload_50p *"]
+    set blocks [lsearch -all -inline -not $blocks "run 0.5 10 0.5 step tt_cload_50p *"]
     lassign [sweep [join [concat [list $head] $blocks] \n]] status output messages
     list $status [failing $output 0.5] $messages
 } -result {1 {overshoot_light (error), settling_light (error)} {nmccb_cg_sweep: no step run at tt, 50p, factor 0.5}}
 
 test studies-21.11 {a run with no log fails} -body {
-    set text [regsub {(run 0.5 10 loop tt_cload_1p 0)\n(log [^\n]*\n)+} $sweep "\\1\n"]
+    set text [regsub {(run 0.5 10 0.5 loop tt_cload_1p 0)\n(log [^\n]*\n)+} $sweep "\\1\n"]
     lassign [sweep $text] status output messages
     list $status [string match {*loop/tt_cload_1p at factor 0.5 has no log*} $messages]
 } -result {1 1}
@@ -765,7 +765,7 @@ foreach {number title instance file message} {
     5 {a garbled width} XM8 nmccb_cg_cells_garbled.spice {*cannot read the width in: XM8 V2*}
     6 {no width} XM8 nmccb_cg_cells_no_width.spice {*0 widths in: XM8 V2*}
 } {
-    test studies-19.$number "$title fails" -body {
+    test studies-22.$number "$title fails" -body {
         list [catch {scaled 0.5 $instance $file} message] $message
     } -match glob -result [list 1 $message]
 }
@@ -773,6 +773,121 @@ foreach {number title instance file message} {
 test studies-22.7 {a garbled factor fails} -body {
     list [catch {scaled half} message] $message
 } -match glob -result {1 {*factor 'half' is not a number*}}
+
+# W/L scaled past the least width, by the length
+proc sized {factor {minimum 0.42} {longest 20.2}} {
+    set lines [split [scaled "$factor $minimum $longest"] \n]
+    lrange [lsearch -inline $lines {XM8 V2 *}] 6 7
+}
+
+test studies-23.1 {W and L just above, at and just below the least width} -body {
+    list [sized 0.0211] [sized 0.021] [sized 0.0209]
+} -result {{l=0.5 w=0.422} {l=0.5 w=0.42} {l=0.502392 w=0.42}}
+
+test studies-23.2 {W/L falls by exactly the factor far below the least width} -body {
+    list [sized 0.0105] [sized 0.0013]
+} -result {{l=1 w=0.42} {l=8.07692 w=0.42}}
+
+test studies-23.3 {above the least width only W moves} -body {
+    list [sized 1] [sized 0.5] [sized 2]
+} -result {{l=0.5 w=20} {l=0.5 w=10} {l=0.5 w=40}}
+
+test studies-23.4 {a length in microns keeps its suffix} -body {
+    corners {printf '.subckt hb_nmccb_core a b\nXM8 a b a a sky130_fd_pr__nfet_g5v0d10v5 L=0.5u W=20u m=2\n.ends\n' | scale_width hb_nmccb_core XM8 0.0105 0.42 20.2}
+} -result ".subckt hb_nmccb_core a b\nXM8 a b a a sky130_fd_pr__nfet_g5v0d10v5 L=1u W=0.42u m=2\n.ends"
+
+test studies-23.5 {a length just inside and just past the longest bin} -body {
+    # 0.5 * 0.021 / 0.00052 = 20.19 um, 0.5 * 0.021 / 0.00051 = 20.59 um
+    list [sized 0.00052] [catch {sized 0.00051} message] [string match {*factor 0.00051 needs L=20.5882, past the longest length 20.2 um*} $message]
+} -result {{l=20.1923 w=0.42} 1 1}
+
+test studies-23.6 {no length fails only where the length must grow} -body {
+    set line {.subckt hb_nmccb_core a b\nXM8 a b a a sky130_fd_pr__nfet_g5v0d10v5 W=20 m=2\n.ends\n}
+    list [lindex [split [corners "printf '$line' | scale_width hb_nmccb_core XM8 0.5 0.42 20.2"] \n] 1] \
+        [catch {corners "printf '$line' | scale_width hb_nmccb_core XM8 0.01 0.42 20.2"} message] \
+        [string match {*cannot read the one length in: XM8 a b*} $message]
+} -result {{XM8 a b a a sky130_fd_pr__nfet_g5v0d10v5 W=10 m=2} 1 1}
+
+test studies-23.7 {a garbled length fails below the least width} -body {
+    list [catch {corners {printf '.subckt hb_nmccb_core a b\nXM8 a b a a sky130_fd_pr__nfet_g5v0d10v5 L=0.5x W=20 m=2\n.ends\n' | scale_width hb_nmccb_core XM8 0.01 0.42 20.2}} message] \
+        [string match {*cannot read the one length in*} $message]
+} -result {1 1}
+
+test studies-23.8 {a factor that is garbled or not above 0 fails} -body {
+    set results {}
+    foreach factor {0 0.0 -0.01 2e-3 .5 0.5.1 half {}} {
+        lappend results [catch {scaled "'$factor' 0.42 20.2"} message] [string match {*is not a number above 0*} $message]
+    }
+    set results
+} -result [lrepeat 8 1 1]
+
+test studies-23.9 {bounds that are half given or garbled fail} -body {
+    list [catch {scaled "0.01 0.42"} message] [string match {*must both be numbers in um*} $message] \
+        [catch {scaled "0.01 0.42 long"}] [catch {scaled "0.01 nm 20.2"}]
+} -result {1 1 1 1}
+
+# the kit's model bins
+proc bounds {device {kit ""}} {
+    if {$kit eq ""} {
+        return [corners "kit_bounds $device"]
+    }
+    exec env PDK_ROOT=$kit bash -c "source $::corners; kit_bounds $device"
+}
+
+test studies-23.10 {the least width and longest length of the core's nfet in the kit} -body {
+    bounds sky130_fd_pr__nfet_g5v0d10v5
+} -result {0.42 20.2}
+
+test studies-23.11 {the least width and its longest length, in both orders of the bins} -body {
+    # the wider bins reach 30 um and must not count
+    set kit [file join $cases kit_bins]
+    list [bounds narrow_last $kit] [bounds narrow_first $kit]
+} -result {{0.5 12} {0.5 12}}
+
+foreach {number title device message} {
+    12 {a bin with no lmax} no_lmax {*bin bins.2 of no_lmax has 1 wmin and 0 lmax*}
+    13 {a garbled wmin} garbled_wmin {*cannot read wmin in bin bins.1 of garbled_wmin: {wbin}*}
+    14 {a device that stands twice} twice {*twice stands 2 times*}
+    15 {a device that is not in the kit} nokit {*nokit stands 0 times*}
+} {
+    test studies-23.$number "$title fails" -body {
+        list [catch {bounds $device [file join $cases kit_bins]} message] $message
+    } -match glob -result [list 1 $message]
+}
+
+test studies-23.16 {a kit that is not there fails} -body {
+    list [catch {bounds sky130_fd_pr__nfet_g5v0d10v5 [file join $scratch nokit]} message] [string match {*no */nokit/sky130A/*models_fet.spice*} $message]
+} -result {1 1}
+
+# the sweep's own checks, made before it reads the run
+proc swept {args} {
+    set status 0
+    if {[catch {exec bash [file join $::root studies nmccb_cg_sweep.sh] $::scratch {*}$args} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    list $status $output
+}
+
+test studies-23.17 {a garbled factor or one not above 0 stops the sweep} -body {
+    list [swept 0.021 0] [swept 0.021 -0.005] [swept 0.0105 1e-2] [swept x]
+} -result {{2 {nmccb_cg_sweep: factor '0' is not a number above 0}} {2 {nmccb_cg_sweep: factor '-0.005' is not a number above 0}} {2 {nmccb_cg_sweep: factor '1e-2' is not a number above 0}} {2 {nmccb_cg_sweep: factor 'x' is not a number above 0}}}
+
+# the length column of the sweep's tables
+test studies-23.18 {the length of a run below the least width stands beside its width} -body {
+    set text [string map {"run 0.25 5 0.5 " "run 0.25 0.42 0.595 "} $::sweep]
+    lassign [sweep $text] status output messages
+    list $status [factor_line $output 0.25] $messages
+} -result {0 {| 0.25 | 0.42 | 0.595 | 39.9 | 61.7 | 0.92 (100p) | 21.3 (100p) | 4.44 (100p) | - |} {}}
+
+test studies-23.19 {a garbled length fails} -body {
+    lassign [sweep [string map {"run 0.5 10 0.5 loop tt_cload_1p 0" "run 0.5 10 0.5x loop tt_cload_1p 0"} $::sweep]] status output messages
+    list $status $messages
+} -result {1 {nmccb_cg_sweep: loop/tt_cload_1p at factor 0.5 has the length 0.5x, which is not a number}}
+
+test studies-23.20 {a run line without its length fails} -body {
+    lassign [sweep [string map {"run 0.5 10 0.5 loop tt_cload_1p 0" "run 0.5 10 loop tt_cload_1p 0"} $::sweep]] status output messages
+    list $status $messages
+} -match glob -result {1 {nmccb_cg_sweep: cannot read the line: run 0.5 10 loop tt_cload_1p 0*}}
 
 # gmCG as the sweep prints it, both fingers, against the slope of the drain current over
 # 2 mV of gate voltage, at the tt op of the loop bench

@@ -81,5 +81,5 @@ The scripts in studies/ make the tables of the design studies, outside sign-off.
 | studies/nmccb_headroom.sh | the follower's tail voltage and the least saturation margin of any core device at every corner and crossing, on the schematic or a netlist given |
 | studies/nmccb_tc.sh | every amplifier row of a finished hb_nmccb sign-off run with and without the resistor's temperature coefficient, and every bench figure at 100 pF at each corner, from the run's own decks rerun in a scratch folder |
 | studies/nmccb_crossings.sh | the amplifier bench figures of hb_nmccb at the crossings (or with --locked at the corners) for each load its rows name, with every amplifier row a crossing misses, on the schematic or the netlists given, with --tc for the coefficient, from the supply bench or the benches named with -b |
-| studies/nmccb_cg_sweep.sh | the loop and step figures of hb_nmccb with the width of the common-gate buffer M8 scaled by each of a list of factors, at every corner and load of a finished sign-off run, the rows that fail, and the largest factor at which phase_margin and settling fail |
+| studies/nmccb_cg_sweep.sh | the loop and step figures of hb_nmccb with W/L of the common-gate buffer M8 scaled by each of a list of factors (by its width down to the least width of the kit's model bins, by its length below that), at every corner and load of a finished sign-off run, the rows that fail, and the largest factor at which phase_margin and settling fail |
 | model/compare.sh | the hand model beside the loop bench and .pz of the follower at tt, for one netlist (tests/pz.test runs it) |
