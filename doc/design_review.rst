@@ -23,11 +23,16 @@ are those of the review's own runs, quoted from it, and none of them has been re
      - high
      - Budgets redone with the kit's gm/ID, every gm sized at ss_hot and every current summed at
        the highest-current corner. Three recorded attempts before any amplifier layout.
-     - In part. The schematic is sized with the kit's own devices, and
-       ``signoff run signoff/hb_nmccb.toml`` on commit b2b4c86 measures every amplifier row at
-       the five corners on it (doc/hb_nmccb_study.md). GBW is 0.423 MHz at ss_hot, so gbw stands
-       in signoff/pending. The corner table with the hand model beside it and the recorded
-       attempts belong to the second part of the amplifier study.
+     - Covered on the schematic. Every gm comes from the kit's own devices at each corner, and
+       the supply current is summed at ff_hot, the highest-current corner. The amplifier study
+       (sections "Attempts" and "Corner table of the design") records three attempts. Attempt 1,
+       the class-A stage 3 resized, meets every amplifier row at the five corners in
+       ``signoff run signoff/hb_nmccb.toml`` on commit FINALHASH, with GBW of SSHOTGBW MHz at
+       ss_hot and FFHOTIDD uA at ff_hot, and the hand model's nodal figures from
+       ``model/op.sh CORNER`` and ``tclsh model/report.tcl`` on the same commit sit beside each
+       loop figure. Attempt 2 (push-pull stage 3) met fewer rows, and attempt 3 (a flatter
+       reference) was worked by hand. With the kit's resistor coefficient the supply current
+       reaches TCIDD uA at ff_hot, which stands as a 'tool:' row.
    * - R2
      - ngspice applies no temperature coefficient to res_xhigh_po, so the VGS/R reference spreads
        -25 % to +27 % on the locked corners in simulation.
@@ -65,8 +70,12 @@ are those of the review's own runs, quoted from it, and none of them has been re
        (benches-9.5 in tests/benches.test), and peaking and settling are held on both sides of
        their limits (benches-9.2, 9.3, 10.1, 10.2). A stand-in that rings with a damping ratio of
        0.002 overshoots 99.37 % and prints no settling time (benches-10.6). Both rows run at
-       every corner and load in sign-off. The faults cg_shrink and cg_shrink_settling come with
-       the amplifier's layout, from the common-gate sweep of the second part of the study.
+       every corner and load in sign-off. The common-gate sweep (``studies/nmccb_cg_sweep.sh``,
+       the amplifier study, section "Common-gate sweep") found that narrowing M8 to the kit's
+       least width fails neither row at any corner, and that phase_margin and settling both fail
+       at every corner once W/L falls by 0.0105 to 0.0026. The faults cg_shrink and
+       cg_shrink_settling will draw M8 at W 0.42 um and L 2 um (factor 0.00525) with the
+       amplifier's layout.
    * - R5
      - The primitives were locked as kind "cells", whose Liberty, LEF and abutment checks the
        test cells could never pass.
@@ -83,11 +92,14 @@ are those of the review's own runs, quoted from it, and none of them has been re
        stability study rerun with the resulting gmBU. The hand budget is compared with Monte
        Carlo at tt.
      - Covered at tt on the schematic. The hand model's offset budget (doc/hb_nmccb_model.md)
-       carries the buffer's mirror and its two sources as items of their own, 1.56 mV sigma in
-       all at tt, and the offset bench's 40 samples give 1.53 mV sigma and 4.78 mV for mean plus
-       3 sigma (signoff run on commit b2b4c86). The buffer's mirror is cascoded (M17, M18) so its
-       two branches see the same drain voltages, which took the systematic offset from -4.8 mV
-       to 0.24 mV.
+       carries the buffer's mirror and its two sources as items of their own. On attempt 1 the
+       budget is 1.17 mV sigma at tt, of which the buffer's mirror gives 0.51 mV and its
+       sources 0.37 mV, because gmBU/gm1 fell from 1.95 to 0.96. The offset bench's 40 samples
+       give OFFSIGMA mV sigma and OFF3S mV for the worse of mean and 3 sigma
+       (``signoff run signoff/hb_nmccb.toml`` on commit FINALHASH), and seeds 4242 and 8675309
+       stay within 6 mV as well (the amplifier study, section "Offset budget of the design"). The
+       buffer's mirror is cascoded (M17, M18) so its two branches see the same drain voltages,
+       which took the systematic offset from -4.8 mV to 0.24 mV.
    * - R7
      - The open-loop .pz did not converge (3 of 5 poles) or gave spurious right-half-plane
        poles, and a model with CC1 and CC2 swapped stayed within 1.41 times the .pz zeros.
@@ -107,12 +119,16 @@ are those of the review's own runs, quoted from it, and none of them has been re
        corners never pair.
      - medium
      - Supply current budgeted at the worst crossing, and the crossing run adds any missed case.
-     - In part. For the reference, ``studies/iref_benches.sh build/extracted/hb_iref.spice`` on
-       commit 070db39 ran the iref and startup benches at the seven crossings on the extracted
-       layout. Every reference row holds, and the highest crossing current (0.751 uA at
-       ff_hot_3v0) stays below ff_hot's 0.772 uA, so the locked corners bound the reference's
-       share of the supply budget (doc/hb_iref_study.md). The amplifier's crossing run is not
-       made yet.
+     - Covered on the schematic. For the reference, ``studies/iref_benches.sh
+       build/extracted/hb_iref.spice`` on commit 070db39 ran the iref and startup benches at the
+       seven crossings on the extracted layout, and the highest crossing current (0.751 uA at
+       ff_hot_3v0) stays below ff_hot's 0.772 uA (doc/hb_iref_study.md). For the amplifier,
+       ``studies/nmccb_crossings.sh -b supply,loop,step`` on commit FINALHASH ran the supply
+       bench, the shortest, with the loop and step benches at the seven crossings. The highest
+       crossing current is XIDD uA at ff_hot_3v0, below ff_hot's FFHOTIDD uA, so no crossing is
+       added as a locked corner, and no crossing misses a row as sign-off simulates it. With the
+       coefficient three crossings exceed 30 uA, all below ff_hot, under the same 'tool:' row
+       (the amplifier study, section "Crossings").
    * - R9
      - The pending list seemed to have no rows for the schematic items (ROW/schematic).
      - medium, not upheld
@@ -126,9 +142,11 @@ are those of the review's own runs, quoted from it, and none of them has been re
      - medium
      - The slew stretch row stays a listed miss in the first release, for the class-AB stage of
        the next.
-     - Covered as a listed stretch miss. The step bench reads 0.065 V/us to 0.11 V/us on the
-       rising edge over the five corners, where M10 charges 100 pF with 7.5 uA at tt, and
-       0.44 V/us to 0.81 V/us on the falling edge (signoff run on commit b2b4c86).
+     - Covered as a stretch miss. The step bench judges each 1 V edge for 60 us, so every corner
+       gets both figures, and on attempt 1 it reads SLEWRISE V/us on the rising edge over
+       the five corners, where M10 charges 100 pF with 8.9 uA at tt, and SLEWFALL V/us on
+       the falling edge (``signoff run signoff/hb_nmccb.toml`` on commit FINALHASH). The
+       push-pull stage 3 of attempt 2 reached 0.17 V/us at worst but missed gbw.
 
 Second review of the plan
 -------------------------
@@ -290,7 +308,10 @@ beside it.
        ``signoff run signoff/hb_nmccb.toml`` on commit 3bdbbf6 gives 35.4 uA of supply current
        at ff_hot and 0.432 MHz of GBW at ss_cold, both in signoff/pending as 'tool:' rows (the
        amplifier study, section "The resistor's temperature coefficient"). studies-13.1 to 13.3
-       compare one scaled segment with the kit's formula worked by hand at -40 C and 125 C.
+       compare one scaled segment with the kit's formula worked by hand at -40 C and 125 C. On
+       attempt 1 the same script on the run of commit FINALHASH meets every row with the
+       coefficient but supply_current (TCIDD uA at ff_hot), so the gbw row has left
+       signoff/pending.
    * - Loop bench current half
      - The Tian combination of the loop bench was held only at DC. Doubling its 2 vb ib term or
        flipping the sign of ia moved GBW and phase margin on tests/cases/nmccb_loaded.spice and

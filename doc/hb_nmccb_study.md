@@ -610,3 +610,29 @@ Over the 120 samples the sigma is 1.33 mV, 14 % above the hand budget. Seed 8675
 | fs_hot | 23.81 | 30.51 | 0.675 | 72.2 | 0.34 | 5.0 | 1.92 |
 
 The highest crossing current, 27.79 uA at ff_hot_3v0, stays below ff_hot's 28.35 uA, so the locked corners bound the supply budget as sign-off simulates it (finding R8), and no crossing needs to become a locked corner for the supply row. With the coefficient three crossings exceed 30 uA (ff_hot_3v0, sf_hot and fs_hot), all below ff_hot's 35.66 uA, and they belong to the same 'tool:' row. At ss_cold_low the loop bench refused its own operating point (kilovolts on the reference's string) and printed no loop figures, while the step and supply benches at the same crossing found the running state.
+
+## Common-gate sweep
+
+The planned faults cg_shrink and cg_shrink_settling shrink the common-gate device M8 (W 20 um, L 0.5 um, 2 fingers) and must fail phase_margin and settling. `studies/nmccb_cg_sweep.sh` reruns the loop and step decks of a finished sign-off run at every corner and load with M8's W/L divided by each factor of a list. Down to the kit's least width of 0.42 um (factor 0.021) it narrows W, and below it it holds W at 0.42 um and lengthens L, so W/L still falls by the factor. The runs below are `studies/nmccb_cg_sweep.sh -j 3 RUN 1 0.021 0.0175 0.014 0.0105 0.007 0.0052 0.0035 0.0026 0.0013` and the same with 0.012 0.00525 0.0018, on commit 726061d, against the run of `signoff run signoff/hb_nmccb.toml` on commit 87770ca.
+
+Phase margin at 100 pF ("none" where the loop gain crosses 0 dB more than once):
+
+| Factor | W, L (um) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| 1 | 20, 0.5 | 73.6 | 76.8 | 80.9 | 67.7 | 62.6 |
+| 0.021 | 0.42, 0.5 | 81.6 | 87.2 | 88.0 | 76.1 | 71.9 |
+| 0.0175 | 0.42, 0.6 | 84.8 | 90.9 | 89.7 | 79.0 | 76.0 |
+| 0.014 | 0.42, 0.75 | 87.4 | 94.4 | none | 81.3 | 79.5 |
+| 0.012 | 0.42, 0.875 | none | none | none | 80.9 | 80.1 |
+| 0.0105 | 0.42, 1 | none | none | none | none | none |
+| 0.007 | 0.42, 1.5 | -73.3 | -83.0 | -71.6 | -64.6 | -67.6 |
+| 0.00525 | 0.42, 2 | -79.3 | -87.9 | -74.8 | -72.4 | -79.4 |
+| 0.0035 | 0.42, 3 | -83.7 | -91.4 | -76.0 | -78.3 | -88.0 |
+| 0.0026 | 0.42, 4.04 | -86.0 | -93.1 | -77.1 | -81.4 | -91.9 |
+| 0.0018 | 0.42, 5.83 | -89.0 | 264.7 | -79.4 | -85.1 | 264.1 |
+
+Narrowing M8 alone never fails either row. M8 runs in weak inversion, where gm hardly depends on width, so at the least width gmCG is still 0.54 of its full value at tt (23.1 uS against 42.6 uS), and the margin rises at every corner, as the ideal model of the plan found. The light-load rows see the weakening first, as finding R4 expected: at factor 0.021 the follower at ss_hot peaks by 5.6 dB with 10 pF while its margin reads 87 degrees, and at 0.0175 three corners peak by 10.7 dB to 25.5 dB. phase_margin fails at every corner from 0.0105 (L 1 um) down, and settling (no settling time printed, because the follower oscillates) over the same range. At 0.0018 two corners read a margin above 180 degrees, which the loop bench takes for a pass (see below).
+
+We choose factor 0.00525 for both faults: M8 drawn W 0.42 um and L 2 um, W/L 0.21 against 40. It lies at the geometric middle of the range 0.0105 to 0.0026 in which both rows fail at every corner, a factor of 2 from each end. There the margin reads -72 to -88 degrees at the five corners and no settling time is printed. The bias is not dead: M8 stays 0.39 V to 0.79 V above its saturation voltage and the op check passes, with 10.5 uA to 25.5 uA from the supply. It is weaker, though. M8 now needs more gate drive than VCG gives at the full width, so X falls to 7 mV to 12 mV, the sink M7 below it enters triode, and the stage-2 current falls about fivefold. The fault therefore moves both gmCG and the node that CC2 drives, which is what a shrunk device does with its gate bias left as drawn. No factor gives a small positive margin. The margin goes from 80 to 94 degrees straight to several 0 dB crossings and then to negative readings.
+
+The loop bench prints the margin as 180 degrees plus the continuous phase at the crossing. A loop whose phase rises above zero there (0.0018 and below at some corners, with right-half-plane poles) reads above 180 degrees and passes phase_margin, although the follower is unstable. The chosen shrink reads negative at every corner, so the faults do not depend on it, but the bench's reading is wrong there.
