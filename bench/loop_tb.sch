@@ -44,11 +44,11 @@ C {devices/lab_pin.sym} 360 -50 1 1 {name=p20 sig_type=std_logic lab=OUT}
 C {devices/gnd.sym} 360 50 0 0 {name=l21 lab=GND}
 C {devices/code_shown.sym} -480 200 0 0 {name=measure only_toplevel=false value=".param cload=100p
 * Newton starts the op with the bias lines where a power-up leaves them. From there Newton still
-* fails, because the core starts at 0 V, and the op then comes from gmin stepping. Unlike the
-* other benches this one keeps gmin stepping, because source stepping, which would follow, lands
-* on kilovolts across the reference's resistor string at ss, -40 C, 3.0 V with low resistors, and
-* elsewhere stops up to 1.7 % off in gbw. The xhigh_po model on V1 overflows during gmin stepping
-* at ss_hot unless the bias lines start where the power-up left them.
+* fails, because the core starts at 0 V, and the op then comes from gmin stepping. Source stepping,
+* which would follow, stops short of the solution and can land on kilovolts across the reference's
+* resistor string, a solution that the model's voltage coefficient allows. The xhigh_po model on
+* V1 overflows during gmin stepping at ss_hot unless the bias lines start where the power-up left
+* them.
 .param vbn_start=0 vbp_start=0
 .nodeset v(x1.vbn)=\{vbn_start\} v(x1.vbp)=\{vbp_start\}
 .option gminsteps=1

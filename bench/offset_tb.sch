@@ -32,13 +32,15 @@ C {devices/capa.sym} 120 0 0 0 {name=Cload m=1 value=\{cload\} footprint=1206 de
 C {devices/lab_pin.sym} 120 -50 1 1 {name=p14 sig_type=std_logic lab=OUT}
 C {devices/gnd.sym} 120 50 0 0 {name=l15 lab=GND}
 C {devices/code_shown.sym} -480 200 0 0 {name=measure only_toplevel=false value=".param cload=100p
-* Newton starts the op with the bias lines where a power-up leaves them. Gmin stepping is left
-* out, because the xhigh_po model on V1 overflows during it. Source stepping, which follows when
-* Newton fails, can land on kilovolts across the reference's resistor string without these lines,
-* a solution that the model's voltage coefficient allows.
+* Newton starts the op with the bias lines where a power-up leaves them. From there Newton still
+* fails, because the core starts at 0 V, and the op then comes from gmin stepping. Source stepping,
+* which would follow, stops short of the solution and can land on kilovolts across the reference's
+* resistor string, a solution that the model's voltage coefficient allows. The xhigh_po model on
+* V1 overflows during gmin stepping at ss_hot unless the bias lines start where the power-up left
+* them.
 .param vbn_start=0 vbp_start=0
 .nodeset v(x1.vbn)=\{vbn_start\} v(x1.vbp)=\{vbp_start\}
-.option gminsteps=0
+.option gminsteps=1
 .control
 set num_threads=1
 

@@ -739,7 +739,7 @@ test benches-14.10 {at 3.6 V an output 35 mV above INP reads 0 and one 37 mV abo
 } -result {{0.000000e+00 0.000000e+00} {{} {}}}
 
 # operating point
-test benches-15.1 {every amplifier deck powers up, starts the op from the bias lines it reached, and checks the op, and only the loop deck keeps gmin stepping} -body {
+test benches-15.1 {every amplifier deck powers up, starts the op from the bias lines it reached, keeps gmin stepping and checks the op} -body {
     lmap bench {loop step supply offset noise} {
         set lines [lmap line [split [read_file [deck $bench]] \n] {string trim $line}]
         list [expr {"tran 1u 200u 0 1u uic" in $lines}] \
@@ -747,7 +747,7 @@ test benches-15.1 {every amplifier deck powers up, starts the op from the bias l
             [expr {"reset" in $lines}] [lsearch -all -inline $lines {.option gminsteps=*}] \
             [llength [lsearch -all $lines {shell tclsh $ROOT/check/operating_point.tcl operating_point.raw hb_nmccb}]]
     }
-} -result {{1 1 1 {{.option gminsteps=1}} 1} {1 1 1 {{.option gminsteps=0}} 1} {1 1 1 {{.option gminsteps=0}} 1} {1 1 1 {{.option gminsteps=0}} 1} {1 1 1 {{.option gminsteps=0}} 1}}
+} -result {{1 1 1 {{.option gminsteps=1}} 1} {1 1 1 {{.option gminsteps=1}} 1} {1 1 1 {{.option gminsteps=1}} 1} {1 1 1 {{.option gminsteps=1}} 1} {1 1 1 {{.option gminsteps=1}} 1}}
 
 test benches-15.2 {the iref deck checks every point of its sweep, and the startup deck its op for the rails alone} -body {
     list [llength [lsearch -all [split [read_file [deck iref]] \n] {shell tclsh $ROOT/check/operating_point.tcl operating_point.raw hb_iref}]] \
@@ -870,6 +870,15 @@ test benches-15.10 {the loop bench on the schematic at the crossing ss_cold_low 
     set lines [corner_run loop ss_cold_low ss low low -40 3.0]
     list [llength [figures $lines gbw_mhz]] [said $lines "refused"] [said $lines "source stepping"]
 } -result {1 0 0}
+
+# Source stepping stopped short of the op at every corner, and the step bench then judged its
+# 10 mV step against a start that was still drifting.
+test benches-15.14 {the step, supply and noise benches on the schematic at the crossing ss_cold_low print their figures, and reach their op without source stepping} -body {
+    lmap {bench name} {step settle_us supply idd_ua noise vn_1k_nv} {
+        set lines [corner_run $bench ss_cold_low ss low low -40 3.0]
+        list [llength [figures $lines $name]] [said $lines "refused"] [said $lines "source stepping"] [said $lines "gmin stepping completed"]
+    }
+} -result {{1 0 0 3} {1 0 0 1} {1 0 0 2}}
 
 # A skipped test is never a pass.
 set passed [expr {$tcltest::numTests(Failed) == 0 && $tcltest::numTests(Skipped) == 0}]
