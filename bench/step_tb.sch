@@ -57,10 +57,10 @@ alterparam vbn_start = $vbn_value
 alterparam vbp_start = $vbp_value
 reset
 
-* final value of the 10 mV step, from the operating points on either side of it
+* start and final value of the 10 mV step, from the operating points on either side of it
 op
 let low = v(out)
-set low_output = \"$&low\"
+set low_plot = $curplot
 
 * every node within the rails and the reference at its operating current
 set filetype=ascii
@@ -72,7 +72,7 @@ else
   alter @vin[dc] = $&level + 10m
   op
   let high = v(out)
-  set high_output = \"$&high\"
+  set high_plot = $curplot
   alter @vin[dc] = $&level
 
   * the op 10 mV up, held to the same check
@@ -95,30 +95,42 @@ else
 
     * 10 mV step at 1 us, judged up to 41 us
     let step = 10m
-    let dc_step = $high_output - $low_output
+    let low = \{$low_plot\}.low
+    let high = \{$high_plot\}.high
+    let dc_step = high - low
     if abs(dc_step / step - 1) gt 0.5
       echo no step figures printed because the DC step of the output is not within half of the 10 mV input step
     else
       let start = vecmax((time le 1u) * (point + 1)) - 1
       let stop = vecmax((time le 41u) * (point + 1)) - 1
       let window = (time ge 1u) * (time le 41u)
-      let final = output[start] + dc_step
-      let peak = vecmax(window * output + (1 - window) * output[start])
-      let overshoot_pct = 0
-      if peak gt final
-        let overshoot_pct = (peak - final) / step * 100
-      end
-      print overshoot_pct
+      let band = 0.01 * step
 
-      * last sample outside the band of 1 % of the step
-      let excess = abs(output - final) - 0.01 * step
-      let last_out = vecmax((excess gt 0) * window * (point + 1)) - 1
-      if last_out ge stop
-        echo no settling time printed because the output ends the 10 mV step outside its band
+      * The step starts from the op and ends on the op 10 mV up. A transient that starts away from
+      * its op drifts through the step, and judged against its own start it would read the drift
+      * as settling, so it gets no figure once it is a tenth of the band off when the step comes.
+      let start_offset_uv = (output[start] - low) * 1e6
+      if abs(start_offset_uv) gt 0.1 * band * 1e6
+        echo no step figures printed because the output is $&start_offset_uv uV from its operating point when the step comes
       else
-        let entry = time[last_out] + (time[last_out + 1] - time[last_out]) * excess[last_out] / (excess[last_out] - excess[last_out + 1])
-        let settle_us = (entry - 1u) * 1e6
-        print settle_us
+        let final = high
+        let peak = vecmax(window * output + (1 - window) * output[start])
+        let overshoot_pct = 0
+        if peak gt final
+          let overshoot_pct = (peak - final) / step * 100
+        end
+        print overshoot_pct
+
+        * last sample outside the band of 1 % of the step
+        let excess = abs(output - final) - band
+        let last_out = vecmax((excess gt 0) * window * (point + 1)) - 1
+        if last_out ge stop
+          echo no settling time printed because the output ends the 10 mV step outside its band
+        else
+          let entry = time[last_out] + (time[last_out + 1] - time[last_out]) * excess[last_out] / (excess[last_out] - excess[last_out + 1])
+          let settle_us = (entry - 1u) * 1e6
+          print settle_us
+        end
       end
     end
 

@@ -641,6 +641,24 @@ test benches-10.18 {a rising edge that ends 10.5 mV short of INP at the end of i
         [said $lines "no slew rate printed for an edge that the output ends more than 10 mV from its input"]
 } -result {0.3000 1}
 
+# A transient that starts away from its op drifts through the 10 mV step. These stand-ins follow
+# INP through one pole of 2.16 us, so against the op 10 mV up they settle in 2.16 us ln(100). A
+# final value taken as the start plus the DC step carries what is left of the drift, 9.5 uV, and
+# reads 2.16 us ln(10 mV / 90.5 uV) instead. Their 1 V edges take 2.16 us ln(4) from 20 % to 80 %.
+test benches-10.19 {a follower 9.5 uV off its op when the step comes settles in 9.947 us against the op 10 mV up, where a final value from its start read 10.163 us} -body {
+    variant step step_from_start {        let final = high} {        let final = output[start] + dc_step}
+    lassign [readings step nmccb_drift_inside.spice {overshoot_pct settle_us slew_vus}] overshoot settle slew
+    list $overshoot [near $settle 9.947 0.005] $slew [near [figure step_from_start nmccb_drift_inside.spice settle_us] 10.163 0.005]
+} -result {0.000 9.947 {0.200 0.200} 10.163}
+
+test benches-10.20 {a follower 9.5 uV off its op when the step comes prints its step figures, and one 10.5 uV above or below prints none and says why} -body {
+    lmap standin {nmccb_drift_inside.spice nmccb_drift_past.spice nmccb_drift_below_past.spice} {
+        set lines [simulate step $standin]
+        list [llength [figures $lines overshoot_pct]] [llength [figures $lines settle_us]] [llength [figures $lines slew_vus]] \
+            [said $lines "from its operating point when the step comes"]
+    }
+} -result {{1 1 2 0} {0 0 2 1} {0 0 2 1}}
+
 # supply, offset and noise
 test benches-11.1 {a cell that draws 20 uA from VDD reads 20 uA, and the 1.65 uA into its INP is not counted} -body {
     figure supply nmccb_quiet.spice idd_ua
