@@ -45,7 +45,22 @@ C {devices/code_shown.sym} -480 200 0 0 {name=measure only_toplevel=false value=
 set num_threads=1
 
 * power-up from zero, every node at 0 V and the supply stepped to its full value
-tran 1u 200u 0 1u uic
+* Steps of 1 us, and now and then of 0.1 us, let Newton land past the voltage at which the
+* coefficient of res_xhigh_po leaves R1 no resistance, and V1R then ran away to kilovolts, so the
+* step is held to 50 ns.
+tran 0.05u 200u 0 0.05u uic
+
+* every node within the rails over the power-up
+set filetype=ascii
+write power_up.raw all
+shell tclsh $ROOT/check/operating_point.tcl power_up.raw
+if $shellstatus ne 0
+  echo no offset printed because the power-up leaves the rails
+  quit
+end
+shell rm power_up.raw
+
+* bias lines where the power-up left them
 let last = length(time) - 1
 let vbn_end = v(x1.vbn)[last]
 let vbp_end = v(x1.vbp)[last]

@@ -44,6 +44,17 @@ set num_threads=1
 
 * power-up from zero
 tran 0.1u $&stop_time 0 0.1u
+
+* every node within the rails over the power-up
+set filetype=ascii
+write power_up.raw all
+shell tclsh $ROOT/check/operating_point.tcl power_up.raw
+if $shellstatus ne 0
+  echo no settling time printed because the power-up leaves the rails
+  quit
+end
+shell rm power_up.raw
+
 let level = 0.9 * full_supply
 let supply = v(vdd)
 let points = length(time)

@@ -2,13 +2,22 @@
 # Refuses an operating point that no real supply produces. The benches write their operating
 # point (or every point of a DC sweep) as an ASCII raw file, and this check holds every node
 # voltage within the rails and, when a cell is named, its bias current within a window around
-# the reference's operating value. It prints one line for each fault, naming the worst node.
+# the reference's operating value. It prints one line for each fault, naming the worst node. A
+# transient, such as a power-up, is held to the rails alone at every time point, with a wider
+# margin, and gets one line for its worst point.
 #
 # Usage: tclsh check/operating_point.tcl RAWFILE [CELL]
 # Exit status: 0 when the point is accepted, 1 when it is refused, 2 when it cannot be judged.
 
 # A node may sit this far outside the rails, in volts, before the point is refused.
 set margin 0.1
+
+# A transient may carry a node this far outside the rails, in volts. A supply switched on hard
+# kicks inner nodes of hb_nmccb for a few hundred nanoseconds, YC into its junction clamp 0.7 V
+# below VSS and the floating YD up to 0.9 V above VDD, and a 10 us supply ramp carries YC 0.4 V
+# below VSS at 125 C. A resistor that runs away on its voltage coefficient lands hundreds of
+# volts out.
+set transient_margin 2.0
 
 # The bias current of each cell, in amperes, as the raw file names it. hb_nmccb's mirrors carry
 # about 35 units of the reference's 0.5 uA (17.5 uA at tt, 28 uA at ff_hot and about 35 uA
@@ -103,6 +112,11 @@ if {$cell ne "" && ![dict exists $windows $cell]} {
 }
 lassign [read_raw $path] names types points data
 set count [llength $names]
+set transient [expr {[lindex $names 0] eq "time" && [lindex $types 0] eq "time"}]
+if {$transient && $cell ne ""} {
+    fail "$path holds a transient, which is held to the rails alone, not to the window of $cell"
+}
+set limit [expr {$transient ? $transient_margin : $margin}]
 
 set supply [lsearch -exact $names v(vdd)]
 if {$supply < 0} {
@@ -121,6 +135,8 @@ if {$cell ne ""} {
 }
 
 set refused 0
+set points_outside 0
+set transient_excess 0.0
 for {set point 0} {$point < $points} {incr point} {
     set row [lrange $data [expr {$point * $count}] [expr {($point + 1) * $count - 1}]]
     set rail [lindex $row $supply]
@@ -134,7 +150,7 @@ for {set point 0} {$point < $points} {incr point} {
         if {$type ne "voltage"} {
             continue
         }
-        set beyond [expr {max(-$margin - $value, $value - $rail - $margin)}]
+        set beyond [expr {max(-$limit - $value, $value - $rail - $limit)}]
         if {$beyond > 0} {
             incr outside
             if {$beyond > $excess} {
@@ -143,7 +159,17 @@ for {set point 0} {$point < $points} {incr point} {
             }
         }
     }
-    if {$outside > 0} {
+    if {$outside > 0 && $transient} {
+        if {$points_outside == 0} {
+            set first_time [lindex $row 0]
+        }
+        incr points_outside
+        if {$excess > $transient_excess} {
+            set transient_excess $excess
+            set transient_worst [list $worst [lindex $row [lsearch -exact $names $worst]] [lindex $row 0]]
+        }
+        set refused 1
+    } elseif {$outside > 0} {
         set value [lindex $row [lsearch -exact $names $worst]]
         puts [format "operating point refused%s: %s is %.6g V, outside the rails by more than %g V (%d nodes outside)" \
             $where $worst $value $margin $outside]
@@ -160,5 +186,10 @@ for {set point 0} {$point < $points} {incr point} {
             set refused 1
         }
     }
+}
+if {$points_outside > 0} {
+    lassign $transient_worst worst value time
+    puts [format "transient refused: %s is %.6g V at %.6g us, outside the rails by more than %g V (%d of %d points outside, the first at %.6g us)" \
+        $worst $value [expr {$time * 1e6}] $transient_margin $points_outside $points [expr {$first_time * 1e6}]]
 }
 exit $refused

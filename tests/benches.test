@@ -757,10 +757,10 @@ test benches-14.10 {at 3.6 V an output 35 mV above INP reads 0 and one 37 mV abo
 } -result {{0.000000e+00 0.000000e+00} {{} {}}}
 
 # operating point
-test benches-15.1 {every amplifier deck powers up, starts the op from the bias lines it reached, keeps gmin stepping and checks the op} -body {
+test benches-15.1 {every amplifier deck powers up in steps of 50 ns, starts the op from the bias lines it reached, keeps gmin stepping and checks the op} -body {
     lmap bench {loop step supply offset noise} {
         set lines [lmap line [split [read_file [deck $bench]] \n] {string trim $line}]
-        list [expr {"tran 1u 200u 0 1u uic" in $lines}] \
+        list [expr {"tran 0.05u 200u 0 0.05u uic" in $lines}] \
             [expr {".nodeset v(x1.vbn)={vbn_start} v(x1.vbp)={vbp_start}" in $lines}] \
             [expr {"reset" in $lines}] [lsearch -all -inline $lines {.option gminsteps=*}] \
             [llength [lsearch -all $lines {shell tclsh $ROOT/check/operating_point.tcl operating_point.raw hb_nmccb}]]
@@ -820,6 +820,32 @@ test benches-15.9 {a node 101 mV above a 3.0 V supply in the op 10 mV up alone i
         [said $lines "v(x1.above) is 3.101 V, outside the rails by more than 0.1 V"] \
         [said $lines "operating point 10 mV up is refused"]
 } -result {{} {} {} 1 1}
+
+# The amplifier benches and the powerup bench hold every node of their power-up within 2 V of
+# the rails. The stand-ins kick an inner node below VSS from 50 us to 51 us of every transient.
+test benches-15.11 {every amplifier deck and the powerup deck check their power-up for the rails} -body {
+    lmap bench $amplifier_benches {
+        llength [lsearch -all [split [read_file [deck $bench]] \n] {shell tclsh $ROOT/check/operating_point.tcl power_up.raw}]
+    }
+} -result {1 1 1 1 1 1}
+
+proc power_up_figures {standin} {
+    set result {}
+    foreach {bench names parameters} {loop {gain_db gbw_mhz pm_deg peaking_db} {} step {overshoot_pct settle_us} {}
+            supply idd_ua {} offset vos_mv {} noise vn_1k_nv {} powerup settle_us {ramp_us 10} powerup settle_us {ramp_us 1000}} {
+        set lines [simulate $bench $standin $parameters]
+        lappend result [llength [concat {*}[lmap name $names {figures $lines $name}]]] [said $lines "because the power-up leaves the rails"]
+    }
+    return $result
+}
+
+test benches-15.12 {a node 1.99 V below VSS in the power-up is accepted, and every bench prints its figures} -body {
+    power_up_figures nmccb_kick_inside.spice
+} -result {4 0 2 0 1 0 1 0 1 0 1 0 1 0}
+
+test benches-15.13 {a node 2.01 V below VSS in the power-up is refused, and every bench says so in place of its figures} -body {
+    power_up_figures nmccb_kick_past.spice
+} -result {0 1 0 1 0 1 0 1 0 1 0 1 0 1}
 
 # waveforms
 # The loop and step benches write ASCII tables beside their logs for scripts/plot_nmccb.py. Each
@@ -897,6 +923,15 @@ test benches-15.14 {the step, supply and noise benches on the schematic at the c
         list [llength [figures $lines $name]] [said $lines "refused"] [said $lines "source stepping"] [said $lines "gmin stepping completed"]
     }
 } -result {{1 0 0 3} {1 0 0 1} {1 0 0 2}}
+
+# In steps of 1 us the step bench's power-up at tt took V1R to -72 kV, and the loop bench's at
+# ss_hot to 83 kV, both with 100 pF.
+test benches-15.15 {the step bench at tt and the loop bench at ss_hot power up on the schematic within the rails and print their figures} -body {
+    lmap {bench name corner} {step settle_us {tt tt typical typical 27 3.3} loop gbw_mhz {ss_hot ss high high 125 3.0}} {
+        set lines [corner_run $bench {*}$corner]
+        list [llength [figures $lines $name]] [said $lines "leaves the rails"] [said $lines "transient refused"]
+    }
+} -result {{1 0 0} {1 0 0}}
 
 # A skipped test is never a pass.
 set passed [expr {$tcltest::numTests(Failed) == 0 && $tcltest::numTests(Skipped) == 0}]

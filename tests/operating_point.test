@@ -139,6 +139,45 @@ test operating_point-3.4 {a node outside the rails at the 3.6 V point only is re
     judge [raw sweep_rail $::sweep {3.0 3.0 0.8 5e-7} {3.6 3.6 3.75 5e-7}] hb_iref
 } -result {1 {operating point refused at point 1 (3.6 V): v(vbn) is 3.75 V, outside the rails by more than 0.1 V (1 nodes outside)}}
 
+# transients
+# A power-up: time, a supply that ramps, and one inner node, with the op's 0.1 V margin widened
+# to 2 V for a transient.
+set powerup {time time v(vdd) voltage v(x1.n1) voltage}
+
+test operating_point-5.1 {a transient with a node 1.99 V below VSS and 1.99 V above its ramping supply is accepted} -body {
+    judge [raw kick_inside $::powerup {0 0 0} {1e-6 1.0 -1.99} {2e-6 2.0 3.99} {3e-6 3.3 1.65}]
+} -result 0
+
+test operating_point-5.2 {a node 2.01 V below VSS at one time point is refused, with its time} -body {
+    judge [raw kick_below $::powerup {0 0 0} {1e-6 1.0 -2.01} {2e-6 2.0 1.0}]
+} -result {1 {transient refused: v(x1.n1) is -2.01 V at 1 us, outside the rails by more than 2 V (1 of 3 points outside, the first at 1 us)}}
+
+# 3.5 V is inside the rails at the 3.3 V point and 2.5 V past them at the 1.0 V point.
+test operating_point-5.3 {the upper rail of each time point is that point's own v(vdd)} -body {
+    list [judge [raw ramp_inside $::powerup {1e-6 1.0 2.99} {2e-6 3.3 3.5}]] \
+        [judge [raw ramp_past $::powerup {1e-6 1.0 3.01} {2e-6 3.3 3.5}]]
+} -result {0 {1 {transient refused: v(x1.n1) is 3.01 V at 1 us, outside the rails by more than 2 V (1 of 2 points outside, the first at 1 us)}}}
+
+test operating_point-5.4 {of two points outside, the farther is named and the earlier counted first, in both orders} -body {
+    list [judge [raw runaway_late $::powerup {1e-6 3.3 -2.5} {2e-6 3.3 3.3} {3e-6 3.3 -456}]] \
+        [judge [raw runaway_early $::powerup {1e-6 3.3 -456} {2e-6 3.3 3.3} {3e-6 3.3 -2.5}]]
+} -result {{1 {transient refused: v(x1.n1) is -456 V at 3 us, outside the rails by more than 2 V (2 of 3 points outside, the first at 1 us)}} {1 {transient refused: v(x1.n1) is -456 V at 1 us, outside the rails by more than 2 V (2 of 3 points outside, the first at 1 us)}}}
+
+test operating_point-5.5 {of two nodes outside at one time point, the farther is named, in both orders} -body {
+    set variables {time time v(vdd) voltage v(near) voltage v(far) voltage}
+    set swapped {time time v(vdd) voltage v(far) voltage v(near) voltage}
+    list [lindex [judge [raw nodes_first $variables {1e-6 3.0 5.2 -5.0}]] 1] \
+        [lindex [judge [raw nodes_second $swapped {1e-6 3.0 -5.0 5.2}]] 1]
+} -result {{transient refused: v(far) is -5 V at 1 us, outside the rails by more than 2 V (1 of 1 points outside, the first at 1 us)} {transient refused: v(far) is -5 V at 1 us, outside the rails by more than 2 V (1 of 1 points outside, the first at 1 us)}}
+
+test operating_point-5.6 {a transient is not held to a cell's current window} -body {
+    judge [raw transient_cell {time time v(vdd) voltage i(vsupply) current} {1e-6 3.3 -20e-6}] hb_nmccb
+} -match glob -result {2 {operating point: * holds a transient, which is held to the rails alone, not to the window of hb_nmccb}}
+
+test operating_point-5.7 {a garbled time is not judged} -body {
+    lindex [judge [raw transient_garbled $::powerup {1e-6 3.3 1.0} {2u 3.3 1.0}]] 0
+} -result 2
+
 # inputs that cannot be judged
 test operating_point-4.1 {no arguments} -body {
     judge

@@ -14,4 +14,6 @@ Eout OUT VSS N3 VSS 1
 Isupply VDD VSS 20u
 Rvbn VBN VSS 1meg
 Rvbp VBP VDD 1meg
+* rails 0.5 V outside the supply, which the ideal gain would otherwise leave in a power-up
+Brails_n1 N1 VSS I = max(V(N1, VSS) - V(VDD, VSS) - 0.5, 0) + min(V(N1, VSS) + 0.5, 0)
 .ends hb_nmccb

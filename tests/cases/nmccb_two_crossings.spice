@@ -4,7 +4,7 @@
 Gfirst VSS N1 INP INN 1m
 Rfirst N1 VSS 100meg
 Cfirst N1 VSS {1 / (2 * 3.141592653589793 * 10 * 100meg)}
-Ehigh M2 N1 INP INN 10
+Bhigh M2 N1 V = max(min(10 * V(INP, INN), V(VDD, N1) + 0.5), -0.5 - V(N1, VSS))
 Chigh M2 N2 {1 / (2 * 3.141592653589793 * 30meg * 1k)}
 Rhigh N2 N1 1k
 Eout OUT VSS N2 VSS 1
@@ -12,4 +12,7 @@ Isupply VDD VSS 20u
 * bias lines for the benches' operating-point check
 Rvbn VBN VSS 1meg
 Rvbp VBP VDD 1meg
+* rails 0.5 V outside the supply, which the ideal gain would otherwise leave in a power-up
+Brails_n1 N1 VSS I = max(V(N1, VSS) - V(VDD, VSS) - 0.5, 0) + min(V(N1, VSS) + 0.5, 0)
+Brails_n2 N2 VSS I = max(V(N2, VSS) - V(VDD, VSS) - 0.5, 0) + min(V(N2, VSS) + 0.5, 0)
 .ends hb_nmccb
