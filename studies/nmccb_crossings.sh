@@ -4,13 +4,14 @@
 # temperature coefficient applied. Prints a markdown table of the bench figures, one row per
 # corner and load, and then each amplifier row of signoff/hb_nmccb.limits.toml that a corner
 # misses, as "miss:crossing_NAME FIGURE ROW" (or "stretch:..." for a stretch row).
-# Usage: studies/nmccb_crossings.sh [--locked] [--tc] [-j JOBS] [-b BENCHES] [NETLIST ...]
+# Usage: studies/nmccb_crossings.sh [--locked] [--tc] [-j JOBS] [-b BENCHES] [-k FOLDER] [NETLIST ...]
 #   BENCHES is a list such as loop,step,supply (default supply, the shortest bench), each run
 #   at every load its rows name. The NETLISTs default to cells/hb_iref.spice and
-#   cells/hb_nmccb.spice, JOBS to the number of cores. Needs `make benches` first.
+#   cells/hb_nmccb.spice, JOBS to the number of cores. With -k every run's deck and log is
+#   kept in FOLDER, as NAME/BENCH.LOAD/, beside the start-up file. Needs `make benches` first.
 set -eu
 root=$(cd "$(dirname "$0")/.." && pwd)
-usage="usage: studies/nmccb_crossings.sh [--locked] [--tc] [-j JOBS] [-b BENCHES] [NETLIST ...]"
+usage="usage: studies/nmccb_crossings.sh [--locked] [--tc] [-j JOBS] [-b BENCHES] [-k FOLDER] [NETLIST ...]"
 source "$root/studies/corners.sh"
 
 corners=$crossings
@@ -18,6 +19,7 @@ prefix=crossing_
 tcmode=notc
 jobs=$(nproc)
 benches=supply
+keep=
 netlists=()
 while [ $# -gt 0 ]; do
     case $1 in
@@ -27,6 +29,9 @@ while [ $# -gt 0 ]; do
             jobs=$2; shift ;;
         -b) [ $# -ge 2 ] || { echo "$usage" >&2; exit 2; }
             benches=${2//,/ }; shift ;;
+        -k) [ $# -ge 2 ] || { echo "$usage" >&2; exit 2; }
+            case $2 in /*) keep=$2 ;; *) keep=$PWD/$2 ;; esac
+            shift ;;
         -*) echo "$usage" >&2; exit 2 ;;
         /*) netlists+=("$1") ;;
         *) netlists+=("$PWD/$1") ;;
@@ -85,6 +90,10 @@ done <<< "$corners"
 printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n' > "$work/.spiceinit"
 export SPICE_USERINIT_DIR=$work OMP_NUM_THREADS=1
 xargs -P "$jobs" -I{} sh -c 'cd "$1" && { ngspice -b run.sp > run.log 2>&1; echo $? > status; }' sh {} < "$queue"
+if [ -n "$keep" ]; then
+    mkdir -p "$keep"
+    cp -R "$work/." "$keep/"
+fi
 
 # table and misses
 {

@@ -786,4 +786,105 @@ test studies-22.8 {gm of the m=2 device against its slope} -body {
     expr {abs($gm / $slope - 1) < 0.01 ? "near" : "$gm against $slope"}
 } -result near
 
+# the node farthest outside the rails over a power-up
+set rails [file join $root studies nmccb_rails.awk]
+set raws [file join $root build tests nmccb_rails]
+file delete -force $raws
+file mkdir $raws
+
+# Writes an ASCII raw file as ngspice's write command does, one list of values for each point.
+proc transient {name variables args} {
+    set lines [list "Title: * $name" "Plotname: Transient Analysis" "Flags: real" \
+        "No. Variables: [expr {[llength $variables] / 2}]" "No. Points: [llength $args]" Variables:]
+    set index 0
+    foreach {variable type} $variables {
+        lappend lines "\t$index\t$variable\t$type"
+        incr index
+    }
+    lappend lines Values:
+    set point 0
+    foreach values $args {
+        set first 1
+        foreach value $values {
+            lappend lines [expr {$first ? " $point\t$value" : "\t$value"}]
+            set first 0
+        }
+        incr point
+    }
+    set path [file join $::raws $name.raw]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+proc rails {path} {
+    set status 0
+    if {[catch {exec awk -f $::rails $path 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    return [list $status $output]
+}
+
+set powerup {time time v(vdd) voltage v(yc) voltage v(yd) voltage i(vsupply) current}
+
+test studies-23.1 {a node 0.4 V below VSS is named with its voltage and time} -body {
+    rails [transient below $powerup {0 0 0 0 0} {1e-6 3.3 -0.4 1.0 -1e-5} {2e-6 3.3 0.5 1.0 -2e-5}]
+} -result {0 {v(yc) -0.4 0.4 1e-06}}
+
+# 2.0 V is 0.4 V above a 1.6 V supply, and 3.2 V is inside a 3.3 V one.
+test studies-23.2 {the upper rail is each point's own v(vdd)} -body {
+    rails [transient ramp $powerup {1e-6 1.6 0.5 2.0 0} {2e-6 3.3 0.5 3.2 0}]
+} -result {0 {v(yd) 2 0.4 1e-06}}
+
+test studies-23.3 {of two nodes outside, the farther is named, in both orders of node and time} -body {
+    list [rails [transient order_first $powerup {1e-6 3.3 -0.2 3.4 0} {2e-6 3.3 -267 3.3 0}]] \
+        [rails [transient order_second $powerup {1e-6 3.3 -267 3.3 0} {2e-6 3.3 -0.2 3.9 0}]]
+} -result {{0 {v(yc) -267 267 2e-06}} {0 {v(yc) -267 267 1e-06}}}
+
+test studies-23.4 {above VDD beats below VSS when it is farther, and currents are not nodes} -body {
+    rails [transient currents $powerup {1e-6 3.0 -0.3 3.5 -50}]
+} -result {0 {v(yd) 3.5 0.5 1e-06}}
+
+test studies-23.5 {a power-up inside the rails prints how close its nearest node comes, as a negative distance} -body {
+    rails [transient inside $powerup {1e-6 3.3 0.1 3.0 0} {2e-6 3.3 0.2 3.25 0}]
+} -result {0 {v(yd) 3.25 -0.05 2e-06}}
+
+test studies-23.6 {a raw file that does not start with time fails} -body {
+    rails [transient sweep {v-sweep voltage v(vdd) voltage v(yc) voltage} {3.0 3.0 1.0}]
+} -match glob -result {1 {nmccb_rails: *sweep.raw: does not start with time, so it is no transient}}
+
+test studies-23.7 {a raw file without v(vdd) fails} -body {
+    rails [transient no_supply {time time v(yc) voltage} {1e-6 1.0}]
+} -match glob -result {1 {nmccb_rails: *no_supply.raw: has no v(vdd), so the rails are not known}}
+
+test studies-23.8 {a garbled value fails} -body {
+    rails [transient garbled $powerup {1e-6 3.3 1x 1.0 0}]
+} -match glob -result {1 {nmccb_rails: *garbled.raw: "1x" is not a number}}
+
+test studies-23.9 {a file cut short in its values fails} -body {
+    set path [transient short $powerup {1e-6 3.3 1.0 1.0 0} {2e-6 3.3 1.0 1.0 0}]
+    set channel [open $path]
+    set lines [lrange [split [string trimright [read $channel] \n] \n] 0 end-2]
+    close $channel
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    rails $path
+} -match glob -result {1 {nmccb_rails: *short.raw: holds 8 values, not 5 variables at 2 points}}
+
+test studies-23.10 {complex data and an empty file fail} -body {
+    set complex [transient complex $powerup {1e-6 3.3 1.0 1.0 0}]
+    set channel [open $complex]
+    set text [string map {"Flags: real" "Flags: complex"} [read $channel]]
+    close $channel
+    set channel [open $complex w]
+    puts -nonewline $channel $text
+    close $channel
+    set empty [file join $raws empty.raw]
+    close [open $empty w]
+    list [rails $complex] [lindex [rails $empty] 0]
+} -match glob -result {{1 {nmccb_rails: *complex.raw: holds complex data, not a transient}} 1}
+
 cleanupTests

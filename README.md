@@ -80,6 +80,7 @@ The scripts in studies/ make the tables of the design studies, outside sign-off.
 | studies/nmccb_ideal.sh | the ideal NMCCB loop model at swept sizings, stepped at every load and opened at 100 pF, with the closed-loop poles of a chosen point; awk -f studies/nmccb_summary.awk prints the passing points (doc/hb_nmccb_study.md) |
 | studies/nmccb_headroom.sh | the follower's tail voltage and the least saturation margin of any core device at every corner and crossing, on the schematic or a netlist given |
 | studies/nmccb_tc.sh | every amplifier row of a finished hb_nmccb sign-off run with and without the resistor's temperature coefficient, and every bench figure at 100 pF at each corner, from the run's own decks rerun in a scratch folder |
-| studies/nmccb_crossings.sh | the amplifier bench figures of hb_nmccb at the crossings (or with --locked at the corners) for each load its rows name, with every amplifier row a crossing misses, on the schematic or the netlists given, with --tc for the coefficient, from the supply bench or the benches named with -b |
+| studies/nmccb_crossings.sh | the amplifier bench figures of hb_nmccb at the crossings (or with --locked at the corners) for each load its rows name, with every amplifier row a crossing misses, on the schematic or the netlists given, with --tc for the coefficient, from the supply bench or the benches named with -b, keeping every deck and log with -k |
+| studies/nmccb_powerup_rails.sh | for every hb_nmccb bench deck of finished runs (sign-off, a bench run by hand, or studies/nmccb_crossings.sh -k), the node farthest outside the rails over its power-up, optionally with another time step for the benches' power-up from zero |
 | studies/nmccb_cg_sweep.sh | the loop and step figures of hb_nmccb with the width of the common-gate buffer M8 scaled by each of a list of factors, at every corner and load of a finished sign-off run, the rows that fail, and the largest factor at which phase_margin and settling fail |
 | model/compare.sh | the hand model beside the loop bench and .pz of the follower at tt, for one netlist (tests/pz.test runs it) |
