@@ -59,7 +59,7 @@ for run in "${runs[@]}"; do
                 print "quit"
                 cut = 1
             }' "$deck" > "$folder/run.sp"
-        echo "$folder $init ${deck#$run/}" >> "$work/queue"
+        echo "$folder $init $(basename "$run")/${deck#$run/}" >> "$work/queue"
     done < <(find "$run" -name run.sp | sort)
     [ $found -gt 0 ] || { echo "nmccb_powerup_rails: no deck with a power-up in $run" >&2; exit 1; }
 done

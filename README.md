@@ -61,7 +61,7 @@ It prints everything the bench prints, judges the rows that the bench feeds, and
 
 hb_nmccb reads SIGNOFF OPEN until the amplifier is laid out, because the amplifier's rows stand in signoff/pending. Until then each amplifier row is also judged on the schematic as ROW/schematic, and a row not met there has its own pending row. Its hb_iref rows and the planted fault startup_removed are judged in full.
 
-Every amplifier bench that starts from an op (loop, step, supply, offset and noise) first powers the block up from zero with a transient, then solves the op with VBN and VBP started where the power-up left them, and hands the op to check/operating_point.tcl. That check refuses a point with a node more than 0.1 V outside the rails or with the supply current outside 6 uA to 50 uA, and the bench then prints a line that says so in place of its figures. The step bench checks its second op, taken with INP 10 mV up, the same way. The iref bench checks every point of its sweep the same way, with IOUT's current, and the startup bench its op for the rails. The amplifier study (doc/hb_nmccb_study.md, "Operating points of the benches") says why.
+Every amplifier bench that starts from an op (loop, step, supply, offset and noise) first powers the block up from zero with a transient in steps of at most 50 ns, then solves the op with VBN and VBP started where the power-up left them, keeping ngspice's gmin stepping, and hands the op to check/operating_point.tcl. That check refuses a point with a node more than 0.1 V outside the rails or with the supply current outside 6 uA to 50 uA, and the bench then prints a line that says so in place of its figures. The same check holds the power-up transient, and the power-up bench's own, to 2 V outside the rails at every time point, wide enough for the kicks of a supply switched on hard and narrow enough to catch a resistor that runs away on its voltage coefficient. The step bench checks its second op, taken with INP 10 mV up, the same way, takes the step's final value from it, and prints no overshoot or settling time when its transient is more than 10 uV from the op when the step comes. The iref bench checks every point of its sweep the same way, with IOUT's current, and the startup bench its op for the rails. The amplifier study (doc/hb_nmccb_study.md, "Operating points of the benches") says why.
 
 ngspice applies no temperature coefficient to res_xhigh_po, so sign-off sees the reference flat over temperature. The rows that miss once the kit's coefficient is applied stand in signoff/pending as rows whose reason starts with 'tool:', with the figure from studies/nmccb_tc.sh.
 

@@ -376,17 +376,17 @@ The third design review (finding D1) found a sample whose operating point no sup
 
 Every amplifier bench that starts from `op` (loop, step, supply, offset and noise) now works in three steps:
 
-1. A transient of 200 us with `uic` powers the block up from zero: every node starts at 0 V and the supply is at its full value from the first step, as a supply switched on hard would give. The reference's start-up circuit starts the loop, as in the power-up bench.
-2. The op is solved with `.nodeset` on VBN and VBP at the values the power-up left, so Newton starts on the reference's running state. gmin stepping stays out, for the reason above, except in the loop bench (see "The loop bench's operating point" below).
-3. The op is written as an ASCII raw file and check/operating_point.tcl reads it. It refuses the point when any node lies more than 0.1 V outside the rails, or when the supply current lies outside 6 uA to 50 uA (the mirrors carry about 35 units of the reference's 0.5 uA). A bench whose op is refused prints a line that says so in place of its figure. The step bench solves a second op with INP 10 mV up, for the DC step, and checks that one the same way.
+1. A transient of 200 us with `uic` powers the block up from zero: every node starts at 0 V and the supply is at its full value from the first step, as a supply switched on hard would give. The reference's start-up circuit starts the loop, as in the power-up bench. The time step is held to 50 ns (see "The power-up transient" below). The transient is written as an ASCII raw file, and check/operating_point.tcl holds every node within 2 V of the rails at every time point. A bench whose power-up leaves them prints a line that says so in place of its figures and stops.
+2. The op is solved with `.nodeset` on VBN and VBP at the values the power-up left, so Newton starts on the reference's running state. Newton still fails from there, and gmin stepping, which every bench keeps, finds the op (see "The loop bench's operating point" below).
+3. The op is written as an ASCII raw file and check/operating_point.tcl reads it. It refuses the point when any node lies more than 0.1 V outside the rails, or when the supply current lies outside 6 uA to 50 uA (the mirrors carry about 35 units of the reference's 0.5 uA). A bench whose op is refused prints a line that says so in place of its figure. The step bench solves a second op with INP 10 mV up, for the DC step and the step's final value, and checks that one the same way.
 
-The iref bench checks each point of its supply sweep the same way, with IOUT's current held within 0.15 uA to 1.5 uA. The startup bench checks its op for the rails only: its band is taken from that op, and a dead reference there is a fault that iref_started is meant to catch (finding R3). The power-up bench has no op. tests/operating_point.test holds the check to its limits, and benches-15.1 to 15.9 in tests/benches.test run the benches on stand-ins with a node 90 mV and 110 mV past the rail at a 3.0 V supply, with a dead reference at 4 nA, and (for the step bench's second op) with a node that passes the margin only when INP is 10 mV up.
+The iref bench checks each point of its supply sweep the same way, with IOUT's current held within 0.15 uA to 1.5 uA. The startup bench checks its op for the rails only: its band is taken from that op, and a dead reference there is a fault that iref_started is meant to catch (finding R3). The power-up bench has no op, and its transient is held to the rails as the other benches' power-up is. tests/operating_point.test holds the check to its limits. In tests/benches.test, benches-15.1 to 15.9 run the benches on stand-ins with a node 90 mV and 110 mV past the rail at a 3.0 V supply, with a dead reference at 4 nA, and (for the step bench's second op) with a node that passes the margin only when INP is 10 mV up. benches-15.11 to 15.13 kick a node 1.99 V and 2.01 V below VSS during every power-up.
 
-`signoff sim signoff/hb_nmccb.toml offset --schematic --samples 40 --seed 8675309` on commit 3bdbbf6 now finds every sample physical. Sample 9 reads 0.84 mV, with VBN at 0.770 V, VBP at 2.123 V and 18.1 uA from the supply. The check was also run on that sample's old state, which it refuses: a string node at 36059 V and 0.0041 uA from the supply.
+`signoff sim signoff/hb_nmccb.toml offset --schematic --samples 40 --seed 8675309` on commit 3bdbbf6 found every sample physical. Sample 9 read 0.84 mV, with VBN at 0.770 V, VBP at 2.123 V and 18.1 uA from the supply. The check was also run on that sample's old state, which it refuses: a string node at 36059 V and 0.0041 uA from the supply.
 
 We also tried ngspice's `optran`, which reaches the op through a transient inside the op. It was not kept. On these decks it returned states with garbage branch currents, dead references, or kilovolts on the string, and the point it gives is not polished by a final Newton solve.
 
-Beside the run on commit b2b4c86, whose benches took a plain op, the figures of `signoff run signoff/hb_nmccb.toml` on commit 3bdbbf6 moved by less than 1 % in every amplifier row but two. Overshoot moved by at most 0.15 % points (ff_cold) and settling by at most 0.13 us (ss_cold, 2.34 us to 2.47 us). Both benches take their start from the op, and the op now converges from another start point. We take the change to lie within Newton's tolerance but have not traced it.
+Beside the run on commit b2b4c86, whose benches took a plain op, the figures of `signoff run signoff/hb_nmccb.toml` on commit 3bdbbf6 moved by less than 1 % in every amplifier row but two. Overshoot moved by at most 0.15 % points (ff_cold) and settling by at most 0.13 us (ss_cold, 2.34 us to 2.47 us). Both moves came from source stepping, which stops short of the op: the loop bench's figures feel it (below), and so does the start of the step bench's transient ("The step bench's start and final value" below).
 
 ### The loop bench's operating point
 
@@ -394,9 +394,9 @@ Beside the run on commit b2b4c86, whose benches took a plain op, the figures of 
 
 The power-up is not the cause. In all three benches it leaves VBN at 0.8866 V and VBP at 1.7136 V, and in the loop bench it ends in the running state, with OUT at 1.5015 V and 15.3 uA from the supply. The op is the cause. Newton does not converge from the nodeset on VBN and VBP in any amplifier bench at any locked corner or crossing, because every node of the core starts at 0 V. At ss_cold_low its last two iterates put OUT and INN at 35 V and TAIL at 23 V. Every op of these benches, and the op that each `ac` analysis solves again, therefore came from source stepping. Every loop log of `signoff run signoff/hb_nmccb.toml` on commit 1449e5e records it, and so does every step, supply, noise and offset log of the same command on commit 661af1f. The nodeset does not guide source stepping, and where it ends depends on the circuit's matrix. The loop bench breaks the follower with Vprobe between OUT and INN, a branch that the supply and step benches (INN tied to OUT) do not have. At ss_cold_low the loop bench's source stepping ended on the string's kilovolt state and theirs on the physical point.
 
-Source stepping also stops short of the solution. It ends once a Newton step falls below the default tolerance (reltol 1e-3), and the loop bench's figures feel what is left. At ff_cold with 100 pF the old bench read 0.8544 MHz of gbw. The same start with reltol 1e-4 reads 0.8454 MHz, and a Newton solve from a nodeset on every node of the core at the power-up's values reads 0.8454 MHz at reltol 1e-3 and at 1e-6. This is the untraced move between commits b2b4c86 and 3bdbbf6 in the paragraph above. The supply current hardly feels it, and the supply bench reads within 0.02 % of the gmin-stepping value at every locked corner and crossing.
+Source stepping also stops short of the solution. It ends once a Newton step falls below the default tolerance (reltol 1e-3), and the loop bench's figures feel what is left. At ff_cold with 100 pF the old bench read 0.8544 MHz of gbw. The same start with reltol 1e-4 reads 0.8454 MHz, and a Newton solve from a nodeset on every node of the core at the power-up's values reads 0.8454 MHz at reltol 1e-3 and at 1e-6. This is the move in gbw between commits b2b4c86 and 3bdbbf6 in the paragraph above. The supply current hardly feels it, and the supply bench reads within 0.02 % of the gmin-stepping value at every locked corner and crossing.
 
-The loop bench now keeps gmin stepping, which ngspice tries after Newton and before source stepping. Over the five locked corners and the seven crossings at 1 pF to 100 pF, with and without the resistor's coefficient (120 runs), every op came from gmin stepping and none from source stepping. Wherever the Newton solve from the full power-up state converged, gain, gbw and phase margin agree with it within 0.002 % and peaking within 0.1 %. The nodeset on VBN and VBP stays, because without it dynamic gmin stepping at ss_hot overflows in the xhigh_po model on V1 before true gmin stepping finds the point. A nodeset on every node of the core was tried and not kept, for two reasons. It names nodes inside hb_nmccb_core (x1.xcore.tail and so on), which the stand-ins of tests/benches.test and an extracted netlist do not have, and ngspice stops on a nodeset for a node that does not exist. It also needs a power-up that ends in the running state, and 3 of those 60 power-ups without the coefficient and 6 with it do not. benches-15.10 in tests/benches.test runs the loop bench on the schematic netlists at ss_cold_low and expects a gbw figure, no refused op and no source stepping. The old bench fails it.
+The loop bench was the first to keep gmin stepping, which ngspice tries after Newton and before source stepping (commit 661af1f). Over the five locked corners and the seven crossings at 1 pF to 100 pF, with and without the resistor's coefficient (120 runs), every op came from gmin stepping and none from source stepping. Wherever the Newton solve from the full power-up state converged, gain, gbw and phase margin agree with it within 0.002 % and peaking within 0.1 %. The nodeset on VBN and VBP stays, because without it dynamic gmin stepping at ss_hot overflows in the xhigh_po model on V1 before true gmin stepping finds the point. A nodeset on every node of the core was tried and not kept, for two reasons. It names nodes inside hb_nmccb_core (x1.xcore.tail and so on), which the stand-ins of tests/benches.test and an extracted netlist do not have, and ngspice stops on a nodeset for a node that does not exist. It also needs a power-up that ends in the running state, and 3 of those 60 power-ups without the coefficient and 6 with it do not. benches-15.10 in tests/benches.test runs the loop bench on the schematic netlists at ss_cold_low and expects a gbw figure, no refused op and no source stepping. The old bench fails it.
 
 At the locked corners the figures move to the solved point. `signoff run signoff/hb_nmccb.toml` on commit 1449e5e (before) and on commit 661af1f (after), at 100 pF:
 
@@ -424,7 +424,33 @@ gain_dc moves by 0.07 dB at most, and peaking at 1 pF to 50 pF by 1.9 % at most 
 
 gbw misses 0.5 MHz at ff_hot_high, as it does at ss_hot and ss_cold. Every other loop row holds at every crossing and load.
 
-The power-up can itself leave the core off its running state. In one time step of the transient Newton lands beyond the voltage at which the coefficient of res_xhigh_po takes R1's body to zero resistance (about 240 V across its 40 um), and V1R then runs away to kilovolts on C3. At ss_cold_low the supply bench's power-up ends with V1R at 180 kV and 4.3 mA flowing back into the supply. The benches take only VBN and VBP from the power-up, and in every such case seen those ended at their values in the op, so no figure of theirs depends on it. The power-up bench was not checked for it.
+### Gmin stepping in every bench
+
+The step, supply, noise and offset benches keep gmin stepping as the loop bench does, since commit 49d0a96. On commit fbb3392 every op of `signoff run signoff/hb_nmccb.toml` (5 corners, every load, 40 offset samples) came from gmin stepping, none from source stepping, and none was refused. So did every op of `signoff sim signoff/hb_nmccb.toml offset --schematic --samples 40` with `--seed 4242` and with `--seed 8675309`, and every op of `studies/nmccb_crossings.sh -b supply,step,noise,loop,powerup -k FOLDER`, at the crossings and with `--locked`, each with and without `--tc`, on commit 01d3c78. A loop run solves 4 ops (the op and one in each `ac`), a step run 3 (two ops and the transient's own), a noise run 2 and a supply or offset run 1. The offset at seeds 4242 and 8675309 reads 3 sigma about the mean at -4.96 mV and -4.29 mV. benches-15.14 in tests/benches.test runs the step, supply and noise benches on the schematic at ss_cold_low and expects their figures, with every op from gmin stepping.
+
+The step bench's transient starts from its own op, which came from source stepping too. In the first microsecond, before the 10 mV step, the output moved by up to 81 uV at tt and 54 uV at ss_cold, and the old final value (the output at 1 us plus the DC step) lay up to 84 uV off the output's end, against a band of 100 uV. With gmin stepping every step run of the sign-off run starts within 0.05 uV of its op and ends within 0.05 uV of the op 10 mV up. Settling and overshoot move most (`signoff run signoff/hb_nmccb.toml` on commit b2499d9 before, commit fbb3392 after, at 100 pF):
+
+| Corner | Overshoot before (%) | after (%) | Settling before (us) | after (us) |
+|---|---|---|---|---|
+| tt | 4.511 | 4.062 | 2.279 | 1.844 |
+| ss_hot | 4.289 | 4.267 | 2.527 | 2.514 |
+| ss_cold | 2.906 | 2.683 | 2.654 | 2.247 |
+| ff_cold | 19.267 | 19.259 | 1.286 | 1.283 |
+| ff_hot | 11.561 | 11.439 | 1.397 | 1.365 |
+
+The worst figure of each row moved as follows. settling fell from 2.654 us (ss_cold) to 2.514 us (ss_hot) and settling_light from 2.752 us (ss_cold, 1 pF) to 2.605 us (ss_hot, 1 pF). overshoot_light fell from 6.521 % to 6.395 % (ff_hot, 50 pF) and overshoot from 19.267 % to 19.259 % (ff_cold). offset_3sigma moved from -3.345 mV to -3.340 mV, noise_1k from 156.22 to 156.23 nV/rtHz and slew by 1 uV/us. gain_dc, gbw, phase margin, peaking, supply current, the reference's rows and powerup did not move in their fourth digit. The largest move of any single figure is settling at tt, 19 %, and no row changes its verdict. A second simulation ties the move to the op and not to the bench's new final value. The step bench of commit 49d0a96, which keeps gmin stepping but still takes the final value from its start, reads 1.845 us at tt with 100 pF (`signoff sim signoff/hb_nmccb.toml step --schematic --corner tt`).
+
+### The step bench's start and final value
+
+The step bench now takes the final value of the 10 mV step from the op 10 mV up, and it judges the step's start against the op below it. A transient that is still drifting when the step comes would read its own drift as settling, however the final value is taken. The bench therefore prints no overshoot and no settling time when the output lies more than a tenth of the band (10 uV) from its op at 1 us, and says how far it lies. The slew rates are judged on their own edges and are still printed. The ops are carried into the transient as vectors, not as printed strings, whose six digits cost a few microvolts at the default precision.
+
+benches-10.19 and 10.20 run the bench on stand-ins that follow INP through one pole of 2.16 us, with a drift that their op does not have and that is 9.5 uV above, 10.5 uV above or 10.5 uV below the op at 1 us. The first reads 9.947 us, 2.16 us ln(100), and the same deck with the old final value reads 10.163 us, 2.16 us ln(10 mV / 90.5 uV), past the 10 us of settling. The other two print no overshoot and no settling time.
+
+### The power-up transient
+
+In one time step of the power-up, Newton can land beyond the voltage at which the coefficient of res_xhigh_po takes R1's 40 um body (V1 to V1R in hb_nmccb_core) to zero resistance, about 240 V across it, and V1R then runs away to kilovolts on C3. We reran the power-ups of 328 runs of the loop, step, supply, noise and offset benches with `studies/nmccb_powerup_rails.sh` on commit 01d3c78: the sign-off run of commit fbb3392 (every load and 40 offset samples) and the kept runs of the crossings above, with `--tc` also at the locked corners. The 80 offset samples at seeds 4242 and 8675309 were rerun the same way after each `signoff sim`. With steps of 1 us (`-s 1u`), 28 of the 328 and 4 of the 80 ran away. In the step bench at tt with 100 pF, V1R fell from 2.2 V to -456 V in one step of 0.75 us at 76 us. They ended with R1's inner node at 72 kV to 149 kV and, in two of them, a node of the reference's string at 0.2 GV to 0.5 GV. The benches take only VBN and VBP from the power-up, and their figures did not move with it. With steps of 0.1 us none of the 328 ran away, but one sample at seed 8675309 did, with V1R rising from 3.29 V to 267 V in one step at 0.68 us. With steps of 50 ns none of the 408 ran away, so the benches now step at most 50 ns. The power-up bench ramps its supply and steps at most 0.1 us, and none of its 48 runs ran away with or without the coefficient, so it is unchanged and its figures with it.
+
+The op's 0.1 V margin cannot judge a power-up. A supply switched on hard kicks the core outside the rails within the first 0.4 us of every one of the 408 power-ups. YC goes into its junction clamp, up to 0.69 V below VSS, and the floating YD (the source of M18) up to 0.90 V above VDD at cold with 1 pF. The power-up bench's ramps carry YC up to 0.40 V below VSS at 125 C with the 10 us ramp and YD 0.38 V above the ramping supply at -40 C with the 1000 us ramp, in 24 of its 48 runs and at every locked corner. These excursions do not shrink as the step is made smaller. A power-up is therefore held to 2 V outside the rails, which clears the largest physical excursion seen by 1.1 V and lies far below the hundreds of volts of a runaway. The check judges every time point and prints one line for the worst. tests/operating_point.test holds it to that margin, and benches-15.15 runs the step bench at tt and the loop bench at ss_hot on the schematic, whose power-ups ran away with steps of 1 us.
 
 ## Offset at other seeds
 
