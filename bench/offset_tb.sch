@@ -32,18 +32,35 @@ C {devices/capa.sym} 120 0 0 0 {name=Cload m=1 value=\{cload\} footprint=1206 de
 C {devices/lab_pin.sym} 120 -50 1 1 {name=p14 sig_type=std_logic lab=OUT}
 C {devices/gnd.sym} 120 50 0 0 {name=l15 lab=GND}
 C {devices/code_shown.sym} -480 200 0 0 {name=measure only_toplevel=false value=".param cload=100p
-* Newton starts the op with the bias lines where a power-up leaves them. Gmin stepping is left
-* out, because the xhigh_po model on V1 overflows during it. Source stepping, which follows when
-* Newton fails, can land on kilovolts across the reference's resistor string without these lines,
-* a solution that the model's voltage coefficient allows.
+* Newton starts the op with the bias lines where a power-up leaves them. From there Newton still
+* fails, because the core starts at 0 V, and the op then comes from gmin stepping. Source stepping,
+* which would follow, stops short of the solution and can land on kilovolts across the reference's
+* resistor string, a solution that the model's voltage coefficient allows. The xhigh_po model on
+* V1 overflows during gmin stepping at ss_hot unless the bias lines start where the power-up left
+* them.
 .param vbn_start=0 vbp_start=0
 .nodeset v(x1.vbn)=\{vbn_start\} v(x1.vbp)=\{vbp_start\}
-.option gminsteps=0
+.option gminsteps=1
 .control
 set num_threads=1
 
 * power-up from zero, every node at 0 V and the supply stepped to its full value
-tran 1u 200u 0 1u uic
+* Steps of 1 us, and now and then of 0.1 us, let Newton land past the voltage at which the
+* coefficient of res_xhigh_po leaves R1 no resistance, and V1R then ran away to kilovolts, so the
+* step is held to 50 ns.
+tran 0.05u 200u 0 0.05u uic
+
+* every node within the rails over the power-up
+set filetype=ascii
+write power_up.raw all
+shell tclsh $ROOT/check/operating_point.tcl power_up.raw
+if $shellstatus ne 0
+  echo no offset printed because the power-up leaves the rails
+  quit
+end
+shell rm power_up.raw
+
+* bias lines where the power-up left them
 let last = length(time) - 1
 let vbn_end = v(x1.vbn)[last]
 let vbp_end = v(x1.vbp)[last]

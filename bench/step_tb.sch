@@ -33,19 +33,36 @@ C {devices/capa.sym} 120 0 0 0 {name=Cload m=1 value=\{cload\} footprint=1206 de
 C {devices/lab_pin.sym} 120 -50 1 1 {name=p14 sig_type=std_logic lab=OUT}
 C {devices/gnd.sym} 120 50 0 0 {name=l15 lab=GND}
 C {devices/code_shown.sym} -480 200 0 0 {name=measure only_toplevel=false value=".param cload=100p
-* Newton starts the op with the bias lines where a power-up leaves them. Gmin stepping is left
-* out, because the xhigh_po model on V1 overflows during it. Source stepping, which follows when
-* Newton fails, can land on kilovolts across the reference's resistor string without these lines,
-* a solution that the model's voltage coefficient allows.
+* Newton starts the op with the bias lines where a power-up leaves them. From there Newton still
+* fails, because the core starts at 0 V, and the op then comes from gmin stepping. Source stepping,
+* which would follow, stops short of the solution and can land on kilovolts across the reference's
+* resistor string, a solution that the model's voltage coefficient allows. The xhigh_po model on
+* V1 overflows during gmin stepping at ss_hot unless the bias lines start where the power-up left
+* them.
 .param vbn_start=0 vbp_start=0
 .nodeset v(x1.vbn)=\{vbn_start\} v(x1.vbp)=\{vbp_start\}
-.option gminsteps=0
+.option gminsteps=1
 .csparam level = \{vdd/2\}
 .control
 set num_threads=1
 
 * power-up from zero, every node at 0 V and the supply stepped to its full value
-tran 1u 200u 0 1u uic
+* Steps of 1 us, and now and then of 0.1 us, let Newton land past the voltage at which the
+* coefficient of res_xhigh_po leaves R1 no resistance, and V1R then ran away to kilovolts, so the
+* step is held to 50 ns.
+tran 0.05u 200u 0 0.05u uic
+
+* every node within the rails over the power-up
+set filetype=ascii
+write power_up.raw all
+shell tclsh $ROOT/check/operating_point.tcl power_up.raw
+if $shellstatus ne 0
+  echo no step figure printed because the power-up leaves the rails
+  quit
+end
+shell rm power_up.raw
+
+* bias lines where the power-up left them
 let last = length(time) - 1
 let vbn_end = v(x1.vbn)[last]
 let vbp_end = v(x1.vbp)[last]
@@ -55,10 +72,10 @@ alterparam vbn_start = $vbn_value
 alterparam vbp_start = $vbp_value
 reset
 
-* final value of the 10 mV step, from the operating points on either side of it
+* start and final value of the 10 mV step, from the operating points on either side of it
 op
 let low = v(out)
-set low_output = \"$&low\"
+set low_plot = $curplot
 
 * every node within the rails and the reference at its operating current
 set filetype=ascii
@@ -70,7 +87,7 @@ else
   alter @vin[dc] = $&level + 10m
   op
   let high = v(out)
-  set high_output = \"$&high\"
+  set high_plot = $curplot
   alter @vin[dc] = $&level
 
   * the op 10 mV up, held to the same check
@@ -93,30 +110,42 @@ else
 
     * 10 mV step at 1 us, judged up to 41 us
     let step = 10m
-    let dc_step = $high_output - $low_output
+    let low = \{$low_plot\}.low
+    let high = \{$high_plot\}.high
+    let dc_step = high - low
     if abs(dc_step / step - 1) gt 0.5
       echo no step figures printed because the DC step of the output is not within half of the 10 mV input step
     else
       let start = vecmax((time le 1u) * (point + 1)) - 1
       let stop = vecmax((time le 41u) * (point + 1)) - 1
       let window = (time ge 1u) * (time le 41u)
-      let final = output[start] + dc_step
-      let peak = vecmax(window * output + (1 - window) * output[start])
-      let overshoot_pct = 0
-      if peak gt final
-        let overshoot_pct = (peak - final) / step * 100
-      end
-      print overshoot_pct
+      let band = 0.01 * step
 
-      * last sample outside the band of 1 % of the step
-      let excess = abs(output - final) - 0.01 * step
-      let last_out = vecmax((excess gt 0) * window * (point + 1)) - 1
-      if last_out ge stop
-        echo no settling time printed because the output ends the 10 mV step outside its band
+      * The step starts from the op and ends on the op 10 mV up. A transient that starts away from
+      * its op drifts through the step, and judged against its own start it would read the drift
+      * as settling, so it gets no figure once it is a tenth of the band off when the step comes.
+      let start_offset_uv = (output[start] - low) * 1e6
+      if abs(start_offset_uv) gt 0.1 * band * 1e6
+        echo no step figures printed because the output is $&start_offset_uv uV from its operating point when the step comes
       else
-        let entry = time[last_out] + (time[last_out + 1] - time[last_out]) * excess[last_out] / (excess[last_out] - excess[last_out + 1])
-        let settle_us = (entry - 1u) * 1e6
-        print settle_us
+        let final = high
+        let peak = vecmax(window * output + (1 - window) * output[start])
+        let overshoot_pct = 0
+        if peak gt final
+          let overshoot_pct = (peak - final) / step * 100
+        end
+        print overshoot_pct
+
+        * last sample outside the band of 1 % of the step
+        let excess = abs(output - final) - band
+        let last_out = vecmax((excess gt 0) * window * (point + 1)) - 1
+        if last_out ge stop
+          echo no settling time printed because the output ends the 10 mV step outside its band
+        else
+          let entry = time[last_out] + (time[last_out + 1] - time[last_out]) * excess[last_out] / (excess[last_out] - excess[last_out + 1])
+          let settle_us = (entry - 1u) * 1e6
+          print settle_us
+        end
       end
     end
 

@@ -61,7 +61,7 @@ It prints everything the bench prints, judges the rows that the bench feeds, and
 
 hb_nmccb reads SIGNOFF OPEN until the amplifier is laid out, because the amplifier's rows stand in signoff/pending. Until then each amplifier row is also judged on the schematic as ROW/schematic, and a row not met there has its own pending row. Its hb_iref rows and the planted fault startup_removed are judged in full.
 
-Every amplifier bench that starts from an op (loop, step, supply, offset and noise) first powers the block up from zero with a transient, then solves the op with VBN and VBP started where the power-up left them, and hands the op to check/operating_point.tcl. That check refuses a point with a node more than 0.1 V outside the rails or with the supply current outside 6 uA to 50 uA, and the bench then prints a line that says so in place of its figures. The step bench checks its second op, taken with INP 10 mV up, the same way. The iref bench checks every point of its sweep the same way, with IOUT's current, and the startup bench its op for the rails. The amplifier study (doc/hb_nmccb_study.md, "Operating points of the benches") says why.
+Every amplifier bench that starts from an op (loop, step, supply, offset and noise) first powers the block up from zero with a transient in steps of at most 50 ns, then solves the op with VBN and VBP started where the power-up left them, keeping ngspice's gmin stepping, and hands the op to check/operating_point.tcl. That check refuses a point with a node more than 0.1 V outside the rails or with the supply current outside 6 uA to 50 uA, and the bench then prints a line that says so in place of its figures. The same check holds the power-up transient, and the power-up bench's own, to 2 V outside the rails at every time point, wide enough for the kicks of a supply switched on hard and narrow enough to catch a resistor that runs away on its voltage coefficient. The step bench checks its second op, taken with INP 10 mV up, the same way, takes the step's final value from it, and prints no overshoot or settling time when its transient is more than 10 uV from the op when the step comes. The iref bench checks every point of its sweep the same way, with IOUT's current, and the startup bench its op for the rails. The amplifier study (doc/hb_nmccb_study.md, "Operating points of the benches") says why.
 
 ngspice applies no temperature coefficient to res_xhigh_po, so sign-off sees the reference flat over temperature. The rows that miss once the kit's coefficient is applied stand in signoff/pending as rows whose reason starts with 'tool:', with the figure from studies/nmccb_tc.sh.
 
@@ -80,6 +80,7 @@ The scripts in studies/ make the tables of the design studies, outside sign-off.
 | studies/nmccb_ideal.sh | the ideal NMCCB loop model at swept sizings, stepped at every load and opened at 100 pF, with the closed-loop poles of a chosen point; awk -f studies/nmccb_summary.awk prints the passing points (doc/hb_nmccb_study.md) |
 | studies/nmccb_headroom.sh | the follower's tail voltage and the least saturation margin of any core device at every corner and crossing, on the schematic or a netlist given |
 | studies/nmccb_tc.sh | every amplifier row of a finished hb_nmccb sign-off run with and without the resistor's temperature coefficient, and every bench figure at 100 pF at each corner, from the run's own decks rerun in a scratch folder |
-| studies/nmccb_crossings.sh | the amplifier bench figures of hb_nmccb at the crossings (or with --locked at the corners) for each load its rows name, with every amplifier row a crossing misses, on the schematic or the netlists given, with --tc for the coefficient, from the supply bench or the benches named with -b |
+| studies/nmccb_crossings.sh | the amplifier bench figures of hb_nmccb at the crossings (or with --locked at the corners) for each load its rows name, with every amplifier row a crossing misses, on the schematic or the netlists given, with --tc for the coefficient, from the supply bench or the benches named with -b, keeping every deck and log with -k |
+| studies/nmccb_powerup_rails.sh | for every hb_nmccb bench deck of finished runs (sign-off, a bench run by hand, or studies/nmccb_crossings.sh -k), the node farthest outside the rails over its power-up, optionally with another time step for the benches' power-up from zero |
 | studies/nmccb_cg_sweep.sh | the loop and step figures of hb_nmccb with W/L of the common-gate buffer M8 scaled by each of a list of factors (by its width down to the least width of the kit's model bins, by its length below that), at every corner and load of a finished sign-off run, the rows that fail, and the largest factor at which phase_margin and settling fail |
 | model/compare.sh | the hand model beside the loop bench and .pz of the follower at tt, for one netlist (tests/pz.test runs it) |
