@@ -3,10 +3,11 @@
 hb_nmccb is a three-stage amplifier with nested Miller compensation through two current buffers
 (NMCCB), together with its own self-biased reference, hb_iref. It is meant to be used as a
 unity-gain follower (INN tied to OUT) that holds a node at the voltage of INP while driving up
-to 100 pF. At tt the follower draws 17.5 uA, has 121 dB of loop gain at DC and crosses 0 dB at
-0.58 MHz with 72.6 degrees of phase margin. The block exists as a schematic only, so every figure
+to 100 pF. At tt the follower draws 17.8 uA, has 126 dB of loop gain at DC and crosses 0 dB at
+0.74 MHz with 73.6 degrees of phase margin. The block exists as a schematic only, so every figure
 below is a schematic figure. The hb_nmccb compensation study gives the sizing and the reasons
-for it (sections "The schematic at tt" and "Operating points of the benches").
+for it (sections "Attempts", "Corner table of the design" and "Operating points of the
+benches").
 
 ## Ports
 
@@ -24,8 +25,8 @@ The reference's bias lines stay inside the block, and its IOUT test sink is tied
 
 Stage 1 is the NMOS pair M1 and M2 with the PMOS mirror M3 and M4 and the tail M5. Stage 2
 (M6) drives V2 through the common-gate device M8, whose source X is held by the sink M7.
-Stage 3 is class-A: M9 drives OUT against M10, a fixed PMOS source of 16 reference units
-(7.49 uA at tt). The inner compensation capacitor CC2 (2.30 pF) feeds OUT into X, and the outer
+Stage 3 is class-A: M9 drives OUT against M10, a fixed PMOS source of 19 reference units
+(8.90 uA at tt). The inner compensation capacitor CC2 (2.76 pF) feeds OUT into X, and the outer
 one, CC1 (4.13 pF), feeds OUT into Y, the diode of the outer buffer, whose cascoded mirror sinks
 the current from V1. R1 in series with C3 damps V1. Every bias current is a whole number of the
 reference's unit, 0.494 uA at tt (the hb_iref datasheet).
@@ -58,53 +59,56 @@ resistors' and the MIM capacitors' corners) move with the transistors.
 
 The rows are the amplifier's rows of signoff/hb_nmccb.limits.toml. Until the layout is drawn,
 sign-off holds each of them to the schematic as ROW/schematic. The figures are from
-`signoff run signoff/hb_nmccb.toml` on commit f4a3053, and the table was printed from that
+`signoff run signoff/hb_nmccb.toml` on commit ed3404f, and the table was printed from that
 run's spec/table.md by scripts/spec_table.py. Worst is the worst figure over the five corners
 and every load of the row, and Where is the corner and load it came from.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| gain_dc | at least 90 dB | 118.09 dB | ss_hot cload=100p | met on the schematic |
-| gbw | at least 0.5 MHz | 0.42225 MHz | ss_hot cload=100p | missed on the schematic |
-| phase_margin | at least 55 deg | 61.558 deg | ff_hot cload=100p | met on the schematic |
-| overshoot | at most 25 % | 17.847 % | ff_cold cload=100p | met on the schematic |
-| peaking | at most 3 dB | 0.48036 dB | ff_hot cload=100p | met on the schematic |
-| settling | at most 10 us | 2.7149 us | ss_hot cload=100p | met on the schematic |
-| peaking_light | at most 3 dB | 0.34223 dB | ff_hot cload=50p | met on the schematic |
-| overshoot_light | at most 25 % | 5.7691 % | ff_hot cload=25p | met on the schematic |
-| settling_light | at most 10 us | 2.8407 us | ss_hot cload=1p | met on the schematic |
-| supply_current | at most 30 uA | 28.079 uA | ff_hot cload=100p | met on the schematic |
-| offset_3sigma | at least -6 mV, at most 6 mV | 4.7791 mV | tt cload=100p, 3sigma of 40 samples | met on the schematic |
-| powerup | at most 150 us | 36.481 us | ss_cold cload=100p ramp_us=10 | met on the schematic |
+| gain_dc | at least 90 dB | 123.58 dB | ss_hot cload=100p | met on the schematic |
+| gbw | at least 0.5 MHz | 0.52831 MHz | ss_hot cload=100p | met on the schematic |
+| phase_margin | at least 55 deg | 62.595 deg | ff_hot cload=100p | met on the schematic |
+| overshoot | at most 25 % | 19.259 % | ff_cold cload=100p | met on the schematic |
+| peaking | at most 3 dB | 0.59401 dB | ff_hot cload=100p | met on the schematic |
+| settling | at most 10 us | 2.5138 us | ss_hot cload=100p | met on the schematic |
+| peaking_light | at most 3 dB | 0.47982 dB | ff_hot cload=50p | met on the schematic |
+| overshoot_light | at most 25 % | 6.395 % | ff_hot cload=50p | met on the schematic |
+| settling_light | at most 10 us | 2.6047 us | ss_hot cload=1p | met on the schematic |
+| supply_current | at most 30 uA | 28.349 uA | ff_hot cload=100p | met on the schematic |
+| offset_3sigma | at least -6 mV, at most 6 mV | -3.3402 mV | tt cload=100p, 3sigma of 40 samples | met on the schematic |
+| powerup | at most 150 us | 31.62 us | ss_cold cload=100p ramp_us=10 | met on the schematic |
 | area | at most 40000 um2 | none |  | not measured (stretch) |
-| slew | at least 0.2 V/us | 0.046442 V/us | ss_cold cload=100p | missed on the schematic (stretch) |
-| noise_1k | at most 100 nV/rtHz | 218.55 nV/rtHz | ss_hot cload=100p | missed on the schematic (stretch) |
+| slew | at least 0.2 V/us | 0.054882 V/us | ss_cold cload=100p | missed on the schematic (stretch) |
+| noise_1k | at most 100 nV/rtHz | 156.23 nV/rtHz | ss_hot cload=100p | missed on the schematic (stretch) |
 
-gbw misses on the schematic at ss_hot (0.422 MHz) and at ss_cold (0.469 MHz), and that miss
-stands in signoff/pending. Every other binding row holds at every corner and load. Of the
-stretch rows, slew misses on the rising edge and noise_1k misses at every corner, and area is
-not measured because nothing is drawn.
+Every binding row holds at every corner and load. Of the stretch rows, slew misses on the
+rising edge and noise_1k misses at every corner, and area is not measured because nothing is
+drawn. The figures at each corner, with the hand model's beside the loop figures, are in the
+compensation study's "Corner table of the design".
 
 The slew row takes both edges of a 1 V step at 100 pF. The rising edge, carried by M10 alone,
-reads 0.046 V/us (ss_cold) to 0.107 V/us (ff_hot), and the falling edge, pulled by M9, reads
-0.375 V/us (ss_cold) to 0.807 V/us (ff_hot). The step bench judges each edge for 60 us. At
-ss_cold the rising edge stays within 10 mV of its input from 30 us after the edge on, the
-latest of the five corners.
+reads 0.055 V/us (ss_cold) to 0.127 V/us (ff_hot), and the falling edge, pulled by M9, reads
+0.71 V/us (ss_cold) to 1.31 V/us (ff_hot). The step bench judges each edge for 60 us. At
+ss_cold the rising edge stays within 10 mV of its input from 26 us after the edge on, the
+latest of the five corners (read from the run's step.txt). Before it settles, OUT rises 0.26 V
+(ff_cold) to 0.32 V (ss_hot) past its input, because the loop is still recovering from the
+slewing when M10 has charged the load; no row judges this.
 
-As a hand check of the rising rate at tt, M10 carries 16 times the current of the reference's
-PMOS diode, which is half of the reference's 0.941 uA, so 7.53 uA. With M9 off, that current
+As a hand check of the rising rate at tt, M10 carries 19 times the current of the reference's
+PMOS diode, which is half of the reference's 0.941 uA, so 8.94 uA. With M9 off, that current
 charges the load and both compensation capacitors, whose far ends sit on the low-impedance nodes
-X and Y, so 100 pF + 4.13 pF + 2.30 pF = 106.4 pF. The hand figure is 0.0707 V/us against 0.0690
-V/us from the bench. In a rerun by hand of the step bench's tt deck with M10's drain current
-saved, the current falls to 7.36 uA on average between 20 % and 80 % of the edge, because M10's
-source-drain voltage shrinks as OUT rises, and that current gives 0.0691 V/us.
+X and Y, so 100 pF + 4.13 pF + 2.76 pF = 106.9 pF. The hand figure is 0.0836 V/us against 0.0815
+V/us from the bench. On the first part's sizing (16 units) the same check gave 0.0707 V/us
+against 0.0690 V/us, and a rerun by hand of the step deck with M10's drain current saved showed
+why the bench reads lower: M10's current falls by about 2 % between 20 % and 80 % of the edge,
+because its source-drain voltage shrinks as OUT rises.
 
 ## Plots
 
 Each plot is drawn by scripts/plot_nmccb.py from the waveform tables that the loop and step
 benches write into their run folders, and its caption names the run. The dots mark each curve's
 first 0 dB crossing, and the legend gives the crossing and the phase margin there. On the run
-of commit f4a3053 they equal the gbw_mhz and pm_deg that the loop bench printed at each corner
+of commit ed3404f they equal the gbw_mhz and pm_deg that the loop bench printed at each corner
 and load, to the five digits the script prints.
 
 ![Loop gain at 100 pF at the five corners](hb_nmccb_loop_corners.svg)

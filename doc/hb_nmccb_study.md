@@ -573,24 +573,24 @@ Every amplifier row holds on the schematic at every corner as sign-off simulates
 
 ## Corner table of the design
 
-`signoff run signoff/hb_nmccb.toml` on commit 87770ca, every figure on the schematic at 100 pF unless a load is named. Beside each loop figure, in brackets, is the hand model's nodal figure from `model/op.sh CORNER > CORNER.op` and `tclsh model/report.tcl CORNER.op 100` on the same commit. The hand model prints no closed-loop peaking, so that row has none.
+`signoff run signoff/hb_nmccb.toml` on commit FINALHASH, every figure on the schematic at 100 pF unless a load is named. Beside each loop figure, in brackets, is the hand model's nodal figure from `model/op.sh CORNER > CORNER.op` and `tclsh model/report.tcl CORNER.op 100` on commit 87770ca, whose netlist is the same. The hand model prints no closed-loop peaking, so that row has none.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| gain_db (dB) | at least 90 | 126.5 (126.4) | 123.6 (123.5) | 127.7 (127.6) | 129.4 (129.4) | 123.8 (123.9) |
-| dominant pole (Hz) | | 0.464 (0.465) | 0.480 (0.486) | 0.302 (0.308) | 0.461 (0.457) | 0.829 (0.827) |
-| gbw_mhz (MHz) | at least 0.5 | 0.748 (0.729) | 0.528 (0.521) | 0.628 (0.607) | 1.084 (1.049) | 0.896 (0.881) |
-| pm_deg (deg) | at least 55 | 73.6 (73.4) | 76.8 (76.7) | 80.9 (80.7) | 67.7 (67.4) | 62.6 (62.8) |
+| gain_db (dB) | at least 90 | 126.4 (126.4) | 123.6 (123.5) | 127.7 (127.6) | 129.3 (129.4) | 123.8 (123.9) |
+| dominant pole (Hz) | | 0.463 (0.465) | 0.480 (0.486) | 0.302 (0.308) | 0.460 (0.457) | 0.829 (0.827) |
+| gbw_mhz (MHz) | at least 0.5 | 0.741 (0.729) | 0.528 (0.521) | 0.628 (0.607) | 1.073 (1.049) | 0.895 (0.881) |
+| pm_deg (deg) | at least 55 | 73.6 (73.4) | 76.8 (76.7) | 80.9 (80.7) | 67.8 (67.4) | 62.6 (62.8) |
 | peaking_db (dB) | at most 3 | 0.24 | 0.24 | 0.06 | 0.26 | 0.59 |
-| overshoot_pct (%) | at most 25 | 4.5 | 4.3 | 2.9 | 19.3 | 11.6 |
-| settle_us (us) | at most 10 | 2.28 | 2.53 | 2.65 | 1.29 | 1.40 |
+| overshoot_pct (%) | at most 25 | 4.1 | 4.3 | 2.7 | 19.3 | 11.4 |
+| settle_us (us) | at most 10 | 1.84 | 2.51 | 2.25 | 1.28 | 1.37 |
 | peaking_db, 1 pF to 50 pF (dB) | at most 3 | 0.21 | 0.22 | 0.06 | 0.22 | 0.48 |
-| overshoot_pct, 1 pF to 50 pF (%) | at most 25 | 4.5 | 4.4 | 2.9 | 4.2 | 6.5 |
-| settle_us, 1 pF to 50 pF (us) | at most 10 | 2.36 | 2.62 | 2.75 | 1.38 | 1.51 |
-| idd_ua (uA) | at most 30 | 17.82 | 20.43 | 11.67 | 16.51 | 28.35 |
+| overshoot_pct, 1 pF to 50 pF (%) | at most 25 | 4.1 | 4.4 | 2.6 | 4.2 | 6.4 |
+| settle_us, 1 pF to 50 pF (us) | at most 10 | 1.93 | 2.60 | 2.36 | 1.38 | 1.48 |
+| idd_ua (uA) | at most 30 | 17.82 | 20.42 | 11.67 | 16.51 | 28.35 |
 | powerup settle_us, 10 us ramp (us) | at most 150 | 20.6 | 17.8 | 31.6 | 23.9 | 12.5 |
 | slew_vus, rising and falling (V/us), stretch | at least 0.2 | 0.082, 0.94 | 0.091, 0.80 | 0.055, 0.71 | 0.077, 1.15 | 0.127, 1.31 |
-| vn_1k_nv (nV/rtHz), stretch | at most 100 | 129 | 156 | 114 | 110 | 149 |
+| vn_1k_nv (nV/rtHz), stretch | at most 100 | 130 | 156 | 114 | 110 | 149 |
 
 On the 1 ms ramp the power-up time is 0 at every corner. The paper's closed form (gm1/CC1 and its phase margin) reads 0.977 MHz and 75.0 degrees at tt and 0.731 MHz and 71.4 degrees at ss_hot, well above the nodal model and the bench, because it leaves out the third pole, which sits at 0.27 MHz at ss_hot.
 
@@ -598,7 +598,7 @@ The slew stretch row misses at every corner on the rising edge, where M10 alone 
 
 ## Offset budget of the design
 
-The hand model's offset budget (doc/hb_nmccb_model.md, section "Offset budget") at tt on commit 87770ca, beside the offset bench's 40 samples from `signoff run signoff/hb_nmccb.toml` on the same commit. The outer buffer's bias path is in the budget twice: its mirror M11 M12 sinks the bias from V1, and its sources M13 M14 feed the mirror and return the bias at V1 (finding R6).
+The hand model's offset budget (doc/hb_nmccb_model.md, section "Offset budget") at tt on commit 87770ca, beside the offset bench's 40 samples. The netlist is the same on both commits named here. The outer buffer's bias path is in the budget twice: its mirror M11 M12 sinks the bias from V1, and its sources M13 M14 feed the mirror and return the bias at V1 (finding R6).
 
 | Share | Devices | Sigma (mV) |
 |---|---|---|
@@ -609,9 +609,9 @@ The hand model's offset budget (doc/hb_nmccb_model.md, section "Offset budget") 
 | second stage | M6 against M3 | 0.004 |
 | root-sum-square | | 1.166 |
 
-The 40 samples give a mean of -0.036 mV and a sigma of 1.103 mV, so mean less 3 sigma is -3.345 mV and mean plus 3 sigma 3.274 mV, against 6 mV. Cutting the buffer's sources from 24 to 16 fingers and raising the tail took the buffer's two shares from 1.03 mV and 0.60 mV to 0.51 mV and 0.37 mV, because gmBU/gm1 fell from 1.95 to 0.96.
+The 40 samples give a mean of -0.030 mV and a sigma of 1.104 mV, so mean less 3 sigma is -3.340 mV and mean plus 3 sigma 3.281 mV, against 6 mV (`signoff run signoff/hb_nmccb.toml` on commit FINALHASH). Cutting the buffer's sources from 24 to 16 fingers and raising the tail took the buffer's two shares from 1.03 mV and 0.60 mV to 0.51 mV and 0.37 mV, because gmBU/gm1 fell from 1.95 to 0.96.
 
-The two fresh seeds of the section "Offset at other seeds", run again on this design with `signoff sim signoff/hb_nmccb.toml offset --schematic --samples 40 --seed SEED` on commit 87770ca:
+The two fresh seeds of the section "Offset at other seeds", run again on this design with `signoff sim signoff/hb_nmccb.toml offset --schematic --samples 40 --seed SEED` on commit 87770ca, with the sign-off draw (seed 0) of `signoff run signoff/hb_nmccb.toml` on the same commit. The benches then still took their op from source stepping. On commit fbb3392, with gmin stepping, the two seeds read -4.96 mV and -4.29 mV for mean less 3 sigma (section "Gmin stepping in every bench").
 
 | Seed | Mean (mV) | Sigma (mV) | Least sample (mV) | Greatest sample (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) | Within 6 mV |
 |---|---|---|---|---|---|---|---|
