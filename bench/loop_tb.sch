@@ -146,8 +146,15 @@ else
         if real(loop[0]) le 0
           echo no phase margin printed because the loop gain is not positive at the lowest frequency
         else
+          * Right-half-plane poles can lift the phase above 0 degrees by the crossing, and the margin
+          * would then read above 180 degrees and pass the row although the follower is unstable. A
+          * phase below -360 degrees is printed, because its margin is negative and fails the row.
           let pm_deg = 180 + phase[first] + (phase[first + 1] - phase[first]) * share
-          print pm_deg
+          if pm_deg gt 180
+            echo no phase margin printed because the loop phase is above 0 degrees at the crossing
+          else
+            print pm_deg
+          end
         end
       end
     end

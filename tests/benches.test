@@ -493,6 +493,31 @@ test benches-9.14 {a loop gain that dips below 0 dB and comes back crosses twice
         [said $lines "crosses 0 dB more than once"]
 } -result {0.791 {} 1}
 
+# The lead stand-ins have 20 dB, a pole at f1 = 1 MHz and a right-half-plane pole at f2, which
+# turns the phase up by atan(f/f2) while the gain falls as for two ordinary poles. The crossing
+# solves (1 + f^2/f1^2)(1 + f^2/f2^2) = 100, and the phase there is atan(f/f2) - atan(f/f1).
+# f2 = 0.97 MHz crosses at 2.9546 MHz with +0.524 degrees, a margin of 180.524, and f2 = 1.03 MHz
+# at 3.0446 MHz with -0.508 degrees, a margin of 179.492. Both followers are unstable, which the
+# loop gain alone does not show.
+test benches-9.18 {a right-half-plane pole at 0.97 MHz lifts the phase to +0.524 degrees at the crossing and prints the crossing but no margin} -body {
+    set lines [simulate loop nmccb_lead_above.spice]
+    list [near [format %.3f [figures $lines gbw_mhz]] 2.955 0.001] [figures $lines pm_deg] \
+        [said $lines "loop phase is above 0 degrees at the crossing"]
+} -result {2.955 {} 1}
+
+test benches-9.19 {a right-half-plane pole at 1.03 MHz leaves the phase at -0.508 degrees at the crossing and reads a margin of 179.49 degrees} -body {
+    set lines [simulate loop nmccb_lead_below.spice]
+    list [near [format %.3f [figures $lines gbw_mhz]] 3.045 0.001] \
+        [near [format %.3f [figures $lines pm_deg]] 179.49 0.01] [said $lines "above 0 degrees"]
+} -result {3.045 179.49 0}
+
+# Five poles at f0 = 100 kHz under 60 dB cross where (1 + f^2/f0^2)^(5/2) = 1000, at 385.3 kHz,
+# with the phase at -5 atan(3.853) = -377.26 degrees. A phase wrapped into +-180 degrees would
+# read -17.26 there and give a margin of 162.74, which passes the row.
+test benches-9.20 {five poles at 100 kHz under 60 dB keep the phase past -360 degrees and read a margin of -197.26 degrees} -body {
+    near [figure loop nmccb_five_poles.spice pm_deg] -197.26 0.01
+} -result -197.26
+
 # loop broken ideally
 # The second simulation for the loaded stand-ins drives INN from a source of its own. A second
 # copy of the stand-in hangs its inputs on OUT beside Cload, so OUT carries the load that INN puts
