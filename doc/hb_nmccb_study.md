@@ -657,8 +657,8 @@ Phase margin at 100 pF ("none" where the loop gain crosses 0 dB more than once):
 | 0.0026 | 0.42, 4.04 | -86.0 | -93.1 | -77.1 | -81.4 | -91.9 |
 | 0.0018 | 0.42, 5.83 | -89.0 | 264.7 | -79.4 | -85.1 | 264.1 |
 
-Narrowing M8 alone never fails either row. M8 runs in weak inversion, where gm hardly depends on width, so at the least width gmCG is still 0.54 of its full value at tt (23.1 uS against 42.6 uS), and the margin rises at every corner, as the ideal model of the plan found. The light-load rows see the weakening first, as finding R4 expected: at factor 0.021 the follower at ss_hot peaks by 5.6 dB with 10 pF while its margin reads 87 degrees, and at 0.0175 three corners peak by 10.7 dB to 25.5 dB. phase_margin fails at every corner from 0.0105 (L 1 um) down, and settling (no settling time printed, because the follower oscillates) over the same range. At 0.0018 two corners read a margin above 180 degrees, which the loop bench takes for a pass (see below).
+Narrowing M8 alone never fails either row. M8 runs in weak inversion, where gm hardly depends on width, so at the least width gmCG is still 0.54 of its full value at tt (23.1 uS against 42.6 uS), and the margin rises at every corner, as the ideal model of the plan found. The light-load rows see the weakening first, as finding R4 expected: at factor 0.021 the follower at ss_hot peaks by 5.6 dB with 10 pF while its margin reads 87 degrees, and at 0.0175 three corners peak by 10.7 dB to 25.5 dB. phase_margin fails at every corner from 0.0105 (L 1 um) down, and settling (no settling time printed, because the follower oscillates) over the same range. At 0.0018 two corners read a margin above 180 degrees, which the loop bench of that commit took for a pass (see below).
 
 We choose factor 0.00525 for both faults: M8 drawn W 0.42 um and L 2 um, W/L 0.21 against 40. It lies at the geometric middle of the range 0.0105 to 0.0026 in which both rows fail at every corner, a factor of 2 from each end. There the margin reads -72 to -88 degrees at the five corners and no settling time is printed. The bias is not dead: M8 stays 0.39 V to 0.79 V above its saturation voltage and the op check passes, with 10.5 uA to 25.5 uA from the supply. It is weaker, though. M8 now needs more gate drive than VCG gives at the full width, so X falls to 7 mV to 12 mV, the sink M7 below it enters triode, and the stage-2 current falls about fivefold. The fault therefore moves both gmCG and the node that CC2 drives, which is what a shrunk device does with its gate bias left as drawn. No factor gives a small positive margin. The margin goes from 80 to 94 degrees straight to several 0 dB crossings and then to negative readings.
 
-The loop bench prints the margin as 180 degrees plus the continuous phase at the crossing. A loop whose phase rises above zero there (0.0018 and below at some corners, with right-half-plane poles) reads above 180 degrees and passes phase_margin, although the follower is unstable. The chosen shrink reads negative at every corner, so the faults do not depend on it, but the bench's reading is wrong there.
+The loop bench prints the margin as 180 degrees plus the continuous phase at the crossing. A loop whose phase rises above zero there (0.0018 and below at some corners, with right-half-plane poles) read above 180 degrees and passed phase_margin, although the follower is unstable. The bench now prints no margin when the phase at the crossing is above 0 degrees, and says why, as it does when the gain crosses 0 dB more than once. A phase below -360 degrees is still printed, because the margin it gives is below -180 degrees and fails the row as any negative margin does. benches-9.18 to 9.20 in tests/benches.test hold the bench to both. The chosen shrink reads negative at every corner, so the faults depend on neither case.
