@@ -27,12 +27,12 @@ are those of the review's own runs, quoted from it, and none of them has been re
        the supply current is summed at ff_hot, the highest-current corner. The amplifier study
        (sections "Attempts" and "Corner table of the design") records three attempts. Attempt 1,
        the class-A stage 3 resized, meets every amplifier row at the five corners in
-       ``signoff run signoff/hb_nmccb.toml`` on commit FINALHASH, with GBW of SSHOTGBW MHz at
-       ss_hot and FFHOTIDD uA at ff_hot, and the hand model's nodal figures from
-       ``model/op.sh CORNER`` and ``tclsh model/report.tcl`` on the same commit sit beside each
+       ``signoff run signoff/hb_nmccb.toml`` on commit ed3404f, with GBW of 0.528 MHz at
+       ss_hot and 28.35 uA at ff_hot, and the hand model's nodal figures from
+       ``model/op.sh CORNER`` and ``tclsh model/report.tcl`` on commit 87770ca (the same netlist) sit beside each
        loop figure. Attempt 2 (push-pull stage 3) met fewer rows, and attempt 3 (a flatter
        reference) was worked by hand. With the kit's resistor coefficient the supply current
-       reaches TCIDD uA at ff_hot, which stands as a 'tool:' row.
+       reaches 35.66 uA at ff_hot, which stands as a 'tool:' row.
    * - R2
      - ngspice applies no temperature coefficient to res_xhigh_po, so the VGS/R reference spreads
        -25 % to +27 % on the locked corners in simulation.
@@ -95,8 +95,8 @@ are those of the review's own runs, quoted from it, and none of them has been re
        carries the buffer's mirror and its two sources as items of their own. On attempt 1 the
        budget is 1.17 mV sigma at tt, of which the buffer's mirror gives 0.51 mV and its
        sources 0.37 mV, because gmBU/gm1 fell from 1.95 to 0.96. The offset bench's 40 samples
-       give OFFSIGMA mV sigma and OFF3S mV for the worse of mean and 3 sigma
-       (``signoff run signoff/hb_nmccb.toml`` on commit FINALHASH), and seeds 4242 and 8675309
+       give 1.10 mV sigma and -3.34 mV for the worse of mean and 3 sigma
+       (``signoff run signoff/hb_nmccb.toml`` on commit ed3404f), and seeds 4242 and 8675309
        stay within 6 mV as well (the amplifier study, section "Offset budget of the design"). The
        buffer's mirror is cascoded (M17, M18) so its two branches see the same drain voltages,
        which took the systematic offset from -4.8 mV to 0.24 mV.
@@ -110,10 +110,14 @@ are those of the review's own runs, quoted from it, and none of them has been re
        closed follower and with the loop bench at tt, on the schematic and on
        tests/cases/nmccb_pulled_apart.spice (CC2 times 4, CC1 halved). The model's nodal DC gain,
        dominant pole, GBW and phase margin agree with the loop bench within 0.5 dB, 5 %, 5 % and
-       3 degrees in both cases. On the schematic the .pz zeros sit within 1 % of the model's
-       outer and damping zeros and 15 % of its inner zero. The poles of .pz stop at its iteration
-       limit in both cases, and its zeros do in the pulled-apart case, so those comparisons and
-       the check that each zero moves with its capacitor are listed as misses (miss:pz-*).
+       3 degrees in both cases. On the first part's schematic the .pz zeros sat within 1 % of
+       the model's outer and damping zeros and 15 % of its inner zero, while the pulled-apart
+       case's .pz stopped at its iteration limit. On attempt 1 (make test on commit ed3404f) the
+       pulled-apart .pz finds its zeros, the outer and damping zeros move with their capacitors
+       as the model says, and the inner zero lies 26 % from .pz at tt. The listed misses are the
+       inner zero and its move, the closed form's GBW and margin in the pulled-apart case, the
+       nominal .pz poles (iteration limit) and the pulled-apart .pz poles (a spurious
+       right-half-plane pole), each with its figure in signoff/pending (miss:pz-*).
    * - R8
      - At ss, -40 C and low resistors the VGS/R current is 33 % above tt, which the locked
        corners never pair.
@@ -123,9 +127,9 @@ are those of the review's own runs, quoted from it, and none of them has been re
        build/extracted/hb_iref.spice`` on commit 070db39 ran the iref and startup benches at the
        seven crossings on the extracted layout, and the highest crossing current (0.751 uA at
        ff_hot_3v0) stays below ff_hot's 0.772 uA (doc/hb_iref_study.md). For the amplifier,
-       ``studies/nmccb_crossings.sh -b supply,loop,step`` on commit FINALHASH ran the supply
+       ``studies/nmccb_crossings.sh -b supply,loop,step`` on commit ed3404f ran the supply
        bench, the shortest, with the loop and step benches at the seven crossings. The highest
-       crossing current is XIDD uA at ff_hot_3v0, below ff_hot's FFHOTIDD uA, so no crossing is
+       crossing current is 27.79 uA at ff_hot_3v0, below ff_hot's 28.35 uA, so no crossing is
        added as a locked corner, and no crossing misses a row as sign-off simulates it. With the
        coefficient three crossings exceed 30 uA, all below ff_hot, under the same 'tool:' row
        (the amplifier study, section "Crossings").
@@ -143,9 +147,9 @@ are those of the review's own runs, quoted from it, and none of them has been re
      - The slew stretch row stays a listed miss in the first release, for the class-AB stage of
        the next.
      - Covered as a stretch miss. The step bench judges each 1 V edge for 60 us, so every corner
-       gets both figures, and on attempt 1 it reads SLEWRISE V/us on the rising edge over
-       the five corners, where M10 charges 100 pF with 8.9 uA at tt, and SLEWFALL V/us on
-       the falling edge (``signoff run signoff/hb_nmccb.toml`` on commit FINALHASH). The
+       gets both figures, and on attempt 1 it reads 0.055 to 0.127 V/us on the rising edge over
+       the five corners, where M10 charges 100 pF with 8.9 uA at tt, and 0.71 to 1.31 V/us on
+       the falling edge (``signoff run signoff/hb_nmccb.toml`` on commit ed3404f). The
        push-pull stage 3 of attempt 2 reached 0.17 V/us at worst but missed gbw.
 
 Second review of the plan
@@ -235,10 +239,12 @@ part that will cover it.
      - Both zeros in the hand model take their buffer's input capacitance. The study chooses a
        low zero ratio or a larger CC1 with gm1 raised, and shows that point stable at every load
        and corner.
-     - In part. Both zeros of the hand model take their buffer's input capacitance, and on the
-       schematic the outer zero (0.988 MHz with Cy = 1.77 pF) lies within 1 % of the .pz zero
-       (pz-6.nominal.z_bu in tests/pz.test). The outer zero sits near 1.7 times the loop's GBW.
-       The move of each zero with its capacitor is a listed miss (see R7).
+     - In part. Both zeros of the hand model take their buffer's input capacitance, and on
+       attempt 1 the outer zero (0.658 MHz with Cy = 1.76 pF) lies within 1 % of the .pz zero
+       (pz-6.nominal.z_bu in tests/pz.test), just below the loop's GBW of 0.74 MHz at tt. The
+       inner zero (2.98 MHz) lies 26 % from its .pz zero, and it and its move with CC2 are
+       listed misses (see R7). The outer and damping zeros move with their capacitors as the
+       model says (pz-9.z_bu, pz-9.z_damping).
    * - C2
      - The buffer's offset counted the mirror pair alone. The source into the mirror input and
        the return source at V1 carry the same current, and a 120-sample kit Monte Carlo at 5.3 uA
@@ -247,7 +253,7 @@ part that will cover it.
      - The two sources are budgeted as their own items and made long or degenerated. Every
        share is a sigma, and their root-sum-square stays within 2 mV less the mean.
      - Covered at tt on the schematic (see R6). The sources M13 and M14 are W 2 L 16 devices of
-       24 fingers, which the budget puts at 0.60 mV sigma.
+       16 fingers on attempt 1, which the budget puts at 0.37 mV sigma.
    * - C3
      - Light-load stability was argued from the loop-gain margin, which cannot see the fault. At
        the B1 sizing and 25 pF the margin reads 75 degrees and the peaking 1.4 dB, while the
@@ -256,9 +262,9 @@ part that will cover it.
        overshoot_light and settling_light are the rows that catch divergence, and the loop bench
        prints no margin when the loop gain crosses 0 dB more than once.
      - Covered on the schematic. The hand model solves the follower's closed-loop poles at 0, 1,
-       10, 25, 50 and 100 pF, and at tt the least damping ratio is 0.38 at 10 pF. The step bench
-       at every corner and load holds overshoot within 17.7 % and settling within 2.84 us
-       (signoff run on commit b2b4c86).
+       10, 25, 50 and 100 pF, and on attempt 1 at tt the least damping ratio is 0.38 at 10 pF.
+       The step bench at every corner and load holds overshoot within 19.3 % and settling within
+       2.61 us (``signoff run signoff/hb_nmccb.toml`` on commit ed3404f).
 
 Third review: fresh seeds and a mutation probe
 ----------------------------------------------
@@ -288,7 +294,11 @@ beside it.
        the bias lines where that left them, and hands the op to check/operating_point.tcl, which
        refuses a node more than 0.1 V outside the rails or a supply current outside 6 uA to
        50 uA. The iref bench checks every point of its sweep, the startup bench its op for the
-       rails. The decks give the reason for ``.option gminsteps=0`` again, to match.
+       rails. Since the second part of the amplifier study every op-based bench keeps gmin
+       stepping, because source stepping was found to stop short of the op and to land on the
+       kilovolt state at the crossing ss_cold_low, and every power-up is stepped at most 50 ns and
+       held within 2 V of the rails at every time point (the amplifier study, section "Operating
+       points of the benches").
      - Covered on the schematic. tests/operating_point.test holds the check on each side of its
        margin and window, in both orders, and on garbled and missing files. benches-15.1 to 15.9
        run the benches on stand-ins 90 mV and 110 mV past the rail at a 3.0 V supply, with a
@@ -296,8 +306,9 @@ beside it.
        10 mV up. The seed run again
        (``signoff sim signoff/hb_nmccb.toml offset --schematic --samples 40 --seed 8675309`` on
        commit 3bdbbf6) finds every sample physical: sample 9 reads 0.84 mV with VBN at 0.770 V,
-       and the draw gives -6.06 mV for mean less 3 sigma, a score that stands as
-       miss:offset_seed_8675309 (the amplifier study, section "Offset at other seeds").
+       and the draw gives -6.06 mV for mean less 3 sigma, a score that stood as
+       miss:offset_seed_8675309 (the amplifier study, section "Offset at other seeds"). On
+       attempt 1 the same seed reads -4.29 mV, and the row has left signoff/pending.
    * - D2
      - Sign-off sees the reference flat over temperature, because ngspice applies no coefficient
        to res_xhigh_po, and no pending row said what the amplifier's rows read with it.
@@ -309,8 +320,8 @@ beside it.
        at ff_hot and 0.432 MHz of GBW at ss_cold, both in signoff/pending as 'tool:' rows (the
        amplifier study, section "The resistor's temperature coefficient"). studies-13.1 to 13.3
        compare one scaled segment with the kit's formula worked by hand at -40 C and 125 C. On
-       attempt 1 the same script on the run of commit FINALHASH meets every row with the
-       coefficient but supply_current (TCIDD uA at ff_hot), so the gbw row has left
+       attempt 1 the same script on the run of commit ed3404f meets every row with the
+       coefficient but supply_current (35.66 uA at ff_hot), so the gbw row has left
        signoff/pending.
    * - Loop bench current half
      - The Tian combination of the loop bench was held only at DC. Doubling its 2 vb ib term or

@@ -142,15 +142,18 @@ and writes no plot when a table is missing, garbled or shorter than the plotted 
 
 - The resistor's temperature coefficient. ngspice applies none to res_xhigh_po, so the
   reference and every bias current are flat over temperature in sign-off. With the kit's
-  coefficient applied (`studies/nmccb_tc.sh` on the run of commit f4a3053), the supply current
-  reaches 35.4 uA at ff_hot against 30 uA, GBW falls to 0.432 MHz at ss_cold against 0.5 MHz,
-  and the rising slew falls to 0.040 V/us at ss_cold. Both binding misses stand in
-  signoff/pending as 'tool:' rows. The hb_nmccb compensation study, section "The resistor's
-  temperature coefficient", gives the method and every row.
+  coefficient applied (`studies/nmccb_tc.sh` on the run of commit ed3404f), every binding row
+  holds but the supply current, which reaches 35.7 uA at ff_hot against 30 uA. That miss stands
+  in signoff/pending as a 'tool:' row. The worst other figures with the coefficient are
+  0.594 MHz of GBW (ss_hot), 58.7 degrees of margin (ff_hot) and 22.7 % of overshoot
+  (ff_cold). The hb_nmccb compensation study, sections "The resistor's temperature
+  coefficient" and "Attempts", gives the method and the three attempts to close the supply row.
 - Layout. Nothing is drawn yet, so no wiring capacitance or resistance is in any figure.
 - The crossings of the specification's ranges (the sf and fs processes, and supply and
-  passives away from the locked corners) are not run for the amplifier.
+  passives away from the locked corners) are not in sign-off. `studies/nmccb_crossings.sh` ran
+  the supply, loop and step benches there on commit ed3404f, and every row holds, with
+  27.8 uA at worst (ff_hot at 3.0 V). With the coefficient three crossings exceed 30 uA
+  (the compensation study, section "Crossings").
 - Mismatch enters the offset row only, as 40 samples at tt. Every other row is nominal.
-- Past its 20 % to 80 % rate, nothing judges the 1 V step. The run's tables show OUT rising
-  well past its input after the rising edge from 25 pF up, before M9 takes over, and this has
-  not been studied yet.
+- Past its 20 % to 80 % rate, nothing judges the 1 V step. After the rising edge OUT rises
+  0.26 V to 0.32 V past its input at 100 pF before M9 takes over, as given above.

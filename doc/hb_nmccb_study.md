@@ -541,7 +541,7 @@ Single changes to the first part's schematic, read from the hand model at ss_hot
 | CC2 4 units | 0.460 | 64.9 |
 | C3 9 units | 0.464 | 59.3 |
 
-An intermediate sizing with M10 at 72 fingers (commit aa849cf, `signoff run signoff/hb_nmccb.toml`) met every row with 27.62 uA at ff_hot, but with the coefficient applied (`studies/nmccb_tc.sh` on that run) its overshoot at ff_cold reached 25.68 %. Four more fingers on M10 took it to 22.78 % for 0.73 uA more at ff_hot.
+An intermediate sizing with M10 at 72 fingers (commit aa849cf, `signoff run signoff/hb_nmccb.toml`) met every row with 27.62 uA at ff_hot, but with the coefficient applied (`studies/nmccb_tc.sh` on that run) its overshoot at ff_cold reached 25.68 %. Four more fingers on M10 (commit 87770ca, the same two commands) took it to 22.78 % for 0.73 uA more at ff_hot.
 
 Attempt 1 meets every amplifier row at every corner as sign-off simulates it (next section). With the coefficient, every row holds except supply_current, 35.66 uA at ff_hot.
 
@@ -573,7 +573,7 @@ Every amplifier row holds on the schematic at every corner as sign-off simulates
 
 ## Corner table of the design
 
-`signoff run signoff/hb_nmccb.toml` on commit FINALHASH, every figure on the schematic at 100 pF unless a load is named. Beside each loop figure, in brackets, is the hand model's nodal figure from `model/op.sh CORNER > CORNER.op` and `tclsh model/report.tcl CORNER.op 100` on commit 87770ca, whose netlist is the same. The hand model prints no closed-loop peaking, so that row has none.
+`signoff run signoff/hb_nmccb.toml` on commit ed3404f, every figure on the schematic at 100 pF unless a load is named. Beside each loop figure, in brackets, is the hand model's nodal figure from `model/op.sh CORNER > CORNER.op` and `tclsh model/report.tcl CORNER.op 100` on commit 87770ca, whose netlist is the same. The hand model prints no closed-loop peaking, so that row has none.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -609,7 +609,7 @@ The hand model's offset budget (doc/hb_nmccb_model.md, section "Offset budget") 
 | second stage | M6 against M3 | 0.004 |
 | root-sum-square | | 1.166 |
 
-The 40 samples give a mean of -0.030 mV and a sigma of 1.104 mV, so mean less 3 sigma is -3.340 mV and mean plus 3 sigma 3.281 mV, against 6 mV (`signoff run signoff/hb_nmccb.toml` on commit FINALHASH). Cutting the buffer's sources from 24 to 16 fingers and raising the tail took the buffer's two shares from 1.03 mV and 0.60 mV to 0.51 mV and 0.37 mV, because gmBU/gm1 fell from 1.95 to 0.96.
+The 40 samples give a mean of -0.030 mV and a sigma of 1.104 mV, so mean less 3 sigma is -3.340 mV and mean plus 3 sigma 3.281 mV, against 6 mV (`signoff run signoff/hb_nmccb.toml` on commit ed3404f). Cutting the buffer's sources from 24 to 16 fingers and raising the tail took the buffer's two shares from 1.03 mV and 0.60 mV to 0.51 mV and 0.37 mV, because gmBU/gm1 fell from 1.95 to 0.96.
 
 The two fresh seeds of the section "Offset at other seeds", run again on this design with `signoff sim signoff/hb_nmccb.toml offset --schematic --samples 40 --seed SEED` on commit 87770ca, with the sign-off draw (seed 0) of `signoff run signoff/hb_nmccb.toml` on the same commit. The benches then still took their op from source stepping. On commit fbb3392, with gmin stepping, the two seeds read -4.96 mV and -4.29 mV for mean less 3 sigma (section "Gmin stepping in every bench").
 
@@ -623,19 +623,19 @@ Over the 120 samples the sigma is 1.33 mV, 14 % above the hand budget. Seed 8675
 
 ## Crossings
 
-`studies/nmccb_crossings.sh -b supply,loop,step` ran the supply, loop and step benches once at the seven crossings of studies/corners.sh on commit 87770ca, and again with `--tc`. The figures below are at 100 pF. At 1 pF to 50 pF the worst crossing figures are 0.48 dB of peaking and 6.5 % of overshoot (ff_hot_3v0, 50 pF) and 2.54 us of settling (ff_hot_high, 1 pF).
+`studies/nmccb_crossings.sh -b supply,loop,step` ran the supply bench, the shortest amplifier bench, with the loop and step benches once at the seven crossings of studies/corners.sh on commit ed3404f, and again with `--tc`. The figures below are at 100 pF. At 1 pF to 50 pF the worst crossing figures are 0.48 dB of peaking and 6.5 % of overshoot (ff_hot_3v0, 50 pF) and 2.50 us of settling (ff_hot_high, 1 pF).
 
 | Crossing | Supply (uA) | With the coefficient (uA) | GBW (MHz) | Margin (deg) | Peaking (dB) | Overshoot (%) | Settling (us) |
 |---|---|---|---|---|---|---|---|
-| ff_hot_3v0 | 27.79 | 34.99 | 0.861 | 62.8 | 0.59 | 9.7 | 1.40 |
-| ss_cold_low | 15.78 | 13.58 | none | none | none | 12.1 | 1.35 |
-| ff_hot_high | 21.00 | 27.37 | 0.593 | 76.2 | 0.22 | 3.9 | 2.43 |
-| sf_cold | 13.73 | 11.75 | 0.825 | 73.5 | 0.14 | 7.5 | 1.96 |
-| sf_hot | 23.81 | 30.52 | 0.699 | 68.5 | 0.39 | 5.1 | 1.84 |
-| fs_cold | 13.75 | 11.77 | 0.812 | 76.7 | 0.13 | 5.3 | 1.79 |
+| ff_hot_3v0 | 27.79 | 34.98 | 0.856 | 62.8 | 0.59 | 9.7 | 1.39 |
+| ss_cold_low | 15.78 | 13.58 | 0.945 | 68.3 | 0.29 | 12.1 | 1.33 |
+| ff_hot_high | 21.00 | 27.37 | 0.592 | 76.3 | 0.22 | 3.8 | 2.38 |
+| sf_cold | 13.73 | 11.75 | 0.825 | 73.5 | 0.14 | 7.4 | 1.71 |
+| sf_hot | 23.81 | 30.52 | 0.694 | 68.6 | 0.39 | 5.2 | 1.86 |
+| fs_cold | 13.75 | 11.76 | 0.806 | 76.8 | 0.13 | 5.2 | 1.74 |
 | fs_hot | 23.81 | 30.51 | 0.675 | 72.2 | 0.34 | 5.0 | 1.92 |
 
-The highest crossing current, 27.79 uA at ff_hot_3v0, stays below ff_hot's 28.35 uA, so the locked corners bound the supply budget as sign-off simulates it (finding R8), and no crossing needs to become a locked corner for the supply row. With the coefficient three crossings exceed 30 uA (ff_hot_3v0, sf_hot and fs_hot), all below ff_hot's 35.66 uA, and they belong to the same 'tool:' row. At ss_cold_low the loop bench refused its own operating point (kilovolts on the reference's string) and printed no loop figures, while the step and supply benches at the same crossing found the running state.
+Every amplifier row holds at every crossing and load as sign-off simulates it, so no crossing is listed as a miss. The highest crossing current, 27.79 uA at ff_hot_3v0, stays below ff_hot's 28.35 uA, so the locked corners bound the supply budget (finding R8) and no crossing needs to become a locked corner. With the coefficient three crossings exceed 30 uA (34.98 uA at ff_hot_3v0, 30.52 uA at sf_hot and 30.51 uA at fs_hot). Each is below ff_hot's 35.66 uA, and they stand in signoff/pending as miss:crossing_NAME rows beside the 'tool:' row.
 
 ## Common-gate sweep
 
@@ -659,6 +659,30 @@ Phase margin at 100 pF ("none" where the loop gain crosses 0 dB more than once):
 
 Narrowing M8 alone never fails either row. M8 runs in weak inversion, where gm hardly depends on width, so at the least width gmCG is still 0.54 of its full value at tt (23.1 uS against 42.6 uS), and the margin rises at every corner, as the ideal model of the plan found. The light-load rows see the weakening first, as finding R4 expected: at factor 0.021 the follower at ss_hot peaks by 5.6 dB with 10 pF while its margin reads 87 degrees, and at 0.0175 three corners peak by 10.7 dB to 25.5 dB. phase_margin fails at every corner from 0.0105 (L 1 um) down, and settling (no settling time printed, because the follower oscillates) over the same range. At 0.0018 two corners read a margin above 180 degrees, which the loop bench of that commit took for a pass (see below).
 
-We choose factor 0.00525 for both faults: M8 drawn W 0.42 um and L 2 um, W/L 0.21 against 40. It lies at the geometric middle of the range 0.0105 to 0.0026 in which both rows fail at every corner, a factor of 2 from each end. There the margin reads -72 to -88 degrees at the five corners and no settling time is printed. The bias is not dead: M8 stays 0.39 V to 0.79 V above its saturation voltage and the op check passes, with 10.5 uA to 25.5 uA from the supply. It is weaker, though. M8 now needs more gate drive than VCG gives at the full width, so X falls to 7 mV to 12 mV, the sink M7 below it enters triode, and the stage-2 current falls about fivefold. The fault therefore moves both gmCG and the node that CC2 drives, which is what a shrunk device does with its gate bias left as drawn. No factor gives a small positive margin. The margin goes from 80 to 94 degrees straight to several 0 dB crossings and then to negative readings.
+We choose factor 0.00525 for both faults: M8 drawn W 0.42 um and L 2 um, W/L 0.21 against 40. It lies at the geometric middle of the range 0.0105 to 0.0026 in which both rows fail at every corner, a factor of 2 from each end. There the margin reads -72 to -88 degrees at the five corners and no settling time is printed. The bias is not dead: M8 stays 0.39 V to 0.79 V above its saturation voltage and the op check passes, with 10.5 uA to 25.5 uA from the supply. It is weaker, though. M8 now needs more gate drive than VCG gives at the full width, so X falls to 7 mV to 12 mV, the sink M7 below it enters triode, and the stage-2 current falls about fivefold. The fault therefore moves both gmCG and the node that CC2 drives, which is what a shrunk device does with its gate bias left as drawn. No factor gives a small positive margin. The margin goes from 80 to 94 degrees straight to several 0 dB crossings and then to negative readings. The sweep was run again on the benches that keep gmin stepping (`studies/nmccb_cg_sweep.sh -j 3 RUN 1 0.021 0.0105 0.00525 0.0026` on commit ed3404f, against the run of `signoff run signoff/hb_nmccb.toml` on the same commit): phase_margin and settling fail at every corner at 0.0105, 0.00525 and 0.0026 and at none at 0.021, and at 0.00525 the margin reads -72.4 to -87.9 degrees.
 
 The loop bench prints the margin as 180 degrees plus the continuous phase at the crossing. A loop whose phase rises above zero there (0.0018 and below at some corners, with right-half-plane poles) read above 180 degrees and passed phase_margin, although the follower is unstable. The bench now prints no margin when the phase at the crossing is above 0 degrees, and says why, as it does when the gain crosses 0 dB more than once. A phase below -360 degrees is still printed, because the margin it gives is below -180 degrees and fails the row as any negative margin does. benches-9.18 to 9.20 in tests/benches.test hold the bench to both. The chosen shrink reads negative at every corner, so the faults depend on neither case.
+
+## The design to be laid out
+
+The layout draws attempt 1, the class-A schematic of xschem/hb_nmccb_core.table at commit ed3404f. Currents are from `model/op.sh tt` on commit 87770ca, whose netlist is the same, and every bias current is a mirror of the reference's unit (0.494 uA at tt).
+
+| Devices | Role | Size | Current at tt |
+|---|---|---|---|
+| M1, M2 | NMOS input pair | W 10 L 4, 4 fingers each | 1.31 uA each |
+| M3, M4 | PMOS load mirror | W 2 L 16, 4 fingers each | 1.31 uA each |
+| M5 | tail | W 2.5 L 2, 22 fingers | 2.61 uA |
+| M6 | stage 2, common source | W 2 L 16, 6 fingers | 2.23 uA |
+| M7 | stage-2 sink | W 2.5 L 2, 20 fingers | 2.23 uA |
+| M8 | common-gate buffer | W 20 L 0.5, 2 fingers | 2.23 uA |
+| M9 | stage-3 driver | W 10 L 0.5, 2 fingers | 8.90 uA |
+| M10 | stage-3 source, class-A | W 1 L 8, 76 fingers | 8.90 uA |
+| M11, M12 | outer buffer's mirror | W 20 L 4, 6 fingers each | 1.33 uA each |
+| M17, M18 | cascodes of that mirror | W 10 L 1, 2 fingers each | 1.33 uA each |
+| M13, M14 | feed and return sources of the buffer | W 2 L 16, 16 fingers each | 1.33 uA each |
+| M15, M16 | gate bias of M8 | W 1 L 2 diode fed by W 1 L 8, 4 fingers | 0.49 uA |
+| CC1 (C1) | outer compensation, OUT to Y | 9 MIM units of 15 um by 15 um | 4.13 pF |
+| CC2 (C2) | inner compensation, OUT to X | 6 units | 2.76 pF |
+| R1, C3 | damping of V1 | res_xhigh_po W 1.41 L 40, 14 MIM units to VDD | 6.42 pF |
+
+With the reference's 0.94 uA the block draws 17.8 uA at tt and 28.35 uA at ff_hot. The layout must keep the nets VBN and VBP by name, because every amplifier bench starts its op from them. The planted faults cg_shrink and cg_shrink_settling draw M8 at W 0.42 um and L 2 um (section "Common-gate sweep").
