@@ -9,16 +9,6 @@
 # that a bench says it did not print fails its rows. A crashed or unparsed run, or a row with
 # no run, is named on stderr and makes the exit status 1.
 
-function number(text) {
-    return text ~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/
-}
-
-function complain(message) {
-    if (!(message in said)) print "nmccb_cg_sweep: " message > "/dev/stderr"
-    said[message]
-    failed = 1
-}
-
 # a load such as 100p in farads, for ordering
 function farads(load,    value, unit) {
     value = load + 0
@@ -104,6 +94,7 @@ function fails(i, c, f,    k, r, v, result) {
 }
 
 BEGIN {
+    script = "nmccb_cg_sweep"
     if (rows == "") rows = "phase_margin peaking overshoot settling peaking_light overshoot_light settling_light"
     if (edges == "") edges = "phase_margin settling"
     wanted_count = split(rows, wanted, " ")

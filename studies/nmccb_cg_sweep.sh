@@ -128,4 +128,4 @@ echo
 while read -r factor width length_um bench name copy; do
     echo "run $factor $width $length_um $bench $name $(cat "$copy/status" 2>/dev/null || echo -)"
     [ ! -f "$copy/run.log" ] || sed 's/^/log /' "$copy/run.log"
-done < "$work/runs" | cat "$work/rows" - | awk -f studies/nmccb_cg_sweep.awk
+done < "$work/runs" | cat "$work/rows" - | awk -f studies/nmccb_figures.awk -f studies/nmccb_cg_sweep.awk

@@ -11,35 +11,6 @@
 # listed apart and gates nothing. The variable prefix (crossing_ unless set) starts each
 # corner's name in the lines of misses, and benches orders the table's columns.
 
-function number(text) {
-    return text ~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/
-}
-
-function shown(value) {
-    return value == "none" ? "none" : sprintf("%.5g", value)
-}
-
-function complain(message) {
-    if (!(message in said)) print "nmccb_crossings: " message > "/dev/stderr"
-    said[message]
-    failed = 1
-}
-
-# a worse than b for row i: below a min row, above a max row, nearer a limit of a row with both
-function worse(i, a, b) {
-    if (low[i] != "-" && high[i] != "-") return margin(i, a) < margin(i, b)
-    if (low[i] != "-") return a < b
-    return a > b
-}
-
-function margin(i, value) {
-    return value - low[i] < high[i] - value ? value - low[i] : high[i] - value
-}
-
-function met(i, value) {
-    return (low[i] == "-" || value >= low[i]) && (high[i] == "-" || value <= high[i])
-}
-
 # the at values of row i as key=value combinations joined by ";", each ending in "|"
 function combinations_of(i,    list, groups, group, g, pair, choices, choice, next_list, count, parts, a, b) {
     if (at[i] == "-") return "|"
@@ -108,6 +79,7 @@ function offer(i, c, figure,    key) {
 }
 
 BEGIN {
+    script = "nmccb_crossings"
     # The step bench prints slew_vus once for each edge, rising and falling.
     per_run["step.slew_vus"] = 2
     if (prefix == "") prefix = "crossing_"

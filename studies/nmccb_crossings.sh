@@ -61,7 +61,7 @@ trap 'rm -rf "$work"' EXIT
 
 # rows of the benches and the runs they ask for
 python3 studies/nmccb_rows.py "$limits" "$benches" > "$work/rows"
-awk -v plan=1 -f studies/nmccb_crossings.awk "$work/rows" > "$work/plan"
+awk -v plan=1 -f studies/nmccb_figures.awk -f studies/nmccb_limits.awk -f studies/nmccb_crossings.awk "$work/rows" > "$work/plan"
 [ -s "$work/plan" ] || { echo "nmccb_crossings: no row of $limits names the benches $benches" >&2; exit 1; }
 
 # one folder a run, because the benches write their op next to the deck
@@ -104,4 +104,4 @@ fi
     while read -r name bench where folder; do
         echo "run $name $bench $where $(cat "$folder/status" 2>/dev/null || echo none) $folder/run.log"
     done < "$work/folders"
-} | awk -v prefix=$prefix -v benches="$benches" -f studies/nmccb_crossings.awk
+} | awk -v prefix=$prefix -v benches="$benches" -f studies/nmccb_figures.awk -f studies/nmccb_limits.awk -f studies/nmccb_crossings.awk

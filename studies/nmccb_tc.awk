@@ -7,20 +7,6 @@
 # AT is key=value[,value...] joined by ";", a run's values are the printed ones joined by ","
 # and "-" stands for none. Every missing figure is named on stderr and makes the exit status 1.
 
-function number(text) {
-    return text ~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/
-}
-
-function shown(value) {
-    return value == "none" ? "none" : sprintf("%.5g", value)
-}
-
-function complain(message) {
-    if (!(message in said)) print "nmccb_tc: " message > "/dev/stderr"
-    said[message]
-    failed = 1
-}
-
 function corner_of(folder,    i, best) {
     best = ""
     for (i = 1; i <= corners; i++)
@@ -44,21 +30,6 @@ function matches(folder, combination,    count, pair, i, parts) {
         if (("_" folder "_") !~ ("_" parts[1] "_" parts[2] "_")) return 0
     }
     return 1
-}
-
-# a worse than b for row i: below a min row, above a max row, nearer a limit of a row with both
-function worse(i, a, b) {
-    if (low[i] != "-" && high[i] != "-") return margin(i, a) < margin(i, b)
-    if (low[i] != "-") return a < b
-    return a > b
-}
-
-function margin(i, value) {
-    return value - low[i] < high[i] - value ? value - low[i] : high[i] - value
-}
-
-function met(i, value) {
-    return (low[i] == "-" || value >= low[i]) && (high[i] == "-" || value <= high[i])
 }
 
 # Reads one run's figure into picked[1..]. Fails unless the bench printed exactly as many
@@ -190,6 +161,7 @@ function cell(i, c, mode) {
 }
 
 BEGIN {
+    script = "nmccb_tc"
     # Sign-off draws the mismatch samples at tt alone.
     if (sampled_at == "") sampled_at = "tt"
     if (load == "") load = "cload=100p"

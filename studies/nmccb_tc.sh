@@ -97,5 +97,5 @@ while read -r _ bench name; do
         }' "$without" "$with"
 done < "$work/folders" > "$work/figures"
 
-cat "$work/rows" "$work/figures" | awk -v benches="$benches" -f studies/nmccb_tc.awk || failed=1
+cat "$work/rows" "$work/figures" | awk -v benches="$benches" -f studies/nmccb_figures.awk -f studies/nmccb_limits.awk -f studies/nmccb_tc.awk || failed=1
 exit $failed

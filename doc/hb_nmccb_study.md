@@ -519,7 +519,7 @@ The fast cold corner is then where the class-A stage 3 runs short. The 10 mV ste
 
 ### Attempt 1: class-A stage 3, resized
 
-We kept the topology and resized seven devices. The sizing was found with the hand model (`model/op.sh` and `tclsh model/report.tcl` on edited copies of the netlist, at the five corners) and then with sign-off's own loop, step and supply decks of the run on commit 7393274, rerun with the edited core in place of the schematic's. Those exploratory runs and their scripts were not committed. The hand model's nodal GBW and margin track the loop bench within a few percent at every corner (see the corner table), but its least closed-loop damping ratio does not predict the step's overshoot once stage 3 slews, so every candidate was judged on the benches.
+We kept the topology and resized seven devices. The sizing was found with the hand model (`model/op.sh` and `tclsh model/report.tcl` on edited copies of the netlist, at the five corners) and then with sign-off's own loop, step and supply decks of the run on commit 7393274, rerun with the edited core in place of the schematic's. Those exploratory runs and their scripts were not committed. With the schematic's own core in place, the reruns gave the run's own figures at every corner to the digits printed. The hand model's nodal GBW and margin track the loop bench within a few percent at every corner (see the corner table), but its least closed-loop damping ratio does not predict the step's overshoot once stage 3 slews, so every candidate was judged on the benches.
 
 | Device | First part (b2b4c86) | Attempt 1 (87770ca) | Why |
 |---|---|---|---|
