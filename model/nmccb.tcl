@@ -895,34 +895,41 @@ proc nmccb::least_damping {poles} {
 
 # Offset budget
 
-# Sigma of the threshold difference of two devices (mV), each of its own area (w l m) and
-# kind
-proc nmccb::pair_sigma {devices a b} {
+# Sigma of one device's threshold (mV), from its own area (w l m) and kind
+proc nmccb::device_sigma {devices device} {
     variable avt
-    set variance 0.0
-    foreach device [list $a $b] {
-        set type [device_type $devices $device]
-        if {![dict exists $avt $type]} {
-            error "nmccb: no mismatch coefficient for $device ($type)"
-        }
-        set coefficient [dict get $avt $type]
-        set area [expr {[value $devices $device w] * [value $devices $device l] * [value $devices $device m] * 1e12}]
-        set variance [expr {$variance + $coefficient ** 2 / $area}]
+    set type [device_type $devices $device]
+    if {![dict exists $avt $type]} {
+        error "nmccb: no mismatch coefficient for $device ($type)"
     }
-    expr {sqrt($variance)}
+    set area [expr {[value $devices $device w] * [value $devices $device l] * [value $devices $device m] * 1e12}]
+    expr {[dict get $avt $type] / sqrt($area)}
 }
 
-# Input-referred sigmas (mV) of each share and their root-sum-square
+# Sigma of the threshold difference of two devices (mV)
+proc nmccb::pair_sigma {devices a b} {
+    expr {hypot([device_sigma $devices $a], [device_sigma $devices $b])}
+}
+
+# Input-referred sigmas (mV) of each share and their root-sum-square. Both devices of each
+# mirror steer the same output device's current, so a mirror's share carries that device's gm.
+# The buffer's feed source reaches V1 through the buffer's mirror (gain gm12/gm11) and its
+# return source directly, so each source carries its own gm.
 proc nmccb::offset {devices q} {
     variable roles
     set gm1 [dict get $q gm1]
     lassign [dict get $roles load] diode mirror
+    lassign [dict get $roles buffer] buffer_diode buffer_mirror
+    lassign [dict get $roles sources] feed return
     set stage1_gain [expr {$gm1 * [dict get $q r1]}]
+    set buffer_gain [expr {[value $devices $buffer_mirror gm] / [value $devices $buffer_diode gm]}]
+    set feed_share [expr {$buffer_gain * [value $devices $feed gm] * [device_sigma $devices $feed]}]
+    set return_share [expr {[value $devices $return gm] * [device_sigma $devices $return]}]
     set shares [dict create \
         pair [pair_sigma $devices {*}[dict get $roles pair]] \
         load [expr {[pair_sigma $devices $diode $mirror] * [value $devices $mirror gm] / $gm1}] \
-        buffer [expr {[pair_sigma $devices {*}[dict get $roles buffer]] * [dict get $q gmbu] / $gm1}] \
-        sources [expr {[pair_sigma $devices {*}[dict get $roles sources]] * [value $devices [lindex [dict get $roles sources] 0] gm] / $gm1}] \
+        buffer [expr {[pair_sigma $devices $buffer_diode $buffer_mirror] * [dict get $q gmbu] / $gm1}] \
+        sources [expr {hypot($feed_share, $return_share) / $gm1}] \
         stage2 [expr {[pair_sigma $devices [dict get $roles stage2] $diode] / $stage1_gain}]]
     set sum 0.0
     foreach share [dict values $shares] {

@@ -290,6 +290,35 @@ test model-4.6 {a pole at the origin has no DC gain} -body {
     set message
 } -result {nmccb: A(s) has a pole at the origin, so there is no DC gain}
 
+# A right-half-plane pole and an inverted loop. 100 / ((1 + p)(1 - p / 1000)) has its poles at
+# -1 and +1000; it crosses where (1 + w^2)(1 + w^2 / 1e6) = 1e4, at w = 99.5036, with a phase
+# of -atan(99.5036) + atan(0.0995036) = -83.7418 degrees. The follower's poles are the roots of
+# (1 + p)(1 - p / 1000) + 100, p = -92.53 and p = +1091.5, so the 96.26 degrees are no
+# stability figure there. -100 / (1 + p)^2 crosses at w = sqrt(99) = 9.94987 with a phase of
+# 180 - 2 atan(9.94987) = 11.4783 degrees, which reads as 191.478; its follower has the roots of
+# p^2 + 2 p - 99, p = 9 and p = -11.
+test model-4.7 {a loop with a right-half-plane pole: its crossing, its margin and the count} -body {
+    set transfer [dict create numerator {100.0} denominator [nmccb::poly_multiply {1.0 1.0} {1.0 -1e-3}]]
+    set loop [nmccb::margin $transfer]
+    list [format %.5g [expr {[dict get $loop gbw] / 1e6}]] [format %.4f [dict get $loop pm]] \
+        [nmccb::right_half [dict get $loop poles]] \
+        [lmap pole [nmccb::follower_poles $transfer] {format %.4g [expr {[lindex $pole 0] / 1e6}]}]
+} -result {99.504 96.2582 1 {-92.53 1092}}
+
+test model-4.8 {an inverted loop: its margin reads above 180 degrees and its follower has a pole at +9} -body {
+    set transfer [dict create numerator {-100.0} denominator {1.0 2.0 1.0}]
+    set loop [nmccb::margin $transfer]
+    list [format %.5g [expr {[dict get $loop gbw] / 1e6}]] [format %.4f [dict get $loop pm]] \
+        [nmccb::right_half [dict get $loop poles]] \
+        [lmap pole [nmccb::follower_poles $transfer] {format %.4g [expr {[lindex $pole 0] / 1e6}]}]
+} -result {9.9499 191.4783 0 {9 -11}}
+
+test model-4.9 {right-half-plane poles are counted, left-half-plane and origin poles are not} -body {
+    list [nmccb::right_half {{-1 0} {-10 0} {100 0}}] \
+        [nmccb::right_half {{0.0 0.0} {2 3} {2 -3} {-1 0}}] \
+        [nmccb::right_half {{-1 2} {-1 -2}}]
+} -result {1 2 0}
+
 # root finder
 proc from_roots {roots} {
     set polynomial {1.0}
@@ -411,12 +440,86 @@ test model-7.2 {a pair of unequal devices in both orders} -body {
     list [digits [nmccb::pair_sigma $devices M6 M3]] [digits [nmccb::pair_sigma $devices M3 M6]]
 } -result {1.29904 1.29904}
 
+# Unequal devices. Each mirror's share carries the gm of its output device (M4, M12); the feed
+# source M13 reaches V1 through the buffer's mirror, gain gm12 / gm11, and the return source M14
+# directly. M13 is drawn with 2 fingers (64 um2, 12 / 8 = 1.5 mV) against M14's 4 (1.06066 mV).
+#
+# | Share | gm 8, 12, 40, 60, 4, 6 uS for M3, M4, M11, M12, M13, M14 | the gm of each pair swapped |
+# |---|---|---|
+# | load | 1.5 x 12 / 10 = 1.8 | 1.5 x 8 / 10 = 1.2 |
+# | buffer | 1.296534 x 60 / 10 = 7.779203 | 1.296534 x 40 / 10 = 5.186135 |
+# | sources | hypot(1.5 x 4 x 1.5, 6 x 1.06066) / 10 = sqrt(121.5) / 10 = 1.102270 | hypot(40 / 60 x 6 x 1.5, 4 x 1.06066) / 10 = sqrt(54) / 10 = 0.734847 |
+# | root-sum-square, with the pair 0.916788 and stage 2 0.012990 | 8.112440 | 5.451304 |
+proc unequal_offset {gm3 gm4 gm11 gm12 gm13 gm14} {
+    set devices [round_case]
+    foreach device {M3 M4 M11 M12 M13 M14} gm [list $gm3 $gm4 $gm11 $gm12 $gm13 $gm14] {
+        dict set devices $device values gm [expr {$gm * 1e-6}]
+    }
+    dict set devices M13 values m 2.0
+    set q [nmccb::quantities $devices [nmccb::network $devices 94e-12]]
+    dict map {name share} [nmccb::offset $devices $q] {digits $share}
+}
+
+test model-7.4 {offset shares of unequal devices, each output device larger} -body {
+    unequal_offset 8 12 40 60 4 6
+} -result {pair 0.916788 load 1.8 buffer 7.7792 sources 1.10227 stage2 0.0129904 rss 8.11244}
+
+test model-7.5 {offset shares of unequal devices, each output device smaller} -body {
+    unequal_offset 12 8 60 40 6 4
+} -result {pair 0.916788 load 1.2 buffer 5.18614 sources 0.734847 stage2 0.0129904 rss 5.4513}
+
 test model-7.3 {a device with no mismatch coefficient fails} -body {
     set path [edited_case nokit {msky130_fd_pr__nfet_g5v0d10v5(\[)} {msky130_fd_pr__nokit\1}]
     set devices [nmccb::read_op $path]
     catch {nmccb::pair_sigma $devices M1 M2} message
     set message
 } -result {nmccb: no mismatch coefficient for M1 (nokit)}
+
+# The load mirror's pole. M3 carries gm 10 uS, gds 0.1 uS and cgg, cgd, cdg, cdd, capbd, cgso,
+# cgdo of 100, 20, 30, 40, 50, 6, 7 fF; M4 cgg 200, cgso 8, cgdo 9 and a drain of cdd 400 fF;
+# M1 cdd 70, capbd 11, cgdo 12 and a gate of cgg 500 fF. The diode's gate-drain overlap is
+# shorted, so D1 carries (100 + 20 + 30 + 40 + 50 + 6) + (200 + 8 + 9) + (70 + 11 + 12) = 556 fF,
+# and the pole is 10.1 u / 556 f = 1.81655e7 rad/s, 2.89112 MHz.
+proc mirror_case {args} {
+    set devices [round_case]
+    foreach {device parameter value} {
+        M3 gm 10e-6 M3 gds 0.1e-6 M3 cgg 100e-15 M3 cgd 20e-15 M3 cdg 30e-15 M3 cdd 40e-15
+        M3 capbd 50e-15 M3 cgso 6e-15 M3 cgdo 7e-15
+        M4 cgg 200e-15 M4 cgso 8e-15 M4 cgdo 9e-15 M4 cdd 400e-15
+        M1 cdd 70e-15 M1 capbd 11e-15 M1 cgdo 12e-15 M1 cgg 500e-15
+    } {
+        dict set devices $device values $parameter $value
+    }
+    foreach {device parameter value} $args {
+        dict set devices $device values $parameter $value
+    }
+    return $devices
+}
+
+test model-11.1 {the mirror pole of the hand-worked mirror} -body {
+    digits [hz [nmccb::mirror_pole [mirror_case]]]
+} -result 2.89112e+06
+
+test model-11.2 {the mirror pole with no capacitance at D1 fails} -body {
+    set devices [mirror_case]
+    foreach {device parameters} {M3 {cgg cgd cdg cdd capbd cgso cgdo} M4 {cgg cgso cgdo} M1 {cdd capbd cgdo}} {
+        foreach parameter $parameters {
+            dict set devices $device values $parameter 0.0
+        }
+    }
+    catch {nmccb::mirror_pole $devices} message
+    set message
+} -result {nmccb: the op print gives no capacitance at the mirror node of M3}
+
+test model-11.3 {the mirror pole with a negative capacitance at D1 fails} -body {
+    catch {nmccb::mirror_pole [mirror_case M1 cdd -600e-15]} message
+    set message
+} -result {nmccb: the op print gives no capacitance at the mirror node of M3}
+
+test model-11.4 {the mirror pole just inside a positive capacitance} -body {
+    # 556 f - 555 f leaves 1 fF, so 10.1 u / 1 f = 1.01e10 rad/s, 1.60746 GHz
+    digits [hz [nmccb::mirror_pole [mirror_case M1 cdd -485e-15]]]
+} -result 1.60746e+09
 
 # reading the op print
 test model-8.1 {the hand-worked case is read whole} -body {
