@@ -124,7 +124,7 @@ N 920 30 920 50 {lab=VSS}
 C {devices/lab_pin.sym} 920 50 1 1 {name=l54 sig_type=std_logic lab=VSS}
 N 920 0 940 0 {lab=VSS}
 C {devices/lab_pin.sym} 940 0 2 0 {name=l55 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=M13 W=2 L=16 nf=1 mult=16 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=M13 W=1 L=8 nf=1 mult=11 model=pfet_g5v0d10v5 spiceprefix=X}
 N 1220 30 1220 50 {lab=YC}
 C {devices/lab_pin.sym} 1220 50 1 1 {name=l56 sig_type=std_logic lab=YC}
 N 1180 0 1160 0 {lab=VBP}
@@ -133,7 +133,7 @@ N 1220 -30 1220 -50 {lab=VDD}
 C {devices/lab_pin.sym} 1220 -50 3 1 {name=l58 sig_type=std_logic lab=VDD}
 N 1220 0 1240 0 {lab=VDD}
 C {devices/lab_pin.sym} 1240 0 2 0 {name=l59 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 0 0 0 {name=M14 W=2 L=16 nf=1 mult=16 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 0 0 0 {name=M14 W=1 L=8 nf=1 mult=11 model=pfet_g5v0d10v5 spiceprefix=X}
 N 1520 30 1520 50 {lab=V1}
 C {devices/lab_pin.sym} 1520 50 1 1 {name=l60 sig_type=std_logic lab=V1}
 N 1480 0 1460 0 {lab=VBP}

@@ -20,8 +20,8 @@ XM9 OUT V2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=1 m=2 mult=2
 XM10 OUT VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=8 W=1 nf=1 m=76 mult=76
 XM11 Y Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=20 nf=1 m=6 mult=6
 XM12 YD Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=20 nf=1 m=6 mult=6
-XM13 YC VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=16 W=2 nf=1 m=16 mult=16
-XM14 V1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=16 W=2 nf=1 m=16 mult=16
+XM13 YC VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=8 W=1 nf=1 m=11 mult=11
+XM14 V1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=8 W=1 nf=1 m=11 mult=11
 XM15 VCG VCG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1 nf=1 m=1 mult=1
 XM16 VCG VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=8 W=1 nf=1 m=4 mult=4
 XM17 YC YC Y VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=10 nf=1 m=2 mult=2
