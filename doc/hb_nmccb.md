@@ -3,8 +3,8 @@
 hb_nmccb is a three-stage amplifier with nested Miller compensation through two current buffers
 (NMCCB), together with its own self-biased reference, hb_iref. It is meant to be used as a
 unity-gain follower (INN tied to OUT) that holds a node at the voltage of INP while driving up
-to 100 pF. At tt the follower draws 17.8 uA, has 126 dB of loop gain at DC and crosses 0 dB at
-0.74 MHz with 73.6 degrees of phase margin. The block exists as a schematic only, so every figure
+to 100 pF. At tt the follower draws 17.7 uA, has 127 dB of loop gain at DC and crosses 0 dB at
+0.75 MHz with 73.6 degrees of phase margin. The block exists as a schematic only, so every figure
 below is a schematic figure. The hb_nmccb compensation study gives the sizing and the reasons
 for it (sections "Attempts", "Corner table of the design" and "Operating points of the
 benches").
@@ -59,27 +59,27 @@ resistors' and the MIM capacitors' corners) move with the transistors.
 
 The rows are the amplifier's rows of signoff/hb_nmccb.limits.toml. Until the layout is drawn,
 sign-off holds each of them to the schematic as ROW/schematic. The figures are from
-`signoff run signoff/hb_nmccb.toml` on commit ed3404f, and the table was printed from that
+`signoff run signoff/hb_nmccb.toml` on commit 7b3689d, and the table was printed from that
 run's spec/table.md by scripts/spec_table.py. Worst is the worst figure over the five corners
 and every load of the row, and Where is the corner and load it came from.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| gain_dc | at least 90 dB | 123.58 dB | ss_hot cload=100p | met on the schematic |
-| gbw | at least 0.5 MHz | 0.52831 MHz | ss_hot cload=100p | met on the schematic |
-| phase_margin | at least 55 deg | 62.595 deg | ff_hot cload=100p | met on the schematic |
-| overshoot | at most 25 % | 19.259 % | ff_cold cload=100p | met on the schematic |
-| peaking | at most 3 dB | 0.59401 dB | ff_hot cload=100p | met on the schematic |
-| settling | at most 10 us | 2.5138 us | ss_hot cload=100p | met on the schematic |
-| peaking_light | at most 3 dB | 0.47982 dB | ff_hot cload=50p | met on the schematic |
-| overshoot_light | at most 25 % | 6.395 % | ff_hot cload=50p | met on the schematic |
-| settling_light | at most 10 us | 2.6047 us | ss_hot cload=1p | met on the schematic |
-| supply_current | at most 30 uA | 28.349 uA | ff_hot cload=100p | met on the schematic |
-| offset_3sigma | at least -6 mV, at most 6 mV | -3.3402 mV | tt cload=100p, 3sigma of 40 samples | met on the schematic |
-| powerup | at most 150 us | 31.62 us | ss_cold cload=100p ramp_us=10 | met on the schematic |
+| gain_dc | at least 90 dB | 123.94 dB | ss_hot cload=100p | met on the schematic |
+| gbw | at least 0.5 MHz | 0.55649 MHz | ss_hot cload=100p | met on the schematic |
+| phase_margin | at least 55 deg | 61.009 deg | ff_hot cload=100p | met on the schematic |
+| overshoot | at most 25 % | 17.724 % | ff_cold cload=100p | met on the schematic |
+| peaking | at most 3 dB | 0.51895 dB | ff_hot cload=100p | met on the schematic |
+| settling | at most 10 us | 2.4595 us | ss_hot cload=100p | met on the schematic |
+| peaking_light | at most 3 dB | 0.40337 dB | ff_hot cload=50p | met on the schematic |
+| overshoot_light | at most 25 % | 5.4804 % | ff_hot cload=10p | met on the schematic |
+| settling_light | at most 10 us | 2.5564 us | ss_hot cload=1p | met on the schematic |
+| supply_current | at most 30 uA | 27.695 uA | ff_hot cload=100p | met on the schematic |
+| offset_3sigma | at least -6 mV, at most 6 mV | 3.8814 mV | tt cload=100p, 3sigma of 40 samples | met on the schematic |
+| powerup | at most 150 us | 31.466 us | ss_cold cload=100p ramp_us=10 | met on the schematic |
 | area | at most 40000 um2 | none |  | not measured (stretch) |
-| slew | at least 0.2 V/us | 0.054882 V/us | ss_cold cload=100p | missed on the schematic (stretch) |
-| noise_1k | at most 100 nV/rtHz | 156.23 nV/rtHz | ss_hot cload=100p | missed on the schematic (stretch) |
+| slew | at least 0.2 V/us | 0.055353 V/us | ss_cold cload=100p | missed on the schematic (stretch) |
+| noise_1k | at most 100 nV/rtHz | 152.81 nV/rtHz | ss_hot cload=100p | missed on the schematic (stretch) |
 
 Every binding row holds at every corner and load. Of the stretch rows, slew misses on the
 rising edge and noise_1k misses at every corner, and area is not measured because nothing is
@@ -87,8 +87,8 @@ drawn. The figures at each corner, with the hand model's beside the loop figures
 compensation study's "Corner table of the design".
 
 The slew row takes both edges of a 1 V step at 100 pF. The rising edge, carried by M10 alone,
-reads 0.055 V/us (ss_cold) to 0.127 V/us (ff_hot), and the falling edge, pulled by M9, reads
-0.71 V/us (ss_cold) to 1.31 V/us (ff_hot). The step bench judges each edge for 60 us. At
+reads 0.055 V/us (ss_cold) to 0.129 V/us (ff_hot), and the falling edge, pulled by M9, reads
+0.67 V/us (ss_cold) to 1.41 V/us (ff_hot). The step bench judges each edge for 60 us. At
 ss_cold the rising edge stays within 10 mV of its input from 26 us after the edge on, the
 latest of the five corners (read from the run's step.txt). Before it settles, OUT rises 0.26 V
 (ff_cold) to 0.32 V (ss_hot) past its input, because the loop is still recovering from the
@@ -97,7 +97,7 @@ slewing when M10 has charged the load; no row judges this.
 As a hand check of the rising rate at tt, M10 carries 19 times the current of the reference's
 PMOS diode, which is half of the reference's 0.941 uA, so 8.94 uA. With M9 off, that current
 charges the load and both compensation capacitors, whose far ends sit on the low-impedance nodes
-X and Y, so 100 pF + 4.13 pF + 2.76 pF = 106.9 pF. The hand figure is 0.0836 V/us against 0.0815
+X and Y, so 100 pF + 4.13 pF + 2.76 pF = 106.9 pF. The hand figure is 0.0836 V/us against 0.0825
 V/us from the bench. On the first part's sizing (16 units) the same check gave 0.0707 V/us
 against 0.0690 V/us, and a rerun by hand of the step deck with M10's drain current saved showed
 why the bench reads lower: M10's current falls by about 2 % between 20 % and 80 % of the edge,
@@ -108,7 +108,7 @@ because its source-drain voltage shrinks as OUT rises.
 Each plot is drawn by scripts/plot_nmccb.py from the waveform tables that the loop and step
 benches write into their run folders, and its caption names the run. The dots mark each curve's
 first 0 dB crossing, and the legend gives the crossing and the phase margin there. On the run
-of commit ed3404f they equal the gbw_mhz and pm_deg that the loop bench printed at each corner
+of commit 7b3689d they equal the gbw_mhz and pm_deg that the loop bench printed at each corner
 and load, to the five digits the script prints.
 
 ![Loop gain at 100 pF at the five corners](hb_nmccb_loop_corners.svg)
@@ -142,18 +142,18 @@ and writes no plot when a table is missing, garbled or shorter than the plotted 
 
 - The resistor's temperature coefficient. ngspice applies none to res_xhigh_po, so the
   reference and every bias current are flat over temperature in sign-off. With the kit's
-  coefficient applied (`studies/nmccb_tc.sh` on the run of commit ed3404f), every binding row
-  holds but the supply current, which reaches 35.7 uA at ff_hot against 30 uA. That miss stands
+  coefficient applied (`studies/nmccb_tc.sh` on the run of commit 7b3689d), every binding row
+  holds but the supply current, which reaches 34.7 uA at ff_hot against 30 uA. That miss stands
   in signoff/pending as a 'tool:' row. The worst other figures with the coefficient are
-  0.594 MHz of GBW (ss_hot), 58.7 degrees of margin (ff_hot) and 22.7 % of overshoot
+  0.543 MHz of GBW (ss_cold), 57.5 degrees of margin (ff_hot) and 20.3 % of overshoot
   (ff_cold). The hb_nmccb compensation study, sections "The resistor's temperature
   coefficient" and "Attempts", gives the method and the three attempts to close the supply row.
 - Layout. Nothing is drawn yet, so no wiring capacitance or resistance is in any figure.
 - The crossings of the specification's ranges (the sf and fs processes, and supply and
   passives away from the locked corners) are not in sign-off. `studies/nmccb_crossings.sh` ran
-  the supply, loop and step benches there on commit ed3404f, and every row holds, with
-  27.8 uA at worst (ff_hot at 3.0 V). With the coefficient three crossings exceed 30 uA
-  (the compensation study, section "Crossings").
+  the supply, loop and step benches there on commit 7b3689d, and every row holds, with
+  27.2 uA at worst (ff_hot at 3.0 V). With the coefficient one crossing exceeds 30 uA, 34.0 uA
+  at ff_hot at 3.0 V (the compensation study, section "Crossings").
 - Mismatch enters the offset row only, as 40 samples at tt. Every other row is nominal.
 - Past its 20 % to 80 % rate, nothing judges the 1 V step. After the rising edge OUT rises
   0.26 V to 0.32 V past its input at 100 pF before M9 takes over, as given above.

@@ -76,31 +76,32 @@ Each device draws sigma VT = A / sqrt(W L m) of its own, which is how the kit ap
 | pair | M1, M2 | 1 |
 | load mirror | M3, M4 | gm4 / gm1 |
 | outer buffer's mirror | M11, M12 | gm12 / gm1 |
-| buffer sources | M13, M14 | gm13 / gm1 |
+| buffer sources | M13, M14 | each its own gm: gm13 gm12 / (gm11 gm1) for M13, whose error reaches V1 through the buffer's mirror, and gm14 / gm1 for M14 |
 | second stage | M6 against M3 | 1 / (gm1 R1) |
 
-The cascodes M17 and M18 are left out of the budget.
+The cascodes M17 and M18 are left out of the budget. Each mirror's share carries the gm of its output device, because an error in either device moves that device's current. The two sources are independent errors that reach V1 by different paths, so their shares add as a root-sum-square, each with its own gm.
 
 ## Figures at three corners
 
-These figures were made at commit 9706aee by `model/op.sh CORNER > build/CORNER.op` and `tclsh model/report.tcl build/CORNER.op 100`.
+These figures were made at commit 7b3689d by `model/op.sh CORNER > build/CORNER.op` and `tclsh model/report.tcl build/CORNER.op 100`. The study's corner table (hb_nmccb compensation study, section "Corner table of the design") sets the nodal figures beside the loop bench at all five corners.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| DC gain, closed form (dB) | 119.28 | 116.07 | 122.6 |
-| GBW, closed form (MHz) | 0.723 | 0.542 | 1.004 |
-| phase margin, closed form (degrees) | 73.3 | 72.2 | 74.5 |
-| GBW, nodal (MHz) | 0.611 | 0.452 | 0.867 |
-| phase margin, nodal (degrees) | 71.1 | 72.9 | 68.0 |
-| outer zero, closed form (MHz) | 1.559 | 1.329 | 1.887 |
-| inner zero, closed form (MHz) | 5.19 | 4.13 | 6.83 |
-| wp3, closed form (MHz) | 0.815 | 0.646 | 1.057 |
-| worst V1 nesting ratio | 0.473 | 0.444 | 0.501 |
-| inner nesting ratio | 0.765 | 0.895 | 0.639 |
-| least damping ratio, 0 to 100 pF | 0.341 (10 pF) | 0.342 (10 pF) | 0.373 (100 pF) |
-| offset, root-sum-square (mV sigma) | 2.32 | 2.55 | 2.12 |
+| DC gain, closed form (dB) | 126.62 | 123.99 | 129.30 |
+| GBW, closed form (MHz) | 0.977 | 0.731 | 1.356 |
+| phase margin, closed form (degrees) | 75.8 | 75.3 | 76.2 |
+| GBW, nodal (MHz) | 0.738 | 0.553 | 1.018 |
+| phase margin, nodal (degrees) | 73.2 | 76.4 | 68.7 |
+| outer zero, closed form (MHz) | 0.637 | 0.506 | 0.832 |
+| inner zero, closed form (MHz) | 2.98 | 2.35 | 3.95 |
+| wp3, closed form (MHz) | 0.335 | 0.266 | 0.435 |
+| mirror pole (MHz) | 2.24 | 2.00 | 2.57 |
+| worst V1 nesting ratio | 0.475 | 0.475 | 0.472 |
+| inner nesting ratio | 2.03 | 2.30 | 1.78 |
+| least damping ratio, 0 to 100 pF | 0.387 (10 pF) | 0.406 (0 pF) | 0.383 (10 pF) |
+| offset, root-sum-square (mV sigma) | 1.32 | 1.35 | 1.28 |
 
-At tt the nodal zeros are -0.652 MHz (R1 C3), -1.545 MHz (outer buffer), -4.94 MHz (load mirror), -5.60 MHz (common gate) and two right-half-plane zeros at 12.7 MHz and 24.4 MHz. Each was named by doubling C3, CC1 and CC2 in turn and seeing which root moved. The closed form's wp3 has no single counterpart among the nodal poles, because the damping branch splits it into a real pole at 0.443 MHz and a pair at 3.05 MHz.
+At tt the nodal zeros are -0.419 MHz (R1 C3), -0.635 MHz (outer buffer), -3.18 MHz (common gate), -5.59 MHz (load mirror), two right-half-plane zeros at 11.9 MHz and 32.8 MHz, and a pair at 68 MHz. On the sizing of commit 9706aee each was named by doubling C3, CC1 and CC2 in turn and seeing which root moved, and on this sizing the pulled-apart case of tests/pz.test checks how the outer and damping zeros move (pz-9), while the inner zero's move stands as a listed miss. The inner nesting ratio is above 1 at every corner: the inner loop, taken alone as gm3 CC2/(C2 CT), would cross above the common-gate pole. The damping branch and the V1 loop take that crossing down in the full network, whose closed-loop poles stay damped at every load, so the ratio is only a guide here, as the section "Nesting of the local loops" says.
 
 ## What the model leaves out
 

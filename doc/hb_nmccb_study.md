@@ -298,7 +298,7 @@ kind to the design.
 
 This section describes the schematic as the first part of the study left it (commit b2b4c86). Attempt 1 of the second part changed seven of its sizes, and the section "The design to be laid out" gives the sizes now in the table.
 
-The schematic (xschem/hb_nmccb_core.sch, written from xschem/hb_nmccb_core.table) follows the topology of the NMCCB paper, Section IV, with three additions that the transistor-level runs asked for. It is the class-A attempt, sized by hand on the transistor netlist at tt and then run at the five corners, and it was drawn before the ideal sweeps above had finished. Every figure of this section whose run is not named came from exploratory runs on a parameterised copy of the netlist, made by hand and not committed. Every bias current is a mirror of the reference's unit (0.494 uA at tt).
+The schematic (xschem/hb_nmccb_core.sch, written from xschem/hb_nmccb_core.table) follows the topology of the NMCCB paper, Section IV, with three additions that the transistor-level runs asked for. It is the class-A attempt, sized by hand on the transistor netlist at tt and then run at the five corners, and it was drawn before the ideal sweeps above had finished. Every figure of this section whose run is not named came from exploratory runs on a parameterised copy of the netlist, made by hand and not committed. Every bias current but one pair is a copy of the reference's unit (0.494 uA at tt, four fingers of W 1 L 8 for the PMOS unit and W 2.5 L 2 for the NMOS unit). The buffer's sources M13 and M14 were drawn W 2 L 16, with the unit's W/L but not its geometry, until the redraw of section "The design to be laid out".
 
 | Devices | Role | Size | Current at tt |
 |---|---|---|---|
@@ -507,7 +507,7 @@ The factor was checked on one segment of the reference's string, res_xhigh_po_1p
 
 ## Every row at every corner
 
-The second part of the study holds every amplifier row on the schematic at the five locked corners. The class-A schematic of the first part missed gbw at ss_hot (0.422 MHz) and ss_cold (0.469 MHz). Attempt 1 below resized it, and it now meets every amplifier row at every corner as sign-off simulates it, with 28.35 uA at ff_hot against 30 uA. With the kit's resistor coefficient applied, only the supply row misses (35.7 uA at ff_hot). The push-pull stage 3 of attempt 2 met fewer rows than attempt 1, and attempt 3, a flatter reference, was worked by hand and not built. Attempt 1 is the design to be laid out.
+The second part of the study holds every amplifier row on the schematic at the five locked corners. The class-A schematic of the first part missed gbw at ss_hot (0.422 MHz) and ss_cold (0.469 MHz). Attempt 1 below resized it, and it now meets every amplifier row at every corner as sign-off simulates it, with 28.35 uA at ff_hot against 30 uA. With the kit's resistor coefficient applied, only the supply row misses (35.7 uA at ff_hot). The design to be laid out is attempt 1 with the buffer's sources redrawn as unit copies, which draws 27.70 uA, and 34.68 uA with the coefficient (section "The design to be laid out"). The push-pull stage 3 of attempt 2 met fewer rows than attempt 1, and attempt 3, a flatter reference, was worked by hand and not built. Attempt 1 is the design to be laid out.
 
 ### Why the corners pull apart
 
@@ -569,49 +569,49 @@ The hb_iref study (sections "Choice" and "The chosen design with the resistor co
 
 ### What stays open
 
-Every amplifier row holds on the schematic at every corner as sign-off simulates it, so no [[spec]] row needs an out_of_reach record. The supply current with the coefficient applied, 35.66 uA at ff_hot, stands in signoff/pending as the 'tool:' row hb_nmccb:spec:supply_current/tc, with the three attempts above as its record. A class-AB stage 3 that settles on large edges is the way to close it, which the next release's rail-to-rail option (unbuilt:hb_nmccb_rr) will need anyway.
+Every amplifier row holds on the schematic at every corner as sign-off simulates it, so no [[spec]] row needs an out_of_reach record. The supply current with the coefficient applied, 35.66 uA at ff_hot on attempt 1 and 34.68 uA on the design to be laid out, stands in signoff/pending as the 'tool:' row hb_nmccb:spec:supply_current/tc, with the three attempts above as its record. A class-AB stage 3 that settles on large edges is the way to close it, which the next release's rail-to-rail option (unbuilt:hb_nmccb_rr) will need anyway.
 
 ## Corner table of the design
 
-`signoff run signoff/hb_nmccb.toml` on commit ed3404f, every figure on the schematic at 100 pF unless a load is named. Beside each loop figure, in brackets, is the hand model's nodal figure from `model/op.sh CORNER > CORNER.op` and `tclsh model/report.tcl CORNER.op 100` on commit 87770ca, whose netlist is the same. The hand model prints no closed-loop peaking, so that row has none.
+`signoff run signoff/hb_nmccb.toml` on commit 7b3689d, every figure on the schematic at 100 pF unless a load is named. Beside each loop figure, in brackets, is the hand model's nodal figure from `model/op.sh CORNER > CORNER.op` and `tclsh model/report.tcl CORNER.op 100` on the same commit. The hand model prints no closed-loop peaking, so that row has none.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| gain_db (dB) | at least 90 | 126.4 (126.4) | 123.6 (123.5) | 127.7 (127.6) | 129.3 (129.4) | 123.8 (123.9) |
-| dominant pole (Hz) | | 0.463 (0.465) | 0.480 (0.486) | 0.302 (0.308) | 0.460 (0.457) | 0.829 (0.827) |
-| gbw_mhz (MHz) | at least 0.5 | 0.741 (0.729) | 0.528 (0.521) | 0.628 (0.607) | 1.073 (1.049) | 0.895 (0.881) |
-| pm_deg (deg) | at least 55 | 73.6 (73.4) | 76.8 (76.7) | 80.9 (80.7) | 67.8 (67.4) | 62.6 (62.8) |
-| peaking_db (dB) | at most 3 | 0.24 | 0.24 | 0.06 | 0.26 | 0.59 |
-| overshoot_pct (%) | at most 25 | 4.1 | 4.3 | 2.7 | 19.3 | 11.4 |
-| settle_us (us) | at most 10 | 1.84 | 2.51 | 2.25 | 1.28 | 1.37 |
-| peaking_db, 1 pF to 50 pF (dB) | at most 3 | 0.21 | 0.22 | 0.06 | 0.22 | 0.48 |
-| overshoot_pct, 1 pF to 50 pF (%) | at most 25 | 4.1 | 4.4 | 2.6 | 4.2 | 6.4 |
-| settle_us, 1 pF to 50 pF (us) | at most 10 | 1.93 | 2.60 | 2.36 | 1.38 | 1.48 |
-| idd_ua (uA) | at most 30 | 17.82 | 20.42 | 11.67 | 16.51 | 28.35 |
-| powerup settle_us, 10 us ramp (us) | at most 150 | 20.6 | 17.8 | 31.6 | 23.9 | 12.5 |
-| slew_vus, rising and falling (V/us), stretch | at least 0.2 | 0.082, 0.94 | 0.091, 0.80 | 0.055, 0.71 | 0.077, 1.15 | 0.127, 1.31 |
-| vn_1k_nv (nV/rtHz), stretch | at most 100 | 130 | 156 | 114 | 110 | 149 |
+| gain_db (dB) | at least 90 | 126.6 (126.6) | 123.9 (124.0) | 127.4 (127.5) | 129.3 (129.3) | 124.3 (124.3) |
+| dominant pole (Hz) | | 0.454 (0.455) | 0.461 (0.461) | 0.310 (0.310) | 0.461 (0.464) | 0.790 (0.793) |
+| gbw_mhz (MHz) | at least 0.5 | 0.751 (0.738) | 0.556 (0.553) | 0.587 (0.581) | 1.051 (1.018) | 0.948 (0.925) |
+| pm_deg (deg) | at least 55 | 73.6 (73.2) | 76.7 (76.4) | 82.1 (81.4) | 68.8 (68.7) | 61.0 (61.3) |
+| peaking_db (dB) | at most 3 | 0.22 | 0.19 | 0.11 | 0.28 | 0.52 |
+| overshoot_pct (%) | at most 25 | 3.9 | 3.6 | 3.4 | 17.7 | 14.7 |
+| settle_us (us) | at most 10 | 1.84 | 2.46 | 2.44 | 1.31 | 1.33 |
+| peaking_db, 1 pF to 50 pF (dB) | at most 3 | 0.20 | 0.17 | 0.10 | 0.24 | 0.40 |
+| overshoot_pct, 1 pF to 50 pF (%) | at most 25 | 3.9 | 3.8 | 3.3 | 4.3 | 5.5 |
+| settle_us, 1 pF to 50 pF (us) | at most 10 | 1.93 | 2.56 | 2.51 | 1.41 | 1.45 |
+| idd_ua (uA) | at most 30 | 17.73 | 20.04 | 11.88 | 16.61 | 27.70 |
+| powerup settle_us, 10 us ramp (us) | at most 150 | 20.2 | 16.9 | 31.5 | 25.3 | 12.1 |
+| slew_vus, rising and falling (V/us), stretch | at least 0.2 | 0.082, 0.95 | 0.092, 0.85 | 0.055, 0.67 | 0.078, 1.13 | 0.129, 1.41 |
+| vn_1k_nv (nV/rtHz), stretch | at most 100 | 130 | 153 | 119 | 112 | 145 |
 
-On the 1 ms ramp the power-up time is 0 at every corner. The paper's closed form (gm1/CC1 and its phase margin) reads 0.977 MHz and 75.0 degrees at tt and 0.731 MHz and 71.4 degrees at ss_hot, well above the nodal model and the bench, because it leaves out the third pole, which sits at 0.27 MHz at ss_hot.
+On the 1 ms ramp the power-up time is 0 at every corner. The paper's closed form (gm1/CC1 and its phase margin) reads 0.977 MHz and 75.8 degrees at tt and 0.731 MHz and 75.3 degrees at ss_hot, well above the nodal model and the bench, because it leaves out the third pole, which sits at 0.27 MHz at ss_hot.
 
-The slew stretch row misses at every corner on the rising edge, where M10 alone charges the load (finding R10, the class-AB stage of the next release). The noise stretch row misses by 10 % to 56 %.
+The slew stretch row misses at every corner on the rising edge, where M10 alone charges the load (finding R10, the class-AB stage of the next release). The noise stretch row misses by 12 % to 53 %.
 
 ## Offset budget of the design
 
-The hand model's offset budget (doc/hb_nmccb_model.md, section "Offset budget") at tt on commit 87770ca, beside the offset bench's 40 samples. The netlist is the same on both commits named here. The outer buffer's bias path is in the budget twice: its mirror M11 M12 sinks the bias from V1, and its sources M13 M14 feed the mirror and return the bias at V1 (finding R6).
+The hand model's offset budget (doc/hb_nmccb_model.md, section "Offset budget") at tt on commit 7b3689d, beside the offset bench's 40 samples of `signoff run signoff/hb_nmccb.toml` on the same commit. The outer buffer's bias path is in the budget twice: its mirror M11 M12 sinks the bias from V1, and its sources M13 M14 feed the mirror and return the bias at V1 (finding R6).
 
 | Share | Devices | Sigma (mV) |
 |---|---|---|
 | pair | M1, M2 | 0.917 |
 | load mirror | M3, M4 | 0.357 |
-| outer buffer's mirror | M11, M12 | 0.508 |
-| outer buffer's sources | M13, M14 | 0.365 |
+| outer buffer's mirror | M11, M12 | 0.492 |
+| outer buffer's sources | M13, M14 | 0.722 |
 | second stage | M6 against M3 | 0.004 |
-| root-sum-square | | 1.166 |
+| root-sum-square | | 1.316 |
 
-The 40 samples give a mean of -0.030 mV and a sigma of 1.104 mV, so mean less 3 sigma is -3.340 mV and mean plus 3 sigma 3.281 mV, against 6 mV (`signoff run signoff/hb_nmccb.toml` on commit ed3404f). Cutting the buffer's sources from 24 to 16 fingers and raising the tail took the buffer's two shares from 1.03 mV and 0.60 mV to 0.51 mV and 0.37 mV, because gmBU/gm1 fell from 1.95 to 0.96.
+The 40 samples give a mean of 0.052 mV and a sigma of 1.276 mV, so mean less 3 sigma is -3.777 mV and mean plus 3 sigma 3.881 mV, against 6 mV. The budget is 3 % above the samples' sigma. Before the sources were redrawn as unit copies (commit ed3404f) the samples read 1.104 mV against a budget of 1.166 mV, and cutting the sources from 24 to 16 fingers in attempt 1 had taken the buffer's two shares from 1.03 mV and 0.60 mV to 0.51 mV and 0.37 mV, because gmBU/gm1 fell from 1.95 to 0.96.
 
-The two fresh seeds of the section "Offset at other seeds", run again on this design with `signoff sim signoff/hb_nmccb.toml offset --schematic --samples 40 --seed SEED` on commit 87770ca, with the sign-off draw (seed 0) of `signoff run signoff/hb_nmccb.toml` on the same commit. The benches then still took their op from source stepping. On commit fbb3392, with gmin stepping, the two seeds read -4.96 mV and -4.29 mV for mean less 3 sigma (section "Gmin stepping in every bench").
+The two fresh seeds of the section "Offset at other seeds", run again on attempt 1 with `signoff sim signoff/hb_nmccb.toml offset --schematic --samples 40 --seed SEED` on commit 87770ca, with the sign-off draw (seed 0) of `signoff run signoff/hb_nmccb.toml` on the same commit. The benches then still took their op from source stepping. On commit fbb3392, with gmin stepping, the two seeds read -4.96 mV and -4.29 mV for mean less 3 sigma (section "Gmin stepping in every bench").
 
 | Seed | Mean (mV) | Sigma (mV) | Least sample (mV) | Greatest sample (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) | Within 6 mV |
 |---|---|---|---|---|---|---|---|
@@ -621,21 +621,31 @@ The two fresh seeds of the section "Offset at other seeds", run again on this de
 
 Over the 120 samples the sigma is 1.33 mV, 14 % above the hand budget. Seed 8675309 no longer misses, so its row has left signoff/pending.
 
+The same two seeds on the unit-copy sources, with `signoff sim signoff/hb_nmccb.toml offset --schematic --samples 40 --seed SEED` on commit 7b3689d beside the sign-off draw of `signoff run signoff/hb_nmccb.toml` on that commit:
+
+| Seed | Mean (mV) | Sigma (mV) | Least sample (mV) | Greatest sample (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) | Within 6 mV |
+|---|---|---|---|---|---|---|---|
+| 0 (sign-off) | 0.052 | 1.276 | | | -3.777 | 3.881 | yes |
+| 4242 | -0.483 | 1.673 | -3.92 | 2.87 | -5.502 | 4.537 | yes |
+| 8675309 | -0.368 | 1.585 | -4.08 | 4.53 | -5.122 | 4.386 | yes |
+
+Every draw holds, but seed 4242 leaves 0.50 mV of the limit. The three draws' sigmas average 1.51 mV, 15 % above the hand budget of 1.32 mV, as on attempt 1. The sign-off draw reads lower than the other two on both designs, so the budget's agreement with it alone (3 %) flatters the model. The least and greatest samples of the sign-off draw are not in the run's table and were not read.
+
 ## Crossings
 
-`studies/nmccb_crossings.sh -b supply,loop,step` ran the supply bench, the shortest amplifier bench, with the loop and step benches once at the seven crossings of studies/corners.sh on commit ed3404f, and again with `--tc`. The figures below are at 100 pF. At 1 pF to 50 pF the worst crossing figures are 0.48 dB of peaking and 6.5 % of overshoot (ff_hot_3v0, 50 pF) and 2.50 us of settling (ff_hot_high, 1 pF).
+`studies/nmccb_crossings.sh -b supply,loop,step` ran the supply bench, the shortest amplifier bench, with the loop and step benches once at the seven crossings of studies/corners.sh on commit 7b3689d, and again with `--tc`. The figures below are at 100 pF. At 1 pF to 50 pF the worst crossing figures are 0.40 dB of peaking (ff_hot_3v0, 50 pF), 5.6 % of overshoot (ff_hot_3v0, 10 pF) and 2.45 us of settling (ff_hot_high, 1 pF).
 
 | Crossing | Supply (uA) | With the coefficient (uA) | GBW (MHz) | Margin (deg) | Peaking (dB) | Overshoot (%) | Settling (us) |
 |---|---|---|---|---|---|---|---|
-| ff_hot_3v0 | 27.79 | 34.98 | 0.856 | 62.8 | 0.59 | 9.7 | 1.39 |
-| ss_cold_low | 15.78 | 13.58 | 0.945 | 68.3 | 0.29 | 12.1 | 1.33 |
-| ff_hot_high | 21.00 | 27.37 | 0.592 | 76.3 | 0.22 | 3.8 | 2.38 |
-| sf_cold | 13.73 | 11.75 | 0.825 | 73.5 | 0.14 | 7.4 | 1.71 |
-| sf_hot | 23.81 | 30.52 | 0.694 | 68.6 | 0.39 | 5.2 | 1.86 |
-| fs_cold | 13.75 | 11.76 | 0.806 | 76.8 | 0.13 | 5.2 | 1.74 |
-| fs_hot | 23.81 | 30.51 | 0.675 | 72.2 | 0.34 | 5.0 | 1.92 |
+| ff_hot_3v0 | 27.15 | 34.03 | 0.905 | 61.4 | 0.51 | 12.8 | 1.36 |
+| ss_cold_low | 15.91 | 13.76 | 0.920 | 69.3 | 0.32 | 10.1 | 1.39 |
+| ff_hot_high | 20.65 | 26.75 | 0.623 | 75.7 | 0.17 | 3.2 | 2.33 |
+| sf_cold | 13.93 | 11.97 | 0.784 | 75.2 | 0.19 | 4.4 | 1.80 |
+| sf_hot | 23.35 | 29.76 | 0.730 | 67.6 | 0.33 | 4.6 | 1.82 |
+| fs_cold | 13.88 | 11.92 | 0.779 | 77.7 | 0.16 | 5.3 | 1.85 |
+| fs_hot | 23.27 | 29.66 | 0.717 | 71.6 | 0.27 | 4.0 | 1.87 |
 
-Every amplifier row holds at every crossing and load as sign-off simulates it, so no crossing is listed as a miss. The highest crossing current, 27.79 uA at ff_hot_3v0, stays below ff_hot's 28.35 uA, so the locked corners bound the supply budget (finding R8) and no crossing needs to become a locked corner. With the coefficient three crossings exceed 30 uA (34.98 uA at ff_hot_3v0, 30.52 uA at sf_hot and 30.51 uA at fs_hot). Each is below ff_hot's 35.66 uA, and they stand in signoff/pending as miss:crossing_NAME rows beside the 'tool:' row.
+Every amplifier row holds at every crossing and load as sign-off simulates it, so no crossing is listed as a miss. The highest crossing current, 27.15 uA at ff_hot_3v0, stays below ff_hot's 27.70 uA, so the locked corners bound the supply budget (finding R8) and no crossing needs to become a locked corner. With the coefficient one crossing exceeds 30 uA (34.03 uA at ff_hot_3v0, below ff_hot's 34.68 uA), and it stands in signoff/pending as the row miss:crossing_ff_hot_3v0 beside the 'tool:' row. On attempt 1 as signed off on commit ed3404f, sf_hot and fs_hot also exceeded 30 uA with the coefficient (30.52 uA and 30.51 uA). The unit-copy sources draw less current there, which brings both to 29.76 uA and 29.66 uA, so their rows have left signoff/pending.
 
 ## Common-gate sweep
 
@@ -665,7 +675,7 @@ The loop bench prints the margin as 180 degrees plus the continuous phase at the
 
 ## The design to be laid out
 
-The layout draws attempt 1, the class-A schematic of xschem/hb_nmccb_core.table at commit ed3404f. Currents are from `model/op.sh tt` on commit 87770ca, whose netlist is the same, and every bias current is a mirror of the reference's unit (0.494 uA at tt).
+The layout draws attempt 1, the class-A schematic of xschem/hb_nmccb_core.table at commit 7b3689d, which differs from attempt 1 as signed off on commit ed3404f only in the buffer's sources (next section). Currents are from `model/op.sh tt` on commit 7b3689d, and every bias current is a copy of the reference's unit: the PMOS unit is one finger of W 1 L 8 (0.117 uA at tt) and the NMOS unit one finger of W 2.5 L 2.
 
 | Devices | Role | Size | Current at tt |
 |---|---|---|---|
@@ -677,12 +687,28 @@ The layout draws attempt 1, the class-A schematic of xschem/hb_nmccb_core.table 
 | M8 | common-gate buffer | W 20 L 0.5, 2 fingers | 2.23 uA |
 | M9 | stage-3 driver | W 10 L 0.5, 2 fingers | 8.90 uA |
 | M10 | stage-3 source, class-A | W 1 L 8, 76 fingers | 8.90 uA |
-| M11, M12 | outer buffer's mirror | W 20 L 4, 6 fingers each | 1.33 uA each |
-| M17, M18 | cascodes of that mirror | W 10 L 1, 2 fingers each | 1.33 uA each |
-| M13, M14 | feed and return sources of the buffer | W 2 L 16, 16 fingers each | 1.33 uA each |
+| M11, M12 | outer buffer's mirror | W 20 L 4, 6 fingers each | 1.29 uA each |
+| M17, M18 | cascodes of that mirror | W 10 L 1, 2 fingers each | 1.29 uA each |
+| M13, M14 | feed and return sources of the buffer | W 1 L 8, 11 fingers each | 1.29 uA, 1.28 uA |
 | M15, M16 | gate bias of M8 | W 1 L 2 diode fed by W 1 L 8, 4 fingers | 0.49 uA |
 | CC1 (C1) | outer compensation, OUT to Y | 9 MIM units of 15 um by 15 um | 4.13 pF |
 | CC2 (C2) | inner compensation, OUT to X | 6 units | 2.76 pF |
 | R1, C3 | damping of V1 | res_xhigh_po W 1.41 L 40, 14 MIM units to VDD | 6.42 pF |
 
-With the reference's 0.94 uA the block draws 17.8 uA at tt and 28.35 uA at ff_hot. The layout must keep the nets VBN and VBP by name, because every amplifier bench starts its op from them. The planted faults cg_shrink and cg_shrink_settling draw M8 at W 0.42 um and L 2 um (section "Common-gate sweep").
+With the reference's 0.94 uA the block draws 17.7 uA at tt and 27.7 uA at ff_hot. The layout must keep the nets VBN and VBP by name, because every amplifier bench starts its op from them. The planted faults cg_shrink and cg_shrink_settling draw M8 at W 0.42 um and L 2 um (section "Common-gate sweep").
+
+### The buffer's sources as unit copies
+
+Attempt 1 drew M13 and M14 as 16 fingers of W 2 L 16, the same W/L as 16 unit fingers but four times the area and twice the length. Their current then rested on how a long device and the unit differ in threshold and mobility, which moves with the corner. We redrew each as 11 fingers of the unit, so that the current is 11 units at every corner, and chose 11 to keep the tt current near the old 1.33 uA. The table gives the current of M13 in units (M10's current over its 76 fingers) and the figures it moves, from `model/op.sh CORNER` and `tclsh model/report.tcl CORNER.op 100` on commits 2bf7d4c (16 fingers of W 2 L 16) and 7b3689d (11 unit fingers). The offset shares of both are worked with the budget of commit aea5fbb, in which each source carries its own gm.
+
+| Corner | Unit (uA) | M13 in units, W 2 L 16 | M13 in units, unit copies | z_BU (MHz), W 2 L 16 | z_BU (MHz), unit copies | Sources' share (mV), W 2 L 16 | Sources' share (mV), unit copies | Budget (mV), W 2 L 16 | Budget (mV), unit copies |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.117 | 11.34 | 10.98 | 0.658 | 0.637 | 0.364 | 0.722 | 1.166 | 1.316 |
+| ss_hot | 0.132 | 12.68 | 11.01 | 0.583 | 0.506 | 0.420 | 0.766 | 1.220 | 1.347 |
+| ss_cold | 0.079 | 9.86 | 10.82 | 0.450 | 0.495 | 0.353 | 0.765 | 1.149 | 1.350 |
+| ff_cold | 0.110 | 10.21 | 10.97 | 0.774 | 0.832 | 0.313 | 0.675 | 1.121 | 1.284 |
+| ff_hot | 0.182 | 12.71 | 11.08 | 0.957 | 0.835 | 0.369 | 0.684 | 1.187 | 1.290 |
+
+The long devices ran 9.9 to 12.7 units across the corners, so the outer zero z_BU spread by 2.13 times between ss_cold and ff_hot. As unit copies they stay within 2 % of 11 units, and z_BU spreads by 1.69 times, the spread of gmBU/CC1 that the unit itself brings. The price is the sources' offset share, which doubles, because each source now has 88 um2 instead of 512 um2. The budget at tt rises from 1.17 mV to 1.32 mV sigma, and the offset bench reads 1.28 mV (section "Offset budget of the design").
+
+`signoff run signoff/hb_nmccb.toml` on commit 7b3689d meets every amplifier row on the schematic at every corner, as on commit ed3404f. GBW at ss_hot rose from 0.528 MHz to 0.556 MHz and the phase margin at ff_hot fell from 62.6 to 61.0 degrees, because gmBU moved with the buffer's current (down at ss_hot and ff_hot, up at ss_cold and ff_cold). The supply at ff_hot fell from 28.35 uA to 27.70 uA. With the kit's resistor coefficient (`studies/nmccb_tc.sh` on that run) every row holds but supply_current, 34.68 uA at ff_hot against 35.66 uA before, and the worst of the others are 0.543 MHz of GBW (ss_cold), 57.5 degrees of margin (ff_hot) and 20.3 % of overshoot (ff_cold).
