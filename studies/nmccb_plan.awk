@@ -45,20 +45,20 @@ function size(id, n1, nb, n2, n3, rho, cc1, cc2, c1add, ab,
     vab = lb >= 2 ? early_buffer_long : early_buffer_short
 
     # conductances in uS
-    g1 = i1 / early_pair + i1 / early_psource + ib / vab + ib / early_psource
+    g1 = i1 / early_pair + i1 / early_load + ib / vab + ib / early_psource
     g2 = i2 / early_stage2 + (i2 / early_cg) * (i2 / early_nsink) / gmcg
     g3 = i3 / early_stage3 + i3 / (variant == "pushpull" ? early_pushpull : early_psource)
     gx = gmcg + i2 / early_cg + i2 / early_nsink
     gy = gmbu + ib / vab + ib / early_psource
 
     # node capacitances in fF; widths are 10 um per uA of ss_hot current at L 1, 20 um at L 2
-    c1 = 20 * s1 * cd_n + 4 * n1 * cd_psource + wb * cd_n + 4 * nb * cd_psource \
+    c1 = 20 * s1 * cd_n + load_width * n1 * cd_load + wb * cd_n + source_width * nb * cd_psource \
         + 20 * s2 * 2 * cg_stage2 + mim * c1add * 1000
     c2 = 20 * s2 * cd_p + 10 * s2 * cd_n + 10 * s3 * cg_stage3
     if (variant == "pushpull") c2 += 10 * s3 * cg_pushpull
-    cx = 10 * s2 * cg_cg + 10 * s2 * cd_n + 10 * n2 * cd_n
-    cy = 2 * ab * cg_buffer + wb * cd_n + 4 * nb * cd_psource
-    clpar = 10 * s3 * cd_n + (variant == "pushpull" ? 10 * s3 * cd_p : 4 * n3 * cd_psource)
+    cx = 10 * s2 * cg_cg + 10 * s2 * cd_n + sink_width * n2 * cd_nsink
+    cy = 2 * ab * cg_buffer + wb * cd_n + source_width * nb * cd_psource
+    clpar = 10 * s3 * cd_n + (variant == "pushpull" ? 10 * s3 * cd_p : source_width * n3 * cd_psource)
 
     # tail, stage 2, stage 3, both buffer legs, the VCG bias and the push-pull level shift
     units = 2 * n1 + n2 + n3 + 2 * nb + 1 + (variant == "pushpull")
@@ -125,9 +125,17 @@ BEGIN {
     gmid_cg = 14.2; body_cg = 0.43; early_cg = 22.8; cg_cg = 1.76  # nfet L 1
     gmid_stage3 = 14.2; early_stage3 = 22.8; cg_stage3 = 1.76  # nfet L 1
     gmid_pushpull = 14.2; early_pushpull = 10.5; cg_pushpull = 1.31  # pfet L 1
-    early_nsink = 70                                       # unit sink, nfet W 10 L 2
-    early_psource = 55.3; cd_psource = 0.40                # unit source, pfet W 4 L 8, per um
     cd_n = 0.35; cd_p = 0.39
+
+    # The sinks and sources are drawn as fingers of the reference's units, and the load mirror
+    # as fingers of W 2 L 16. Their figures are those of one finger at its own current in the
+    # amplifier (nfet 0.1335 uA, pfet W 1 L 8 0.1320 uA, W 2 L 16 0.3677 uA at ss_hot), with the
+    # drain capacitance per um of width. A unit is four fingers, as in the reference's diodes.
+    early_nsink = 26.7; cd_nsink = 0.37                    # unit sink, nfet W 2.5 L 2
+    early_psource = 50.0; cd_psource = 0.44                # unit source, pfet W 1 L 8
+    early_load = 83.8; cd_load = 0.44                      # load mirror M3 M4, pfet W 2 L 16
+    sink_width = 4 * 2.5; source_width = 4 * 1             # um of drain a unit
+    load_width = 2 * unit / 0.3677                         # um of drain a unit at the load's density
     sigma_vt = 8.2
 
     # The devices keep their ss_hot sizes. At ss_cold the unit is 0.331 uA, and with the resistor
@@ -143,9 +151,10 @@ BEGIN {
         gmid_cg = 24.1; body_cg = 0.41; early_cg = 16.9; cg_cg = 1.87
         gmid_stage3 = 24.1; early_stage3 = 16.9; cg_stage3 = 1.87
         gmid_pushpull = 23.6; early_pushpull = 8.7; cg_pushpull = 1.20
-        early_nsink = 58.1
-        early_psource = 40.2; cd_psource = 0.39
         cd_n = 0.33; cd_p = 0.38
+        early_nsink = 22.0; cd_nsink = 0.35
+        early_psource = 28.8; cd_psource = 0.43
+        early_load = 50.7; cd_load = 0.41
     } else if (corner != "" && corner != "ss_hot") fail("corner '" corner "' is not ss_hot, ss_cold or ss_cold_coefficient")
 
     if (variant != "classa" && variant != "pushpull") fail("variant '" variant "' is not classa or pushpull")

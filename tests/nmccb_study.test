@@ -424,6 +424,20 @@ test nmccb-6.13 {ss_cold takes its own unit} -body {
     list $status [plan_field $output gm1] [plan_field $output i3]
 } -result {0 15.89 6.62}
 
+test nmccb-6.14 {the sinks, sources and load mirror take the drawn devices' figures} -body {
+    lassign [run_awk nmccb_plan.awk [list -v variant=classa -v point=$sizing]] status output
+    # r1 1 / (1.108 / 70 + 1.108 / 83.8 + 3.324 / 70 + 3.324 / 50.0), lb 2.45 um so the long buffer figure;
+    # r3 1 / (11.08 / 22.8 + 11.08 / 50.0); cx 22.16 * (1.76 + 0.35) + 4 * 2.5 * 4 * 0.37 fF;
+    # clpar 110.8 * 0.35 + 4 * 1 * 20 * 0.44 fF
+    list $status [plan_field $output r1] [plan_field $output r3] [plan_field $output cx] [plan_field $output clpar]
+} -result {0 6.992 1.413 0.06156 0.07398}
+
+test nmccb-6.15 {at ss_cold the drawn devices keep their ss_hot widths} -body {
+    lassign [run_awk nmccb_plan.awk [list -v variant=classa -v point=$sizing -v corner=ss_cold]] status output
+    # r3 1 / (6.62 / 16.9 + 6.62 / 28.8); clpar 110.8 * 0.33 + 4 * 20 * 0.43 fF
+    list $status [plan_field $output r3] [plan_field $output clpar]
+} -result {0 1.609 0.07096}
+
 test nmccb-6.11 {points drawn around bases are numbered from the first id} -body {
     set path [file join $scratch bases.txt]
     set channel [open $path w]
