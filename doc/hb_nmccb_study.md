@@ -15,8 +15,21 @@ ss_hot, and held each sizing to the follower rows of signoff/hb_nmccb.limits.tom
 with the drain 1 V from the source and the gate servoed until the drain current equals the set
 current. It covers 0.5, 2, 5 and 20 uA, L of 1, 2, 4 and 8 um and W/L from 0.5 to 100, at tt,
 ss_hot and ss_cold, with the junction areas of a single-finger layout (0.29 um of diffusion).
+It also runs the three fingers that the schematic draws for its bias and load, each at the
+current one finger carries in the amplifier at that corner. These currents were read from
+`model/op.sh CORNER` on commit 7b3689d, as the drain current of M10 over its 76 fingers, of M5
+over 22 and of M3 over 4.
+
+| Finger | Drawn as | tt | ss_hot | ss_cold |
+|---|---|---|---|---|
+| pfet W 1 L 8 | the reference's PMOS unit | 0.117 uA | 0.132 uA | 0.079 uA |
+| nfet W 2.5 L 2 | the reference's NMOS unit | 0.119 uA | 0.134 uA | 0.078 uA |
+| pfet W 2 L 16 | load mirror | 0.327 uA | 0.368 uA | 0.214 uA |
+
 The rows below are the ones the model uses, at 0.1 uA per square of the ss_hot current unless
-named, from `studies/nmccb_gmid.sh` on commit 2ac542f.
+named. The grid rows are from `studies/nmccb_gmid.sh` on commit 2ac542f. The same script on
+commit a65c276 (default corners) printed the same grid as before and the three drawn fingers,
+whose rows are at each corner's own current from the table above.
 
 | Device | Use | gm/ID tt | gm/ID ss_hot | gm/ID ss_cold | gmbs/gm | VA (V) | Cg (fF/um2) | Cd (fF/um) |
 |---|---|---|---|---|---|---|---|---|
@@ -25,13 +38,18 @@ named, from `studies/nmccb_gmid.sh` on commit 2ac542f.
 | nfet L 1, 20 uA, W/L 100 | stage 3 at 0.2 uA per square | 18.2 | 13.8 | 23.2 | 0.42 | 24.2 | 1.79 | 0.34 |
 | pfet L 2 | M6 | 16.4 | 13.7 | 18.8 | 0.33 | 12.8 | 1.30 | 0.39 |
 | pfet L 1 | M10 in push-pull | 18.0 | 14.2 | 21.8 | 0.32 | 10.5 | 1.31 | 0.39 |
-| pfet W 4 L 8, 0.5 uA | unit source (M3, M4, M13, M14, class-A M10) | 7.9 | 6.8 | 8.9 | 0.32 | 55.3 | 1.71 | 0.40 |
+| pfet W 4 L 8, 0.5 uA | the plan's unit source, never drawn (M3, M4, M13, M14, class-A M10 in the sweeps) | 7.9 | 6.8 | 8.9 | 0.32 | 55.3 | 1.71 | 0.40 |
+| pfet W 1 L 8, one finger | unit source: M10 (76 fingers), M13 and M14 (11 each), M16 (4) | 7.9 | 6.2 | 10.5 | 0.33 | 50.0 | 1.71 | 0.44 |
+| nfet W 2.5 L 2, one finger | unit sink: M5 (22 fingers), M7 (20) | 18.3 | 13.8 | 23.7 | 0.45 | 26.7 | 1.95 | 0.37 |
+| pfet W 2 L 16, one finger | load mirror M3, M4 (stage 2 M6 is the same finger at 0.43 uA) | 4.6 | 3.6 | 6.6 | 0.33 | 83.8 | 1.92 | 0.44 |
 
-Columns that name no corner are at ss_hot. The gate capacitance includes overlap. The gate-drain capacitance is below 1 aF per um of width at these
-densities (for example 0.5 aF/um for the nfet of L 1), so the model leaves out the Miller
-coupling of M6 and M9. The weak-inversion ceiling is reached at about 0.1 uA per square: at
-20 uA an nfet of L 1 reads 10.3 at W/L 20 and 13.8 at W/L 100 at ss_hot, so stage 3 needs its
-W/L of about ten per uA.
+Columns that name no corner are at ss_hot. The gate capacitance includes overlap. The nfet's VA
+at L 2 falls with its width in this kit, so the drawn sink reads 26.7 V where the plan's W 10 um
+sink read 70 V (at 0.5 uA and ss_hot the grid gives 27.8 V at W 1 um and 42.4 V at W 4 um). The
+gate-drain capacitance is below 1 aF per um of width at these densities (for example 0.5 aF/um
+for the nfet of L 1), so the model leaves out the Miller coupling of M6 and M9. The
+weak-inversion ceiling is reached at about 0.1 uA per square: at 20 uA an nfet of L 1 reads 10.3
+at W/L 20 and 13.8 at W/L 100 at ss_hot, so stage 3 needs its W/L of about ten per uA.
 
 ## The ideal model
 
@@ -58,10 +76,14 @@ feedback to zero.
 
 Every bias current is a whole number of reference units, and each gm is sized at ss_hot, where
 the unit is 0.554 uA, with the gm/ID above. Every device in the signal path sits at 0.1 uA per
-square of its ss_hot current, so its area grows with its current. The bias sinks copy the
-reference's nfet unit (W 10 um, L 2 um a unit) and the sources copy its pfet unit (W 4 um,
-L 8 um a unit). Each node capacitance is the sum of what its devices bring at those sizes, so a
-larger gm always comes with its capacitance.
+square of its ss_hot current, so its area grows with its current. The bias sinks (M5, M7) copy
+the reference's NMOS unit, fingers of W 2.5 um and L 2 um, and the sources (M13, M14, M16 and
+the class-A M10) copy its PMOS unit, fingers of W 1 um and L 8 um, four fingers to a unit as in
+the reference's diodes. The load mirror M3, M4 is drawn as fingers of W 2 um and L 16 um. Each
+node capacitance is the sum of what its devices bring at those sizes, so a larger gm always
+comes with its capacitance. The sweeps and the best points below were run with the plan's units
+instead, a pfet of W 4 um and L 8 um for the sources and the load mirror and an nfet of W 10 um
+and L 2 um for the sinks, neither of which was drawn.
 
 | Node | Capacitance |
 |---|---|
@@ -84,6 +106,41 @@ level shift. At ff_hot, sign-off's highest-current case, a unit is 0.771 uA and 
 draws 1.461 uA. With the resistor coefficient applied, the unit is 0.963 uA and the reference
 1.830 uA (doc/hb_iref_study.md). The outer buffer's offset share is sigma VT times gmBU/gm1, with
 sigma VT = 8.2 mV um over the root of the mirror's W L.
+
+Since commit 94024ca, `studies/nmccb_plan.awk` takes the sinks, the sources and the load mirror
+from the drawn rows of the table in "Kit figures". Their drain capacitance counts four fingers a
+unit (4 um of pfet drain and 10 um of nfet drain), and the load mirror 3.0 um of W 2 L 16 drain
+a unit at its own density. At ss_hot the sink's VA falls from 70 V to 26.7 V, the source's from
+55.3 V to 50.0 V, and the load mirror's is 83.8 V. The drain capacitance rises from 0.40 to 0.44
+fF/um for the source and from 0.35 to 0.37 fF/um for the sink. We re-ran the four best points on
+that commit with `studies/nmccb_ideal.sh size`, `point` and `poles`, one ngspice run at a time,
+and 6225 and the two clean bests at ss_cold as well (6225 also with the coefficient). The
+sweep's result lines were not kept, so we rebuilt the sizings from the rounded figures of the
+section "The best points". With the plan of commit 7b3689d the rebuilt sizings give that
+section's figures within their last digit, except 14461, which reads 60.8 deg and 7.4 % where
+the table has 60.6 deg and 7.5 %.
+
+| Point | Variant | n1 | nb | n2 | n3 | rho | cc1 (pF) | cc2 (pF) | c1add (pF) | ab (um2) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 13501 | classa | 2 | 8 | 4 | 6 | 2.206 | 3.596 | 3.139 | 5.04 | 935.25 |
+| 14461 | pushpull | 2 | 7 | 7 | 7 | 2.960 | 3.516 | 3.498 | 4.574 | 664 |
+| 6390 | pushpull | 1 | 1 | 6 | 16 | 2.045 | 6.547 | 6.852 | 1.563 | 77.5 |
+| 6225 | pushpull | 1 | 2 | 6 | 16 | 6.19 | 1.787 | 5.111 | 0.478 | 187 |
+
+With the drawn figures no point moves by more than 0.001 MHz of GBW, 0.1 deg of margin, 0.03 %
+of overshoot, 0.005 us of settling, 0.001 of drive or 0.0002 of damping ratio, so the clean
+bests still draw 1.72 and 1.52 times stage 3's bias at ss_cold. Only the DC gain moves, by
+-0.4 dB to +0.6 dB at ss_hot and by -0.9 dB (6225) to -2.2 dB (13501) at ss_cold, where the
+source's VA falls from 40.2 V to 28.8 V. Point 6225 now reads 0.713 MHz and 71.4 deg at ss_hot
+with 122.0 dB, 0.735 MHz and 71.5 deg at ss_cold with 126.2 dB, and 0.629 MHz with the
+coefficient. The sweep itself was not re-run.
+
+Two differences between the model and the schematic remain. The model's unit is the reference's
+IOUT at half supply (0.554 uA at ss_hot), while four drawn fingers carry 0.528 uA (PMOS) and
+0.534 uA (NMOS) in the amplifier at ss_hot, 4 % to 5 % less. Every VA is read 1 V from the
+source, but M7 sits 0.22 V from its source at ss_hot in the schematic, where
+`model/op.sh ss_hot` reads a VA of 3.3 V. Worked by hand at 6225, even that value would raise
+gx by 1.3 % and lower r2 by 0.7 %.
 
 ## How a point is judged
 
