@@ -66,20 +66,34 @@ proc nearest_zero {lines hertz} {
     lindex $best 1
 }
 
-# the model's closed-loop poles below 10 MHz that .pz does not show, or the reason it cannot
-proc matched_poles {lines} {
-    if {[value $lines pz_poles] ne "done"} {
+# the model's closed-loop poles below 10 MHz that .pz does not show, or the reason it cannot;
+# LABEL pz reads the transistor-level run and deck the linear deck's
+proc matched_poles {lines {label pz}} {
+    matched_roots $lines $label pole
+}
+
+# The model's roots of one kind (pole or zero) below 10 MHz that a .pz run does not show within
+# 15 % of their magnitude. A run that did not finish is a failed comparison, and so is a pole in
+# the right half plane below 1 GHz.
+proc matched_roots {lines label kind} {
+    set status [value $lines ${label}_${kind}s]
+    if {$status eq "limit"} {
         return "stopped at its iteration limit"
     }
-    set simulated [roots $lines pz_pole]
-    foreach root $simulated {
-        if {[lindex $root 0] > 0 && hypot([lindex $root 0], [lindex $root 1]) < 1e9} {
-            return "right-half-plane pole $root"
+    if {$status ne "done"} {
+        return "did not finish ($status)"
+    }
+    set simulated [roots $lines ${label}_$kind]
+    if {$kind eq "pole"} {
+        foreach root $simulated {
+            if {[lindex $root 0] > 0 && hypot([lindex $root 0], [lindex $root 1]) < 1e9} {
+                return "right-half-plane pole $root"
+            }
         }
     }
     set unmatched {}
-    for {set index 1} {![catch {value $lines pole${index}_re_hz} real]} {incr index} {
-        set imaginary [value $lines pole${index}_im_hz]
+    for {set index 1} {![catch {value $lines ${kind}${index}_re_hz} real]} {incr index} {
+        set imaginary [value $lines ${kind}${index}_im_hz]
         set magnitude [expr {hypot($real, $imaginary)}]
         if {$magnitude > 1e7} {
             continue
@@ -154,10 +168,11 @@ foreach {name netlist} $cases {
     } -result done
 
     # The follower's closed-loop poles, the model's roots of 1 + A(s), below 10 MHz each need a
-    # .pz pole within 15 % of their magnitude, and .pz may show no pole in the right half
-    # plane. A run that stops at its iteration limit is a failed comparison.
-    test pz-8.$name.poles "$name: each closed-loop pole of the model has its .pz pole" -body {
-        matched_poles $lines
+    # pole of the linear deck's .pz within 15 % of their magnitude, and the deck may show no
+    # pole in the right half plane. A run that does not finish is a failed comparison. The
+    # transistor-level .pz stops at its iteration limit on these poles.
+    test pz-8.$name.poles "$name: each closed-loop pole of the model has its pole in the deck's .pz" -body {
+        matched_poles $lines deck
     } -result {}
 }
 
@@ -219,5 +234,280 @@ test pz-10.8 {the pulled-apart case is what its generator gives} -body {
     close $channel
     expr {"$built\n" eq $committed}
 } -result 1
+
+# The linear deck of model/smallsignal.tcl, from the same op print as the model. Every zero of
+# the model below 10 MHz needs a zero of the deck's .pz within 15 %, as the poles do in pz-8.
+#
+# The deck's loop gain is held to the bench's at 1 kHz, at the bench's crossing and at three
+# times it. The deck leaves out the resistor's poly-to-substrate capacitance (about 3 fF at
+# each end of R1, against 0.5 pF on V1 and 6.4 pF on V1R), the reference behind VBN and VBP,
+# and the kit's body resistors and junction leakage. Above a few hundred kHz the bias lines
+# are held by their gate capacitance more than by the reference's diodes, and the overlaps of
+# M10 and M7 (16 fF each, against about 3 pF on VBP and 0.9 pF on VBN) let them carry below
+# 2 % of OUT and X. Its op is op.sh's, which matches the bench's within ngspice's reltol of
+# 0.1 %. At 1 kHz only the op acts, about 0.01 dB, so 0.05 dB and 0.5 degrees. Near the
+# crossing each part left out moves a secondary term by at most 2 %, below 0.1 dB and 1 degree,
+# so 0.2 dB and 2 degrees. At three times the crossing the loop's phase falls fast through the
+# mirror pole and the 5 MHz pair, and the couplings left out grow with frequency, so 0.5 dB
+# and 5 degrees.
+set loop_tolerances {1khz {0.05 0.5} crossing {0.2 2} three_times {0.5 5}}
+
+# Whether the deck's loop gain is within the tolerances of the bench's at one point, as
+# {magnitude phase}, the phase difference taken within one turn
+proc loop_check {lines name db_tolerance deg_tolerance} {
+    set found [lsearch -all -inline -regexp $lines "^deck_loop_$name = "]
+    if {[llength $found] != 1} {
+        error "expected one deck_loop_$name, got [llength $found]"
+    }
+    set fields [lrange [lindex $found 0] 2 end]
+    if {[llength $fields] != 5} {
+        error "deck_loop_$name has [llength $fields] figures, not 5"
+    }
+    foreach field $fields {
+        if {![string is double -strict $field]} {
+            error "deck_loop_$name has a figure that is not a number: $field"
+        }
+    }
+    lassign $fields hertz bench_db deck_db bench_deg deck_deg
+    set phase [expr {fmod(fmod($deck_deg - $bench_deg, 360.0) + 540.0, 360.0) - 180.0}]
+    list [expr {abs($deck_db - $bench_db) <= $db_tolerance}] [expr {abs($phase) <= $deg_tolerance}]
+}
+
+foreach {name netlist} $cases {
+    set lines $result($name)
+
+    test pz-11.$name.zeros "$name: each zero of the model has its zero in the deck's .pz" -body {
+        matched_roots $lines deck zero
+    } -result {}
+
+    dict for {point tolerance} $loop_tolerances {
+        test pz-11.$name.loop_$point "$name: the deck's loop gain against the bench's at $point" -body {
+            loop_check $lines $point {*}$tolerance
+        } -result {1 1}
+    }
+}
+
+# The hand-worked case (tests/cases/smallsignal_hand.op and .devices, CL = 40 pF): a
+# five-transistor follower. Every parameter not listed is zero.
+#
+# | Device | Values |
+# |---|---|
+# | M1, M2 (pair, on TAIL) | gm 10 uS, M1 cgg 0.3 pF, M2 cgdo 0.5 pF |
+# | M3 (diode on D1) | gm 10 uS |
+# | M4 (mirror output on OUT) | gm 10 uS, gds 50 nS, cdg -1 pF |
+# | M5 (tail source, gate on VBN) | gm 20 uS, which VBN at AC ground leaves out |
+# | C1, R1 | 60 pF and 20 MOhm from OUT to AC ground |
+#
+# With no gds or gmbs in the pair, TAIL sits at the mean of the gates, so D1 = -vd/2, and M4's
+# cdg puts -s 1 pF D1 into OUT beside gm4 D1. On OUT, (go + s CL) vout = (gm - s Cx/2) vd, with
+# go = 50 n + 50 n = 100 nS, CL = 40 p + 60 p = 100 pF, Cx = 1 pF and vd = vin - vout. M2's
+# gate capacitance to OUT is shorted by Vprobe in the closed follower.
+#
+# | Figure | Worked | Value |
+# |---|---|---|
+# | pole | -(gm + go) / (CL - Cx/2) = -10.1 u / 99.5 p | -1.015075e5 rad/s |
+# | zero | 2 gm / Cx | +2e7 rad/s |
+# | loop gain at DC | gm / go | 100, 40 dB |
+set hand_op [file join $root tests cases smallsignal_hand.op]
+set hand_devices [file join $root tests cases smallsignal_hand.devices]
+file mkdir [file join $work hand]
+
+# Runs the generator and returns its exit status and output
+proc generate {args} {
+    set status 0
+    if {[catch {exec tclsh [file join $::root model smallsignal.tcl] {*}$args 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\nchild process exited abnormally$} $output "" output
+    }
+    list $status $output
+}
+
+# The hand-worked case with one file's text changed by a regsub, written to the work folder
+proc edited_hand {which name pattern replacement} {
+    set path [expr {$which eq "op" ? $::hand_op : $::hand_devices}]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regsub -all -line $pattern $text $replacement text]} {
+        error "edited_hand: $pattern is not in $path"
+    }
+    set edited [file join $::work hand $name.$which]
+    set channel [open $edited w]
+    puts -nonewline $channel $text
+    close $channel
+    return $edited
+}
+
+# Writes a deck of the hand-worked case, runs ngspice on it in the work folder and returns the
+# log's text
+proc hand_run {name analysis args} {
+    lassign [generate $::hand_op $::hand_devices 40 $analysis {*}$args] status deck
+    if {$status != 0} {
+        error "smallsignal.tcl failed: $deck"
+    }
+    set folder [file join $::work hand $name]
+    file mkdir $folder
+    set channel [open [file join $folder deck.spice] w]
+    puts $channel $deck
+    close $channel
+    exec sh -c "cd '$folder' && ngspice -b deck.spice > deck.log 2>&1"
+    file join $folder deck.log
+}
+
+proc hand_roots {log kind {speedup 1}} {
+    exec awk -v label=root -v kind=$kind -v speedup=$speedup -f [file join $::root model pz_roots.awk] $log
+}
+
+test pz-11.1 {the hand-worked deck holds the elements worked above} -body {
+    lassign [generate $hand_op $hand_devices 40 pol] status deck
+    set elements {}
+    foreach line [split $deck \n] {
+        if {$line eq ".control"} break
+        if {$line ne "" && [string index $line 0] ne "*"} {
+            lappend elements $line
+        }
+    }
+    list $status [join $elements \n]
+} -result [list 0 [join {
+    {Vin INP 0 dc 0 ac 1}
+    {Vprobe INN OUT dc 0}
+    {Iprobe 0 OUT dc 0 ac 0}
+    {Cload OUT 0 4.0000000e-11}
+    {GM1_gm D1 TAIL INP TAIL 1.0000000e-05}
+    {CM1_g INP 0 3.0000000e-13}
+    {GM2_gm OUT TAIL INN TAIL 1.0000000e-05}
+    {CM2_dg OUT INN 5.0000000e-13}
+    {GM3_gm D1 0 D1 0 1.0000000e-05}
+    {GM4_gm OUT 0 D1 0 1.0000000e-05}
+    {GM4_gds OUT 0 OUT 0 5.0000000e-08}
+    {CM4_d_g copy_D1 sense_M4_d_g 1.0000000e-12}
+    {VM4_d_g sense_M4_d_g 0 0}
+    {FM4_d_g OUT 0 VM4_d_g -1}
+    {C1 OUT 0 6.0000000e-11}
+    {R1 OUT 0 2.0000000e+07}
+    {Ecopy_D1 copy_D1 0 D1 0 1}
+} \n]]
+
+test pz-11.2 {the hand-worked deck's pole and zero, at the follower's speed and 1000 times faster} -body {
+    set figures {}
+    foreach {kind analysis speedup} {pole pol 1 zero zer 1 pole pol 1000 zero zer 1000} {
+        set lines [split [hand_roots [hand_run $analysis$speedup $analysis $speedup] $kind $speedup] \n]
+        lappend figures [lindex $lines 0]
+        foreach line [lrange $lines 1 end] {
+            lappend figures [format "%.6g %.6g" [expr {[lindex $line 2] * 2 * acos(-1)}] [lindex $line 3]]
+        }
+    }
+    set figures
+} -result {{roots = done} {-101508 0} {roots = done} {2e+07 0} {roots = done} {-101508 0} {roots = done} {2e+07 0}}
+
+test pz-11.3 {the hand-worked deck's loop gain at DC, opened as the bench opens it} -body {
+    set log [hand_run loop loop]
+    set channel [open [file join [file dirname $log] loop_gain.txt]]
+    set rows [split [string trim [read $channel]] \n]
+    close $channel
+    lassign [lindex $rows 1] hertz db phase
+    list $hertz [format %.4f $db] [expr {abs($phase) < 0.01}]
+} -result {1.00000000e-03 40.0000 1}
+
+test pz-11.4 {a missing op file fails} -body {
+    generate [file join $work hand absent.op] $hand_devices 40 pol
+} -match glob -result {1 {nmccb: cannot read the op file */absent.op}}
+
+test pz-11.5 {a device missing from the op print fails} -body {
+    generate [edited_hand op no_m5 {^@m\.x1\.xcore\.xm5\..*\n} {}] $hand_devices 40 pol
+} -result {1 {smallsignal: the op print has no device M5}}
+
+test pz-11.6 {a parameter missing from the op print fails} -body {
+    generate [edited_hand op no_cgdo {^@m\.x1\.xcore\.xm2\.msky130_fd_pr__nfet_g5v0d10v5\[cgdo\].*\n} {}] $hand_devices 40 pol
+} -result {1 {smallsignal: the op print has no cgdo for M2}}
+
+test pz-11.7 {a garbled line of the op print fails} -body {
+    generate [edited_hand op garbled {^(@m\.x1\.xcore\.xm4\.msky130_fd_pr__pfet_g5v0d10v5\[gds\] = ).*$} {\1nan}] $hand_devices 40 pol
+} -match glob -result {1 {nmccb: line * of */garbled.op has no number for x1.xcore.xm4 gds: nan}}
+
+test pz-11.8 {a garbled instance line fails} -body {
+    list [generate $hand_op [edited_hand devices three_nets {^XM4 OUT D1 VDD } {XM4 OUT D1 }] 40 pol] \
+        [generate $hand_op [edited_hand devices no_model {sky130_fd_pr__pfet_g5v0d10v5 (L=1 W=10 nf=1 m=1 mult=1)$} {\1}] 40 pol]
+} -match glob -result {{1 {smallsignal: M4 has 3 nets where a mos has 4: XM4 OUT D1 VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=10 nf=1 m=1 mult=1}} {1 {smallsignal: line 3 of /*/no_model.devices is not an instance of a kit device: XM3 D1 D1 VDD VDD L=1 W=10 nf=1 m=1 mult=1}}}
+
+test pz-11.9 {a missing or empty instance file fails, and so does one device twice} -body {
+    list [generate $hand_op [file join $work hand absent.devices] 40 pol] \
+        [generate $hand_op [edited_hand devices empty {^.*\n} {}] 40 pol] \
+        [generate $hand_op [edited_hand devices twice {^(XC1 .*)$} "\\1\n\\1"] 40 pol]
+} -match glob -result {{1 {smallsignal: cannot read the instance lines */absent.devices}} {1 {smallsignal: */empty.devices holds no instance lines}} {1 {smallsignal: C1 stands twice in */twice.devices (line 7)}}}
+
+test pz-11.10 {an op print of other devices than the instance lines fails} -body {
+    list [generate $hand_op [edited_hand devices no_r1 {^XR1 .*\n} {}] 40 pol] \
+        [generate $hand_op [edited_hand devices pfet_m1 {^(XM1 \S+ \S+ \S+ \S+ sky130_fd_pr__)nfet} {\1pfet}] 40 pol]
+} -result {{1 {smallsignal: the op print has R1, which the instance lines do not hold}} {1 {smallsignal: M1 is drawn as pfet_g5v0d10v5 and printed as nfet_g5v0d10v5}}}
+
+test pz-11.11 {a body off the supplies, a swapped device or a port without a device fails} -body {
+    list [generate $hand_op [edited_hand devices body {^(XM2 OUT INN TAIL) VSS} {\1 TAIL}] 40 pol] \
+        [generate [edited_hand op swapped {^(@m\.x1\.xcore\.xm4\.msky130_fd_pr__pfet_g5v0d10v5\[vds\] = ).*$} {\1-1.0}] $hand_devices 40 pol] \
+        [generate $hand_op [edited_hand devices no_inn {^(XM2 OUT) INN} {\1 OUT}] 40 pol]
+} -result {{1 {smallsignal: M2 has its body on TAIL, which is not an AC ground}} {1 {smallsignal: M4 runs with its drain and source swapped (vds -1.0), which the stamps do not cover}} {1 {smallsignal: no device of the instance lines is on INN}}}
+
+test pz-11.12 {a wrong analysis, load or speed-up is refused} -body {
+    list [generate $hand_op $hand_devices 40 tran] [generate $hand_op $hand_devices 40p pol] \
+        [generate $hand_op $hand_devices 40 pol 0] [generate $hand_op $hand_devices 40 loop 1000] \
+        [lindex [generate $hand_op $hand_devices 40] 0]
+} -result {{1 {smallsignal: analysis 'tran' is not pol, zer or loop}} {2 {smallsignal: load '40p' is not a capacitance in pF}} {1 {smallsignal: speed-up '0' is not a number above 0}} {1 {smallsignal: the loop deck runs at the follower's own speed, so it takes no speed-up}} 2}
+
+# reading a .pz log
+proc pz_log {name text} {
+    set path [file join $::work hand $name.log]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    set status 0
+    if {[catch {exec awk -v label=root -v kind=pole -f [file join $::root model pz_roots.awk] $path 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\nchild process exited abnormally$} $output "" output
+    }
+    list $status $output
+}
+
+test pz-11.13 {a .pz log gives its status and its roots in Hz} -body {
+    list [pz_log done "pole(1) = -6.283185e+06,0.000000e+00\npole(2) = -1e+06,6.283185e+06\npole(3) = -1e+06,-6.283185e+06\n"] \
+        [pz_log one "all = -6.283185e+03,0.000000e+00\n"]
+} -result [list {0 {roots = done
+root = -1.00000e+06 0.00000e+00
+root = -1.59155e+05 1.00000e+06
+root = -1.59155e+05 -1.00000e+06}} {0 {roots = done
+root = -1.00000e+03 0.00000e+00}}]
+
+test pz-11.14 {a .pz log that stopped, stalled or repeated a root is not done} -body {
+    list [lindex [pz_log limit "Warning: Pole-zero iteration limit reached; giving up after 327 trials\npole(1) = -1e6,0\n"] 1 2] \
+        [lindex [pz_log aberration "Warning: Pole-zero converging to numerical aberrations; giving up after 40 trials\npole(1) = -1e6,0\n"] 1 2] \
+        [lindex [pz_log repeated "pole(1) = -2.64830e+06,1.000000e+08\npole(2) = -2.64830e+06,-1.00000e+08\npole(3) = -2.64830e+06,1.000000e+08\n"] 1 2]
+} -result {limit aberration repeated}
+
+test pz-11.15 {a .pz log without a root or with a garbled one fails} -body {
+    list [pz_log none "Doing analysis at TEMP = 27.000000\n"] [pz_log garbled "pole(1) = nan,0\n"]
+} -match glob -result {{1 {pz_roots: no pole in */none.log}} {1 {pz_roots: line 1 of */garbled.log is not a root: pole(1) = nan,0}}}
+
+test pz-11.16 {the deck's zeros are matched within 15 %, and a run that did not finish fails} -body {
+    set model {{zero1_re_hz = -4e5} {zero1_im_hz = 0} {zero2_re_hz = 1.2e7} {zero2_im_hz = 0}}
+    list [matched_roots [list {*}$model {deck_zeros = done} {deck_zero = -4.5e5 0} {deck_zero = 1.4e7 5e6}] deck zero] \
+        [matched_roots [list {*}$model {deck_zeros = done} {deck_zero = -4.7e5 0}] deck zero] \
+        [matched_roots [list {*}$model {deck_zeros = repeated} {deck_zero = -4e5 0}] deck zero]
+} -result {{} {{-4e5 0}} {did not finish (repeated)}}
+
+test pz-11.17 {the loop check, just inside and just past each tolerance, in both directions} -body {
+    set lines {
+        {deck_loop_a = 1000 59.75 59.799 -90 -90.49}
+        {deck_loop_b = 1000 59.799 59.75 -90.49 -90}
+        {deck_loop_c = 1000 59.75 59.801 -90 -90.51}
+        {deck_loop_d = 1000 59.801 59.75 -90.51 -90}
+        {deck_loop_e = 1000 59.75 59.75 -179.8 180.1}
+    }
+    lmap name {a b c d e} {loop_check $lines $name 0.05 0.5}
+} -result {{1 1} {1 1} {0 0} {0 0} {1 1}}
+
+test pz-11.18 {a loop point printed twice, not at all or garbled fails} -body {
+    list [catch {loop_check {{deck_loop_a = 1 2 3 4 5} {deck_loop_a = 1 2 3 4 5}} a 1 1}] \
+        [catch {loop_check {} a 1 1}] [catch {loop_check {{deck_loop_a = 1 2 3 4 nan}} a 1 1}] \
+        [catch {loop_check {{deck_loop_a = 1 2 3 4}} a 1 1}]
+} -result {1 1 1 1}
 
 cleanupTests
