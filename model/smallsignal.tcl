@@ -184,7 +184,7 @@ proc smallsignal::mos_lines {device p nets} {
     }
 
     # A transcapacitance into node a from node b: a copy of b drives a capacitor into a
-    # 0 V sense source, and a CCCS puts that current, signed, into a. ngspice has no element
+    # 0 V sense source, and a CCCS draws that current, signed, out of a. ngspice has no element
     # for it, and the copy keeps b itself unloaded.
     foreach {a b value} $remainders {
         if {$value == 0} continue
@@ -308,8 +308,8 @@ proc smallsignal::deck {op_path devices_path load analysis {speed 1}} {
         "* reference's diodes hold them and the op print carries no device of the reference." \
         "* Each MOS is its gm, gds and gmbs and its forward-mode BSIM4 capacitance matrix with" \
         "* overlaps and junctions. For example CM9_dg is a plain capacitor between the drain and" \
-        "* gate of M9 and CM9_d one from its drain to ground, and FM9_d_g puts into the drain the" \
-        "* current that CM9_d_g draws from a copy of the gate into the sense source VM9_d_g." \
+        "* gate of M9 and CM9_d one from its drain to ground, and FM9_d_g draws out of the drain," \
+        "* signed, the current that CM9_d_g draws from a copy of the gate into VM9_d_g." \
         {*}[expr {$speed == 1 ? {} : [list \
             "* Time runs $speed times faster than in the follower, so every capacitance is written" \
             "* $speed times smaller and every root is $speed times the follower's."]}] \

@@ -102,6 +102,78 @@ These figures were made at commit 9706aee by `model/op.sh CORNER > build/CORNER.
 
 At tt the nodal zeros are -0.652 MHz (R1 C3), -1.545 MHz (outer buffer), -4.94 MHz (load mirror), -5.60 MHz (common gate) and two right-half-plane zeros at 12.7 MHz and 24.4 MHz. Each was named by doubling C3, CC1 and CC2 in turn and seeing which root moved. The closed form's wp3 has no single counterpart among the nodal poles, because the damping branch splits it into a real pole at 0.443 MHz and a pair at 3.05 MHz.
 
+## The small-signal deck
+
+model/smallsignal.tcl writes a linear SPICE deck of the follower from the same op print and from the instance lines of hb_nmccb_core, so that the model's roots can be checked against a second simulation rather than a copy of its own matrix. Each MOS becomes its gm, gds and gmbs as G elements and its capacitance matrix as nmccb::stamps builds it (forward-mode BSIM4, overlaps and junctions included). Each MIM capacitor and the damping resistor become a plain C or R of the printed value. Unlike the model, the deck carries every node of the core, among them the tail, M8's gate line VCG with its diode M15 and source M16, and the cascode nodes YC and YD.
+
+    source studies/corners.sh; core_devices cells/hb_iref.spice cells/hb_nmccb.spice > build/core.devices
+    tclsh model/smallsignal.tcl build/tt.op build/core.devices 100 pol 1000 > build/pol.spice
+
+The arguments after the two files are the load in pF, the analysis (pol or zer for .pz from INP to OUT, loop for the loop gain) and, for .pz only, a speed-up that divides every capacitance, so that every root comes out that many times higher. model/compare.sh writes all three decks from its own op print and runs them beside the transistor-level runs.
+
+VDD and VSS are held at AC ground as supplies. VBN and VBP are held too, because the reference's diodes (its M1 and M3) hold them and the op print carries no device of the reference. Above a few hundred kHz the bias lines are held by their gate capacitance more than by the diodes (about 3 pF on VBP and 0.9 pF on VBN), and the overlaps of M10 and M7 (16 fF each) let them carry below 2 % of OUT and X. Every body is on a supply, so the matrix over gate, drain and source is the whole device, and the generator refuses a body on any other net.
+
+The matrix is not symmetric, and ngspice has no transcapacitance element. For each pair of nodes of a device, the smaller of the two couplings becomes a plain capacitor and the rest of the other becomes a transcapacitance. Whatever a node keeps of its own entry goes to ground. M9 shows all three kinds:
+
+| Element | Meaning |
+|---|---|
+| CM9_dg | plain capacitor between drain and gate |
+| CM9_d | capacitor from the drain to ground |
+| CM9_d_g, VM9_d_g, FM9_d_g | the drain's extra coupling from the gate: Ecopy_V2 copies the gate node, CM9_d_g draws current from the copy into the 0 V source VM9_d_g, and FM9_d_g draws that current, signed, out of the drain |
+
+The copy keeps the gate node itself unloaded, and a capacitor between two driven nodes adds no root. The follower is closed as in the loop bench, with M1's gate on INP, M2's gate on OUT through Vprobe and Iprobe into OUT. Note that ngspice's .pz opens every voltage source that has an AC value and shorts the others. In the .pz decks Vin therefore carries `ac 1` and Vprobe none. With the bench's `ac 1` left on Vprobe, the first .pz run opened the loop and showed a pole at the origin from M2's floating gate.
+
+The generator's own tests are pz-11.1 to pz-11.18 in tests/pz.test. They cover a hand-worked five-transistor follower whose deck is listed element by element, with its .pz pole, zero and DC loop gain, and the refusals of a missing op file, a device or parameter missing from the print, a garbled line of either file and a body off the supplies.
+
+### Loop gain against the loop bench
+
+The deck's loop is opened as the bench opens it (two injections at Vprobe and Tian's formula, `ac dec 100 1m 1g`), so both write loop_gain.txt on the same grid. The figures below were made at commit daf337a by `bash model/compare.sh cells/hb_nmccb.spice WORK` and `bash model/compare.sh tests/cases/nmccb_pulled_apart.spice WORK` (lines deck_loop_NAME).
+
+| Case | Frequency | Bench (dB, degrees) | Deck (dB, degrees) | Tolerance (dB, degrees) |
+|---|---|---|---|---|
+| schematic | 1 kHz | 59.751, -90.077 | 59.753, -90.069 | 0.05, 0.5 |
+| schematic | 741 kHz (crossing) | -0.002, -106.375 | 0.028, -106.410 | 0.2, 2 |
+| schematic | 2.24 MHz | -7.256, -144.603 | -7.161, -142.787 | 0.5, 5 |
+| pulled apart | 1 kHz | 65.415, -91.217 | 65.418, -91.201 | 0.05, 0.5 |
+| pulled apart | 316 kHz (crossing) | -0.055, -126.388 | -0.038, -126.551 | 0.2, 2 |
+| pulled apart | 955 kHz | -10.344, -97.037 | -10.345, -96.389 | 0.5, 5 |
+
+The tolerances follow from what the deck leaves out: the op of op.sh against the bench's own op (within ngspice's reltol of 0.1 %), the poly-to-substrate capacitance of R1 (about 3 fF at each end, against 0.5 pF on V1 and 6.4 pF on V1R), the reference behind VBN and VBP, and the kit's body resistors and junction leakage. At 1 kHz only the op acts. Near the crossing each part moves a secondary term by at most 2 %. At three times the crossing the phase falls fast through the mirror pole and the 5 MHz pair, and the couplings left out grow with frequency. The reasoning is written beside the cases pz-11.NAME.loop_POINT.
+
+### Poles and zeros
+
+The deck's .pz at the follower's own speed did not finish, so three attempts were made on the schematic and on the pulled-apart case, each in runs of its own for poles and zeros.
+
+| Attempt | Change | What ngspice said |
+|---|---|---|
+| 1 | the deck as written | Zeros finished on the schematic (11 roots, no warning). On the pulled-apart case they stopped with "Pole-zero iteration limit reached; giving up after 270 trials" after 5 zeros. Poles gave no warning, but 80 roots repeating one point (-421 kHz ± 15.9 MHz j on the schematic, -182 kHz ± 15.9 MHz j pulled apart), whose imaginary part of 1e8 rad/s is the complex search's own fixed guess. |
+| 2 | poles as zeros: Vin replaced by a source T with INP = T - OUT (a VCVS of gain 1), so that the zeros of INP/T are the follower's poles, run as `pz T 0 INP 0 vol zer` | 82 roots repeating one point in both cases, as in attempt 1 |
+| 3 | speed-up 1000 (every capacitance 1000 times smaller, each root divided by 1000 when read) | Pulled apart, poles and zeros finished (11 roots each, no warning). On the schematic the zeros finished (11 roots), and the poles stopped with "Pole-zero iteration limit reached; giving up after 327 trials" after 5 poles. |
+
+Attempt 3 is what model/compare.sh runs. model/pz_roots.awk reads each log and calls a run done only without either ngspice warning and without a root printed twice, so the silent failure of attempt 1 reads "repeated". The roots of the pulled-apart run were checked once against the deck's own closed-loop AC response, at twelve points from 1.3 kHz to 400 MHz, by a script that was not kept. They agreed within 0.001 dB and 0.01 degrees.
+
+The model's roots below 10 MHz against the deck's (commit daf337a, the model's from `tclsh model/report.tcl OPFILE 100` on the same op print) are listed below. The 15 % rule is that of tests/pz.test, on the distance in the complex plane against the model root's magnitude.
+
+| Case | Model | Deck | Distance |
+|---|---|---|---|
+| schematic, zeros | -419.2 kHz | -419.2 kHz | 0.0 % |
+| schematic, zeros | -655.3 kHz | -655.3 kHz | 0.0 % |
+| schematic, zeros | -3.184 MHz | -3.530 MHz | 10.9 % |
+| schematic, zeros | -5.592 MHz | -5.614 MHz | 0.4 % |
+| schematic, poles | -384.4 ± 214.5j kHz | -382.9 ± 214.3j kHz | 0.3 % |
+| schematic, poles | -1.678 ± 0.810j MHz | -1.722 ± 0.552j MHz | 14.0 % |
+| schematic, poles | -3.017 ± 3.357j MHz | not reached before the iteration limit | |
+| pulled apart, zeros | -419.2 kHz | -419.1 kHz | 0.0 % |
+| pulled apart, zeros | -817.6 kHz | -835.4 kHz | 2.2 % |
+| pulled apart, zeros | -1.0006 MHz | -1.0006 MHz | 0.0 % |
+| pulled apart, zeros | -5.592 MHz | -5.626 MHz | 0.6 % |
+| pulled apart, poles | -123.8 ± 233.3j kHz | -123.9 ± 233.1j kHz | 0.1 % |
+| pulled apart, poles | -979.4 kHz | -983.0 kHz | 0.4 % |
+| pulled apart, poles | -2.597 MHz | -2.477 MHz | 4.6 % |
+| pulled apart, poles | -2.585 ± 5.152j MHz | -0.823 ± 3.579j MHz | 41 % |
+
+Every zero finds its deck zero (pz-11.NAME.zeros). The deck shows no right-half-plane pole, so the pole at 0.029 Hz of the transistor-level pulled-apart run is not the circuit's. pz-8 compares the model's poles with the deck's .pz and still fails in both cases. On the schematic the deck's pole run stops at its iteration limit. On the pulled-apart case the run finishes, but the model's pair at 5.76 MHz (zeta 0.449) lies at 3.67 MHz (zeta 0.224) in the deck. This is the model's AC ground on VCG. A one-off copy of the generator with VCG added to its AC grounds puts the pair at -2.575 ± 5.146j MHz (5.76 MHz, zeta 0.447), and every other model pole of the pulled-apart case then finds a deck pole within 0.3 %. VCG is held only by the diode M15 (5.7 uS at tt), so the common-gate input at X moves M8's gate through its gate-source capacitance. The transistor-level .pz is kept for the zeros of pz-6, pz-7 and pz-9.
+
 ## What the model leaves out
 
-The tail node, the bias lines (VBN, VBP and M8's gate VCG) and the gate of M2 on OUT in the follower are AC grounds. The parasitic capacitance of the poly resistor and any capacitance of the extracted layout are not in the print. The closed form and the nesting formulas ignore the damping branch and the load mirror's pole, which the nodal model carries.
+The tail node, the bias lines (VBN, VBP and M8's gate VCG) and the gate of M2 on OUT in the follower are AC grounds. The small-signal deck shows that VCG is not one for the inner loop's pair when CC2 is large. The parasitic capacitance of the poly resistor and any capacitance of the extracted layout are not in the print. The closed form and the nesting formulas ignore the damping branch and the load mirror's pole, which the nodal model carries.
