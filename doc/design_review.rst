@@ -28,11 +28,12 @@ are those of the review's own runs, quoted from it, and none of them has been re
        (sections "Attempts" and "Corner table of the design") records three attempts. Attempt 1,
        the class-A stage 3 resized, meets every amplifier row at the five corners in
        ``signoff run signoff/hb_nmccb.toml`` on commit ed3404f, with GBW of 0.528 MHz at
-       ss_hot and 28.35 uA at ff_hot, and the hand model's nodal figures from
-       ``model/op.sh CORNER`` and ``tclsh model/report.tcl`` on commit 87770ca (the same netlist) sit beside each
-       loop figure. Attempt 2 (push-pull stage 3) met fewer rows, and attempt 3 (a flatter
-       reference) was worked by hand. With the kit's resistor coefficient the supply current
-       reaches 35.66 uA at ff_hot, which stands as a 'tool:' row.
+       ss_hot and 28.35 uA at ff_hot. With the buffer's sources redrawn as unit copies (commit
+       7b3689d, the same command) it meets them with 0.556 MHz and 27.70 uA, and the hand model's
+       nodal figures from ``model/op.sh CORNER`` and ``tclsh model/report.tcl`` on that commit
+       sit beside each loop figure. Attempt 2 (push-pull stage 3) met fewer rows, and attempt 3
+       (a flatter reference) was worked by hand. With the kit's resistor coefficient the supply
+       current reaches 34.68 uA at ff_hot, which stands as a 'tool:' row.
    * - R2
      - ngspice applies no temperature coefficient to res_xhigh_po, so the VGS/R reference spreads
        -25 % to +27 % on the locked corners in simulation.
@@ -92,12 +93,13 @@ are those of the review's own runs, quoted from it, and none of them has been re
        stability study rerun with the resulting gmBU. The hand budget is compared with Monte
        Carlo at tt.
      - Covered at tt on the schematic. The hand model's offset budget (doc/hb_nmccb_model.md)
-       carries the buffer's mirror and its two sources as items of their own. On attempt 1 the
-       budget is 1.17 mV sigma at tt, of which the buffer's mirror gives 0.51 mV and its
-       sources 0.37 mV, because gmBU/gm1 fell from 1.95 to 0.96. The offset bench's 40 samples
-       give 1.10 mV sigma and -3.34 mV for the worse of mean and 3 sigma
-       (``signoff run signoff/hb_nmccb.toml`` on commit ed3404f), and seeds 4242 and 8675309
-       stay within 6 mV as well (the amplifier study, section "Offset budget of the design"). The
+       carries the buffer's mirror and its two sources as items of their own, each source with
+       its own gm. With the sources drawn as unit copies (commit 7b3689d) the budget is 1.32 mV
+       sigma at tt, of which the buffer's mirror gives 0.49 mV and its sources 0.72 mV. The
+       offset bench's 40 samples give 1.28 mV sigma and 3.88 mV for the worse of mean and
+       3 sigma (``signoff run signoff/hb_nmccb.toml`` on that commit), and seeds 4242 and
+       8675309 stay within 6 mV as well, at -5.50 mV and -5.12 mV (the amplifier study, section
+       "Offset budget of the design"). The
        buffer's mirror is cascoded (M17, M18) so its two branches see the same drain voltages,
        which took the systematic offset from -4.8 mV to 0.24 mV.
    * - R7
@@ -127,12 +129,12 @@ are those of the review's own runs, quoted from it, and none of them has been re
        build/extracted/hb_iref.spice`` on commit 070db39 ran the iref and startup benches at the
        seven crossings on the extracted layout, and the highest crossing current (0.751 uA at
        ff_hot_3v0) stays below ff_hot's 0.772 uA (doc/hb_iref_study.md). For the amplifier,
-       ``studies/nmccb_crossings.sh -b supply,loop,step`` on commit ed3404f ran the supply
+       ``studies/nmccb_crossings.sh -b supply,loop,step`` on commit 7b3689d ran the supply
        bench, the shortest, with the loop and step benches at the seven crossings. The highest
-       crossing current is 27.79 uA at ff_hot_3v0, below ff_hot's 28.35 uA, so no crossing is
+       crossing current is 27.15 uA at ff_hot_3v0, below ff_hot's 27.70 uA, so no crossing is
        added as a locked corner, and no crossing misses a row as sign-off simulates it. With the
-       coefficient three crossings exceed 30 uA, all below ff_hot, under the same 'tool:' row
-       (the amplifier study, section "Crossings").
+       coefficient one crossing exceeds 30 uA (34.03 uA at ff_hot_3v0), below ff_hot, under the
+       same 'tool:' row (the amplifier study, section "Crossings").
    * - R9
      - The pending list seemed to have no rows for the schematic items (ROW/schematic).
      - medium, not upheld
@@ -147,9 +149,9 @@ are those of the review's own runs, quoted from it, and none of them has been re
      - The slew stretch row stays a listed miss in the first release, for the class-AB stage of
        the next.
      - Covered as a stretch miss. The step bench judges each 1 V edge for 60 us, so every corner
-       gets both figures, and on attempt 1 it reads 0.055 to 0.127 V/us on the rising edge over
-       the five corners, where M10 charges 100 pF with 8.9 uA at tt, and 0.71 to 1.31 V/us on
-       the falling edge (``signoff run signoff/hb_nmccb.toml`` on commit ed3404f). The
+       gets both figures, and it reads 0.055 to 0.129 V/us on the rising edge over the five
+       corners, where M10 charges 100 pF with 8.9 uA at tt, and 0.67 to 1.41 V/us on the
+       falling edge (``signoff run signoff/hb_nmccb.toml`` on commit 7b3689d). The
        push-pull stage 3 of attempt 2 reached 0.17 V/us at worst but missed gbw.
 
 Second review of the plan
@@ -252,8 +254,10 @@ part that will cover it.
        Mean plus 3 sigma within 6 mV leaves 2 mV sigma for every contributor together.
      - The two sources are budgeted as their own items and made long or degenerated. Every
        share is a sigma, and their root-sum-square stays within 2 mV less the mean.
-     - Covered at tt on the schematic (see R6). The sources M13 and M14 are W 2 L 16 devices of
-       16 fingers on attempt 1, which the budget puts at 0.37 mV sigma.
+     - Covered at tt on the schematic (see R6). The sources M13 and M14 are 11 fingers each of
+       the reference's PMOS unit (W 1 L 8) since commit 7b3689d, which the budget puts at
+       0.72 mV sigma, twice the 0.37 mV of attempt 1's W 2 L 16 devices of four times the area.
+       model-7.4 and model-7.5 hold the budget on unequal devices in both orders.
    * - C3
      - Light-load stability was argued from the loop-gain margin, which cannot see the fault. At
        the B1 sizing and 25 pF the margin reads 75 degrees and the peaking 1.4 dB, while the
@@ -262,9 +266,9 @@ part that will cover it.
        overshoot_light and settling_light are the rows that catch divergence, and the loop bench
        prints no margin when the loop gain crosses 0 dB more than once.
      - Covered on the schematic. The hand model solves the follower's closed-loop poles at 0, 1,
-       10, 25, 50 and 100 pF, and on attempt 1 at tt the least damping ratio is 0.38 at 10 pF.
-       The step bench at every corner and load holds overshoot within 19.3 % and settling within
-       2.61 us (``signoff run signoff/hb_nmccb.toml`` on commit ed3404f).
+       10, 25, 50 and 100 pF, and at tt the least damping ratio is 0.39 at 10 pF. The step bench
+       at every corner and load holds overshoot within 17.7 % and settling within 2.56 us
+       (``signoff run signoff/hb_nmccb.toml`` on commit 7b3689d).
 
 Third review: fresh seeds and a mutation probe
 ----------------------------------------------
@@ -308,7 +312,8 @@ beside it.
        commit 3bdbbf6) finds every sample physical: sample 9 reads 0.84 mV with VBN at 0.770 V,
        and the draw gives -6.06 mV for mean less 3 sigma, a score that stood as
        miss:offset_seed_8675309 (the amplifier study, section "Offset at other seeds"). On
-       attempt 1 the same seed reads -4.29 mV, and the row has left signoff/pending.
+       attempt 1 the same seed reads -4.29 mV, and the row has left signoff/pending. With the
+       buffer's sources as unit copies (commit 7b3689d) it reads -5.12 mV.
    * - D2
      - Sign-off sees the reference flat over temperature, because ngspice applies no coefficient
        to res_xhigh_po, and no pending row said what the amplifier's rows read with it.
@@ -322,7 +327,7 @@ beside it.
        compare one scaled segment with the kit's formula worked by hand at -40 C and 125 C. On
        attempt 1 the same script on the run of commit ed3404f meets every row with the
        coefficient but supply_current (35.66 uA at ff_hot), so the gbw row has left
-       signoff/pending.
+       signoff/pending. On the run of commit 7b3689d it reads 34.68 uA.
    * - Loop bench current half
      - The Tian combination of the loop bench was held only at DC. Doubling its 2 vb ib term or
        flipping the sign of ia moved GBW and phase margin on tests/cases/nmccb_loaded.spice and
