@@ -453,4 +453,106 @@ test nmccb-6.8 {a base file without the sizes fails} -body {
     run_awk nmccb_plan.awk [list -v variant=classa -v count=2 -v seed=1 -v around=$path]
 } -match glob -result {1 {*no nb in*}}
 
+# edited cores, studies/nmccb_edit.sh and studies/nmccb_edit.awk
+
+proc edit_run {args} {
+    set status 0
+    if {[catch {exec bash [file join $::studies nmccb_edit.sh] {*}$args 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    return [list $status $output]
+}
+
+proc write_file {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# A report with the figures the table reads, and the follower's poles as {re im} in Hz
+proc edit_report {name poles args} {
+    set figures [dict merge {gm1_us 18.8 loop_adc_db 121.3 loop_gbw_mhz 0.58 loop_pm_deg 72.6 loop_crossings 1} $args]
+    set text "load = 100 pF\n"
+    dict for {key value} $figures { append text "$key = $value\n" }
+    append text "open-loop poles, sorted by magnitude\n  -6.2e-01 +0.0e+00j Hz   |f| 6.2e-01 Hz   zeta +1.000\n"
+    set k 0
+    foreach {re im} $poles {
+        incr k
+        append text "pole${k}_re_hz = $re\npole${k}_im_hz = $im\n"
+    }
+    write_file [file join $::scratch edit $name.txt] $text
+}
+
+proc edit_table {lines} {
+    run_awk nmccb_edit.awk [list -f [file join $::studies nmccb_figures.awk]] [join $lines \n]
+}
+
+proc model_row {output} {
+    regexp -line {^\| tt \|.*$} $output row
+    lmap cell [lrange [split $row |] 2 end-1] { string trim $cell }
+}
+
+test nmccb-7.1 {an unknown edit fails before any run} -body {
+    edit_run HEAD tt Q1=3
+} -match glob -result {2 {*unknown edit 'Q1=3'*}}
+
+test nmccb-7.2 {a finger count that is not a whole number fails} -body {
+    edit_run HEAD tt M6=2.5
+} -match glob -result {2 {*'2.5' in 'M6=2.5' is not a whole number*}}
+
+test nmccb-7.3 {an edit that matches no line fails} -body {
+    edit_run HEAD tt M99=2
+} -match glob -result {1 {*the edit of M99 matches 0 lines of hb_nmccb_core*}}
+
+test nmccb-7.4 {edits reach the copy and the hand model runs on it} -body {
+    lassign [edit_run HEAD tt tail=20 R1=28] status output
+    list $status [regexp -line {^    XM5 .* m=20 mult=20$} $output] [regexp -line {^    XR1 .* L=28 } $output] \
+        [llength [lsearch -all -regexp [model_row $output] {^[0-9.]+$}]]
+} -result {0 1 1 8}
+
+test nmccb-7.5 {a garbled bench figure fails} -body {
+    set folder [file join $scratch edit supply]
+    write_file [file join $folder run.log] "idd_ua = 1.7e-05x\n"
+    lassign [edit_table [list "load 100" "corner tt" "model tt 0 [edit_report plain {-3e5 2e5 -3e5 -2e5}]" "run tt supply 0 $folder"]] status output
+    list $status [regexp -line {^\| tt \| failed \|$} $output] [regexp {printed "1.7e-05x" for idd_ua} $output]
+} -result {1 1 1}
+
+test nmccb-7.6 {a garbled hand-model figure fails} -body {
+    edit_table [list "load 100" "corner tt" "model tt 0 [edit_report garbled {-3e5 2e5 -3e5 -2e5} loop_pm_deg nan]"]
+} -match glob -result {1 {*printed loop_pm_deg = nan*| tt | 18.80 | 121.30 | 0.620 | 0.580 | failed |*}}
+
+test nmccb-7.7 {the least damped pair, in both orders} -body {
+    # -1e5 +/- j1e6 Hz has a damping ratio of 0.0995 at 1.005 MHz; -1e6 +/- j1e6 Hz 0.707 at 1.414 MHz
+    lmap poles {{-1e5 1e6 -1e5 -1e6 -1e6 1e6 -1e6 -1e6 -5e6 0} {-5e6 0 -1e6 1e6 -1e6 -1e6 -1e5 1e6 -1e5 -1e6}} {
+        lassign [edit_table [list "load 100" "corner tt" "model tt 0 [edit_report pairs $poles]"]] status output
+        list $status {*}[lrange [model_row $output] end-1 end]
+    }
+} -result {{0 0.100 1.005} {0 0.100 1.005}}
+
+test nmccb-7.8 {the closed loop's peak, in both orders} -body {
+    set runs {}
+    foreach {name gains} {first {0 3 1 -20} second {0 1 3 -20}} {
+        set folder [file join $scratch edit $name]
+        set text " frequency       closed_db       closed_deg     \n"
+        foreach frequency {1e3 1e5 1e6 1e7} gain $gains { append text " $frequency $gain 0 \n" }
+        write_file [file join $folder closed_loop.txt] $text
+        write_file [file join $folder run.log] [join {{gain_db = 121} {pole_hz = 0.62} {gbw_mhz = 0.58} {pm_deg = 72} {peaking_db = 3} {}} \n]
+        write_file [file join $folder operating_point.raw] [join [list "Title: * stand-in" "No. Variables: 4" "No. Points: 1" \
+            Variables: "\t0\tv(inp)\tvoltage" "\t1\tv(out)\tvoltage" "\t2\tv(x1.xcore.x)\tvoltage" "\t3\tv(x1.xcore.v2)\tvoltage" \
+            Values: " 0\t1.5" "\t1.50024" "\t0.174" "\t0.711" ""] \n]
+        lassign [edit_table [list "load 100" "corner tt" "model tt 0 [edit_report plain {-3e5 2e5 -3e5 -2e5}]" "run tt loop 0 $folder"]] status output
+        regexp -line {^\| tt \| 121\.00 .*$} $output row
+        lappend runs $status [lmap cell [lrange [split $row |] 6 10] { string trim $cell }]
+    }
+    set runs
+} -result {0 {3.00 0.10 0.174 0.711 0.24} 0 {3.00 1.00 0.174 0.711 0.24}}
+
+test nmccb-7.9 {a figure missing without the bench's reason fails} -body {
+    set folder [file join $scratch edit silent]
+    write_file [file join $folder run.log] "overshoot_pct = 4.1\n"
+    edit_table [list "load 100" "corner tt" "model tt 0 [edit_report plain {-3e5 2e5 -3e5 -2e5}]" "run tt step 0 $folder"]
+} -match glob -result {1 {*printed no settle_us and no line that says why*| tt | 4.1 | failed |*}}
+
 cleanupTests
