@@ -298,7 +298,11 @@ kind to the design.
 
 This section describes the schematic as the first part of the study left it (commit b2b4c86). Attempt 1 of the second part changed seven of its sizes, and the section "The design to be laid out" gives the sizes now in the table.
 
-The schematic (xschem/hb_nmccb_core.sch, written from xschem/hb_nmccb_core.table) follows the topology of the NMCCB paper, Section IV, with three additions that the transistor-level runs asked for. It is the class-A attempt, sized by hand on the transistor netlist at tt and then run at the five corners, and it was drawn before the ideal sweeps above had finished. Every figure of this section whose run is not named came from exploratory runs on a parameterised copy of the netlist, made by hand and not committed. Every bias current is a mirror of the reference's unit (0.494 uA at tt).
+The schematic (xschem/hb_nmccb_core.sch, written from xschem/hb_nmccb_core.table) follows the topology of the NMCCB paper, Section IV, with three additions that the transistor-level runs asked for. It is the class-A attempt, sized by hand on the transistor netlist at tt and then run at the five corners, and it was drawn before the ideal sweeps above had finished. Every bias current is a mirror of the reference's unit (0.494 uA at tt, in the hb_iref study, section "As ngspice simulates it").
+
+The figures of this section that name no other run were first read from exploratory runs on a parameterised copy of the netlist, made by hand and not committed. They have been rerun with `studies/nmccb_edit.sh` on commit c8c7bac. The script takes hb_nmccb_core as a given commit has it, applies named edits to a copy (a device and its new value, such as `tail=20`, `R1=28` or `M15.L=10`), and runs the hand model (`model/op.sh` and `model/report.tcl`) and, with `-b`, the loop, step and supply benches of commit c8c7bac at the corners given. Every command below ran on commit c8c7bac. The base run is `studies/nmccb_edit.sh -k FOLDER -b loop,step,supply b2b4c86 locked none`, the first part's schematic unedited at the five corners, with its op prints and reports kept in FOLDER. Where a rerun differs from the exploratory figure, the rerun's figure stands and the old one is given beside it. A figure that cannot be rerun says why. The benches now keep gmin stepping (section "Operating points of the benches"), which moves some loop and step figures slightly.
+
+The currents, capacitances and R1 in the table are the base run's op print and report at tt (FOLDER/tt/model.op and FOLDER/tt/report.txt).
 
 | Devices | Role | Size | Current at tt |
 |---|---|---|---|
@@ -311,7 +315,7 @@ The schematic (xschem/hb_nmccb_core.sch, written from xschem/hb_nmccb_core.table
 | M11, M12 | outer buffer's mirror | W 20 L 4, 6 fingers each | 1.99 uA each |
 | M17, M18 | cascodes of that mirror | W 10 L 1, 2 fingers each | |
 | M13, M14 | feed and return sources of the buffer | W 2 L 16, 24 fingers each | 1.99 uA each |
-| M15, M16 | gate bias of M8 | W 1 L 2 diode fed by one unit | 0.49 uA |
+| M15, M16 | gate bias of M8 | W 1 L 2 diode fed by one unit | 0.48 uA (0.49 uA in the exploratory run) |
 | CC1 (C1) | outer compensation, OUT to Y | 9 MIM units of 15 um by 15 um | 4.13 pF |
 | CC2 (C2) | inner compensation, OUT to X | 5 units | 2.30 pF |
 | R1, C3 | damping of V1 | res_xhigh_po W 1.41 L 40 (59.1 kOhm), 12 units (5.51 pF) to VDD | |
@@ -320,11 +324,11 @@ The reference's IOUT test sink is tied to VSS in hb_nmccb, so it carries no curr
 
 The additions, in the order the runs showed them:
 
-1. **Damping of V1.** The V1 local loop (OUT, CC1, the mirror, V1, stage 2 and the inner integrator) has its second pole at the buffer's input, gmBU/(CC1 + Cy), which is the outer zero. With the zero near twice GBW for the offset budget, there is no room for the V1 loop to cross unity between GBW and that pole. With a plain capacitor at V1 the follower rang or diverged at 1 MHz to 1.4 MHz for every C1 we tried (4 pF to 8.5 pF, phase margins of 8 to 22 degrees). R1 in series with C3 puts a zero at 1/(R1 C3), 0.49 MHz, which cancels that pole in the V1 loop. Too large a resistor lets the inner loop's pair at 2 MHz to 2.5 MHz take over (6.8 dB of peaking at 60 kOhm in the first sizing). R1 is 59 kOhm in the final sizing, which held ff_hot, where 44 kOhm left 53 degrees. The ideal model above has no such branch and finds settling points without it. It leaves out D1, whose pole is near 2 MHz here, and the drain and gate-drain capacitances of the real devices.
-2. **Cascoded buffer mirror.** The outer buffer's bias current returns through V1, so any difference between the current M12 sinks and the current M14 supplies appears at the input as that difference over gm1. With a plain mirror M12's drain sat at V1 (1.72 V) and M11's at Y (0.80 V), and M13 and M14 saw the same difference in the other direction. The systematic offset was -4.8 mV. M17 and M18 hold M12's drain at Y and put M13's drain near V1, which brought it to 0.24 mV.
-3. **Gate bias of M8.** With M15 a W 1 L 10 diode, the source of M8 sat at 0.47 V at ff_hot while V2 was 0.54 V, so M8 left saturation and the follower oscillated. A W 1 L 2 diode keeps X between 0.13 V and 0.23 V at every corner, and V2 is at least 0.54 V.
+1. **Damping of V1.** The V1 local loop (OUT, CC1, the mirror, V1, stage 2 and the inner integrator) has its second pole at the buffer's input, gmBU/(CC1 + Cy), which is the outer zero. With the zero near twice GBW for the offset budget, there is no room for the V1 loop to cross unity between GBW and that pole. With a plain capacitor at V1 the follower rang or diverged at 1 MHz to 1.4 MHz for every C1 we tried (4 pF to 8.5 pF, phase margins of 8 to 22 degrees). These figures are not reproducible, because the sizing they were read on predates the first committed netlist (commit 7592518, which already has R1) and was not kept. R1 in series with C3 puts a zero at 1/(R1 C3), 0.49 MHz at tt (the base run), which cancels that pole in the V1 loop. Too large a resistor lets the inner loop's pair at 2 MHz to 2.5 MHz take over (6.8 dB of peaking at 60 kOhm in the first sizing, which was not committed, so this figure is not reproducible either). R1 is 59 kOhm in the final sizing, which held ff_hot. The first committed netlist had R1 of 30 um, 44.3 kOhm at tt, and there the loop bench reads 54.2 degrees at ff_hot (`studies/nmccb_edit.sh -k FOLDER -b loop 7592518 tt,ff_hot none`), where the exploratory run read 53 degrees. The ideal model above has no such branch and finds settling points without it. It leaves out D1, whose pole is near 2 MHz here (2.0 MHz at tt in the base run), and the drain and gate-drain capacitances of the real devices.
+2. **Cascoded buffer mirror.** The outer buffer's bias current returns through V1, so any difference between the current M12 sinks and the current M14 supplies appears at the input as that difference over gm1. With a plain mirror M12's drain sat at V1 (1.72 V) and M11's at Y (0.80 V), and M13 and M14 saw the same difference in the other direction. The systematic offset was -4.8 mV. The plain mirror was never committed, so these three figures are not reproducible. M17 and M18 hold M12's drain at Y and put M13's drain near V1, which brought it to 0.24 mV. The loop bench's op of the first committed netlist puts OUT 0.24 mV above INP at tt (the run on 7592518 above), and that of the first part's schematic 0.01 mV below it (the base run).
+3. **Gate bias of M8.** With M15 a W 1 L 10 diode, the source of M8 sat at 0.47 V at ff_hot while V2 was 0.54 V, so M8 left saturation and the follower oscillated. The sizing on which it oscillated was not committed. The same diode on the first part's schematic (`studies/nmccb_edit.sh -b loop,step b2b4c86 ff_hot M15.L=10`) puts X at 0.466 V and V2 at 0.536 V at ff_hot. The follower there rings rather than oscillates at 100 pF: the loop bench reads 18.3 degrees of margin and 12.0 dB of peaking at 0.95 MHz, and the step overshoots by 70.6 % and settles in 7.62 us. A W 1 L 2 diode keeps X between 0.13 V and 0.23 V at every corner, and V2 is at least 0.54 V (0.128 V to 0.234 V and 0.536 V in the base run).
 
-Two more findings changed the sizes. The kit divides each device's threshold mismatch by the root of its mult parameter, and the symbols' lvs_format leaves mult out, so every finger of a device drew the same random value and the 40-sample offset read 5.7 mV sigma (6.26 mV in the offset bench's first run). The netlists now carry mult beside m (see the Makefile), and the same schematic read 2.1 mV. The outer buffer was then made cheaper and quieter at once: its mirror doubled to 6 fingers, its sources cut to 24 fingers (1.99 uA instead of 2.89 uA), and CC2 and C3 raised to 5 and 12 units to hold the margin at ff_cold and ff_hot.
+Two more findings changed the sizes. The kit divides each device's threshold mismatch by the root of its mult parameter, and the symbols' lvs_format leaves mult out, so every finger of a device drew the same random value and the 40-sample offset read 5.7 mV sigma (6.26 mV in the offset bench's first run). The netlists now carry mult beside m (see the Makefile), and the same schematic read 2.1 mV. These three offset figures are not reproduced here. They come from the offset bench's Monte Carlo draws, which only sign-off runs, and the netlist with mult and the old sizes was never committed (commit 6d7f2ae added mult and resized the buffer at once). The outer buffer was then made cheaper and quieter at once: its mirror doubled to 6 fingers, its sources cut to 24 fingers (1.99 uA instead of 2.81 uA at tt, from the base run and from `studies/nmccb_edit.sh -k FOLDER 3c5d9c7 tt none`, where the exploratory run read 2.89 uA), and CC2 and C3 raised to 5 and 12 units to hold the margin at ff_cold and ff_hot.
 
 ### Figures on the schematic
 
@@ -343,15 +347,15 @@ Two more findings changed the sizes. The kit divides each device's threshold mis
 
 At 1 pF to 50 pF the worst figures over the five corners are 0.34 dB of peaking (ff_hot, 50 pF), 5.8 % of overshoot (ff_hot, 25 pF) and 2.84 us of settling (ss_hot, 1 pF). The offset over the 40 samples at tt is 0.20 mV mean and 1.53 mV sigma, so mean plus 3 sigma is 4.78 mV against 6 mV. Power-up takes 36.5 us at worst (ss_cold, 10 us ramp) and 0 on the 1 ms ramp. The slew stretch row reads 0.065 V/us to 0.11 V/us on the rising edge, where the class-A source M10 charges 100 pF with 7.5 uA, and 0.44 V/us to 0.81 V/us on the falling edge.
 
-Every amplifier row holds at tt. gbw is short at ss_hot (0.423 MHz) and ss_cold (0.469 MHz), and that row stood as hb_nmccb:spec:gbw/schematic in signoff/pending until attempt 1 closed it. Raising the tail to 5 units lifted GBW at ss_hot above 0.5 MHz in an exploratory run but brought a 2.4 MHz pair at ff_cold with 36 % overshoot, so closing the corners is left to the recorded attempts of the next part of the study, starting from this class-A schematic and the push-pull point 6225. The current at the highest-current corner (ff_hot) is 28.08 uA, inside 30 uA.
+Every amplifier row holds at tt. gbw is short at ss_hot (0.423 MHz) and ss_cold (0.469 MHz), and that row stood as hb_nmccb:spec:gbw/schematic in signoff/pending until attempt 1 closed it. Raising the tail to 5 units (20 fingers) lifts GBW at ss_hot to 0.522 MHz but brings a closed-loop peak of 2.25 dB at 2.40 MHz at ff_cold with 35.2 % overshoot (`studies/nmccb_edit.sh -b loop,step b2b4c86 ss_hot,ff_cold tail=20`, where the exploratory run read 36 %), so closing the corners is left to the recorded attempts of the next part of the study, starting from this class-A schematic and the push-pull point 6225. The current at the highest-current corner (ff_hot) is 28.08 uA, inside 30 uA.
 
 ### Hand model and offset budget
 
-The hand model (doc/hb_nmccb_model.md) on the same schematic at tt predicts 121.29 dB, a dominant pole at 0.621 Hz, 0.579 MHz and 72.6 degrees from its nodal network, against 121.28 dB, 0.620 Hz, 0.583 MHz and 72.6 degrees from the loop bench (tests/pz.test). The paper's closed form gives 0.723 MHz and 70.9 degrees, because gm1/CC1 leaves out the third pole. Its offset budget is 0.92 mV for the pair, 0.42 mV for the load mirror, 1.03 mV for the buffer's mirror, 0.60 mV for the buffer's sources and 0.01 mV for the second stage, 1.56 mV sigma in all, against 1.53 mV sigma from the 40 samples of the offset bench.
+The hand model (doc/hb_nmccb_model.md) on the same schematic at tt predicts 121.29 dB, a dominant pole at 0.621 Hz, 0.579 MHz and 72.6 degrees from its nodal network, against 121.28 dB, 0.620 Hz, 0.583 MHz and 72.6 degrees from the loop bench (tests/pz.test). The base run gives the same figures from both, and its report at tt gives the closed form and the offset budget below. The paper's closed form gives 0.723 MHz and 70.9 degrees, because gm1/CC1 leaves out the third pole. Its offset budget is 0.92 mV for the pair, 0.42 mV for the load mirror, 1.03 mV for the buffer's mirror, 0.60 mV for the buffer's sources and 0.01 mV for the second stage, 1.56 mV sigma in all, against 1.53 mV sigma from the 40 samples of the offset bench.
 
 ### Input pair
 
-The pair is NMOS because its tail keeps more headroom than a PMOS tail would. The plan's single-device figure leaves a PMOS pair's tail about 0.36 V at ss, -40 C and 3.0 V with the input at 1.5 V. `studies/nmccb_headroom.sh` on commit 64a0d49 gives the NMOS tail's drain-source voltage at every locked corner and crossing with INP at half the supply, and the least margin of any core device over its saturation voltage.
+The pair is NMOS because its tail keeps more headroom than a PMOS tail would. The plan's single-device figure leaves a PMOS pair's tail about 0.36 V at ss, -40 C and 3.0 V with the input at 1.5 V. That figure is not reproducible here, because the single-device run behind it is not in the repository, and a PMOS pair is a change of topology rather than a named edit. `studies/nmccb_headroom.sh` on commit 64a0d49 gives the NMOS tail's drain-source voltage at every locked corner and crossing with INP at half the supply, and the least margin of any core device over its saturation voltage.
 
 | Corner | VDD (V) | Tail VDS (V) | Tail VDSAT (V) | Least margin (V) | Device |
 |---|---|---|---|---|---|
@@ -368,7 +372,7 @@ The pair is NMOS because its tail keeps more headroom than a PMOS tail would. Th
 | fs_cold | 3.30 | 0.544 | 0.040 | 0.077 | XM7 |
 | fs_hot | 3.30 | 0.698 | 0.075 | 0.123 | XM7 |
 
-The tail keeps at least 0.448 V (ss_cold_low), and every device stays in saturation. The tightest is the stage-2 sink M7, 77 mV over its saturation voltage at fs_cold. The hand model's own op deck (`model/op.sh tt`) prints the same tail voltage at tt, 0.644 V, and 0.174 V across M7.
+The tail keeps at least 0.448 V (ss_cold_low), and every device stays in saturation. The tightest is the stage-2 sink M7, 77 mV over its saturation voltage at fs_cold. The hand model's op print of the same netlist at tt (the base run's FOLDER/tt/model.op) gives the same tail voltage, 0.644 V, and 0.174 V across M7.
 
 ## Operating points of the benches
 
@@ -511,19 +515,19 @@ The second part of the study holds every amplifier row on the schematic at the f
 
 ### Why the corners pull apart
 
-GBW follows gm1/CC1. The beta reference runs in weak inversion, where every mirrored gm is close to ln(8)/R, so gm falls with the resistor corner and not with temperature. The compensation capacitors follow the capacitor corner. The locked corners pair high resistors with high capacitors (ss_hot, ss_cold) and low with low (ff_cold, ff_hot), so GBW spreads by about the product of the two passive spreads. On the final design the loop bench reads 0.528 MHz at ss_hot and 1.084 MHz at ff_cold, a ratio of 2.05, and a VGS/R reference would not narrow it much, because it too scales every gm with 1/R.
+GBW follows gm1/CC1. The beta reference runs in weak inversion, where every mirrored gm is close to ln(8)/R, so gm falls with the resistor corner and not with temperature. The compensation capacitors follow the capacitor corner. The locked corners pair high resistors with high capacitors (ss_hot, ss_cold) and low with low (ff_cold, ff_hot), so GBW spreads by about the product of the two passive spreads. On the final design the loop bench reads 0.528 MHz at ss_hot and 1.073 MHz at ff_cold, a ratio of 2.03 (`studies/nmccb_edit.sh -b loop ed3404f ss_hot,ff_cold none`, as in the corner table below), where the exploratory run read 1.084 MHz and 2.05. A VGS/R reference would not narrow it much, because it too scales every gm with 1/R.
 
-The fast cold corner is then where the class-A stage 3 runs short. The 10 mV step's steepest slope is about 2 pi GBW times 10 mV, so at 1.08 MHz it asks 6.8 uA of the load, while the reference unit at ff_cold (0.468 uA) is the lowest of the fast corners. The rising step is carried by the source M10 alone, so once the slope asks for more than its bias, the step slews and overshoots. In one exploratory sizing, raising M10 from 58 to 96 fingers took the overshoot at ff_cold from 44 % to 15 %. The supply row, though, is summed at ff_hot, where the unit is 0.771 uA, so each finger of M10 costs 1.65 times more at ff_hot than it buys at ff_cold.
+The fast cold corner is then where the class-A stage 3 runs short. The 10 mV step's steepest slope is about 2 pi GBW times 10 mV, so at 1.07 MHz it asks 6.7 uA of the load (6.8 uA at the exploratory 1.08 MHz), while the reference unit at ff_cold (0.468 uA, in the hb_iref study, section "As ngspice simulates it") is the lowest of the fast corners. The rising step is carried by the source M10 alone, so once the slope asks for more than its bias, the step slews and overshoots. In one exploratory sizing, raising M10 from 58 to 96 fingers took the overshoot at ff_cold from 44 % to 15 %. That sizing was not recorded, so the figure is not reproducible. On the first part's schematic the same change takes the overshoot at ff_cold from 23.5 % to 4.3 % (`studies/nmccb_edit.sh -b loop,step b2b4c86 ff_cold M10=58`, and the same with `M10=96`). The supply row, though, is summed at ff_hot, where the unit is 0.771 uA (the same table of the hb_iref study), so each finger of M10 costs 1.65 times more at ff_hot than it buys at ff_cold.
 
 ## Attempts
 
 ### Attempt 1: class-A stage 3, resized
 
-We kept the topology and resized seven devices. The sizing was found with the hand model (`model/op.sh` and `tclsh model/report.tcl` on edited copies of the netlist, at the five corners) and then with sign-off's own loop, step and supply decks of the run on commit 7393274, rerun with the edited core in place of the schematic's. Those exploratory runs and their scripts were not committed. With the schematic's own core in place, the reruns gave the run's own figures at every corner to the digits printed. The hand model's nodal GBW and margin track the loop bench within a few percent at every corner (see the corner table), but its least closed-loop damping ratio does not predict the step's overshoot once stage 3 slews, so every candidate was judged on the benches.
+We kept the topology and resized seven devices. The sizing was found with the hand model (`model/op.sh` and `tclsh model/report.tcl` on edited copies of the netlist, at the five corners) and then with sign-off's own loop, step and supply decks of the run on commit 7393274, rerun with the edited core in place of the schematic's. Those exploratory runs and their scripts were not committed, and neither were the decks of 7393274. The statement that, with the schematic's own core in place, those reruns gave the sign-off run's own figures at every corner to the digits printed therefore cannot be checked now. The figures of this attempt that name no other run have been rerun with `studies/nmccb_edit.sh` on commit c8c7bac (section "The schematic at tt"), on that commit's benches in place of the decks of 7393274. With the schematic's own core (the base run) those benches give the supply figures of `signoff run signoff/hb_nmccb.toml` on commit b2b4c86 to the digits printed. The loop figures differ by 1.1 % at most (gbw at ff_cold, 0.845 MHz against 0.854 MHz), overshoot by 0.2 % points and settling by 0.21 us at most (both at ss_hot), for the reasons given in the section "Operating points of the benches". The hand model's nodal GBW and margin track the loop bench within a few percent at every corner (see the corner table), but its least closed-loop damping ratio does not predict the step's overshoot once stage 3 slews, so every candidate was judged on the benches.
 
 | Device | First part (b2b4c86) | Attempt 1 (87770ca) | Why |
 |---|---|---|---|
-| M5, tail | 16 unit fingers | 22 | gm1 up by about 1.3, for GBW at ss_hot |
+| M5, tail | 16 unit fingers | 22 | gm1 up by 1.35, for GBW at ss_hot |
 | M7, stage-2 sink | 24 unit fingers | 20 | less current |
 | M9, stage-3 driver | W 10 L 0.5, 4 fingers | 2 fingers | less gate capacitance on V2 |
 | M10, stage-3 source | 64 unit fingers | 76 | the step's slope at ff_cold |
@@ -531,7 +535,11 @@ We kept the topology and resized seven devices. The sizing was found with the ha
 | CC2 (C2) | 5 MIM units | 6 | damps the inner loop at ff_cold |
 | C3 | 12 MIM units | 14 | keeps the damping zero below the buffer's pole |
 
-Single changes to the first part's schematic, read from the hand model at ss_hot and ff_hot (nodal GBW and margin), show which way each device moves the loop. Raising gm2 (M6 from 6 to 9 fingers) or cutting CC2 to 4 units lifts GBW and the margin together, but the bench then finds a closed-loop pair near 2.5 MHz at ff_cold with 9.7 dB of peaking and 49 % overshoot (tail 20 fingers with M6 9). That pair belongs to the damped V1 loop, and R1 moves it most (R1 of 28 um raises its damping ratio to 0.44 in the hand model and costs about 10 degrees of margin at ff_hot). Attempt 1 therefore leaves M6 and R1 as they were and buys GBW with the tail alone.
+gm1 is the hand model's at ss_hot, 15.9 uS in the base run and 21.4 uS on attempt 1's netlist (`studies/nmccb_edit.sh -b loop ed3404f ss_hot,ff_cold none`).
+
+Single changes to the first part's schematic, read from the hand model at ss_hot and ff_hot (nodal GBW and margin), show which way each device moves the loop. Raising gm2 (M6 from 6 to 9 fingers) or cutting CC2 to 4 units lifts GBW and the margin together, but the bench then finds a closed-loop pair near 2.5 MHz at ff_cold with 9.7 dB of peaking and 49 % overshoot (tail 20 fingers with M6 9, `studies/nmccb_edit.sh -b loop,step b2b4c86 ff_cold,ff_hot tail=20 M6=9`, which reads 9.69 dB at 2.51 MHz and 48.7 %). That pair belongs to the damped V1 loop, and R1 moves it most. R1 of 28 um raises its damping ratio to 0.44 in the hand model and costs about 10 degrees of margin at ff_hot (the same command with `R1=28` added: 0.436 at 2.08 MHz against 0.253 at 2.57 MHz at ff_cold, and 50.7 degrees against 60.9 degrees at ff_hot). Attempt 1 therefore leaves M6 and R1 as they were and buys GBW with the tail alone.
+
+The table is `studies/nmccb_edit.sh b2b4c86 ss_hot,ff_hot EDIT` with EDIT none, tail=20, M6=9, CC2=4 and C3=9 in turn. Every figure equals the exploratory run's.
 
 | Change | GBW at ss_hot (MHz) | Margin at ff_hot (deg) |
 |---|---|---|
@@ -547,9 +555,9 @@ Attempt 1 meets every amplifier row at every corner as sign-off simulates it (ne
 
 ### Attempt 2: push-pull stage 3 that stays inverting
 
-A push-pull stage 3 doubles gm3 for its current and can source more than its quiescent current, so it could answer both the step at ff_cold and the supply row with the coefficient, which asks for about 23.8 uA at ff_hot as sign-off simulates it. We drew it with a floating class-AB control after Monticelli. M6 drives V2P, the gate of a PMOS M10 of W 10 um and L 1 um. A floating pair (M19, PMOS, and M20, NMOS) joins V2P to V2, the gate of M9 and the drain of M8, so CC2's current still enters through X and M8, and stage 3 stays inverting. Two bias stacks, each of one reference unit (a source into two NMOS diodes for the gate of M20, a sink under two PMOS diodes for the gate of M19), set the quiescent current of M9 and M10 by translinear loops. The front end is attempt 1's.
+A push-pull stage 3 doubles gm3 for its current and can source more than its quiescent current, so it could answer both the step at ff_cold and the supply row with the coefficient, which asks for about 23.8 uA at ff_hot as sign-off simulates it (30 uA times 28.35/35.66, attempt 1's current at ff_hot without and with the coefficient). We drew it with a floating class-AB control after Monticelli. M6 drives V2P, the gate of a PMOS M10 of W 10 um and L 1 um. A floating pair (M19, PMOS, and M20, NMOS) joins V2P to V2, the gate of M9 and the drain of M8, so CC2's current still enters through X and M8, and stage 3 stays inverting. Two bias stacks, each of one reference unit (a source into two NMOS diodes for the gate of M20, a sink under two PMOS diodes for the gate of M19), set the quiescent current of M9 and M10 by translinear loops. The front end is attempt 1's.
 
-About 45 sizings were run on sign-off's loop, step and supply decks of the run on commit 7393274, with the push-pull core in place of the schematic's. These runs were exploratory and were not committed. No sizing met every row.
+About 45 sizings were run on sign-off's loop, step and supply decks of the run on commit 7393274, with the push-pull core in place of the schematic's. These runs were exploratory and were not committed, and neither was the push-pull core, so no figure of this attempt is reproducible: not the table below, the best sizing's figures, the sizing with attempt 1's tail and sink, nor the ringing near 6 MHz. No sizing met every row.
 
 | Corner | GBW (MHz) | Margin (deg) | Peaking (dB) | Overshoot (%) | Settling (us) | Supply (uA) | 1 V edges |
 |---|---|---|---|---|---|---|---|
