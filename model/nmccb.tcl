@@ -9,7 +9,8 @@
 
 namespace eval nmccb {
     # Signal nodes of each stamped device: drain, gate and source of a MOS, the two ends of a
-    # capacitor or resistor. Every other net ("-") is an AC ground, the tail included. A gate
+    # capacitor or resistor. Every other net ("-") is an AC ground, the tail included. M8's
+    # gate line VCG is held only by the diode M15, so it is a node of its own. A gate
     # on in+ or in- takes plus or minus half of vin. For a push-pull stage 3, M10's gate
     # becomes V2 here and M10 joins stage3 below.
     variable circuit {
@@ -19,13 +20,15 @@ namespace eval nmccb {
         M4  {V1  D1 -}
         M6  {V2  V1 -}
         M7  {X   -  -}
-        M8  {V2  -  X}
+        M8  {V2  VCG X}
         M9  {OUT V2 -}
         M10 {OUT -  -}
         M11 {Y   Y  -}
         M12 {YD  Y  -}
         M13 {YC  -  -}
         M14 {V1  -  -}
+        M15 {VCG VCG -}
+        M16 {VCG -  -}
         M17 {YC  YC Y}
         M18 {V1  YC YD}
         C1  {Y   OUT}

@@ -96,6 +96,7 @@ proc figure {output name} {
 # | C1 | gate of M6 1 pF, C3 4 pF | 5 pF |
 # | C2, Cx, Cy | 0.2 + 0.1 + 0.7 pF, 0.2 + 0.05 pF, 0.5 + 0.5 pF | 1 pF, 0.25 pF, 1 pF |
 # | CC1, CC2, R1 of the damping | | 4 pF, 2 pF, 50 kOhm |
+# | VCG | the diode M15 (gm 10 uS) and the source M16 (gds 0.1 uS); M8's gate carries no capacitance | 10.1 uS, no signal |
 #
 # | Figure | Worked | Value |
 # |---|---|---|
@@ -244,6 +245,15 @@ test model-3.4 {a swapped CC1 and CC2 moves each zero with its own capacitor} -b
     # 60 u / (2 p + 1 p) and 45 u / (4 p + 0.25 p)
     list [digits [hz [dict get $hand zbu]]] [digits [hz [dict get $hand zcg]]]
 } -result {3.1831e+06 1.68517e+06}
+
+test model-3.5 {M8's gate line VCG is a node held by M15 and M16, driving M8 by gm8} -body {
+    # VCG carries gm15 + gds15 + gds16 = 10 u + 0 + 0.1 u; M8's gm of 40 uS enters V2 and
+    # leaves X
+    set network [round_network]
+    lmap {a b} {VCG VCG V2 VCG X VCG VCG X} {
+        digits [expr {[nmccb::entry $network conductance $a $b] * 1e6}]
+    }
+} -result {10.1 40 -40 0}
 
 # The last downward 0 dB crossing. A(p) with p = s / 1e6 rad/s.
 proc crossing_of {numerator denominator} {
@@ -526,7 +536,7 @@ test model-8.1 {the hand-worked case is read whole} -body {
     set devices [round_case]
     list [dict size $devices] [nmccb::value $devices M9 gm] [nmccb::value $devices R1 resistance] \
         [dict get $devices M9 path] [nmccb::device_type $devices M6]
-} -result {19 0.0004 50000.0 x1.xcore.xm9 pfet_g5v0d10v5}
+} -result {21 0.0004 50000.0 x1.xcore.xm9 pfet_g5v0d10v5}
 
 test model-8.2 {a missing op file fails} -body {
     read_error [file join $::cases model_absent.op]

@@ -755,7 +755,7 @@ The layout draws attempt 1, the class-A schematic of xschem/hb_nmccb_core.table 
 | M11, M12 | outer buffer's mirror | W 20 L 4, 6 fingers each | 1.29 uA each |
 | M17, M18 | cascodes of that mirror | W 10 L 1, 2 fingers each | 1.29 uA each |
 | M13, M14 | feed and return sources of the buffer | W 1 L 8, 11 fingers each | 1.29 uA, 1.28 uA |
-| M15, M16 | gate bias of M8 | W 1 L 2 diode fed by W 1 L 8, 4 fingers | 0.49 uA |
+| M15, M16 | gate bias of M8 | W 1 L 2 diode fed by W 1 L 8, 4 fingers | 0.48 uA |
 | CC1 (C1) | outer compensation, OUT to Y | 9 MIM units of 15 um by 15 um | 4.13 pF |
 | CC2 (C2) | inner compensation, OUT to X | 6 units | 2.76 pF |
 | R1, C3 | damping of V1 | res_xhigh_po W 1.41 L 40, 14 MIM units to VDD | 6.42 pF |
