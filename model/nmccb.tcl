@@ -893,6 +893,43 @@ proc nmccb::least_damping {poles} {
     return $least
 }
 
+# Closed-loop response of the follower
+
+# Magnitude (dB) of the follower's N/(D + N) at a frequency (Hz)
+proc nmccb::closed_loop_db {transfer hertz} {
+    variable scale
+    set numerator [dict get $transfer numerator]
+    set denominator [poly_add [dict get $transfer denominator] $numerator]
+    set point [list 0.0 [expr {2.0 * acos(-1) * $hertz / $scale}]]
+    set n [c_abs [lindex [poly_eval $numerator $point] 0]]
+    set d [c_abs [lindex [poly_eval $denominator $point] 0]]
+    if {$n == 0 || $d == 0} {
+        error "nmccb: the closed loop has a [expr {$n == 0 ? "zero" : "pole"}] on the axis at $hertz Hz"
+    }
+    expr {20.0 * log10($n / $d)}
+}
+
+# Peak of the closed-loop magnitude above its value at 1 mHz, on the loop bench's sweep of 100
+# points a decade up to 1 GHz
+proc nmccb::closed_loop_peaking {transfer} {
+    set start [closed_loop_db $transfer 1e-3]
+    set peak $start
+    for {set i 1} {$i <= 1200} {incr i} {
+        set peak [expr {max($peak, [closed_loop_db $transfer [expr {10 ** (-3 + $i / 100.0)}]])}]
+    }
+    expr {$peak - $start}
+}
+
+proc nmccb::closed_loop_lines {devices} {
+    variable loads_pf
+    set lines [list "closed-loop peaking of the follower at each load"]
+    foreach pf $loads_pf {
+        set transfer [transfer [network $devices [expr {$pf * 1e-12}]]]
+        lappend lines [line closed_loop_peaking_db_${pf}pf [closed_loop_peaking $transfer]]
+    }
+    return $lines
+}
+
 # Offset budget
 
 # Sigma of the threshold difference of two devices (mV), each of its own area (w l m) and

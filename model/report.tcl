@@ -22,7 +22,10 @@ if {![nmccb::is_number $load] || $load < 0} {
     exit 2
 }
 
-if {[catch {nmccb::report [nmccb::read_op $path] [expr {$load * 1e-12}]} lines]} {
+if {[catch {
+    set devices [nmccb::read_op $path]
+    concat [nmccb::report $devices [expr {$load * 1e-12}]] [nmccb::closed_loop_lines $devices]
+} lines]} {
     puts stderr $lines
     exit 1
 }
