@@ -373,8 +373,8 @@ proc in_band {ratio band} {
 # 0.2 dB a second-order pair's peak moves by about 0.1 dB for a change of 0.02 in its damping
 # ratio. A resonance's height goes as 1 / (2 zeta), so a change of a quarter in zeta moves it by
 # 1.9 to 2.5 dB, and the curves are held to 1.5 dB. They are compared up to 20 MHz, which holds
-# the least damped pair at every load. Above it the bench levels off at -20 to -40 dB, 5 to 10 dB
-# above the model, through paths that the model holds at AC ground.
+# the bench's resonance at every load. Above it the bench falls more slowly than the model and
+# lies 3 to 6 dB above it by 100 MHz, through paths that the model leaves out.
 set peaking_db 0.1
 set curve_db 1.5
 set ceiling_hz 20e6

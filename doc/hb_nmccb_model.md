@@ -102,6 +102,49 @@ These figures were made at commit 9706aee by `model/op.sh CORNER > build/CORNER.
 
 At tt the nodal zeros are -0.652 MHz (R1 C3), -1.545 MHz (outer buffer), -4.94 MHz (load mirror), -5.60 MHz (common gate) and two right-half-plane zeros at 12.7 MHz and 24.4 MHz. Each was named by doubling C3, CC1 and CC2 in turn and seeing which root moved. The closed form's wp3 has no single counterpart among the nodal poles, because the damping branch splits it into a real pole at 0.443 MHz and a pair at 3.05 MHz.
 
+## Comparisons with second simulations
+
+model/crosscheck.sh runs three simulations of the schematic at tt that the model can be held to, and tests/pz.test compares them with the report in cases pz-12 to pz-14. The figures below were made at commit 30a2713 by `bash model/crosscheck.sh build/tests/pz/crosscheck 40`, which `tclsh tests/pz.test` runs. The script prints the model's report at 100 pF, the benches' figures as `name = value` and each offset sample as `offset_sample = SEED VALUE`, and it leaves the curves in its work folder.
+
+| Comparison | Model | Second simulation | Tolerance |
+|---|---|---|---|
+| closed-loop peaking at 1, 10 and 100 pF | closed_loop_peaking_db_1pf and so on | peaking_db of the loop bench with cload set | 0.1 dB |
+| closed-loop response at 1, 10 and 100 pF | 20 log abs(N / (D + N)) at each frequency of the bench | closed_db of the loop bench, up to 20 MHz | 1.5 dB |
+| mirror pole | mirror_pole_hz | -3 dB point of the impedance of D1 in an AC run of D1 alone | 5 % |
+| offset | vos_rss_mv | sigma of 40 Monte Carlo samples of the offset bench | 0.67 to 1.35 times |
+
+### Closed-loop damping
+
+The report's closed_loop_peaking_db at each load is the peak of N/(D + N) above its value at 1 mHz, on the loop bench's sweep of 100 points a decade up to 1 GHz. That main peak sits near 0.2 MHz and is set by the dominant pair. The least damped pair, whose ratio the report gives as zeta_min, lies at 4.5 to 55 MHz in the model, well above the closed-loop bandwidth of 0.8 to 1.2 MHz, so it hardly moves the main peak and the second-order relation between peaking and damping tells nothing about it. It shows instead as a resonance on the falling skirt of the response (on the bench, -11.4 dB at 17 MHz with 1 pF and -8.7 dB at 9.1 MHz with 10 pF). We therefore compare the whole closed-loop magnitude of the model with the bench's closed_db at every frequency of the bench's sweep up to 20 MHz, which holds that resonance at every load.
+
+A resonance's height goes as 1 / (2 zeta), so a change of a quarter in zeta moves it by 1.9 to 2.5 dB, and the curves are held to 1.5 dB. Above 20 MHz the bench falls more slowly than the model and lies 3 to 6 dB above it by 100 MHz, through paths that the model leaves out. For the main peak, a second-order pair near 0.2 dB of peaking moves by about 0.1 dB for a change of 0.02 in its damping ratio, which sets that tolerance.
+
+| Load | peaking, model (dB) | peaking, bench (dB) | zeta_min | largest difference up to 20 MHz |
+|---|---|---|---|---|
+| 1 pF | 0.202 | 0.184 | 0.617 | 6.59 dB at 17.0 MHz |
+| 10 pF | 0.207 | 0.188 | 0.385 | 8.22 dB at 18.2 MHz |
+| 100 pF | 0.260 | 0.237 | 0.668 | 8.03 dB at 10.7 MHz |
+
+The peaks agree, but the responses do not, and the model's resonance is the one that is wrong. The model holds M8's gate VCG at AC ground, while VCG is set only by the diode M15 (gm 5.7 uS at tt) against about 60 fF of M8's gate and overlaps, so it has a pole of its own near 15 MHz. In a scratch copy of model/nmccb.tcl at the same commit with VCG, M15 and M16 added to the circuit table (not committed, run through `tclsh tests/pz.test` in a copy of the work tree), the largest differences fell to 0.99, 0.73 and 1.00 dB at 1, 10 and 100 pF, and zeta_min fell to 0.276, 0.154 and 0.270. The zeta_min figures of the report at tt are therefore about twice those of a model that follows the bench.
+
+### Mirror pole
+
+The AC run takes the follower at the operating point that model/op.sh prints, holds V1 at AC ground with 1 F (which leaves the op alone), drives 1 A of AC current into D1 and reads the node's impedance from 1 Hz to 1 GHz at 100 points a decade. The impedance is 1 / (gm3 + gds3 + s C_D1), a single pole, and its -3 dB point is interpolated in dB against log frequency. M4's drain current would carry the same pole, but it also carries M4's transcapacitance cdg as a right-half-plane zero, which levels it off near -14 dB and lifts its -3 dB point, so the current is not used.
+
+The model stamps the same capacitances at D1 as ngspice and leaves out only the pair's gds (0.3 % of the diode's conductance) and the motion of the tail, so the pole is held to the 5 % of the nodal loop figures. The model gives 2.2417 MHz and the AC run 2.2392 MHz, 0.1 % apart.
+
+### Offset against Monte Carlo
+
+Each sample is the offset bench built at tt by bench_deck, as the benches test builds it, with MC_MM_SWITCH=1 (corner_header sets it to 0) and `.option seed=N` for seeds 1 to 40. A sample's offset is the bench's vos_mv, and the statistic is the standard deviation over n - 1 about the samples' own mean. The comparison fails unless all 40 samples give a number. A sigma from 40 samples lies within 0.67 to 1.35 times the true sigma with a probability of 99.7 % (three standard deviations of a chi distribution with 39 degrees of freedom), so that band is the tolerance, and a budget off by a factor of 2 either way falls outside it.
+
+| Figure | Value |
+|---|---|
+| vos_rss_mv of the model | 1.1658 mV |
+| sigma of the 40 samples | 1.1036 mV |
+| ratio | 0.947 |
+| mean of the samples | -0.030 mV |
+| least and greatest sample | -2.339 mV and 1.921 mV |
+
 ## What the model leaves out
 
-The tail node, the bias lines (VBN, VBP and M8's gate VCG) and the gate of M2 on OUT in the follower are AC grounds. The parasitic capacitance of the poly resistor and any capacitance of the extracted layout are not in the print. The closed form and the nesting formulas ignore the damping branch and the load mirror's pole, which the nodal model carries.
+The tail node, the bias lines (VBN, VBP and M8's gate VCG) and the gate of M2 on OUT in the follower are AC grounds. VCG is the one that matters most at tt, because it has a pole of its own near 15 MHz, and holding it moves the follower's resonance and about doubles zeta_min (see Closed-loop damping above). The parasitic capacitance of the poly resistor and any capacitance of the extracted layout are not in the print. The closed form and the nesting formulas ignore the damping branch and the load mirror's pole, which the nodal model carries.
