@@ -90,8 +90,8 @@ build/pictures/%.svg: xschem/%.sch scripts/pictures.py scripts/schematic_svg.tcl
 guardcheck: $(GDS)
 	$(PYTHON_EXE) check/guardring.py $(GDS)
 
-# The comparison of the hand model (tests/pz.test) runs the loop bench's deck.
-test: build/bench/loop_tb.spice
+# The comparisons of the hand model (tests/pz.test) run the loop and offset benches' decks.
+test: build/bench/loop_tb.spice build/bench/offset_tb.spice
 	tclsh tests/all.tcl
 
 # Both configurations run even when the first fails, so one make shows every verdict.

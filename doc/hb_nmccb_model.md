@@ -15,7 +15,7 @@ The reader refuses a missing file, a line that is not a device parameter, a valu
 
 ## The nodal model
 
-The signal nodes are those of the circuit table at the top of model/nmccb.tcl. Every other net, the tail and the bias lines included, is an AC ground.
+The signal nodes are those of the circuit table at the top of model/nmccb.tcl. Every other net, the tail and the bias lines VBN and VBP included, is an AC ground.
 
 | Node | Devices |
 |---|---|
@@ -27,6 +27,7 @@ The signal nodes are those of the circuit table at the top of model/nmccb.tcl. E
 | X | M8 source, M7 drain, CC2 |
 | Y | M11 diode, M12 gate, M17 source, CC1 |
 | YC, YD | the cascodes M17 and M18 of the outer buffer's mirror |
+| VCG | M8 gate, M15 diode, M16 drain (M8's gate line) |
 
 Each MOS is stamped with gm, gds and gmbs, and with its capacitance matrix over gate, drain and source as the BSIM4 load routine stamps it in forward mode (cgg + cgso + cgdo on the gate, cgd - cgdo from gate to drain, cdd + capbd + cgdo on the drain, css + capbs + cgso on the source, and so on). The matrix is not symmetric, so the charge partition of M9 and M6 couples their drains to their gates as in ngspice. A device whose printed vds is negative runs with drain and source swapped and is refused. The input pair enters as plus and minus half of vin on the gates of M1 and M2, including their gate-drain capacitances.
 
@@ -83,25 +84,25 @@ The cascodes M17 and M18 are left out of the budget. Each mirror's share carries
 
 ## Figures at three corners
 
-These figures were made at commit 7b3689d by `model/op.sh CORNER > build/CORNER.op` and `tclsh model/report.tcl build/CORNER.op 100`. The study's corner table (hb_nmccb compensation study, section "Corner table of the design") sets the nodal figures beside the loop bench at all five corners.
+These figures were made at commit f76529f by `model/op.sh CORNER > build/CORNER.op` and `tclsh model/report.tcl build/CORNER.op 100`. The study's corner table (hb_nmccb compensation study, section "Corner table of the design") sets the nodal figures beside the loop bench at all five corners.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | DC gain, closed form (dB) | 126.62 | 123.99 | 129.30 |
 | GBW, closed form (MHz) | 0.977 | 0.731 | 1.356 |
 | phase margin, closed form (degrees) | 75.8 | 75.3 | 76.2 |
-| GBW, nodal (MHz) | 0.738 | 0.553 | 1.018 |
-| phase margin, nodal (degrees) | 73.2 | 76.4 | 68.7 |
+| GBW, nodal (MHz) | 0.754 | 0.561 | 1.051 |
+| phase margin, nodal (degrees) | 73.4 | 76.6 | 68.6 |
 | outer zero, closed form (MHz) | 0.637 | 0.506 | 0.832 |
 | inner zero, closed form (MHz) | 2.98 | 2.35 | 3.95 |
 | wp3, closed form (MHz) | 0.335 | 0.266 | 0.435 |
 | mirror pole (MHz) | 2.24 | 2.00 | 2.57 |
 | worst V1 nesting ratio | 0.475 | 0.475 | 0.472 |
 | inner nesting ratio | 2.03 | 2.30 | 1.78 |
-| least damping ratio, 0 to 100 pF | 0.387 (10 pF) | 0.406 (0 pF) | 0.383 (10 pF) |
+| least damping ratio, 0 to 100 pF | 0.155 (10 pF) | 0.172 (10 pF) | 0.151 (10 pF) |
 | offset, root-sum-square (mV sigma) | 1.32 | 1.35 | 1.28 |
 
-At tt the nodal zeros are -0.419 MHz (R1 C3), -0.635 MHz (outer buffer), -3.18 MHz (common gate), -5.59 MHz (load mirror), two right-half-plane zeros at 11.9 MHz and 32.8 MHz, and a pair at 68 MHz. On the sizing of commit 9706aee each was named by doubling C3, CC1 and CC2 in turn and seeing which root moved, and on this sizing the pulled-apart case of tests/pz.test checks how the outer and damping zeros move (pz-9), while the inner zero's move stands as a listed miss. The inner nesting ratio is above 1 at every corner: the inner loop, taken alone as gm3 CC2/(C2 CT), would cross above the common-gate pole. The damping branch and the V1 loop take that crossing down in the full network, whose closed-loop poles stay damped at every load, so the ratio is only a guide here, as the section "Nesting of the local loops" says.
+At tt the nodal zeros are -0.419 MHz (R1 C3), -0.635 MHz (outer buffer), -3.53 MHz (common gate), -5.59 MHz (load mirror), -14.4 MHz (VCG), two right-half-plane zeros at 11.9 MHz and 32.8 MHz, and a pair at 68 MHz. On the sizing of commit 9706aee each was named by doubling C3, CC1 and CC2 in turn and seeing which root moved, and on this sizing the pulled-apart case of tests/pz.test checks how the outer and damping zeros move (pz-9), while the inner zero's move stands as a listed miss. The inner nesting ratio is above 1 at every corner: the inner loop, taken alone as gm3 CC2/(C2 CT), would cross above the common-gate pole. The damping branch and the V1 loop take that crossing down in the full network, whose closed-loop poles stay damped at every load, so the ratio is only a guide here, as the section "Nesting of the local loops" says.
 
 ## The small-signal deck
 
@@ -177,7 +178,7 @@ Every zero finds its deck zero (pz-11.NAME.zeros). The deck shows no right-half-
 
 ## Comparisons with second simulations
 
-model/crosscheck.sh runs three simulations of the schematic at tt that the model can be held to, and tests/pz.test compares them with the report in cases pz-12 to pz-14. The figures below were made at commit 30a2713 by `bash model/crosscheck.sh build/tests/pz/crosscheck 40`, which `tclsh tests/pz.test` runs. The script prints the model's report at 100 pF, the benches' figures as `name = value` and each offset sample as `offset_sample = SEED VALUE`, and it leaves the curves in its work folder.
+model/crosscheck.sh runs three simulations of the schematic at tt that the model can be held to, and tests/pz.test compares them with the report in cases pz-12 to pz-14. The figures below were made at commit f76529f by `bash model/crosscheck.sh build/tests/pz/crosscheck 40`, which `tclsh tests/pz.test` runs. The script prints the model's report at 100 pF, the benches' figures as `name = value` and each offset sample as `offset_sample = SEED VALUE`, and it leaves the curves in its work folder.
 
 | Comparison | Model | Second simulation | Tolerance |
 |---|---|---|---|
@@ -188,23 +189,25 @@ model/crosscheck.sh runs three simulations of the schematic at tt that the model
 
 ### Closed-loop damping
 
-The report's closed_loop_peaking_db at each load is the peak of N/(D + N) above its value at 1 mHz, on the loop bench's sweep of 100 points a decade up to 1 GHz. That main peak sits near 0.2 MHz and is set by the dominant pair. The least damped pair, whose ratio the report gives as zeta_min, lies at 4.5 to 55 MHz in the model, well above the closed-loop bandwidth of 0.8 to 1.2 MHz, so it hardly moves the main peak and the second-order relation between peaking and damping tells nothing about it. It shows instead as a resonance on the falling skirt of the response (on the bench, -11.4 dB at 17 MHz with 1 pF and -8.7 dB at 9.1 MHz with 10 pF). We therefore compare the whole closed-loop magnitude of the model with the bench's closed_db at every frequency of the bench's sweep up to 20 MHz, which holds that resonance at every load.
+The report's closed_loop_peaking_db at each load is the peak of N/(D + N) above its value at 1 mHz, on the loop bench's sweep of 100 points a decade up to 1 GHz. That main peak sits near 0.2 MHz and is set by the dominant pair. The least damped pair, whose ratio the report gives as zeta_min, lies at 18.3 MHz with 1 pF, 9.6 MHz with 10 pF and 3.1 MHz with 100 pF, above the closed-loop bandwidth of 0.8 to 1.2 MHz, so it hardly moves the main peak and the second-order relation between peaking and damping tells little about it. It shows instead as a resonance on the falling skirt of the response (on the bench, -11.4 dB at 17 MHz with 1 pF and -8.7 dB at 9.1 MHz with 10 pF). We therefore compare the whole closed-loop magnitude of the model with the bench's closed_db at every frequency of the bench's sweep up to 20 MHz, which holds that resonance at every load.
 
 A resonance's height goes as 1 / (2 zeta), so a change of a quarter in zeta moves it by 1.9 to 2.5 dB, and the curves are held to 1.5 dB. Above 20 MHz the bench falls more slowly than the model and lies 3 to 6 dB above it by 100 MHz, through paths that the model leaves out. For the main peak, a second-order pair near 0.2 dB of peaking moves by about 0.1 dB for a change of 0.02 in its damping ratio, which sets that tolerance.
 
 | Load | peaking, model (dB) | peaking, bench (dB) | zeta_min | largest difference up to 20 MHz |
 |---|---|---|---|---|
-| 1 pF | 0.202 | 0.184 | 0.617 | 6.59 dB at 17.0 MHz |
-| 10 pF | 0.207 | 0.188 | 0.385 | 8.22 dB at 18.2 MHz |
-| 100 pF | 0.260 | 0.237 | 0.668 | 8.03 dB at 10.7 MHz |
+| 1 pF | 0.188 | 0.173 | 0.278 | 0.95 dB at 15.5 MHz |
+| 10 pF | 0.192 | 0.177 | 0.155 | 0.72 dB at 20.0 MHz |
+| 100 pF | 0.243 | 0.224 | 0.273 | 0.97 dB at 20.0 MHz |
 
-The peaks agree, but the responses do not, and the model's resonance is the one that is wrong. The model holds M8's gate VCG at AC ground, while VCG is set only by the diode M15 (gm 5.7 uS at tt) against about 60 fF of M8's gate and overlaps, so it has a pole of its own near 15 MHz. In a scratch copy of model/nmccb.tcl at the same commit with VCG, M15 and M16 added to the circuit table (not committed, run through `tclsh tests/pz.test` in a copy of the work tree), the largest differences fell to 0.99, 0.73 and 1.00 dB at 1, 10 and 100 pF, and zeta_min fell to 0.276, 0.154 and 0.270. The zeta_min figures of the report at tt are therefore about twice those of a model that follows the bench.
+Before commit f76529f the model held M8's gate VCG at AC ground. VCG is set only by the diode M15 (gm 5.7 uS at tt) against about 60 fF of M8's gate and overlaps, so it has a pole of its own near 15 MHz, and the common-gate input at X moves it through M8's gate-source capacitance. With VCG held, on the sizing of commit 2bf7d4c at commit 30a2713, the peaks agreed but the responses lay 6.59, 8.22 and 8.03 dB apart at 1, 10 and 100 pF, and zeta_min read 0.617, 0.385 and 0.668, about twice the figures of the model that follows the bench. pz-12.2 fails on that model at every load.
+
+The least damped pair is a property of the circuit, not of the model. A damping ratio of 0.155 at 9.6 MHz with 10 pF shows on the bench as the -8.7 dB resonance, 8.7 dB below the passband, so it breaks no row, but it rings on a fast edge, and the VCG line's capacitance in the layout moves it. The design review records it as a point for the layout.
 
 ### Mirror pole
 
 The AC run takes the follower at the operating point that model/op.sh prints, holds V1 at AC ground with 1 F (which leaves the op alone), drives 1 A of AC current into D1 and reads the node's impedance from 1 Hz to 1 GHz at 100 points a decade. The impedance is 1 / (gm3 + gds3 + s C_D1), a single pole, and its -3 dB point is interpolated in dB against log frequency. M4's drain current would carry the same pole, but it also carries M4's transcapacitance cdg as a right-half-plane zero, which levels it off near -14 dB and lifts its -3 dB point, so the current is not used.
 
-The model stamps the same capacitances at D1 as ngspice and leaves out only the pair's gds (0.3 % of the diode's conductance) and the motion of the tail, so the pole is held to the 5 % of the nodal loop figures. The model gives 2.2417 MHz and the AC run 2.2392 MHz, 0.1 % apart.
+The model stamps the same capacitances at D1 as ngspice and leaves out only the pair's gds (0.3 % of the diode's conductance) and the motion of the tail, so the pole is held to the 5 % of the nodal loop figures. The model gives 2.2417 MHz and the AC run 2.2391 MHz, 0.1 % apart.
 
 ### Offset against Monte Carlo
 
@@ -212,11 +215,11 @@ Each sample is the offset bench built at tt by bench_deck, as the benches test b
 
 | Figure | Value |
 |---|---|
-| vos_rss_mv of the model | 1.1658 mV |
-| sigma of the 40 samples | 1.1036 mV |
-| ratio | 0.947 |
-| mean of the samples | -0.030 mV |
-| least and greatest sample | -2.339 mV and 1.921 mV |
+| vos_rss_mv of the model | 1.3157 mV |
+| sigma of the 40 samples | 1.2765 mV |
+| ratio | 0.970 |
+| mean of the samples | 0.052 mV |
+| least and greatest sample | -2.510 mV and 2.297 mV |
 
 ## What the model leaves out
 

@@ -638,18 +638,18 @@ Every amplifier row holds on the schematic at every corner as sign-off simulates
 
 ## Corner table of the design
 
-`signoff run signoff/hb_nmccb.toml` on commit 7b3689d, every figure on the schematic at 100 pF unless a load is named. Beside each loop figure, in brackets, is the hand model's nodal figure from `model/op.sh CORNER > CORNER.op` and `tclsh model/report.tcl CORNER.op 100` on the same commit. The hand model prints no closed-loop peaking, so that row has none.
+`signoff run signoff/hb_nmccb.toml` on commit 7b3689d, every figure on the schematic at 100 pF unless a load is named. Beside each loop figure, in brackets, is the hand model's nodal figure from `model/op.sh CORNER > CORNER.op` and `tclsh model/report.tcl CORNER.op 100` on commit f76529f, whose schematic is that of 7b3689d and whose model carries M8's gate VCG as a node. The light-load peaking in brackets is the model's greatest over 1 pF, 10 pF, 25 pF and 50 pF.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | gain_db (dB) | at least 90 | 126.6 (126.6) | 123.9 (124.0) | 127.4 (127.5) | 129.3 (129.3) | 124.3 (124.3) |
 | dominant pole (Hz) | | 0.454 (0.455) | 0.461 (0.461) | 0.310 (0.310) | 0.461 (0.464) | 0.790 (0.793) |
-| gbw_mhz (MHz) | at least 0.5 | 0.751 (0.738) | 0.556 (0.553) | 0.587 (0.581) | 1.051 (1.018) | 0.948 (0.925) |
-| pm_deg (deg) | at least 55 | 73.6 (73.2) | 76.7 (76.4) | 82.1 (81.4) | 68.8 (68.7) | 61.0 (61.3) |
-| peaking_db (dB) | at most 3 | 0.22 | 0.19 | 0.11 | 0.28 | 0.52 |
+| gbw_mhz (MHz) | at least 0.5 | 0.751 (0.754) | 0.556 (0.561) | 0.587 (0.588) | 1.051 (1.051) | 0.948 (0.954) |
+| pm_deg (deg) | at least 55 | 73.6 (73.4) | 76.7 (76.6) | 82.1 (81.6) | 68.8 (68.6) | 61.0 (61.0) |
+| peaking_db (dB) | at most 3 | 0.22 (0.24) | 0.19 (0.20) | 0.11 (0.12) | 0.28 (0.32) | 0.52 (0.57) |
 | overshoot_pct (%) | at most 25 | 3.9 | 3.6 | 3.4 | 17.7 | 14.7 |
 | settle_us (us) | at most 10 | 1.84 | 2.46 | 2.44 | 1.31 | 1.33 |
-| peaking_db, 1 pF to 50 pF (dB) | at most 3 | 0.20 | 0.17 | 0.10 | 0.24 | 0.40 |
+| peaking_db, 1 pF to 50 pF (dB) | at most 3 | 0.20 (0.21) | 0.17 (0.18) | 0.10 (0.11) | 0.24 (0.27) | 0.40 (0.45) |
 | overshoot_pct, 1 pF to 50 pF (%) | at most 25 | 3.9 | 3.8 | 3.3 | 4.3 | 5.5 |
 | settle_us, 1 pF to 50 pF (us) | at most 10 | 1.93 | 2.56 | 2.51 | 1.41 | 1.45 |
 | idd_ua (uA) | at most 30 | 17.73 | 20.04 | 11.88 | 16.61 | 27.70 |
