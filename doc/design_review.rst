@@ -357,3 +357,107 @@ beside it.
      - Covered. tests/pictures.test passes with KLayout 0.30.8 and 0.30.12, and pictures-2.6
        keeps a drawing of one pixel. .ci/run was run on a fresh clone with the distribution's
        python3 first on PATH and no PYTHON_EXE.
+
+Fourth review: a mutation probe of the hand model
+-------------------------------------------------
+
+The fourth review changed the hand model (model/nmccb.tcl) one line at a time and ran the
+model's tests on each change. Several of its figures moved with no test failing, and four of
+its ten .pz comparisons stood as listed misses because .pz stopped at its iteration limit. The
+fixes hold each figure once against a hand calculation or a second simulation. Each mutant below
+was applied to a copy of the work tree and run through ``tclsh tests/model.test`` and
+``tclsh tests/pz.test``. Every figure comes from a run in this project, named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 25 29
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Right-half-plane count and inverted loops
+     - Flipping the test of a root's real part near the open-loop pole count took
+       open_loop_rhp_poles from 0 to 9 at tt, and ``- acos(-1)`` in place of ``+ acos(-1)`` in
+       the phase of an inverted loop turned a margin of 191.5 degrees into -168.5 degrees. No
+       test failed for either.
+     - medium
+     - Hand-worked loops with a known right-half-plane pole and with a negative DC gain.
+     - Covered. model-4.7 (a right-half-plane pole, its crossing and margin), model-4.8
+       (-100/(1 + p)^2, margin above 180 degrees, follower pole at +9) and model-4.9 (the
+       count). Both mutants fail them on commit aea5fbb.
+   * - Closed-loop damping
+     - zeta_min and the follower's closed-loop poles were compared with nothing. Dropping the
+       overlaps from the gate diagonal moved zeta_min at 1 pF from 0.465 to 0.579, and dropping
+       the drain junction capacitance capbd survived as well.
+     - high
+     - The report prints the closed-loop peaking at each load, and the whole closed-loop
+       response of the model is compared with the loop bench's closed_db up to 20 MHz at 1 pF,
+       10 pF and 100 pF (model/crosscheck.sh).
+     - Covered. pz-12.1 (peaking within 0.1 dB) and pz-12.2 (response within 1.5 dB) at three
+       loads, with hand-worked cases pz-12.3 to pz-12.8. The comparison found that the model
+       held M8's gate VCG at AC ground, which left out a resonance near 15 MHz and about doubled
+       zeta_min. With VCG a node (commit c57051b) the responses agree within 0.97 dB, and
+       zeta_min at tt reads 0.278, 0.155 and 0.273 at 1, 10 and 100 pF
+       (``tclsh tests/pz.test`` on commit f76529f). The overlap mutant and a mutant that holds
+       VCG at AC ground fail pz-12.2 at all three loads. The capbd mutant moves zeta_min by
+       below 1 %, under any tolerance a bench comparison can hold, and it fails the hand-worked
+       mirror pole (model-11.1 and model-11.4) instead.
+   * - Mirror pole
+     - No test read mirror_pole_hz. Taking the mirror's drain capacitance for its gate
+       capacitance (2.00 MHz to 4.69 MHz), the pair's gate capacitance for its drain
+       capacitance (1.12 MHz) and weakening its ``<= 0`` check all survived.
+     - medium
+     - A hand-worked mirror, and the pole against an AC run of D1 alone.
+     - Covered. model-11.1 to model-11.4 (hand-worked pole, no capacitance, negative
+       capacitance, just inside) and pz-13.1, where the model's 2.2417 MHz sits 0.1 % from
+       the AC run's 2.2391 MHz (``tclsh tests/pz.test`` on commit f76529f). MUTANT_MIRROR
+   * - Offset budget
+     - The budget was checked only on a hand-worked case with identical devices in each pair,
+       so taking gm from the wrong device of a pair (M11 for M12, M3 for M4, M14 for M13)
+       survived.
+     - medium
+     - Hand-worked cases with unequal devices in both orders, each source with its own gm, and
+       the budget against the Monte Carlo sigma of the offset bench.
+     - Covered. model-7.4 and model-7.5, which all three mutants fail on commit aea5fbb, and
+       pz-14.1, where vos_rss_mv of 1.316 mV stands against 1.277 mV sigma over 40 samples of
+       the offset bench at tt, a ratio of 0.970 in a band of 0.67 to 1.35
+       (``tclsh tests/pz.test`` on commit f76529f).
+   * - .pz of the follower
+     - PZ_FAILING
+     - medium
+     - PZ_FIX
+     - PZ_COVERED
+   * - Bias lines as unit copies
+     - M13 and M14 were drawn as W 2 L 16, 16 fingers each, not as copies of the reference's
+       PMOS unit (W 1 L 8), so the outer buffer's current rested on geometry effects and ran
+       9.9 to 12.7 units across the corners. The study named W 4 L 8 as the unit source.
+     - medium
+     - M13 and M14 redrawn as 11 unit fingers each (commit 7b3689d). The study's gm/ID table
+       gives the drawn units and names W 4 L 8 as the plan's unit, never drawn, and the model
+       takes the figures of the drawn devices.
+     - Covered on the schematic. The amplifier study (section "The buffer's sources as unit
+       copies") gives the ratio, z_BU and the offset budget at the five corners on commits
+       2bf7d4c and 7b3689d. M13 stays within 2 % of 11 units, and
+       ``signoff run signoff/hb_nmccb.toml`` on commit 7b3689d meets every amplifier row.
+   * - Exploratory figures
+     - The study's schematic section quoted figures from runs on a parameterised copy of the
+       netlist that was never committed.
+     - low
+     - studies/nmccb_edit.sh applies named edits to hb_nmccb_core of a given commit and runs
+       the hand model and the benches.
+     - Covered. Each such figure of the amplifier study names its nmccb_edit.sh command on
+       commit c8c7bac or says why it cannot be rerun. nmccb-7.1 to nmccb-7.5 hold the script's
+       refusals and one edited run.
+   * - Least damped pair on VCG
+     - With VCG a node, the follower's least damped pair has a damping ratio of 0.155 at
+       9.6 MHz with 10 pF at tt (0.151 at ff_cold), and it shows on the loop bench as a
+       resonance of -8.7 dB at 9.1 MHz. No row fails, but the pair rings on a fast edge. With
+       VCG held at AC ground the model reads 0.387 at 10 pF.
+     - medium
+     - Open. The layout sets VCG's capacitance, which moves the pair. A capacitor from VCG to
+       a rail, large enough to hold the line above a few hundred kHz, should take the pair
+       toward the held figure. That capacitor has not been simulated.
+     - Not covered. To be studied with the layout of hb_nmccb, and to be judged after
+       extraction.

@@ -603,8 +603,9 @@ test model-9.1 {the report prints each figure once, as name = value} -body {
     lassign [report [file join $::cases model_round.op] 94] status output
     list $status [figure $output gbw_mhz] [figure $output pm_deg] [figure $output z_cg_hz] \
         [figure $output adc_db] [figure $output loop_adc_db] [figure $output nesting_met] \
-        [figure $output vos_rss_mv] [figure $output zero1_re_hz]
-} -result {0 0.39789 84.414 3.1831e+06 124.44 124.44 1 8.0106 -7.9577e+05}
+        [figure $output vos_rss_mv] [figure $output zero1_re_hz] [figure $output p1_hz] \
+        [figure $output z_bu_hz] [figure $output p3_hz] [figure $output z_damping_hz]
+} -result {0 0.39789 84.414 3.1831e+06 124.44 124.44 1 8.0106 -7.9577e+05 0.23873 1.9099e+06 1.2732e+06 7.9577e+05}
 
 test model-9.2 {the report gives the least damping ratio at every load} -body {
     lassign [report [file join $::cases model_round.op] 94] status output

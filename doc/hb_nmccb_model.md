@@ -221,6 +221,29 @@ Each sample is the offset bench built at tt by bench_deck, as the benches test b
 | mean of the samples | 0.052 mV |
 | least and greatest sample | -2.510 mV and 2.297 mV |
 
+## What each figure is compared with
+
+Every figure of the report is held once against a hand calculation (tests/model.test) and, where a second simulation can see it, against ngspice at tt (tests/pz.test). The tolerances are those of the cases named.
+
+| Figure | Hand calculation | Second simulation |
+|---|---|---|
+| id, gm, gds and capacitances of each device | none, they are ngspice's own print (model-10.4 checks that the print holds every device the model reads) | the op of the loop bench, through pz-1 to pz-3 |
+| r1_mohm to r3_mohm, c1_pf to cd_pf | model-1.1, model-1.2 | none of their own, they enter every loop figure |
+| adc_db, p1_hz | model-1.3, model-1.4, model-9.1 | loop bench gain within 1 dB and pole within 20 % (pz-1, pz-2) |
+| z_cg_hz, z_bu_hz, z_damping_hz | model-1.5, model-1.6, model-3.4, and the printed lines in model-9.1 | transistor-level .pz within 15 % (pz-6) and their move in the pulled-apart case within 20 % (pz-9) |
+| gbw_mhz, p3_hz, pm_deg | model-1.7 to model-1.10, model-9.1 | loop bench GBW within 40 % and margin within 10 degrees (pz-4, pz-5) |
+| nesting ratios and nesting_met | model-2.1 to model-2.7, just inside and just past each condition | none, the conditions are guides (section "Nesting of the local loops") |
+| loop_adc_db, loop_gbw_mhz, loop_pm_deg, loop_crossings | model-3.2, model-4.1 to model-4.6 | loop bench within 0.5 dB, 5 % and 3 degrees (pz-1, pz-3, pz-5), and the deck's loop at three points (pz-11.NAME.loop_POINT) |
+| open_loop_rhp_poles | model-4.7 to model-4.9 | none, the schematic has no right-half-plane pole |
+| open-loop zeros | model-3.1, model-3.4, model-3.5 | the deck's .pz within 15 % (pz-11.NAME.zeros) |
+| closed-loop poles | model-6.1, model-4.8 | the deck's .pz within 15 % (pz-8) |
+| zeta_min, zeta_min_NPF | model-6.2 to model-6.6 | the whole closed-loop response of the loop bench within 1.5 dB up to 20 MHz at 1, 10 and 100 pF (pz-12.2) |
+| closed_loop_peaking_db_NPF | pz-12.3, pz-12.6 | loop bench peaking within 0.1 dB at 1, 10 and 100 pF (pz-12.1) |
+| mirror_pole_hz | model-11.1 to model-11.4 | AC run of D1 alone within 5 % (pz-13.1) |
+| vos shares and vos_rss_mv | model-7.1 to model-7.5 | sigma of 40 Monte Carlo samples of the offset bench within 0.67 to 1.35 times (pz-14.1) |
+
+The cases that fail on the design of commit 7b3689d are listed misses in signoff/pending (miss:pz-*), each with its figure.
+
 ## What the model leaves out
 
 The tail node, the bias lines VBN and VBP and the gate of M2 on OUT in the follower are AC grounds. M8's gate VCG is a node of the model, with its diode M15 and its source M16. Held at AC ground, as it was before, it about doubled zeta_min at tt and left the follower's resonance near 15 MHz out (see Closed-loop damping above). The parasitic capacitance of the poly resistor and any capacitance of the extracted layout are not in the print. The closed form and the nesting formulas ignore the damping branch and the load mirror's pole, which the nodal model carries.
