@@ -6,8 +6,9 @@
 # "pz_zero = RE IM" and "pz_pole = RE IM" in Hz. pz_poles and pz_zeros say "done", or how the
 # run failed (model/pz_roots.awk), which is a failed comparison. The linear deck of
 # model/smallsignal.tcl, written from the same op print, follows with its roots as deck_pole and
-# deck_zero, and its loop gain beside the bench's at 1 kHz, at the bench's crossing and at three
-# times it as "deck_loop_NAME = HZ BENCH_DB DECK_DB BENCH_DEG DECK_DEG".
+# deck_zero (the zeros from its open loop), and its loop gain beside the bench's at 1 kHz, at
+# the bench's crossing and at three times it as
+# "deck_loop_NAME = HZ BENCH_DB DECK_DB BENCH_DEG DECK_DEG".
 set -eu
 cd "$(dirname "$0")/.."
 source studies/corners.sh
@@ -52,13 +53,14 @@ done
 
 # The linear deck from the same op print, in a folder of its own because it writes
 # loop_gain.txt. Its .pz decks run 1000 times faster than the follower, because ngspice's pole
-# search takes one of its own trial points for a root on the deck at the follower's speed.
+# search takes one of its own trial points for a root on the deck at the follower's speed. The
+# zeros come from the open loop, whose zeros from INP are the follower's, because on the closed
+# loop of the schematic the zero search stops at its iteration limit.
 speedup=1000
 mkdir -p "$work/deck"
 core_devices cells/hb_iref.spice "$netlist" > "$work/deck/core.devices"
-for analysis in pol zer; do
-    tclsh model/smallsignal.tcl "$work/tt.op" "$work/deck/core.devices" 100 $analysis $speedup > "$work/deck/$analysis.spice"
-done
+tclsh model/smallsignal.tcl "$work/tt.op" "$work/deck/core.devices" 100 pol $speedup > "$work/deck/pol.spice"
+tclsh model/smallsignal.tcl "$work/tt.op" "$work/deck/core.devices" 100 zer $speedup open > "$work/deck/zer.spice"
 tclsh model/smallsignal.tcl "$work/tt.op" "$work/deck/core.devices" 100 loop > "$work/deck/loop.spice"
 
 cd "$work"

@@ -7,12 +7,14 @@
 # core's instance lines, so every node of the core is carried, and the follower is closed as
 # the loop bench closes it, with M2's gate on OUT through Vprobe.
 #
-# Usage: tclsh model/smallsignal.tcl OPFILE DEVICES LOAD_PF ANALYSIS [SPEEDUP] > DECK
+# Usage: tclsh model/smallsignal.tcl OPFILE DEVICES LOAD_PF ANALYSIS [SPEEDUP [LOOP]] > DECK
 #   OPFILE is a print of model/op.sh, DEVICES the lines that core_devices of studies/corners.sh
 #   gives for the same netlists, ANALYSIS pol or zer (.pz from INP to OUT) or loop (the loop
 #   bench's two injections, written to loop_gain.txt). With SPEEDUP a .pz deck runs that many
 #   times faster than the follower: every capacitance is divided by it, so every root is
-#   multiplied by it.
+#   multiplied by it. LOOP is closed, the default, or open, which holds M2's gate at AC ground
+#   for a zer deck. The follower's zeros are those of the open loop from INP, and ngspice's
+#   zero search finishes on the open loop where it stops on the closed one.
 
 source [file join [file dirname [file normalize [info script]]] nmccb.tcl]
 
@@ -216,10 +218,14 @@ proc smallsignal::passive_lines {device kind p nets} {
 
 # The follower's sources. M2's gate is on OUT through Vprobe and Iprobe feeds OUT, as in the
 # loop bench. ngspice's .pz opens every voltage source that has an AC value and shorts the
-# others, so for .pz Vin carries one and Vprobe none.
-proc smallsignal::sources {analysis} {
+# others, so for .pz Vin carries one and Vprobe none. The open loop has Vprobe from M2's gate
+# to ground instead.
+proc smallsignal::sources {analysis loop} {
     if {$analysis eq "loop"} {
         return {"Vin INP 0 dc 0 ac 0" "Vprobe INN OUT dc 0 ac 1" "Iprobe 0 OUT dc 0 ac 0"}
+    }
+    if {$loop eq "open"} {
+        return {"Vin INP 0 dc 0 ac 1" "Vprobe INN 0 dc 0" "Iprobe 0 OUT dc 0 ac 0"}
     }
     return {"Vin INP 0 dc 0 ac 1" "Vprobe INN OUT dc 0" "Iprobe 0 OUT dc 0 ac 0"}
 }
@@ -255,7 +261,7 @@ proc smallsignal::control {analysis} {
     error "smallsignal: analysis '$analysis' is not pol, zer or loop"
 }
 
-proc smallsignal::deck {op_path devices_path load analysis {speed 1}} {
+proc smallsignal::deck {op_path devices_path load analysis {speed 1} {loop closed}} {
     variable grounds
     variable ports
     variable speedup
@@ -265,6 +271,12 @@ proc smallsignal::deck {op_path devices_path load analysis {speed 1}} {
     }
     if {$analysis eq "loop" && $speed != 1} {
         error "smallsignal: the loop deck runs at the follower's own speed, so it takes no speed-up"
+    }
+    if {$loop ni {closed open}} {
+        error "smallsignal: loop '$loop' is not closed or open"
+    }
+    if {$loop eq "open" && $analysis ne "zer"} {
+        error "smallsignal: the open loop carries the follower's zeros only, so it takes zer, not $analysis"
     }
     set speedup $speed
     set devices [nmccb::read_op $op_path]
@@ -313,7 +325,10 @@ proc smallsignal::deck {op_path devices_path load analysis {speed 1}} {
         {*}[expr {$speed == 1 ? {} : [list \
             "* Time runs $speed times faster than in the follower, so every capacitance is written" \
             "* $speed times smaller and every root is $speed times the follower's."]}] \
-        {*}[sources $analysis] \
+        {*}[expr {$loop eq "closed" ? {} : [list \
+            "* The loop is open, with M2's gate held at AC ground by Vprobe. Its zeros from INP are" \
+            "* the follower's zeros."]}] \
+        {*}[sources $analysis $loop] \
         [capacitor Cload OUT 0 $load] \
         ""]
     lappend lines {*}$body "* copies of the nodes that transcapacitances read"
@@ -324,19 +339,18 @@ proc smallsignal::deck {op_path devices_path load analysis {speed 1}} {
     join $lines \n
 }
 
-if {[llength $argv] ni {4 5}} {
-    puts stderr "usage: smallsignal.tcl OPFILE DEVICES LOAD_PF pol|zer|loop \[SPEEDUP\]"
+if {[llength $argv] ni {4 5 6}} {
+    puts stderr "usage: smallsignal.tcl OPFILE DEVICES LOAD_PF pol|zer|loop \[SPEEDUP \[closed|open\]\]"
     exit 2
 }
-lassign $argv op_path devices_path load analysis speed
-if {$speed eq ""} {
-    set speed 1
-}
+lassign $argv op_path devices_path load analysis
+set speed [expr {[llength $argv] >= 5 ? [lindex $argv 4] : 1}]
+set loop [expr {[llength $argv] == 6 ? [lindex $argv 5] : "closed"}]
 if {![nmccb::is_number $load] || $load < 0} {
     puts stderr "smallsignal: load '$load' is not a capacitance in pF"
     exit 2
 }
-if {[catch {smallsignal::deck $op_path $devices_path [expr {$load * 1e-12}] $analysis $speed} deck]} {
+if {[catch {smallsignal::deck $op_path $devices_path [expr {$load * 1e-12}] $analysis $speed $loop} deck]} {
     puts stderr $deck
     exit 1
 }

@@ -509,6 +509,30 @@ test pz-11.18 {a loop point printed twice, not at all or garbled fails} -body {
         [catch {loop_check {} a 1 1}] [catch {loop_check {{deck_loop_a = 1 2 3 4 nan}} a 1 1}] \
         [catch {loop_check {{deck_loop_a = 1 2 3 4}} a 1 1}]
 } -result {1 1 1 1}
+
+# The hand-worked case with the loop open (M2's gate at AC ground). The pair then sees vd = vin,
+# so TAIL = vin/2 and D1 = -vin/2. On OUT, gm2 vin/2 and gm4 vin/2 come in beside -s Cx vin/2
+# from M4's cdg, which leaves the follower's zero at 2 gm / Cx = +2e7 rad/s.
+test pz-11.19 {the hand-worked open-loop deck holds M2's gate at AC ground and has the follower's zero} -body {
+    lassign [generate $hand_op $hand_devices 40 zer 1 open] status deck
+    set sources [lsearch -all -inline -regexp [split $deck \n] {^[VI](in|probe) }]
+    set figures [list $status $sources]
+    foreach speedup {1 1000} {
+        set lines [split [hand_roots [hand_run open$speedup zer $speedup open] zero $speedup] \n]
+        lappend figures [lindex $lines 0]
+        foreach line [lrange $lines 1 end] {
+            lappend figures [format "%.6g %.6g" [expr {[lindex $line 2] * 2 * acos(-1)}] [lindex $line 3]]
+        }
+    }
+    set figures
+} -result {0 {{Vin INP 0 dc 0 ac 1} {Vprobe INN 0 dc 0} {Iprobe 0 OUT dc 0 ac 0}} {roots = done} {2e+07 0} {roots = done} {2e+07 0}}
+
+test pz-11.20 {a garbled loop, or the open loop with pol or loop, is refused} -body {
+    list [generate $hand_op $hand_devices 40 zer 1 opened] [generate $hand_op $hand_devices 40 zer 1 ""] \
+        [generate $hand_op $hand_devices 40 pol 1 open] [generate $hand_op $hand_devices 40 loop 1 open] \
+        [lindex [generate $hand_op $hand_devices 40 zer 1 open extra] 0]
+} -result {{1 {smallsignal: loop 'opened' is not closed or open}} {1 {smallsignal: loop '' is not closed or open}} {1 {smallsignal: the open loop carries the follower's zeros only, so it takes zer, not pol}} {1 {smallsignal: the open loop carries the follower's zeros only, so it takes zer, not loop}} 2}
+
 # Damping, the mirror pole and the offset budget against second simulations at tt:
 # model/crosscheck.sh runs the loop bench at 1, 10 and 100 pF, D1 of the follower alone in an
 # AC run, and the offset bench's Monte Carlo samples.
