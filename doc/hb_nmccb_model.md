@@ -111,7 +111,7 @@ model/smallsignal.tcl writes a linear SPICE deck of the follower from the same o
     source studies/corners.sh; core_devices cells/hb_iref.spice cells/hb_nmccb.spice > build/core.devices
     tclsh model/smallsignal.tcl build/tt.op build/core.devices 100 pol 1000 > build/pol.spice
 
-The arguments after the two files are the load in pF, the analysis (pol or zer for .pz from INP to OUT, loop for the loop gain) and, for .pz only, a speed-up that divides every capacitance, so that every root comes out that many times higher. model/compare.sh writes all three decks from its own op print and runs them beside the transistor-level runs.
+The arguments after the two files are the load in pF, the analysis (pol or zer for .pz from INP to OUT, loop for the loop gain) and, for .pz only, a speed-up that divides every capacitance, so that every root comes out that many times higher. A zer deck takes a last argument, closed (the default) or open. The open deck holds M2's gate at AC ground instead of on OUT, and its zeros from INP are the follower's zeros (see Poles and zeros below). model/compare.sh writes a closed pol deck, an open zer deck and the loop deck from its own op print and runs them beside the transistor-level runs.
 
 VDD and VSS are held at AC ground as supplies. VBN and VBP are held too, because the reference's diodes (its M1 and M3) hold them and the op print carries no device of the reference. Above a few hundred kHz the bias lines are held by their gate capacitance more than by the diodes (about 3 pF on VBP and 0.9 pF on VBN), and the overlaps of M10 and M7 (16 fF each) let them carry below 2 % of OUT and X. Every body is on a supply, so the matrix over gate, drain and source is the whole device, and the generator refuses a body on any other net.
 
@@ -125,7 +125,7 @@ The matrix is not symmetric, and ngspice has no transcapacitance element. For ea
 
 The copy keeps the gate node itself unloaded, and a capacitor between two driven nodes adds no root. The follower is closed as in the loop bench, with M1's gate on INP, M2's gate on OUT through Vprobe and Iprobe into OUT. Note that ngspice's .pz opens every voltage source that has an AC value and shorts the others. In the .pz decks Vin therefore carries `ac 1` and Vprobe none. With the bench's `ac 1` left on Vprobe, the first .pz run opened the loop and showed a pole at the origin from M2's floating gate.
 
-The generator's own tests are pz-11.1 to pz-11.18 in tests/pz.test. They cover a hand-worked five-transistor follower whose deck is listed element by element, with its .pz pole, zero and DC loop gain, and the refusals of a missing op file, a device or parameter missing from the print, a garbled line of either file and a body off the supplies.
+The generator's own tests are pz-11.1 to pz-11.20 in tests/pz.test. They cover a hand-worked five-transistor follower whose deck is listed element by element, with its .pz pole, zero and DC loop gain, the same follower's open loop with its zero, and the refusals of a missing op file, a device or parameter missing from the print, a garbled line of either file, a body off the supplies and a loop other than closed or open, or open with pol or loop.
 
 ### Loop gain against the loop bench
 
@@ -144,6 +144,12 @@ The tolerances follow from what the deck leaves out: the op of op.sh against the
 
 ### Poles and zeros
 
+model/compare.sh takes the follower's poles from the closed deck and its zeros from the open deck, both 1000 times faster than the follower. With the loop open, OUT = (Np vin - Nn vinn) / D, where Np and Nn are the numerators from M1's and M2's gates. Closing the loop (vinn = vout) gives OUT / INP = Np / (D + Nn), so the follower's zeros are the roots of Np, which the open deck's zer run finds from INP with M2's gate held at AC ground. Its poles are the roots of D + Nn and need the closed deck. Note that the transistor-level runs of pz-6, pz-7 and pz-9 still use the closed follower.
+
+model/pz_roots.awk reads each log and calls a run done only without either ngspice warning and without a root printed twice, so a run that repeats ngspice's own trial point reads "repeated".
+
+#### Attempts on the sizing of commit daf337a
+
 The deck's .pz at the follower's own speed did not finish, so three attempts were made on the schematic and on the pulled-apart case, each in runs of its own for poles and zeros.
 
 | Attempt | Change | What ngspice said |
@@ -152,29 +158,56 @@ The deck's .pz at the follower's own speed did not finish, so three attempts wer
 | 2 | poles as zeros: Vin replaced by a source T with INP = T - OUT (a VCVS of gain 1), so that the zeros of INP/T are the follower's poles, run as `pz T 0 INP 0 vol zer` | 82 roots repeating one point in both cases, as in attempt 1 |
 | 3 | speed-up 1000 (every capacitance 1000 times smaller, each root divided by 1000 when read) | Pulled apart, poles and zeros finished (11 roots each, no warning). On the schematic the zeros finished (11 roots), and the poles stopped with "Pole-zero iteration limit reached; giving up after 327 trials" after 5 poles. |
 
-Attempt 3 is what model/compare.sh runs. model/pz_roots.awk reads each log and calls a run done only without either ngspice warning and without a root printed twice, so the silent failure of attempt 1 reads "repeated". The roots of the pulled-apart run were checked once against the deck's own closed-loop AC response, at twelve points from 1.3 kHz to 400 MHz, by a script that was not kept. They agreed within 0.001 dB and 0.01 degrees.
+The roots of the pulled-apart run were checked once against the deck's own closed-loop AC response, at twelve points from 1.3 kHz to 400 MHz, by a script that was not kept. They agreed within 0.001 dB and 0.01 degrees.
 
-The model's roots below 10 MHz against the deck's (commit daf337a, the model's from `tclsh model/report.tcl OPFILE 100` on the same op print) are listed below. The 15 % rule is that of tests/pz.test, on the distance in the complex plane against the model root's magnitude.
+#### Attempts on the design of commit 7b3689d
+
+With M13 and M14 drawn as 11 unit fingers, the closed deck at speed-up 1000 stops at the iteration limit for zeros as well as for poles, and speed-ups from 1 to 1e5 had all stopped before. The attempts below were run at commit d8ce830 in build/attempts, from these files:
+
+    model/op.sh tt > tt.op
+    source studies/corners.sh; core_devices cells/hb_iref.spice cells/hb_nmccb.spice > core.devices
+    tclsh model/smallsignal.tcl tt.op core.devices 100 pol 1000 > pol.spice
+    tclsh model/smallsignal.tcl tt.op core.devices 100 zer 1000 > zer.spice
+
+Each run is `ngspice -b DECK`. The closed decks are the same as those of commit c40022a. They give "Pole-zero iteration limit reached" after 5 poles (337 trials) and after 5 zeros (271 trials). The 13.6 MHz zero of that zero run lies 5 % from the open deck's 14.4 MHz zero, so the closed search had also accepted a point that is not a root.
+
+| Attempt | Change and command | What ngspice said |
+|---|---|---|
+| 1 | The open loop: Vprobe from M2's gate to ground (`smallsignal.tcl tt.op core.devices 100 zer 1000 open`). The same deck with `vol pol` gives the open loop's poles. | Zeros finished, 11 roots and no warning. They also finish at speed-ups 1, 10 and 100 and on the pulled-apart case, and stop at the limit at 1e4. The open loop's poles finished too (11 roots, among them the dominant pole at 0.455 Hz), but they are not the follower's. |
+| 2 | Closed-loop poles as the zeros of the return difference of the opened loop: Vin without its AC value (INP at AC ground), `Vt INN 0 dc 0 ac 1` in place of Vprobe, `Ereturn RETURN 0 INN OUT 1` and `pz INN 0 RETURN 0 vol zer`. The zeros of RETURN/T are the roots of 1 + A(s), so of D + Nn. | "Pole-zero iteration limit reached; giving up after 337 trials" after the same 5 roots as the pole run, within 0.05 %. |
+| 3 | A change of the variable s. First a shift, with a conductance c C beside every capacitor (`awk -v shift=c '$1 ~ /^C/ && NF == 4 { print; printf "Rshift_%s %s %s %.7e\n", substr($1, 2), $2, $3, 1 / (shift * $4); next } { print }' pol.spice`), which moves every root by -c, for c = 1e8, 1e9, 3e9, 1e10, 3e10 and 1e11 rad/s and for -1e9 and -3e9 rad/s. Then an inversion, each capacitor C becoming an inductor 1 / (C W^2), so that each root s becomes W^2 / s, for W = 1e9, 1e10 and 3e10 rad/s. | Every shift stopped at the limit after 4 or 5 poles (331 to 364 trials). The inverted decks have no operating point ("singular matrix" at DC, where the inductors short what the capacitors left open) and print 62 to 148 real roots that are not the follower's, two of them also at the limit. |
+
+Attempt 2 ends after the same number of trials as the pole run, with the same roots. ngspice's search sees only the values of the determinant's polynomial, and a constant factor does not move it, so any other matrix with D + Nn as its determinant takes the same path. That holds for another input or output, for a cur input and for impedance scaling, which multiplies the determinant by a constant. Impedance scaling was therefore not run. Every pole run on the schematic misses the pair at -837 kHz ± 2.95 MHz j (zeta 0.273). The search finds a complex pair only from a minimum of the determinant on the real axis. We think this pair is missed because its own factor dips by only about 8 % at -837 kHz, between the pairs at 0.44 and 1.79 MHz, but the search's trials were not traced. On the pulled-apart case the pole run finishes and finds the corresponding pair at 3.67 MHz.
+
+Attempt 1 is what model/compare.sh runs for the deck's zeros, so pz-11.nominal.zeros and pz-11.pulled.zeros compare the model with the open deck. pz-8.nominal.poles still fails, because the pole run stops at the limit.
+
+We also tried the transistor-level zero run of compare.sh on the open loop, with the circuit and its bias left as they are. In pz_zer.spice of `bash model/compare.sh cells/hb_nmccb.spice WORK` (commit d8ce830), x1 had INN as its own node, `Vprobe INN OUT dc 0 ac 1` closed the loop at DC and .pz opened it, and `Chold INN 0 1` held M2's gate at AC ground without moving the op. The run gave no warning, so model/pz_roots.awk reads it as done, but it printed 186 real zeros. Of these, 156 lie below 1 kHz as a comb from -455 Hz to +212 Hz and 117 are in the right half plane, and they are not roots of the circuit. Above 1 kHz it has the damping and outer zeros (-419.8 kHz and -635.3 kHz), -3.75 and -5.47 MHz beside the deck's -3.53 and -5.64 MHz, and many zeros that the deck does not have, among them -0.36, -0.90, -1.62 and -1.73 MHz and +1.40 MHz. With 1 uF or 1 nF for Chold the run gives the same list. This run is not wired into pz-6, pz-7 or pz-9.
+
+#### Roots of the model against the deck
+
+The model's roots below 10 MHz against the deck's, from `tclsh model/report.tcl tt.op 100` and the runs above (commit d8ce830), are listed below. The pulled-apart rows come from the same commands on the op print of `model/op.sh tt cells/hb_iref.spice tests/cases/nmccb_pulled_apart.spice`. The 15 % rule is that of tests/pz.test, on the distance in the complex plane against the model root's magnitude.
 
 | Case | Model | Deck | Distance |
 |---|---|---|---|
 | schematic, zeros | -419.2 kHz | -419.2 kHz | 0.0 % |
-| schematic, zeros | -655.3 kHz | -655.3 kHz | 0.0 % |
-| schematic, zeros | -3.184 MHz | -3.530 MHz | 10.9 % |
-| schematic, zeros | -5.592 MHz | -5.614 MHz | 0.4 % |
-| schematic, poles | -384.4 ± 214.5j kHz | -382.9 ± 214.3j kHz | 0.3 % |
-| schematic, poles | -1.678 ± 0.810j MHz | -1.722 ± 0.552j MHz | 14.0 % |
-| schematic, poles | -3.017 ± 3.357j MHz | not reached before the iteration limit | |
-| pulled apart, zeros | -419.2 kHz | -419.1 kHz | 0.0 % |
-| pulled apart, zeros | -817.6 kHz | -835.4 kHz | 2.2 % |
-| pulled apart, zeros | -1.0006 MHz | -1.0006 MHz | 0.0 % |
-| pulled apart, zeros | -5.592 MHz | -5.626 MHz | 0.6 % |
-| pulled apart, poles | -123.8 ± 233.3j kHz | -123.9 ± 233.1j kHz | 0.1 % |
-| pulled apart, poles | -979.4 kHz | -983.0 kHz | 0.4 % |
-| pulled apart, poles | -2.597 MHz | -2.477 MHz | 4.6 % |
-| pulled apart, poles | -2.585 ± 5.152j MHz | -0.823 ± 3.579j MHz | 41 % |
+| schematic, zeros | -635.3 kHz | -635.3 kHz | 0.0 % |
+| schematic, zeros | -3.529 MHz | -3.529 MHz | 0.0 % |
+| schematic, zeros | -5.591 MHz | -5.637 MHz | 0.8 % |
+| schematic, poles | -385.3 ± 209.0j kHz | -385.3 ± 209.0j kHz | 0.0 % |
+| schematic, poles | -1.701 ± 0.545j MHz | -1.702 ± 0.541j MHz | 0.2 % |
+| schematic, poles | -0.837 ± 2.951j MHz | not reached before the iteration limit | |
+| schematic, poles | -7.493 MHz | -7.486 MHz | 0.1 % |
+| pulled apart, zeros | -419.2 kHz | -419.2 kHz | 0.0 % |
+| pulled apart, zeros | -835.0 kHz | -835.0 kHz | 0.0 % |
+| pulled apart, zeros | -971.0 kHz | -971.0 kHz | 0.0 % |
+| pulled apart, zeros | -5.591 MHz | -5.637 MHz | 0.8 % |
+| pulled apart, poles | -124.2 ± 233.2j kHz | -124.2 ± 233.2j kHz | 0.0 % |
+| pulled apart, poles | -956.7 kHz | -956.7 kHz | 0.0 % |
+| pulled apart, poles | -2.482 MHz | -2.477 MHz | 0.2 % |
+| pulled apart, poles | -0.826 ± 3.579j MHz | -0.824 ± 3.576j MHz | 0.1 % |
+| pulled apart, poles | -7.662 MHz | -7.657 MHz | 0.1 % |
 
-Every zero finds its deck zero (pz-11.NAME.zeros). The deck shows no right-half-plane pole, so the pole at 0.029 Hz of the transistor-level pulled-apart run is not the circuit's. pz-8 compares the model's poles with the deck's .pz and still fails in both cases. On the schematic the deck's pole run stops at its iteration limit. On the pulled-apart case the run finishes, but the model's pair at 5.76 MHz (zeta 0.449) lies at 3.67 MHz (zeta 0.224) in the deck. This is the model's AC ground on VCG. A one-off copy of the generator with VCG added to its AC grounds puts the pair at -2.575 ± 5.146j MHz (5.76 MHz, zeta 0.447), and every other model pole of the pulled-apart case then finds a deck pole within 0.3 %. VCG is held only by the diode M15 (5.7 uS at tt), so the common-gate input at X moves M8's gate through its gate-source capacitance. The transistor-level .pz is kept for the zeros of pz-6, pz-7 and pz-9.
+Every root that the deck reaches lies within 1 % of the model's. The deck shows no right-half-plane pole. Before commit f76529f the model held VCG at AC ground, and the pulled-apart pair then lay at 5.76 MHz (zeta 0.449) against 3.67 MHz (zeta 0.224) in the deck, 41 % apart. The transistor-level .pz is kept for the zeros of pz-6, pz-7 and pz-9, whose closed-loop zero run stops at its iteration limit on the schematic.
 
 ## Comparisons with second simulations
 
