@@ -108,18 +108,20 @@ are those of the review's own runs, quoted from it, and none of them has been re
      - medium
      - Compare in the closed loop, solve 1 + A(s) = 0 in the model, check gain, dominant pole and
        GBW against the loop probe, and keep a committed case with the roots pulled apart.
-     - In part, with listed misses. tests/pz.test compares the hand model with .pz of the
-       closed follower and with the loop bench at tt, on the schematic and on
-       tests/cases/nmccb_pulled_apart.spice (CC2 times 4, CC1 halved). The model's nodal DC gain,
-       dominant pole, GBW and phase margin agree with the loop bench within 0.5 dB, 5 %, 5 % and
-       3 degrees in both cases. On the first part's schematic the .pz zeros sat within 1 % of
-       the model's outer and damping zeros and 15 % of its inner zero, while the pulled-apart
-       case's .pz stopped at its iteration limit. On attempt 1 (make test on commit ed3404f) the
-       pulled-apart .pz finds its zeros, the outer and damping zeros move with their capacitors
-       as the model says, and the inner zero lies 26 % from .pz at tt. The listed misses are the
-       inner zero and its move, the closed form's GBW and margin in the pulled-apart case, the
-       nominal .pz poles (iteration limit) and the pulled-apart .pz poles (a spurious
-       right-half-plane pole), each with its figure in signoff/pending (miss:pz-*).
+     - In part, with listed misses. tests/pz.test compares the hand model with the loop bench,
+       with .pz of the closed follower and with a linear deck of the follower written from the
+       op print, at tt, on the schematic and on tests/cases/nmccb_pulled_apart.spice (CC2 times
+       4, CC1 halved). The model's nodal DC gain, dominant pole, GBW and phase margin agree with
+       the loop bench within 0.5 dB, 5 %, 5 % and 3 degrees in both cases, and its closed-loop
+       response agrees with the bench's within 1.5 dB up to 20 MHz at 1, 10 and 100 pF
+       (pz-12). On the design of commit 7b3689d the deck's zeros match the model's within
+       0.8 % in both cases, and its poles match within 0.2 % on the pulled-apart case. The
+       transistor-level .pz now stops at its iteration limit on the schematic, and so does the
+       deck's pole run before the pair at 3.07 MHz, each after three recorded attempts (the
+       fourth review below). The listed misses are the transistor-level zeros and their moves
+       (pz-6.nominal, pz-7.nominal.zeros, pz-9), the deck's nominal poles (pz-8.nominal.poles),
+       and the closed form's GBW and margin in the pulled-apart case, each with its figure in
+       signoff/pending (miss:pz-*).
    * - R8
      - At ss, -40 C and low resistors the VGS/R current is 33 % above tt, which the locked
        corners never pair.
@@ -241,12 +243,14 @@ part that will cover it.
      - Both zeros in the hand model take their buffer's input capacitance. The study chooses a
        low zero ratio or a larger CC1 with gm1 raised, and shows that point stable at every load
        and corner.
-     - In part. Both zeros of the hand model take their buffer's input capacitance, and on
-       attempt 1 the outer zero (0.658 MHz with Cy = 1.76 pF) lies within 1 % of the .pz zero
-       (pz-6.nominal.z_bu in tests/pz.test), just below the loop's GBW of 0.74 MHz at tt. The
-       inner zero (2.98 MHz) lies 26 % from its .pz zero, and it and its move with CC2 are
-       listed misses (see R7). The outer and damping zeros move with their capacitors as the
-       model says (pz-9.z_bu, pz-9.z_damping).
+     - In part. Both zeros of the hand model take their buffer's input capacitance. On
+       attempt 1 the outer zero (0.658 MHz with Cy = 1.76 pF) lay within 1 % of the .pz zero,
+       just below the loop's GBW of 0.74 MHz at tt, and the inner zero 26 % from its .pz zero.
+       On the design of commit 7b3689d the transistor-level .pz stops at its iteration limit,
+       so pz-6 and pz-9 are listed misses (see R7). The deck's open-loop .pz puts the outer
+       zero at 0.635 MHz and the common-gate zero at 3.53 MHz, within 0.1 % of the nodal model
+       (pz-11.nominal.zeros, ``tclsh tests/pz.test`` on commit d8ce830), while the closed form
+       reads 0.637 MHz and 2.98 MHz.
    * - C2
      - The buffer's offset counted the mirror pair alone. The source into the mirror input and
        the return source at V1 carry the same current, and a 120-sample kit Monte Carlo at 5.3 uA
@@ -362,9 +366,9 @@ Fourth review: a mutation probe of the hand model
 -------------------------------------------------
 
 The fourth review changed the hand model (model/nmccb.tcl) one line at a time and ran the
-model's tests on each change. Several of its figures moved with no test failing, and four of
-its ten .pz comparisons stood as listed misses because .pz stopped at its iteration limit. The
-fixes hold each figure once against a hand calculation or a second simulation. Each mutant below
+model's tests on each change. Several of its figures moved with no test failing, and ten of
+its comparisons with ngspice stood as listed misses, most because .pz stopped at its iteration
+limit. The fixes hold each figure once against a hand calculation or a second simulation. Each mutant below
 was applied to a copy of the work tree and run through ``tclsh tests/model.test`` and
 ``tclsh tests/pz.test``. Every figure comes from a run in this project, named beside it.
 
@@ -401,9 +405,9 @@ was applied to a copy of the work tree and run through ``tclsh tests/model.test`
        zeta_min. With VCG a node (commit c57051b) the responses agree within 0.97 dB, and
        zeta_min at tt reads 0.278, 0.155 and 0.273 at 1, 10 and 100 pF
        (``tclsh tests/pz.test`` on commit f76529f). The overlap mutant and a mutant that holds
-       VCG at AC ground fail pz-12.2 at all three loads. The capbd mutant moves zeta_min by
-       below 1 %, under any tolerance a bench comparison can hold, and it fails the hand-worked
-       mirror pole (model-11.1 and model-11.4) instead.
+       VCG at AC ground fail pz-12.2 at all three loads (copies of commit c40022a). The capbd
+       mutant moves zeta_min by below 1 %, under any tolerance a bench comparison can hold,
+       and it fails the hand-worked mirror pole (model-11.1 and model-11.4) instead.
    * - Mirror pole
      - No test read mirror_pole_hz. Taking the mirror's drain capacitance for its gate
        capacitance (2.00 MHz to 4.69 MHz), the pair's gate capacitance for its drain
@@ -412,7 +416,9 @@ was applied to a copy of the work tree and run through ``tclsh tests/model.test`
      - A hand-worked mirror, and the pole against an AC run of D1 alone.
      - Covered. model-11.1 to model-11.4 (hand-worked pole, no capacitance, negative
        capacitance, just inside) and pz-13.1, where the model's 2.2417 MHz sits 0.1 % from
-       the AC run's 2.2391 MHz (``tclsh tests/pz.test`` on commit f76529f). MUTANT_MIRROR
+       the AC run's 2.2391 MHz (``tclsh tests/pz.test`` on commit f76529f).
+       The two capacitance swaps fail model-11.1 to model-11.4 and pz-13.1, and the weakened
+       check fails model-11.2 (copies of commit c40022a).
    * - Offset budget
      - The budget was checked only on a hand-worked case with identical devices in each pair,
        so taking gm from the wrong device of a pair (M11 for M12, M3 for M4, M14 for M13)
@@ -425,10 +431,22 @@ was applied to a copy of the work tree and run through ``tclsh tests/model.test`
        the offset bench at tt, a ratio of 0.970 in a band of 0.67 to 1.35
        (``tclsh tests/pz.test`` on commit f76529f).
    * - .pz of the follower
-     - PZ_FAILING
+     - ngspice .pz of the whole follower stopped at its iteration limit, so the model's poles
+       and zeros were compared with nothing, and ten pz cases stood as listed misses.
      - medium
-     - PZ_FIX
-     - PZ_COVERED
+     - A linear deck of the follower written from the op print (model/smallsignal.tcl), each
+       transistor as its gm, gds, gmbs and capacitance matrix, its loop held to the bench at
+       three frequencies, its zeros taken from the open loop and its poles from the closed
+       loop.
+     - In part, with listed misses. On the design of commit 7b3689d the deck's open-loop zeros
+       match the model's four zeros below 10 MHz within 0.8 % (pz-11.nominal.zeros,
+       pz-11.pulled.zeros), its loop agrees with the bench at 1 kHz, at the crossing and at
+       three times it, and on the pulled-apart case every pole of the model lies within 0.2 %
+       of the deck's (pz-8.pulled.poles). On the schematic the deck's pole run stops before the
+       pair at 3.07 MHz, and the transistor-level zero run stops as well, each after three
+       recorded attempts (hb_nmccb hand model, section "Poles and zeros"). pz-8.nominal.poles,
+       pz-6.nominal, pz-7.nominal.zeros and pz-9 therefore stay listed misses, beside
+       pz-4.pulled.gbw and pz-5.pulled.pm, where the closed form leaves out the third pole.
    * - Bias lines as unit copies
      - M13 and M14 were drawn as W 2 L 16, 16 fingers each, not as copies of the reference's
        PMOS unit (W 1 L 8), so the outer buffer's current rested on geometry effects and ran
@@ -453,8 +471,9 @@ was applied to a copy of the work tree and run through ``tclsh tests/model.test`
    * - Least damped pair on VCG
      - With VCG a node, the follower's least damped pair has a damping ratio of 0.155 at
        9.6 MHz with 10 pF at tt (0.151 at ff_cold), and it shows on the loop bench as a
-       resonance of -8.7 dB at 9.1 MHz. No row fails, but the pair rings on a fast edge. With
-       VCG held at AC ground the model reads 0.387 at 10 pF.
+       resonance of -8.7 dB at 9.1 MHz. No row fails, but this pair is the follower's least
+       damped, and the layout's capacitance on VCG moves it. The model with VCG held at AC
+       ground reads 0.387 at 10 pF on the same op print.
      - medium
      - Open. The layout sets VCG's capacitance, which moves the pair. A capacitor from VCG to
        a rail, large enough to hold the line above a few hundred kHz, should take the pair

@@ -84,4 +84,5 @@ The scripts in studies/ make the tables of the design studies, outside sign-off.
 | studies/nmccb_powerup_rails.sh | for every hb_nmccb bench deck of finished runs (sign-off, a bench run by hand, or studies/nmccb_crossings.sh -k), the node farthest outside the rails over its power-up, optionally with another time step for the benches' power-up from zero |
 | studies/nmccb_cg_sweep.sh | the loop and step figures of hb_nmccb with W/L of the common-gate buffer M8 scaled by each of a list of factors (by its width down to the least width of the kit's model bins, by its length below that), at every corner and load of a finished sign-off run, the rows that fail, and the largest factor at which phase_margin and settling fail |
 | studies/nmccb_edit.sh | the hand model's figures, and the loop, step and supply bench figures named with -b, of hb_nmccb_core as a given commit has it with named edits (fingers, MIM units, R1's length, a MOS's W or L), at the corners given |
-| model/compare.sh | the hand model beside the loop bench and .pz of the follower at tt, for one netlist (tests/pz.test runs it) |
+| model/compare.sh | the hand model beside the loop bench, .pz of the follower and the .pz and loop of its linear deck (model/smallsignal.tcl) at tt, for one netlist (tests/pz.test runs it) |
+| model/crosscheck.sh | the hand model at tt beside the loop bench at 1, 10 and 100 pF, an AC run of the mirror node D1 alone and Monte Carlo samples of the offset bench (tests/pz.test runs it with 40) |

@@ -102,7 +102,7 @@ These figures were made at commit f76529f by `model/op.sh CORNER > build/CORNER.
 | least damping ratio, 0 to 100 pF | 0.155 (10 pF) | 0.172 (10 pF) | 0.151 (10 pF) |
 | offset, root-sum-square (mV sigma) | 1.32 | 1.35 | 1.28 |
 
-At tt the nodal zeros are -0.419 MHz (R1 C3), -0.635 MHz (outer buffer), -3.53 MHz (common gate), -5.59 MHz (load mirror), -14.4 MHz (VCG), two right-half-plane zeros at 11.9 MHz and 32.8 MHz, and a pair at 68 MHz. On the sizing of commit 9706aee each was named by doubling C3, CC1 and CC2 in turn and seeing which root moved, and on this sizing the pulled-apart case of tests/pz.test checks how the outer and damping zeros move (pz-9), while the inner zero's move stands as a listed miss. The inner nesting ratio is above 1 at every corner: the inner loop, taken alone as gm3 CC2/(C2 CT), would cross above the common-gate pole. The damping branch and the V1 loop take that crossing down in the full network, whose closed-loop poles stay damped at every load, so the ratio is only a guide here, as the section "Nesting of the local loops" says.
+At tt the nodal zeros are -0.419 MHz (R1 C3), -0.635 MHz (outer buffer), -3.53 MHz (common gate), -5.59 MHz (load mirror), -14.4 MHz (VCG), two right-half-plane zeros at 11.9 MHz and 32.8 MHz, and a pair at 68 MHz. On the sizing of commit 9706aee each was named by doubling C3, CC1 and CC2 in turn and seeing which root moved. On that sizing the pulled-apart case of tests/pz.test showed the outer and damping zeros moving with their capacitors (pz-9). On this sizing the transistor-level zero run stops at its iteration limit on the schematic, so every pz-9 case stands as a listed miss, and the deck's zeros (pz-11) are the comparison that runs. The inner nesting ratio is above 1 at every corner: the inner loop, taken alone as gm3 CC2/(C2 CT), would cross above the common-gate pole. The damping branch and the V1 loop take that crossing down in the full network, whose closed-loop poles stay damped at every load, so the ratio is only a guide here, as the section "Nesting of the local loops" says.
 
 ## The small-signal deck
 
@@ -182,6 +182,8 @@ Attempt 2 ends after the same number of trials as the pole run, with the same ro
 Attempt 1 is what model/compare.sh runs for the deck's zeros, so pz-11.nominal.zeros and pz-11.pulled.zeros compare the model with the open deck. pz-8.nominal.poles still fails, because the pole run stops at the limit.
 
 We also tried the transistor-level zero run of compare.sh on the open loop, with the circuit and its bias left as they are. In pz_zer.spice of `bash model/compare.sh cells/hb_nmccb.spice WORK` (commit d8ce830), x1 had INN as its own node, `Vprobe INN OUT dc 0 ac 1` closed the loop at DC and .pz opened it, and `Chold INN 0 1` held M2's gate at AC ground without moving the op. The run gave no warning, so model/pz_roots.awk reads it as done, but it printed 186 real zeros. Of these, 156 lie below 1 kHz as a comb from -455 Hz to +212 Hz and 117 are in the right half plane, and they are not roots of the circuit. Above 1 kHz it has the damping and outer zeros (-419.8 kHz and -635.3 kHz), -3.75 and -5.47 MHz beside the deck's -3.53 and -5.64 MHz, and many zeros that the deck does not have, among them -0.36, -0.90, -1.62 and -1.73 MHz and +1.40 MHz. With 1 uF or 1 nF for Chold the run gives the same list. This run is not wired into pz-6, pz-7 or pz-9.
+
+A third attempt changed only how ngspice pivots the matrix whose determinant the search evaluates. pz_zer.spice of `bash model/compare.sh cells/hb_nmccb.spice WORK` (commit c40022a) was run with `.option pivrel=1e-5`, and again with `.option pivtol=1e-20 pivrel=0.1`, added before its control block. Both runs gave no warning and 184 real and complex zeros. Nine of them lie in the right half plane between +1.0 and +1.24 kHz, and -635 kHz ± 15.9 MHz j carries the search's own 1e8 rad/s guess as its imaginary part, so these are not the circuit's zeros either. `.option sparse` stopped at the limit as before, and ngspice-45 refuses .pz with `.option klu`. pz-6, pz-7 and pz-9 therefore stay listed misses, with the closed run, the open-loop run and the pivoting run as their three attempts.
 
 #### Roots of the model against the deck
 

@@ -594,7 +594,7 @@ We kept the topology and resized seven devices. The sizing was found with the ha
 
 gm1 is the hand model's at ss_hot, 15.9 uS in the base run and 21.4 uS on attempt 1's netlist (`studies/nmccb_edit.sh -b loop ed3404f ss_hot,ff_cold none`).
 
-Single changes to the first part's schematic, read from the hand model at ss_hot and ff_hot (nodal GBW and margin), show which way each device moves the loop. Raising gm2 (M6 from 6 to 9 fingers) or cutting CC2 to 4 units lifts GBW and the margin together, but the bench then finds a closed-loop pair near 2.5 MHz at ff_cold with 9.7 dB of peaking and 49 % overshoot (tail 20 fingers with M6 9, `studies/nmccb_edit.sh -b loop,step b2b4c86 ff_cold,ff_hot tail=20 M6=9`, which reads 9.69 dB at 2.51 MHz and 48.7 %). That pair belongs to the damped V1 loop, and R1 moves it most. R1 of 28 um raises its damping ratio to 0.44 in the hand model and costs about 10 degrees of margin at ff_hot (the same command with `R1=28` added: 0.436 at 2.08 MHz against 0.253 at 2.57 MHz at ff_cold, and 50.7 degrees against 60.9 degrees at ff_hot). Attempt 1 therefore leaves M6 and R1 as they were and buys GBW with the tail alone.
+Single changes to the first part's schematic, read from the hand model at ss_hot and ff_hot (nodal GBW and margin), show which way each device moves the loop. Raising gm2 (M6 from 6 to 9 fingers) or cutting CC2 to 4 units lifts GBW and the margin together, but the bench then finds a closed-loop pair near 2.5 MHz at ff_cold with 9.7 dB of peaking and 49 % overshoot (tail 20 fingers with M6 9, `studies/nmccb_edit.sh -b loop,step b2b4c86 ff_cold,ff_hot tail=20 M6=9`, which reads 9.69 dB at 2.51 MHz and 48.7 %). That pair belongs to the damped V1 loop, and R1 moves it most. R1 of 28 um raises its damping ratio to 0.44 in the hand model and costs about 10 degrees of margin at ff_hot (the same command with `R1=28` added: 0.436 at 2.08 MHz against 0.253 at 2.57 MHz at ff_cold, and 50.7 degrees against 60.9 degrees at ff_hot). Attempt 1 therefore leaves M6 and R1 as they were and buys GBW with the tail alone. The damping ratios of this paragraph come from the hand model of commit c8c7bac, which held M8's gate VCG at AC ground and reads higher ratios than the present model (hb_nmccb hand model, section "Closed-loop damping").
 
 The table is `studies/nmccb_edit.sh b2b4c86 ss_hot,ff_hot EDIT` with EDIT none, tail=20, M6=9, CC2=4 and C3=9 in turn. Every figure equals the exploratory run's.
 
