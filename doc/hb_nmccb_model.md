@@ -129,16 +129,16 @@ The generator's own tests are pz-11.1 to pz-11.20 in tests/pz.test. They cover a
 
 ### Loop gain against the loop bench
 
-The deck's loop is opened as the bench opens it (two injections at Vprobe and Tian's formula, `ac dec 100 1m 1g`), so both write loop_gain.txt on the same grid. The figures below were made at commit daf337a by `bash model/compare.sh cells/hb_nmccb.spice WORK` and `bash model/compare.sh tests/cases/nmccb_pulled_apart.spice WORK` (lines deck_loop_NAME).
+The deck's loop is opened as the bench opens it (two injections at Vprobe and Tian's formula, `ac dec 100 1m 1g`), so both write loop_gain.txt on the same grid. The figures below were made at commit d1847cd by `bash model/compare.sh cells/hb_nmccb.spice WORK` and `bash model/compare.sh tests/cases/nmccb_pulled_apart.spice WORK` (lines deck_loop_NAME).
 
 | Case | Frequency | Bench (dB, degrees) | Deck (dB, degrees) | Tolerance (dB, degrees) |
 |---|---|---|---|---|
-| schematic | 1 kHz | 59.751, -90.077 | 59.753, -90.069 | 0.05, 0.5 |
-| schematic | 741 kHz (crossing) | -0.002, -106.375 | 0.028, -106.410 | 0.2, 2 |
-| schematic | 2.24 MHz | -7.256, -144.603 | -7.161, -142.787 | 0.5, 5 |
-| pulled apart | 1 kHz | 65.415, -91.217 | 65.418, -91.201 | 0.05, 0.5 |
-| pulled apart | 316 kHz (crossing) | -0.055, -126.388 | -0.038, -126.551 | 0.2, 2 |
-| pulled apart | 955 kHz | -10.344, -97.037 | -10.345, -96.389 | 0.5, 5 |
+| schematic | 1 kHz | 59.752, -90.075 | 59.754, -90.067 | 0.05, 0.5 |
+| schematic | 759 kHz (crossing) | -0.081, -106.508 | -0.042, -106.670 | 0.2, 2 |
+| schematic | 2.24 MHz | -7.244, -144.832 | -7.137, -143.097 | 0.5, 5 |
+| pulled apart | 1 kHz | 65.421, -91.215 | 65.424, -91.200 | 0.05, 0.5 |
+| pulled apart | 316 kHz (crossing) | -0.034, -126.250 | -0.017, -126.476 | 0.2, 2 |
+| pulled apart | 955 kHz | -10.304, -96.884 | -10.313, -96.245 | 0.5, 5 |
 
 The tolerances follow from what the deck leaves out: the op of op.sh against the bench's own op (within ngspice's reltol of 0.1 %), the poly-to-substrate capacitance of R1 (about 3 fF at each end, against 0.5 pF on V1 and 6.4 pF on V1R), the reference behind VBN and VBP, and the kit's body resistors and junction leakage. At 1 kHz only the op acts. Near the crossing each part moves a secondary term by at most 2 %. At three times the crossing the phase falls fast through the mirror pole and the 5 MHz pair, and the couplings left out grow with frequency. The reasoning is written beside the cases pz-11.NAME.loop_POINT.
 
