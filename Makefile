@@ -10,7 +10,7 @@ LAYERS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 CELLS := hb_prim_mirror hb_prim_pair hb_prim_mim hb_prim_ring hb_prim_pmirror hb_prim_res
 BENCHES := mirror mim pair iref startup loop step supply offset noise powerup
 # blocks with an xschem schematic, netlisted from it rather than from their layout script
-BLOCKS := hb_iref
+BLOCKS := hb_iref hb_nmccb
 # blocks drawn in xschem, laid out or not yet
 SCHEMATICS := hb_iref hb_nmccb
 LIBRARY := $(wildcard lib/hbprim/*.tcl)
@@ -46,6 +46,9 @@ build/gds/%.gds: cells/%.tcl scripts/layout.tcl $(LIBRARY)
 	    echo "layout $*: failed with Magic exit status $$status and no $@, full log in $(LAYOUT_LOG)" >&2; \
 	    rm -f $@ build/pictures/$*.png; exit 1; \
 	fi
+
+# hb_nmccb places hb_iref's cell view, which the layout of hb_iref leaves in build/mag.
+build/gds/hb_nmccb.gds: build/gds/hb_iref.gds
 
 build/spice/%.spice: cells/%.tcl scripts/netlist.tcl $(LIBRARY)
 	tclsh scripts/netlist.tcl $* $@

@@ -276,7 +276,7 @@ proc hbprim::merge_pins {args} {
     return $result
 }
 
-foreach part {mos guardring mirror diffpair transistor mimarray resistor route} {
+foreach part {mos guardring mirror diffpair transistor mimarray resistor route place} {
     set file [file join $hbprim::here $part.tcl]
     if {[file exists $file]} {
         source $file

@@ -148,3 +148,30 @@ proc hbprim::route {layer from to args} {
     }
     return $wire
 }
+
+# hbprim::corner {X Y} LAYER LAYER
+# Landing pads and the vias between two metals at a point, where a wire on one meets a wire
+# on the other. Returns the pad on each metal as a pin box, so that a route can end on it.
+proc hbprim::corner {point low high} {
+    if {![string is list $point] || [llength $point] != 2 || ![string is double -strict [lindex $point 0]] || ![string is double -strict [lindex $point 1]]} {
+        error "hbprim: a corner needs a point {x y}, not '$point'"
+    }
+    lassign $point x y
+    units $x
+    units $y
+    set from [route_layer $low]
+    set to [route_layer $high]
+    if {$from == $to} {
+        error "hbprim: a corner joins two different metals, not $low and $high"
+    }
+    via_stack $x $y $from $to -1
+
+    set pads {}
+    foreach index [list $from $to] {
+        set metal [lindex [rule route_metals] $index]
+        set half [expr {[dict get [rule route_pad] $metal] / 2.0}]
+        dict set pads $metal [list $metal [snap [expr {$x - $half}]] [snap [expr {$y - $half}]] \
+            [snap [expr {$x + $half}]] [snap [expr {$y + $half}]]]
+    }
+    return $pads
+}
