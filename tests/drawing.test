@@ -647,6 +647,253 @@ test drawing-7.16 {a box painted 5e-10 um off the grid is within the tolerance a
     }] 0
 } -result {{m1 0.0 0.0 1.0 1.0}}
 
+# corners
+test drawing-10.1 {an m3/m4 corner paints a pad on each metal and a via3, and returns the two pads} -body {
+    lassign [draw {hbprim::corner {1 2} m3 m4}] pads painted
+    list $pads [sorted $painted]
+} -result {{m3 {m3 0.75 1.75 1.25 2.25} m4 {m4 0.75 1.75 1.25 2.25}} {{m3 0.750 1.750 1.250 2.250} {m4 0.750 1.750 1.250 2.250} {via3 0.840 1.840 1.160 2.160}}}
+
+test drawing-10.2 {an m1/m3 corner paints pads on m1, m2 and m3 with a via1 and a via2, and returns the m1 and m3 pads} -body {
+    lassign [draw {hbprim::corner {1 2} m1 m3}] pads painted
+    list $pads [sorted $painted]
+} -result {{m1 {m1 0.84 1.84 1.16 2.16} m3 {m3 0.75 1.75 1.25 2.25}} {{m1 0.840 1.840 1.160 2.160} {m2 0.815 1.815 1.185 2.185} {m3 0.750 1.750 1.250 2.250} {via1 0.870 1.870 1.130 2.130} {via2 0.860 1.860 1.140 2.140}}}
+
+# A route paints no pad on its own metal at an end, so the corner is compared without it.
+test drawing-10.3 {a corner paints the via stack that a route paints at its end, with the pad of the route's metal added} -body {
+    lmap route {
+        {hbprim::route m4 {m3 0 0 0.5 0.5} {m4 0 5 0.5 5.5}}
+        {hbprim::route m3 {m1 0 0 0.32 0.32} {m3 0 5 0.5 5.5}}
+    } corner {
+        {hbprim::corner {0.25 0.25} m3 m4}
+        {hbprim::corner {0.16 0.16} m1 m3}
+    } metal {m4 m3} {
+        set stack [lsearch -all -inline -not -index 0 -exact [lindex [draw $route] 1] $metal]
+        lassign [draw $corner] pads painted
+        list [expr {[sorted $stack] eq [sorted [lsearch -all -inline -not -index 0 -exact $painted $metal]]}] \
+            [sorted [on_layer $painted $metal]] [dict get $pads $metal]
+    }
+} -result {{1 {{m4 0.000 0.000 0.500 0.500}} {m4 0.0 0.0 0.5 0.5}} {1 {{m3 -0.090 -0.090 0.410 0.410}} {m3 -0.09 -0.09 0.41 0.41}}}
+
+test drawing-10.4 {a corner paints and returns the same with its two metals in either order} -body {
+    lmap pair {{m3 m4} {m1 m3} {m2 m4}} {
+        lassign [draw [list hbprim::corner {1.005 -2} {*}$pair]] up painted_up
+        lassign [draw [list hbprim::corner {1.005 -2} {*}[lreverse $pair]]] down painted_down
+        list [expr {[sorted $painted_up] eq [sorted $painted_down]}] \
+            [expr {[lsort -stride 2 $up] eq [lsort -stride 2 $down]}]
+    }
+} -result {{1 1} {1 1} {1 1}}
+
+test drawing-10.5 {an m4 wire and an m3 wire that end on a corner's pads meet at its point and add no vias} -body {
+    lassign [draw {
+        set corner [hbprim::corner {1 2} m3 m4]
+        list [hbprim::route m4 {m4 -5 1.75 -4 2.25} [dict get $corner m4]] \
+            [hbprim::route m3 [dict get $corner m3] {m3 0.75 -5 1.25 -4}]
+    }] wires painted
+    list $wires [llength $painted] [sorted [on_layer $painted via3]]
+} -result {{{m4 -4.5 1.75 1.25 2.25} {m3 0.75 -4.5 1.25 2.25}} 5 {{via3 0.840 1.840 1.160 2.160}}}
+
+test drawing-10.6 {a corner on one metal twice is refused} -body {
+    hbprim::corner {1 2} m3 m3
+} -returnCodes error -result {hbprim: a corner joins two different metals, not m3 and m3}
+
+test drawing-10.7 {a corner to m5 or from li is refused} -body {
+    list [catch {hbprim::corner {1 2} m3 m5} message] $message \
+        [catch {hbprim::corner {1 2} li m2} message] $message
+} -result {1 {hbprim: route layer must be one of m1 m2 m3 m4, not 'm5'} 1 {hbprim: route layer must be one of m1 m2 m3 m4, not 'li'}}
+
+test drawing-10.8 {a corner 2.5 nm off the grid in x or in y is refused} -body {
+    list [catch {hbprim::corner {1.0025 2} m3 m4} message] $message \
+        [catch {hbprim::corner {1 2.0025} m3 m4} message] $message
+} -result {1 {hbprim: 1.0025 um is off the 5 nm grid} 1 {hbprim: 2.0025 um is off the 5 nm grid}}
+
+test drawing-10.9 {a corner at a point of one number is refused} -body {
+    hbprim::corner 1 m3 m4
+} -returnCodes error -result {hbprim: a corner needs a point {x y}, not '1'}
+
+test drawing-10.10 {a corner at a word is refused} -body {
+    hbprim::corner here m3 m4
+} -returnCodes error -result {hbprim: a corner needs a point {x y}, not 'here'}
+
+test drawing-10.11 {a corner at a point with a word for y is refused} -body {
+    hbprim::corner {1 y} m3 m4
+} -returnCodes error -result {hbprim: a corner needs a point {x y}, not '1 y'}
+
+# cell views
+set scratch_parent [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+set scratch [makeDirectory hbprim-drawing-[pid] $scratch_parent]
+
+# Writes CELL.mag into the scratch folder with the header lines given and the label lines
+# given, and returns its path.
+proc mag_file {cell header labels} {
+    set text [join $header \n]
+    append text "\ntimestamp 1700000000\n<< metal2 >>\nrect 0 0 400 200\n<< labels >>\n"
+    append text [join $labels \n] "\n<< end >>\n"
+    return [makeFile $text $cell.mag $::scratch]
+}
+
+set mag_header {magic {tech sky130A} {magscale 1 2}}
+set ports_mag [mag_file hb_cell $mag_header {
+    {rlabel metal2 0 0 400 200 0 A}
+    {port 1 nsew signal input}
+    {rlabel metal1 100 100 100 100 0 NOTE}
+    {rlabel metal3 -200 601 -1 800 0 B}
+    {port 2 nsew signal output}
+}]
+
+test drawing-11.1 {the ports of a cell view are its port labels in microns, the plain label left out} -body {
+    hbprim::mag_ports $ports_mag
+} -result {A {{m2 0.0 0.0 2.0 1.0}} B {{m3 -1.0 3.005 -0.005 4.0}}}
+
+test drawing-11.2 {two port labels of one name on metal1 and metal4 give one pin of two boxes} -body {
+    hbprim::mag_ports [mag_file twice $mag_header {
+        {rlabel metal1 0 0 400 200 0 VSS}
+        {port 1 nsew ground bidirectional}
+        {rlabel metal4 1000 0 1200 2000 0 VSS}
+        {port 1 nsew ground bidirectional}
+    }]
+} -result {VSS {{m1 0.0 0.0 2.0 1.0} {m4 5.0 0.0 6.0 10.0}}}
+
+set locali_mag [mag_file locali $mag_header {{rlabel locali 0 0 400 200 0 A} {port 1 nsew}}]
+test drawing-11.3 {a port on locali is refused} -body {
+    hbprim::mag_ports $locali_mag
+} -returnCodes error -result "hbprim: port A of $locali_mag is on locali, not on metal1 to metal4"
+
+set garbled_mag [mag_file garbled $mag_header {{rlabel metal2 0 0 4x0 200 0 A} {port 1 nsew}}]
+test drawing-11.4 {a label line with a word for a corner is refused} -body {
+    hbprim::mag_ports $garbled_mag
+} -returnCodes error -result "hbprim: $garbled_mag has a label line that cannot be read: 'rlabel metal2 0 0 4x0 200 0 A'"
+
+set missing_mag [file join $scratch missing.mag]
+test drawing-11.5 {a cell view that was not built is refused} -body {
+    hbprim::mag_ports $missing_mag
+} -returnCodes error -result "hbprim: no cell view $missing_mag to place, build it first"
+
+set headless_mag [mag_file headless {{tech sky130A} {magscale 1 2}} {{rlabel metal2 0 0 400 200 0 A} {port 1 nsew}}]
+test drawing-11.6 {a file whose first line is not magic is refused} -body {
+    hbprim::mag_ports $headless_mag
+} -returnCodes error -result "hbprim: $headless_mag is not a Magic cell view"
+
+set lambda_mag [mag_file lambda {magic {tech sky130A} {magscale 1 1}} {{rlabel metal2 0 0 400 200 0 A} {port 1 nsew}}]
+test drawing-11.7 {a cell view in 10 nm units (magscale 1 1) is refused} -body {
+    hbprim::mag_ports $lambda_mag
+} -returnCodes error -result "hbprim: $lambda_mag has no magscale of the 5 nm grid"
+
+set unscaled_mag [mag_file unscaled {magic {tech sky130A}} {{rlabel metal2 0 0 400 200 0 A} {port 1 nsew}}]
+test drawing-11.8 {a cell view without a magscale line is refused} -body {
+    hbprim::mag_ports $unscaled_mag
+} -returnCodes error -result "hbprim: $unscaled_mag has no magscale of the 5 nm grid"
+
+set portless_mag [mag_file portless $mag_header {{rlabel metal2 0 0 400 200 0 A}}]
+test drawing-11.9 {a cell view whose labels are not ports is refused} -body {
+    hbprim::mag_ports $portless_mag
+} -returnCodes error -result "hbprim: $portless_mag has no ports"
+
+set line_mag [mag_file line $mag_header {{rlabel metal2 0 0 0 200 0 A} {port 1 nsew}}]
+test drawing-11.10 {a port label of no width is refused} -body {
+    hbprim::mag_ports $line_mag
+} -returnCodes error -result "hbprim: port A of $line_mag is a point or a line, not a box"
+
+set point_mag [mag_file point $mag_header {{rlabel metal2 100 100 100 100 0 A} {port 1 nsew}}]
+test drawing-11.11 {a port label at a point is refused} -body {
+    hbprim::mag_ports $point_mag
+} -returnCodes error -result "hbprim: port A of $point_mag is a point or a line, not a box"
+
+set font_mag [mag_file font $mag_header {{flabel metal2 s 0 0 400 200 0 FreeSans 80 0 0 0 A} {port 1 nsew}}]
+test drawing-11.12 {a font label is refused} -body {
+    hbprim::mag_ports $font_mag
+} -returnCodes error -result "hbprim: $font_mag has a font label, which place cannot read: 'flabel metal2 s 0 0 400 200 0 FreeSans 80 0 0 0 A'"
+
+# placements
+# Stand-ins for a placement: getcell records its arguments and leaves the box on OUTLINE,
+# given in 5 nm units as Magic's box values returns it. The script finds the cell views in
+# $::scratch.
+proc place_draw {outline script} {
+    set child [interp create]
+    try {
+        $child eval [list lappend auto_path [file join $::root lib]]
+        $child eval [list set ::outline $outline]
+        $child eval [list set ::scratch $::scratch]
+        $child eval {
+            namespace eval ::magic {}
+            set ::placed {}
+            set ::box {}
+            proc ::magic::box {values args} {
+                if {[llength $args] == 0} {
+                    return $::box
+                }
+                set ::box $args
+            }
+            proc ::magic::getcell {args} {
+                lappend ::placed [list $::box $args]
+                set ::box $::outline
+            }
+            package require hbprim
+        }
+        set result [$child eval $script]
+        set placed [$child eval {set ::placed}]
+    } finally {
+        interp delete $child
+    }
+    return [list $result $placed]
+}
+
+test drawing-12.1 {a cell placed at 12.5 3 is fetched with its origin on that point in 5 nm units} -body {
+    lindex [place_draw {2300 600 3300 1400} {hbprim::place hb_cell -at {12.5 3} -from $::scratch}] 1
+} -result {{{0i 0i 0i 0i} {hb_cell child 0 0 parent 2500i 600i}}}
+
+test drawing-12.2 {a placed cell returns Magic's box as its outline and its ports moved by -at} -body {
+    lindex [place_draw {2300 600 3300 1400} {hbprim::place hb_cell -at {12.5 3} -from $::scratch}] 0
+} -result {bbox {11.5 3.0 16.5 7.0} pins {A {{m2 12.5 3.0 14.5 4.0}} B {{m3 11.5 6.005 12.495 7.0}}}}
+
+test drawing-12.3 {every pin of a cell placed at an odd place is its port moved by exactly -at, on the grid} -body {
+    set at {0.015 -1.115}
+    set pins [dict get [lindex [place_draw {0 0 1 1} {hbprim::place hb_cell -at {0.015 -1.115} -from $::scratch}] 0] pins]
+    set moved {}
+    set bad {}
+    dict for {name boxes} [hbprim::mag_ports $ports_mag] {
+        foreach box $boxes placed [dict get $pins $name] {
+            lassign $at x y
+            lappend moved [expr {[lrange $placed 1 end] eq [lmap value [lrange $box 1 end] offset [list $x $y $x $y] {
+                hbprim::snap [expr {$value + $offset}]
+            }]}]
+            lappend bad {*}[unclean [lrange $placed 1 end]]
+        }
+    }
+    list [dict keys $pins] $moved $bad
+} -result {{A B} {1 1} {}}
+
+test drawing-12.4 {a cell placed without -at keeps the ports of its cell view} -body {
+    set pins [dict get [lindex [place_draw {0 0 1 1} {hbprim::place hb_cell -from $::scratch}] 0] pins]
+    expr {$pins eq [hbprim::mag_ports $ports_mag]}
+} -result 1
+
+test drawing-12.5 {a placement 2.5 nm off the grid is refused before anything is placed} -body {
+    place_draw {0 0 1 1} {
+        list [catch {hbprim::place hb_cell -at {12.5025 3} -from $::scratch} message] $message
+    }
+} -result {{1 {hbprim: 12.5025 um is off the 5 nm grid}} {}}
+
+test drawing-12.6 {a placement 2.5 nm off the grid is refused} -body {
+    hbprim::place hb_cell -at {12.5 3.0025} -from $scratch
+} -returnCodes error -result {hbprim: 3.0025 um is off the 5 nm grid}
+
+test drawing-12.7 {an unknown placement option is refused} -body {
+    hbprim::place hb_cell -to {12.5 3} -from $scratch
+} -returnCodes error -result {hbprim: unknown option -to, expected one of -at -from}
+
+test drawing-12.8 {a cell name with a path or a dash in it is refused} -body {
+    list [catch {hbprim::place ../hb_cell -from $scratch} message] $message \
+        [catch {hbprim::place hb-cell -from $scratch} message] $message
+} -result {1 {hbprim: '../hb_cell' is not a usable net name} 1 {hbprim: 'hb-cell' is not a usable net name}}
+
+test drawing-12.9 {a cell that was not built is refused before anything is placed} -body {
+    place_draw {0 0 1 1} {
+        list [catch {hbprim::place hb_missing -from $::scratch} message] $message
+    }
+} -result [list [list 1 "hbprim: no cell view [file join $scratch hb_missing.mag] to place, build it first"] {}]
+
+removeDirectory hbprim-drawing-[pid] $scratch_parent
+
 # A skipped test counts as a failure, as in tests/all.tcl.
 set failed [expr {$tcltest::numTests(Failed) + $tcltest::numTests(Skipped)}]
 cleanupTests

@@ -50,6 +50,7 @@ The mirror returns a `bbox` of 0 0 77.25 6.09 and the pair one of 78.92 -0.33 11
 | `resistor` | device, `-w`, `-l`, `-segments`, `-dummies`, `-nets`, `-body`, `-ring`, `-at` | straight res_xhigh_po segments side by side in series, dummies at both sides tied to the body, in a p ring (see Resistor strings below) |
 | `guardring` | type `p` or `n`, box `{x0 y0 x1 y1}`, `-width` | a closed tap frame around the box, contacted along every side and strapped in li and met1, with the nwell for an n ring |
 | `route` | metal `m1` to `m4`, two pin boxes, `-width`, `-along` | a straight wire between two pin boxes that face each other across x or y, with a via stack at each end down or up to the box's metal |
+| `corner` | point `{x y}`, two metals `m1` to `m4` | a landing pad on both metals and on every metal between, with the vias between each pair, where two routes meet |
 
 The patterns are written as follows.
 
@@ -76,6 +77,14 @@ Two neighbouring units of different sources cannot share their source region, so
 The mirror places its units in a symmetric order, which exists when at most one group has an odd unit count (BBABB for `{1 4}`, BAB for `{1 2}`). Otherwise, when `-fingers` is a multiple of 4, each unit is split into two halves of half the fingers, so a `{1 1}` mirror of four-finger units is drawn as ABBA in two-finger halves. Any other ratio is refused, because in one row a group of n units out of N can be centred only when n (N - 1) is even. A `-pattern` need not be symmetric (ABBCAAB is accepted for `{3 3 1}`), but every group's centroid must lie at the centre of the row. The returned `order` lists the group of every drawn unit from left to right, and `unit` gives the fingers per drawn unit. The pattern check compares the first moment only, so only the automatic orders are also symmetric.
 
 A route returns its wire as a pin box, so the next route can start from it. Each end stops half a landing pad inside the near edge of its box (or at the box's centre when the box is thinner), and `-along` places the wire across its direction, by default at the middle of the range where the boxes face each other. Every metal in a via stack gets a square pad of 0.32 um on met1, 0.37 um on met2 and 0.5 um on met3 and met4, which holds the vias on both sides and meets the least area of met3 and met4, and the wire may not be narrower than the pad of its own metal. A route does not look at what it crosses, so a block script must keep other metal of the route's layer out of its path and keep its via stacks off rails of other nets. For example, `hbprim::route m3 [lindex [dict get $a pins VBN] 0] [lindex [dict get $b pins VBN] 0] -along 10` drops a met3 wire at x = 10 um from one met2 rail onto another, with a via2 on each.
+
+A route is straight, so two routes on different metals are joined at a right angle by a corner. `hbprim::corner {x y} m3 m4` paints the same via stack that a route paints at its end, but with a pad on both metals, and returns a dict of the pad on each of the two metals as a pin box. The metals can be given in either order. A route that ends on such a pad stops at its centre, because the pad is exactly a landing pad wide, so the two wires meet over the vias. The box at the wire's other end must face the whole pad for the wire to lie on the point. hb_nmccb turns the V1 wire from R1 this way:
+
+```tcl
+set corner [hbprim::corner [list 222 [middle $r1_v1]] m3 m4]
+hbprim::route m4 $r1_v1 [dict get $corner m4]
+hbprim::route m3 [dict get $corner m3] [pin $load V1 m2]
+```
 
 A mimarray unit must be at least 1.0 um a side (capm.1), the map must be rectangular, every group must be common centroid about the array's centre, and the dummies, when given, must form exactly the outer ring. At most two groups can be routed with equal wiring. A map whose groups get unequal lanes per unit is refused, because every lane has the same length and every unit the same stub, so the lanes per unit set each group's wiring per unit. A single A unit inside a ring of eight B units is refused for that reason.
 
@@ -122,6 +131,19 @@ With `-ring 1` the bars of the body net run on to the ring's met1, so the dummie
 `resistor_devices` writes one line per segment in the form of the xschem netlist of hb_iref, the far end first. The dummies are left out, as in that schematic. LVS of hb_prim_res matched with them listed (8 devices) and without (6 devices), because sign-off drops shorted dummies, and a dummy is shorted only while its ends reach the body. The least L is 0.51 um rather than the 0.5 um of the kit's generator, because a 0.35 um wide segment of L 0.5 um has a body of 0.34 um, which Magic refuses as narrower than the uhrpoly width of 0.35 um.
 
 As a hand check, the model that signoff simulates (libs.tech/combined) gives a body of rs (L - 0.0592) / (W - 0.056) with rs 2000 ohm/sq at tt, and a head of 188.2 / (W - 0.056 + 1.41) ohm at each end. A 20 um segment of W 1.41 um is then 29455 + 2 x 68 = 29.59 kOhm, and the string of six 177.5 kOhm. An ngspice op at tt with 1 V from P to M, VSS at 0 V and the corner header of studies/corners.sh gave 177.49 kOhm for cells/hb_prim_res.spice on commit c5e1069. The netlist that `signoff extract signoff/hb_prims.toml hb_prim_res` wrote has eight devices (the six of the string and the two dummies), all with l=20 and the same model, and was not simulated on its own here. An earlier figure of 171.6 kOhm came from the model files in libs.tech/ngspice, whose contact term differs, and is not what sign-off simulates.
+
+## Placed cells
+
+A block can hold a cell built before it as an instance, so that a signed-off block keeps its own layout inside the larger one. `hbprim::place CELL -at {x y} -from FOLDER` places the cell with its origin at `-at` through Magic's `getcell` and returns a dict like a primitive's.
+
+| Key | Contents |
+|---|---|
+| `bbox` | the outline of the placed instance in microns, read from Magic's box after `getcell` |
+| `pins` | one entry per port name, a list of `{layer x0 y0 x1 y1}` boxes moved by `-at` |
+
+The ports are read from CELL.mag in the `-from` folder, which defaults to the current folder (build/mag when scripts/layout.tcl runs). A placed cell's ports are its port labels. Each must be an rlabel on metal1 to metal4 with a box of some area, and it is returned on the route layer of that metal (`m1` to `m4`), so a route can start from it. Labels without a port are left out. A cell view with a font label, a port on another layer or of no area, no ports at all, or coordinates not in 5 nm units (`magscale 1 2`) is refused. Note that Magic writes the magscale line only when some coordinate of the cell is off the 10 nm grid. A cell drawn wholly on 10 nm is saved in 10 nm units without it and cannot be placed.
+
+hb_nmccb places hb_iref this way, with its origin at x = 149.87 um and y = 0, and routes VBN and VBP from the reference's met2 rails. The placed cell must have been built first, so the Makefile makes build/gds/hb_nmccb.gds depend on build/gds/hb_iref.gds, whose layout run leaves hb_iref.mag in build/mag.
 
 ## Test cells
 
