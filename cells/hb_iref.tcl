@@ -10,15 +10,6 @@ set ports "VDD VSS VBN VBP IOUT"
 set nfet nfet_g5v0d10v5
 set pfet pfet_g5v0d10v5
 
-# First box of a net's pin on one layer, or the one numbered.
-proc pin {part net layer {index 0}} {
-    set boxes [lsearch -all -inline -index 0 -exact [dict get $part pins $net] $layer]
-    if {[llength $boxes] <= $index} {
-        error "hb_iref: no $layer box $index of $net"
-    }
-    return [lindex $boxes $index]
-}
-
 proc layout {} {
     set nfet $::nfet
     set pfet $::pfet
@@ -48,37 +39,37 @@ proc layout {} {
         -nets {RS VSS} -body VSS -at {121 0}]
 
     # mirror to mirror
-    hbprim::route m3 [pin $nmos VBN m2] [pin $pmos VBN m2] -along 10
-    hbprim::route m3 [pin $nmos VBP m2] [pin $pmos VBP m2] -along 11
+    hbprim::route m3 [hbprim::pin $nmos VBN m2] [hbprim::pin $pmos VBN m2] -along 10
+    hbprim::route m3 [hbprim::pin $nmos VBP m2] [hbprim::pin $pmos VBP m2] -along 11
 
     # start-up bridges
-    hbprim::route m2 [pin $m6 KICK m2] [pin $m7 KICK m2]
-    hbprim::route m2 [pin $m7 KICK m2] [pin $m8 KICK m2]
-    hbprim::route m2 [pin $m7 SENSE m2] [pin $m8 SENSE m2]
-    hbprim::route m2 [pin $m8 VSS m2] [pin $m9 VSS m2]
-    hbprim::route m2 [pin $m9 VSS m2] [pin $m11 VSS m2]
+    hbprim::route m2 [hbprim::pin $m6 KICK m2] [hbprim::pin $m7 KICK m2]
+    hbprim::route m2 [hbprim::pin $m7 KICK m2] [hbprim::pin $m8 KICK m2]
+    hbprim::route m2 [hbprim::pin $m7 SENSE m2] [hbprim::pin $m8 SENSE m2]
+    hbprim::route m2 [hbprim::pin $m8 VSS m2] [hbprim::pin $m9 VSS m2]
+    hbprim::route m2 [hbprim::pin $m9 VSS m2] [hbprim::pin $m11 VSS m2]
 
     # M9's gate and M11's drain and source are all VSS
-    hbprim::route m3 [pin $m9 GATE9 m2] [pin $m9 VSS m2] -along 86.98
-    hbprim::route m3 [pin $m11 DRAIN11 m2] [pin $m11 VSS m2] -along 90.74
+    hbprim::route m3 [hbprim::pin $m9 GATE9 m2] [hbprim::pin $m9 VSS m2] -along 86.98
+    hbprim::route m3 [hbprim::pin $m11 DRAIN11 m2] [hbprim::pin $m11 VSS m2] -along 90.74
 
     # start-up to mirrors
-    hbprim::route m3 [pin $m6 VBN m2] [pin $pmos VBN m2] -along 70.6
-    hbprim::route m3 [pin $m6 VBP m2] [pin $pmos VBP m2] -along 71.5
-    hbprim::route m3 [pin $m6 VSS m1] [pin $nmos VSS m2] -along 72.4
-    hbprim::route m3 [pin $m7 VDD m2] [pin $pmos VDD m2] -along 77.09
-    hbprim::route m3 [pin $m8 SENSE m2] [pin $pmos SENSE m2] -along 83.15
-    hbprim::route m3 [pin $m9 SENSE m2] [pin $pmos SENSE m2] -along 87.94
-    hbprim::route m3 [pin $m11 SENSE m2] [pin $pmos SENSE m2] -along 92.5
-    hbprim::route m3 [pin $m11 VSS m2] [pin $nmos VSS m2] -along 94.5
+    hbprim::route m3 [hbprim::pin $m6 VBN m2] [hbprim::pin $pmos VBN m2] -along 70.6
+    hbprim::route m3 [hbprim::pin $m6 VBP m2] [hbprim::pin $pmos VBP m2] -along 71.5
+    hbprim::route m3 [hbprim::pin $m6 VSS m1] [hbprim::pin $nmos VSS m2] -along 72.4
+    hbprim::route m3 [hbprim::pin $m7 VDD m2] [hbprim::pin $pmos VDD m2] -along 77.09
+    hbprim::route m3 [hbprim::pin $m8 SENSE m2] [hbprim::pin $pmos SENSE m2] -along 83.15
+    hbprim::route m3 [hbprim::pin $m9 SENSE m2] [hbprim::pin $pmos SENSE m2] -along 87.94
+    hbprim::route m3 [hbprim::pin $m11 SENSE m2] [hbprim::pin $pmos SENSE m2] -along 92.5
+    hbprim::route m3 [hbprim::pin $m11 VSS m2] [hbprim::pin $nmos VSS m2] -along 94.5
 
     # NMOS mirror to the top end and the ring of the resistor string, along the foot of the cell
-    hbprim::route m2 [pin $nmos RS m2] [pin $string RS m1]
-    hbprim::route m2 [pin $nmos VSS m2] [pin $string VSS m1 2]
+    hbprim::route m2 [hbprim::pin $nmos RS m2] [hbprim::pin $string RS m1]
+    hbprim::route m2 [hbprim::pin $nmos VSS m2] [hbprim::pin $string VSS m1 2]
 
     # ports
-    hbprim::port_label VDD {*}[pin $pmos VDD m2]
+    hbprim::port_label VDD {*}[hbprim::pin $pmos VDD m2]
     foreach net {VSS VBN VBP IOUT} {
-        hbprim::port_label $net {*}[pin $nmos $net m2]
+        hbprim::port_label $net {*}[hbprim::pin $nmos $net m2]
     }
 }

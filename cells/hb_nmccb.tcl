@@ -11,15 +11,6 @@ set ports "INP INN OUT VDD VSS"
 set nfet nfet_g5v0d10v5
 set pfet pfet_g5v0d10v5
 
-# First box of a net's pin on one layer, or the one numbered.
-proc pin {part net layer {index 0}} {
-    set boxes [lsearch -all -inline -index 0 -exact [dict get $part pins $net] $layer]
-    if {[llength $boxes] <= $index} {
-        error "hb_nmccb: no $layer box $index of $net"
-    }
-    return [lindex $boxes $index]
-}
-
 proc top {part} {
     return [lindex [dict get $part bbox] 3]
 }
@@ -46,8 +37,8 @@ proc layout {} {
     # CC1 and CC2 share their bottom plates on OUT, with the X spine below and Y above
     set cc [hbprim::mimarray -w 15 -l 15 -map {{A B A B A} {B A A A B} {A B A B A}} \
         -nets {A Y B X} -bottom OUT -at [list 0 [expr {[top $c3] + 3}]]]
-    set x_spine [pin $cc X m4]
-    set y_spine [pin $cc Y m4]
+    set x_spine [hbprim::pin $cc X m4]
+    set y_spine [hbprim::pin $cc Y m4]
 
     # reference
     set iref [hbprim::place hb_iref -at [list [expr {$column - 0.13}] 0]]
@@ -106,111 +97,111 @@ proc layout {} {
     }
 
     # X: spine to M7 and M7 to M8
-    hbprim::route m4 $x_spine [pin $m7 X m2]
-    hbprim::route m3 [pin $m7 X m2] [pin $m8 X m2]
+    hbprim::route m4 $x_spine [hbprim::pin $m7 X m2]
+    hbprim::route m3 [hbprim::pin $m7 X m2] [hbprim::pin $m8 X m2]
 
     # Y and YD: spine to the buffer mirror, the mirror to its cascodes
-    hbprim::route m4 $y_spine [pin $m1112 Y m2]
-    hbprim::route m3 [pin $m1718 Y m2] [pin $m1112 Y m2] -along 206
-    hbprim::route m3 [pin $m1718 YD m2] [pin $m1112 YD m2] -along 207.5
+    hbprim::route m4 $y_spine [hbprim::pin $m1112 Y m2]
+    hbprim::route m3 [hbprim::pin $m1718 Y m2] [hbprim::pin $m1112 Y m2] -along 206
+    hbprim::route m3 [hbprim::pin $m1718 YD m2] [hbprim::pin $m1112 YD m2] -along 207.5
 
     # first stage
-    hbprim::route m3 [pin $m5 TAIL m2] [pin $pair TAIL m2] -along $axis
-    hbprim::route m3 [pin $pair D1 m2] [pin $load D1 m2] -along [expr {$axis - 5}]
-    hbprim::route m3 [pin $pair V1 m2] [pin $load V1 m2] -along [expr {$axis + 5}]
+    hbprim::route m3 [hbprim::pin $m5 TAIL m2] [hbprim::pin $pair TAIL m2] -along $axis
+    hbprim::route m3 [hbprim::pin $pair D1 m2] [hbprim::pin $load D1 m2] -along [expr {$axis - 5}]
+    hbprim::route m3 [hbprim::pin $pair V1 m2] [hbprim::pin $load V1 m2] -along [expr {$axis + 5}]
 
     # V1 to the second stage, the buffer's output, M14 and R1
-    hbprim::route m3 [pin $load V1 m2] [pin $m6 V1 m2] -along 236
-    hbprim::route m3 [pin $m6 V1 m2] [pin $m14 V1 m2] -along 270
-    hbprim::route m3 [pin $m1718 V1 m2] [pin $load V1 m2] -along 217
-    set r1_v1 [pin $r1 V1 m1]
+    hbprim::route m3 [hbprim::pin $load V1 m2] [hbprim::pin $m6 V1 m2] -along 236
+    hbprim::route m3 [hbprim::pin $m6 V1 m2] [hbprim::pin $m14 V1 m2] -along 270
+    hbprim::route m3 [hbprim::pin $m1718 V1 m2] [hbprim::pin $load V1 m2] -along 217
+    set r1_v1 [hbprim::pin $r1 V1 m1]
     set corner [hbprim::corner [list 222 [middle $r1_v1]] m3 m4]
     hbprim::route m4 $r1_v1 [dict get $corner m4]
-    hbprim::route m3 [dict get $corner m3] [pin $load V1 m2]
+    hbprim::route m3 [dict get $corner m3] [hbprim::pin $load V1 m2]
 
     # R1 to C3
-    hbprim::route m3 [pin $r1 V1R m1] [pin $c3 V1R m4]
+    hbprim::route m3 [hbprim::pin $r1 V1R m1] [hbprim::pin $c3 V1R m4]
 
     # YC
-    hbprim::route m3 [pin $m1718 YC m2] [pin $m13 YC m2] -along 212
+    hbprim::route m3 [hbprim::pin $m1718 YC m2] [hbprim::pin $m13 YC m2] -along 212
 
     # V2
-    hbprim::route m3 [pin $m8 V2 m2] [pin $m6 V2 m2] -along 195.9
-    hbprim::route m3 [pin $m9 V2 m2] [pin $m6 V2 m2] -along [expr {[lindex [pin $m9 V2 m2] 1] + 1}]
+    hbprim::route m3 [hbprim::pin $m8 V2 m2] [hbprim::pin $m6 V2 m2] -along 195.9
+    hbprim::route m3 [hbprim::pin $m9 V2 m2] [hbprim::pin $m6 V2 m2] -along [expr {[lindex [hbprim::pin $m9 V2 m2] 1] + 1}]
 
     # OUT: M9 up through the M10 rows, and across to the CC array's bottom plates
-    set along [expr {[lindex [pin $m9 OUT m2] 3] - 1}]
-    set out [hbprim::route m3 [pin $m9 OUT m2] [pin [lindex $m10 0] OUT m2] -along $along]
+    set along [expr {[lindex [hbprim::pin $m9 OUT m2] 3] - 1}]
+    set out [hbprim::route m3 [hbprim::pin $m9 OUT m2] [hbprim::pin [lindex $m10 0] OUT m2] -along $along]
     set below [lindex $m10 0]
     foreach row [lrange $m10 1 end] {
-        hbprim::route m3 [pin $below OUT m2] [pin $row OUT m2] -along $along
+        hbprim::route m3 [hbprim::pin $below OUT m2] [hbprim::pin $row OUT m2] -along $along
         set below $row
     }
-    hbprim::route m4 [pin $cc OUT m3 2] $out
+    hbprim::route m4 [hbprim::pin $cc OUT m3 2] $out
 
     # VCG: M15's diode, to M16 above it, and across to M8's gate
-    hbprim::route m3 [pin $m15 VCGG m2] [pin $m15 VCG m2] -along [expr {[lindex [pin $m15 VCG m2] 1] + 0.6}]
-    set along [expr {[lindex [pin $m15 VCG m2] 3] - 0.96}]
-    hbprim::route m3 [pin $m15 VCG m2] [pin $m16 VCG m2] -along $along
-    set channel [expr {[middle [pin $cc OUT m3 2]] - 3}]
+    hbprim::route m3 [hbprim::pin $m15 VCGG m2] [hbprim::pin $m15 VCG m2] -along [expr {[lindex [hbprim::pin $m15 VCG m2] 1] + 0.6}]
+    set along [expr {[lindex [hbprim::pin $m15 VCG m2] 3] - 0.96}]
+    hbprim::route m3 [hbprim::pin $m15 VCG m2] [hbprim::pin $m16 VCG m2] -along $along
+    set channel [expr {[middle [hbprim::pin $cc OUT m3 2]] - 3}]
     set near [hbprim::corner [list 197.9 $channel] m3 m4]
     set far [hbprim::corner [list $along $channel] m3 m4]
-    hbprim::route m3 [pin $m8 VCG m2] [dict get $near m3]
+    hbprim::route m3 [hbprim::pin $m8 VCG m2] [dict get $near m3]
     hbprim::route m4 [dict get $near m4] [dict get $far m4]
-    hbprim::route m3 [dict get $far m3] [pin $m15 VCG m2]
+    hbprim::route m3 [dict get $far m3] [hbprim::pin $m15 VCG m2]
 
     # VBN
-    hbprim::route m2 [pin $m7 VBN m2] [pin $m5 VBN m2]
-    hbprim::route m3 [pin $iref VBN m2] [pin $m7 VBN m2] -along 152.5
-    hbprim::route m3 [pin $iref VBN m2] [pin $m5 VBN m2] -along 216
+    hbprim::route m2 [hbprim::pin $m7 VBN m2] [hbprim::pin $m5 VBN m2]
+    hbprim::route m3 [hbprim::pin $iref VBN m2] [hbprim::pin $m7 VBN m2] -along 152.5
+    hbprim::route m3 [hbprim::pin $iref VBN m2] [hbprim::pin $m5 VBN m2] -along 216
 
     # VBP, with a VDD wire on each side of it the whole way up
     set vbp 157
-    hbprim::route m3 [pin $iref VBP m2] [pin $m13 VBP m2] -along $vbp
-    hbprim::route m2 [pin $m13 VBP m2] [pin $m14 VBP m2]
-    hbprim::route m3 [pin $m14 VBP m2] [pin $m16 VBP m2] -along 300
+    hbprim::route m3 [hbprim::pin $iref VBP m2] [hbprim::pin $m13 VBP m2] -along $vbp
+    hbprim::route m2 [hbprim::pin $m13 VBP m2] [hbprim::pin $m14 VBP m2]
+    hbprim::route m3 [hbprim::pin $m14 VBP m2] [hbprim::pin $m16 VBP m2] -along 300
     set below $m13
     foreach row $m10 {
-        hbprim::route m3 [pin $below VBP m2] [pin $row VBP m2] -along $vbp
+        hbprim::route m3 [hbprim::pin $below VBP m2] [hbprim::pin $row VBP m2] -along $vbp
         set below $row
     }
     foreach side {1.2 -1.2} {
         set along [expr {$vbp + $side}]
-        set shield [hbprim::route m3 [pin $iref VDD m2] [pin $m6 VDD m2] -along $along]
-        hbprim::route m3 [pin $m6 VDD m2] [pin $m13 VDD m2] -along $along
+        set shield [hbprim::route m3 [hbprim::pin $iref VDD m2] [hbprim::pin $m6 VDD m2] -along $along]
+        hbprim::route m3 [hbprim::pin $m6 VDD m2] [hbprim::pin $m13 VDD m2] -along $along
         set below $m13
         foreach row $m10 {
-            hbprim::route m3 [pin $below VDD m2] [pin $row VDD m2] -along $along
+            hbprim::route m3 [hbprim::pin $below VDD m2] [hbprim::pin $row VDD m2] -along $along
             set below $row
         }
     }
 
     # VDD: C3's bottom plates to the left shield, and the PMOS rows at their right
-    hbprim::route m4 [pin $c3 VDD m3 1] $shield
+    hbprim::route m4 [hbprim::pin $c3 VDD m3 1] $shield
     set along 325
-    hbprim::route m3 [pin $load VDD m2] [pin $m16 VDD m2] -along $along
-    hbprim::route m3 [pin $m16 VDD m2] [pin $m14 VDD m2] -along $along
-    hbprim::route m3 [pin $m14 VDD m2] [pin [lindex $m10 0] VDD m2] -along $along
-    hbprim::route m3 [pin $load VDD m2] [pin $m6 VDD m2] -along 166
-    hbprim::route m2 [pin $m6 VDD m2] [pin $m16 VDD m2]
-    hbprim::route m2 [pin $m13 VDD m2] [pin $m14 VDD m2]
+    hbprim::route m3 [hbprim::pin $load VDD m2] [hbprim::pin $m16 VDD m2] -along $along
+    hbprim::route m3 [hbprim::pin $m16 VDD m2] [hbprim::pin $m14 VDD m2] -along $along
+    hbprim::route m3 [hbprim::pin $m14 VDD m2] [hbprim::pin [lindex $m10 0] VDD m2] -along $along
+    hbprim::route m3 [hbprim::pin $load VDD m2] [hbprim::pin $m6 VDD m2] -along 166
+    hbprim::route m2 [hbprim::pin $m6 VDD m2] [hbprim::pin $m16 VDD m2]
+    hbprim::route m2 [hbprim::pin $m13 VDD m2] [hbprim::pin $m14 VDD m2]
 
     # VSS: the reference's sink tied off, and every NMOS group to the rails below it
-    hbprim::route m3 [pin $iref IOUT m2] [pin $iref VSS m2] -along 248
-    hbprim::route m3 [pin $iref VSS m2] [pin $m7 VSS m2] -along 151.3
-    hbprim::route m2 [pin $m7 VSS m2] [pin $m5 VSS m2]
-    hbprim::route m3 [pin $m7 VSS m2] [pin $m8 VSS m1] -along 197.5
-    hbprim::route m3 [pin $m5 VSS m2] [pin $m1718 VSS m1] -along 218
-    hbprim::route m3 [pin $m5 VSS m2] [pin $pair VSS m1] -along 232
-    hbprim::route m3 [pin $m5 VSS m2] [pin $m9 VSS m2] -along [expr {[lindex [pin $m9 VSS m2] 1] + 0.6}]
-    hbprim::route m2 [pin $m9 VSS m2] [pin $m15 VSS m2]
-    hbprim::route m2 [pin $r1 VSS m1 3] [pin $m8 VSS m1 2]
-    hbprim::route m3 [pin $m8 VSS m1 1] [pin $m1112 VSS m2] -along 194.8
+    hbprim::route m3 [hbprim::pin $iref IOUT m2] [hbprim::pin $iref VSS m2] -along 248
+    hbprim::route m3 [hbprim::pin $iref VSS m2] [hbprim::pin $m7 VSS m2] -along 151.3
+    hbprim::route m2 [hbprim::pin $m7 VSS m2] [hbprim::pin $m5 VSS m2]
+    hbprim::route m3 [hbprim::pin $m7 VSS m2] [hbprim::pin $m8 VSS m1] -along 197.5
+    hbprim::route m3 [hbprim::pin $m5 VSS m2] [hbprim::pin $m1718 VSS m1] -along 218
+    hbprim::route m3 [hbprim::pin $m5 VSS m2] [hbprim::pin $pair VSS m1] -along 232
+    hbprim::route m3 [hbprim::pin $m5 VSS m2] [hbprim::pin $m9 VSS m2] -along [expr {[lindex [hbprim::pin $m9 VSS m2] 1] + 0.6}]
+    hbprim::route m2 [hbprim::pin $m9 VSS m2] [hbprim::pin $m15 VSS m2]
+    hbprim::route m2 [hbprim::pin $r1 VSS m1 3] [hbprim::pin $m8 VSS m1 2]
+    hbprim::route m3 [hbprim::pin $m8 VSS m1 1] [hbprim::pin $m1112 VSS m2] -along 194.8
 
     # ports
-    hbprim::port_label INP {*}[pin $pair INP m2]
-    hbprim::port_label INN {*}[pin $pair INN m2]
+    hbprim::port_label INP {*}[hbprim::pin $pair INP m2]
+    hbprim::port_label INN {*}[hbprim::pin $pair INN m2]
     hbprim::port_label OUT {*}$out
-    hbprim::port_label VDD {*}[pin [lindex $m10 end] VDD m2]
-    hbprim::port_label VSS {*}[pin $m7 VSS m2]
+    hbprim::port_label VDD {*}[hbprim::pin [lindex $m10 end] VDD m2]
+    hbprim::port_label VSS {*}[hbprim::pin $m7 VSS m2]
 }

@@ -82,14 +82,20 @@ proc nmccb::is_number {text} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
 }
 
-# Returns a dict from device (M9, C1, R1) to a dict of its kind, kit element, path and values.
-proc nmccb::read_op {path} {
+# Text of a file, or an error that names what the file should hold.
+proc nmccb::read_text {path what} {
     if {![file readable $path]} {
-        error "nmccb: cannot read the op file $path"
+        error "$what $path"
     }
     set channel [open $path]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Returns a dict from device (M9, C1, R1) to a dict of its kind, kit element, path and values.
+proc nmccb::read_op {path} {
+    set text [read_text $path "nmccb: cannot read the op file"]
 
     set devices {}
     set number 0

@@ -33,12 +33,7 @@ namespace eval smallsignal {
 # and nets
 proc smallsignal::read_devices {path} {
     variable terminals
-    if {![file readable $path]} {
-        error "smallsignal: cannot read the instance lines $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [nmccb::read_text $path "smallsignal: cannot read the instance lines"]
 
     set devices {}
     set number 0

@@ -894,6 +894,25 @@ test drawing-12.9 {a cell that was not built is refused before anything is place
 
 removeDirectory hbprim-drawing-[pid] $scratch_parent
 
+# pin boxes of a part
+
+set part {bbox {0 0 10 10} pins {VSS {{m2 0 0 10 0.32} {m1 0 0 10 0.23} {m1 0 9.77 10 10}} OUT {{m2 0 5 10 5.32}}}}
+
+test drawing-13.1 {pin takes the first box of a net on a layer, or the one numbered} -body {
+    list [hbprim::pin $part VSS m1] [hbprim::pin $part VSS m1 1] [hbprim::pin $part VSS m2] [hbprim::pin $part OUT m2]
+} -result {{m1 0 0 10 0.23} {m1 0 9.77 10 10} {m2 0 0 10 0.32} {m2 0 5 10 5.32}}
+
+test drawing-13.2 {pin refuses a net the part does not have} -body {
+    hbprim::pin $part VDD m2
+} -returnCodes error -result {hbprim: the part has no pin VDD}
+
+test drawing-13.3 {pin refuses a layer or a number past the boxes it has} -body {
+    list [catch {hbprim::pin $part OUT m3} message] $message \
+        [catch {hbprim::pin $part VSS m1 2} message] $message \
+        [catch {hbprim::pin $part VSS m1 -1} message] $message \
+        [catch {hbprim::pin $part VSS m1 x} message] $message
+} -result {1 {hbprim: the part has no m3 box 0 of OUT} 1 {hbprim: the part has no m1 box 2 of VSS} 1 {hbprim: the part has no m1 box -1 of VSS} 1 {hbprim: the part has no m1 box x of VSS}}
+
 # A skipped test counts as a failure, as in tests/all.tcl.
 set failed [expr {$tcltest::numTests(Failed) + $tcltest::numTests(Skipped)}]
 cleanupTests

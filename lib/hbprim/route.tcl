@@ -175,3 +175,16 @@ proc hbprim::corner {point low high} {
     }
     return $pads
 }
+
+# hbprim::pin PART NET LAYER ?INDEX?
+# A part's pin box of one net on one layer, the first or the one numbered, to route from.
+proc hbprim::pin {part net layer {index 0}} {
+    if {![dict exists $part pins $net]} {
+        error "hbprim: the part has no pin $net"
+    }
+    set boxes [lsearch -all -inline -index 0 -exact [dict get $part pins $net] $layer]
+    if {![string is integer -strict $index] || $index < 0 || [llength $boxes] <= $index} {
+        error "hbprim: the part has no $layer box $index of $net"
+    }
+    return [lindex $boxes $index]
+}
