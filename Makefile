@@ -90,6 +90,10 @@ build/pictures/%.svg: bench/%.sch scripts/pictures.py scripts/schematic_svg.tcl 
 build/pictures/%.svg: xschem/%.sch scripts/pictures.py scripts/schematic_svg.tcl $(SYMBOLS) xschemrc
 	$(PYTHON_EXE) scripts/pictures.py schematic --rcfile xschemrc $< $@
 
+# The datasheet's picture of the block, copied from its build so that the document shows it
+doc/hb_nmccb_layout.png: build/pictures/hb_nmccb.png
+	cp $< $@
+
 guardcheck: $(GDS)
 	$(PYTHON_EXE) check/guardring.py $(GDS)
 

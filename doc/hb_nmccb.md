@@ -128,37 +128,42 @@ the loop bench writes the follower's closed-loop response beside the loop gain
 
 ### Floorplan
 
-cells/hb_nmccb.tcl draws the amplifier and its reference as one cell of about 339 um by 141 um.
+cells/hb_nmccb.tcl draws the amplifier and its reference as one cell of 339 um by 155 um.
 The MIM arrays stand at the left. CC1 and CC2 share one array of 3 by 5 units, whose bottom
 plates are all on OUT, and C3 has an array of 2 by 7 units of its own below it, with its bottom
 plates on VDD. The MOS groups fill a column to the right, each in its own guard ring, with
 hb_iref at the column's foot, the NMOS groups above it and the PMOS groups at the top. The input
 pair and the first-stage mirror M3 and M4 are centred on the column's axis (x = 245 um). The
-output devices M9 and M10 lie at the right, next to the OUT port.
+output devices M9 and M10 lie at the right of the column, next to the OUT port.
+
+![Layout of hb_nmccb](hb_nmccb_layout.png)
+
+The picture is generated: `make doc/hb_nmccb_layout.png` draws it with scripts/pictures.py from
+build/gds/hb_nmccb.gds.
 
 | Group | Devices | Primitive | Place (x, y in um) |
 |---|---|---|---|
-| C3 | 14 units of 15 um by 15 um | mimarray, 2 by 7 | 0 to 144, 0 to 39 |
-| CC1 and CC2 | 9 and 6 units of 15 um by 15 um | mimarray, 3 by 5, common centroid | 0 to 104, 47 to 103 |
+| C3 | 14 units of 15 um by 15 um | mimarray, 2 by 7 | 0 to 144, 0 to 38 |
+| CC1 and CC2 | 9 and 6 units of 15 um by 15 um | mimarray, 3 by 5, common centroid | 0 to 104, 41 to 97 |
+| R1 | two segments of 20 um in series, with dummies | resistor, res_xhigh_po | 128 to 137, 44 to 70 |
 | reference | hb_iref, signed off on its own | placed cell | 150 to 287, 0 to 27 |
-| bias sinks | M7 (20 units), M5 (22 units) | transistor, W 2.5 um, L 2 um | 150 to 262, 29 to 36 |
-| R1 | two segments of 20 um in series | resistor, res_xhigh_po | 219 to 228, 38 to 64 |
-| input pair | M1, M2 | diffpair AB/BA with dummies | 230 to 260, 38 to 67 |
-| stage 2 and 3 NMOS | M8, M9, M15 | transistor | 263 to 282, 38 to 62 |
-| buffer cascodes | M17, M18 | mirror with sources Y and YD | 284 to 300, 38 to 48 |
-| buffer mirror | M11, M12 | mirror, common-centroid half units | 150 to 264, 69 to 84 |
-| first-stage mirror | M3, M4 | mirror, half units | 162 to 328, 86 to 92 |
-| stage 2 PMOS | M6, and M16 beside it | transistor | 150 to 337, 95 to 101 |
-| buffer sources | M13, M14 (11 units each) | transistor | 150 to 339, 104 to 109 |
-| stage 3 source | M10 (76 units) | four transistors of 20, 18, 18 and 20 | 150 to 335, 111 to 141 |
+| bias sinks | M7 (20 units), M5 (22 units) | transistor, W 2.5 um, L 2 um | 150 to 271, 35 to 42 |
+| common gate | M8, over M7 | transistor | 194 to 199, 44 to 68 |
+| buffer cascodes | M17, M18 | mirror with sources Y and YD | 204 to 220, 44 to 54 |
+| input pair | M1, M2 | diffpair AB/BA with dummies | 230 to 260, 44 to 73 |
+| output driver, VCG diode | M9, M15 | transistor | 263 to 294, 44 to 58 |
+| buffer mirror | M11, M12 | mirror, common-centroid half units | 150 to 263, 84 to 98 |
+| first-stage mirror | M3, M4 | mirror, half units | 162 to 328, 100 to 107 |
+| stage 2 PMOS and M16 | M6, M16 | transistor | 150 to 337, 109 to 116 |
+| buffer sources | M13, M14 (11 units each) | transistor | 150 to 339, 118 to 124 |
+| output source | M10 (76 units) | four transistors of 20, 18, 18 and 20 | 150 to 335, 126 to 155 |
 
 Every bias device is a whole number of the reference's unit (W 2.5 um, L 2 um for the NMOS and
-W 1 um, L 8 um for the PMOS), drawn as fingers of one unit each, so the ratios hold as the
-reference's own mirrors do. Where a schematic device has fewer, wider fingers than a mirror
-primitive can centre (M11, M12, M17 and M18), it is drawn as twice as many fingers of half the
-width. LVS merges parallel fingers by adding their widths, so W 10 um times 12 matches the
-schematic's W 20 um times 6. M13 and M14 have an odd count of 11 units, so each is a row of its
-own without dummies.
+W 1 um, L 8 um for the PMOS), drawn as fingers of one unit each. Where a schematic device has
+fewer, wider fingers than a mirror primitive can centre (M11, M12, M17 and M18), it is drawn as
+twice as many fingers of half the width. LVS merges parallel fingers by adding their widths, so
+W 10 um times 12 matches the schematic's W 20 um times 6. M13 and M14 have an odd count of 11
+units, so each is a row of its own without dummies.
 
 The plate of each capacitor is chosen for its capacitance to the substrate. The bottom plate
 (metal3) is the plate with the large capacitance to the substrate, about 12 aF/um2 and
@@ -174,13 +179,18 @@ their lanes and spines beside the array.
 Inside a group every net ends on a metal2 rail across the whole group. Between groups a net
 runs as a vertical metal3 wire from a rail to the rail of the same net in another group, or on
 metal4 across the column where no rail lines up. The CC array's top-plate spines face the
-devices they feed, X below the array towards M7 and M8, and Y above it towards M11. OUT leaves
-the array on one of its bottom-plate bands and runs on metal4 to the output devices.
+devices they feed. M7 is placed so that its X rail is level with the X spine under the array,
+and the buffer mirror so that its Y rail is level with the Y spine above it, so each buffer node
+meets its array in one straight metal4 wire. OUT leaves the array on its third bottom-plate band
+and runs on metal4 through the gap between the pair and the buffer mirror to the vertical wire
+that joins M9 to the four M10 rows. R1 stands over the right end of C3's V1R spine, and a
+metal4 wire takes its V1 end to a metal3 wire that rises to the first-stage mirror's V1 rail.
 
-VBN and VBP leave hb_iref on its left edge and rise to the bias rows on metal3. Where either
-line runs beside an OUT wire, a wire of its own supply (VSS for VBN, VDD for VBP) runs on each
-side of it on the same metal, so that the output's swing couples into the supply and not into
-the bias line. The same shield wires strap the supplies of the rows they pass.
+VBN and VBP leave hb_iref on metal3 at the column's left edge. VBP rises past the NMOS groups to
+the PMOS rows with a VDD wire on each side the whole way, which also straps the VDD rails it
+passes, and it crosses the OUT wire only at right angles. Inside each M10 row the gate rail
+(VBP) runs beside the drain rail (OUT), because the transistor primitive stacks its gate and
+drain rails together. VBN runs only past NMOS groups, where there is no OUT wire.
 
 ## Regenerating the figures
 
