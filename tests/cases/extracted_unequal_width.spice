@@ -1,0 +1,6 @@
+* the input pair's fingers drawn at two widths, written by hand for tests/extracted_model.test
+.subckt hb_nmccb INP INN OUT VDD VSS
+X0 xcore_d1 INP xcore_tail VSS sky130_fd_pr__nfet_g5v0d10v5 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=4
+X1 xcore_d1 INP xcore_tail VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=4
+X2 xcore_d1 INP xcore_tail VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=4
+.ends hb_nmccb
