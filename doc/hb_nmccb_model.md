@@ -142,6 +142,18 @@ The deck's loop is opened as the bench opens it (two injections at Vprobe and Ti
 
 The tolerances follow from what the deck leaves out: the op of op.sh against the bench's own op (within ngspice's reltol of 0.1 %), the poly-to-substrate capacitance of R1 (about 3 fF at each end, against 0.5 pF on V1 and 6.4 pF on V1R), the reference behind VBN and VBP, and the kit's body resistors and junction leakage. At 1 kHz only the op acts. Near the crossing each part moves a secondary term by at most 2 %. At three times the crossing the phase falls fast through the mirror pole and the 5 MHz pair, and the couplings left out grow with frequency. The reasoning is written beside the cases pz-11.NAME.loop_POINT.
 
+### On the extracted netlist
+
+The model reads hb_nmccb_core by its schematic names, so the flat netlist that `signoff extract signoff/hb_nmccb.toml hb_nmccb` writes is first folded back into those devices by `tclsh model/extracted.tcl EXTRACTED > NETLIST`. Each MOS finger is matched to one device of the core by its model and nets, with drain and source taken either way round, and the fingers of a device become one line with m equal to their count and ad, as, pd and ps the mean of theirs. The MIM units become C1 to C3, R1's two poly segments become one resistor of their summed length, and the wiring capacitors among the core's nets are kept as C lines inside hb_nmccb_core. Dummies and every part of the reference are dropped, because hb_iref comes from cells/hb_iref.spice. Left out are the wiring capacitors on the reference's inside nets and on the node between R1's segments (24 of them, 78.8 fF in all), and the diffusion that Magic puts on dummy fingers (about 40 um2 on each of X, Y and TAIL). Note that the model and the small-signal deck take only devices from the op print, so the kept wiring reaches the bench but not the model. In the bench it costs the extracted netlist about 5 degrees of phase margin, since with its C lines removed the bench gives 0.753 MHz and 73.1 degrees.
+
+| Figure | Schematic, model | Schematic, bench | Extracted, model | Extracted, bench |
+|---|---|---|---|---|
+| gain_db | 126.6 | 126.60 | 126.6 | 126.60 |
+| gbw_mhz | 0.754 | 0.751 | 0.756 | 0.732 |
+| pm_deg | 73.4 | 73.6 | 72.9 | 67.9 |
+
+The model's columns are its nodal figures (loop_adc_db, loop_gbw_mhz, loop_pm_deg). The runs were made on commit 1692a08 by `bash model/compare.sh cells/hb_nmccb.spice WORK` and, for the netlist that signoff extract wrote on commit acc72e7, by `tclsh model/extracted.tcl EXTRACTED > NETLIST` and `bash model/compare.sh NETLIST WORK`. On the extracted netlist compare.sh stops after the loop bench, because the body expression of R1 overflows once during ngspice's dynamic gmin stepping and the log holds that error line. True gmin stepping then converges and the bench's own op check passes, so its figures are read from that run's loop.log. The error goes away when the junction areas of any third of the core's devices are removed, which points at the stepping path rather than at the circuit. The node voltages of the two op points agree within 11 mV, the largest shift being on YC, where M17 and M18 are drawn as four fingers of 5 um in place of two of 10 um.
+
 ### Poles and zeros
 
 model/compare.sh takes the follower's poles from the closed deck and its zeros from the open deck, both 1000 times faster than the follower. With the loop open, OUT = (Np vin - Nn vinn) / D, where Np and Nn are the numerators from M1's and M2's gates. Closing the loop (vinn = vout) gives OUT / INP = Np / (D + Nn), so the follower's zeros are the roots of Np, which the open deck's zer run finds from INP with M2's gate held at AC ground. Its poles are the roots of D + Nn and need the closed deck. Note that the transistor-level runs of pz-6, pz-7 and pz-9 still use the closed follower.
