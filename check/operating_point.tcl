@@ -40,19 +40,16 @@ proc number {text} {
     return $text
 }
 
-# Reads an ASCII raw file into its variable names, types and points.
-proc read_raw {path} {
+# Opens an ASCII raw file and reads its header. Returns the channel, the variable names and
+# types and the point count, and leaves the channel at the first value. The values are read
+# one point at a time, because a power-up of an extracted netlist runs to some 300 MB.
+proc open_raw {path} {
     if {[catch {open $path} channel]} {
         fail "cannot read $path"
     }
-    set lines [split [read $channel] \n]
-    close $channel
 
     set header {}
-    set index 0
-    while {$index < [llength $lines]} {
-        set line [lindex $lines $index]
-        incr index
+    while {[gets $channel line] >= 0} {
         if {$line eq "Variables:"} {
             break
         }
@@ -77,119 +74,154 @@ proc read_raw {path} {
     set names {}
     set types {}
     for {set variable 0} {$variable < $count} {incr variable} {
-        if {![regexp {^\s+(\d+)\s+(\S+)\s+(\S+)\s*$} [lindex $lines $index] -> number name type] || $number != $variable} {
-            fail "variable $variable of $path is garbled: \"[lindex $lines $index]\""
+        set line ""
+        gets $channel line
+        if {![regexp {^\s+(\d+)\s+(\S+)\s+(\S+)\s*$} $line -> number name type] || $number != $variable} {
+            fail "variable $variable of $path is garbled: \"$line\""
         }
         lappend names [string tolower $name]
         lappend types $type
-        incr index
     }
-    if {[lindex $lines $index] ne "Values:"} {
+    set line ""
+    gets $channel line
+    if {$line ne "Values:"} {
         fail "$path has no values after its variables"
     }
-    incr index
-
-    # Each point starts with its number, and then one value a line.
-    set values [lsearch -all -inline -not [lrange $lines $index end] {}]
-    if {[llength $values] != $count * $points} {
-        fail "$path holds [llength $values] values, not $count variables at $points points"
-    }
-    set data {}
-    foreach line $values {
-        set words [regexp -all -inline {\S+} $line]
-        lappend data [number [lindex $words end]]
-    }
-    return [list $names $types $points $data]
+    return [list $channel $names $types $points]
 }
 
-if {[llength $argv] < 1 || [llength $argv] > 2} {
-    puts "usage: operating_point.tcl RAWFILE \[CELL\]"
-    exit 2
-}
-lassign $argv path cell
-if {$cell ne "" && ![dict exists $windows $cell]} {
-    fail "no bias current window for the cell \"$cell\""
-}
-lassign [read_raw $path] names types points data
-set count [llength $names]
-set transient [expr {[lindex $names 0] eq "time" && [lindex $types 0] eq "time"}]
-if {$transient && $cell ne ""} {
-    fail "$path holds a transient, which is held to the rails alone, not to the window of $cell"
-}
-set limit [expr {$transient ? $transient_margin : $margin}]
-
-set supply [lsearch -exact $names v(vdd)]
-if {$supply < 0} {
-    fail "$path has no v(vdd), so the rails are not known"
-}
-if {$cell ne ""} {
-    set window [dict get $windows $cell]
-    set vector [dict get $window vector]
-    set current [lsearch -exact $names $vector]
-    if {$current < 0} {
-        set current [lsearch -exact $names [regsub {^i\((.*)\)$} $vector {\1#branch}]]
-    }
-    if {$current < 0} {
-        fail "$path has no $vector"
-    }
-}
-
-set refused 0
-set points_outside 0
-set transient_excess 0.0
-for {set point 0} {$point < $points} {incr point} {
-    set row [lrange $data [expr {$point * $count}] [expr {($point + 1) * $count - 1}]]
-    set rail [lindex $row $supply]
-    set where [expr {$points > 1 ? [format " at point %d (%g V)" $point $rail] : ""}]
-
-    # every node within the rails
-    set worst ""
-    set excess 0.0
-    set outside 0
-    foreach name $names type $types value $row {
-        if {$type ne "voltage"} {
+# The next point's values, one a line with the point's number before the first, or fewer at
+# the end of the file.
+proc next_point {channel count} {
+    set row {}
+    while {[llength $row] < $count && [gets $channel line] >= 0} {
+        if {$line eq ""} {
             continue
         }
-        set beyond [expr {max(-$limit - $value, $value - $rail - $limit)}]
-        if {$beyond > 0} {
-            incr outside
-            if {$beyond > $excess} {
-                set worst $name
-                set excess $beyond
+        if {[catch {lindex $line end} value]} {
+            fail "\"$line\" in the raw file is not a number"
+        }
+        lappend row [number $value]
+    }
+    return $row
+}
+
+# The check runs in a procedure, where Tcl compiles it, which is several times faster on a
+# large transient.
+proc main {argv} {
+    global margin transient_margin windows
+
+    if {[llength $argv] < 1 || [llength $argv] > 2} {
+        puts "usage: operating_point.tcl RAWFILE \[CELL\]"
+        exit 2
+    }
+    lassign $argv path cell
+    if {$cell ne "" && ![dict exists $windows $cell]} {
+        fail "no bias current window for the cell \"$cell\""
+    }
+    lassign [open_raw $path] channel names types points
+    set count [llength $names]
+    set transient [expr {[lindex $names 0] eq "time" && [lindex $types 0] eq "time"}]
+    if {$transient && $cell ne ""} {
+        fail "$path holds a transient, which is held to the rails alone, not to the window of $cell"
+    }
+    set limit [expr {$transient ? $transient_margin : $margin}]
+
+    set supply [lsearch -exact $names v(vdd)]
+    if {$supply < 0} {
+        fail "$path has no v(vdd), so the rails are not known"
+    }
+    if {$cell ne ""} {
+        set window [dict get $windows $cell]
+        set vector [dict get $window vector]
+        set current [lsearch -exact $names $vector]
+        if {$current < 0} {
+            set current [lsearch -exact $names [regsub {^i\((.*)\)$} $vector {\1#branch}]]
+        }
+        if {$current < 0} {
+            fail "$path has no $vector"
+        }
+    }
+
+    # Messages wait until every value is read, so a file of the wrong length prints nothing else.
+    set messages {}
+    set refused 0
+    set points_outside 0
+    set transient_excess 0.0
+    set values 0
+    for {set point 0} {$point < $points} {incr point} {
+        set row [next_point $channel $count]
+        incr values [llength $row]
+        if {[llength $row] < $count} {
+            break
+        }
+        set rail [lindex $row $supply]
+        set where [expr {$points > 1 ? [format " at point %d (%g V)" $point $rail] : ""}]
+
+        # every node within the rails
+        set worst ""
+        set excess 0.0
+        set outside 0
+        foreach name $names type $types value $row {
+            if {$type ne "voltage"} {
+                continue
+            }
+            set beyond [expr {max(-$limit - $value, $value - $rail - $limit)}]
+            if {$beyond > 0} {
+                incr outside
+                if {$beyond > $excess} {
+                    set worst $name
+                    set excess $beyond
+                }
+            }
+        }
+        if {$outside > 0 && $transient} {
+            if {$points_outside == 0} {
+                set first_time [lindex $row 0]
+            }
+            incr points_outside
+            if {$excess > $transient_excess} {
+                set transient_excess $excess
+                set transient_worst [list $worst [lindex $row [lsearch -exact $names $worst]] [lindex $row 0]]
+            }
+            set refused 1
+        } elseif {$outside > 0} {
+            set value [lindex $row [lsearch -exact $names $worst]]
+            lappend messages [format "operating point refused%s: %s is %.6g V, outside the rails by more than %g V (%d nodes outside)" \
+                $where $worst $value $margin $outside]
+            set refused 1
+        }
+
+        # bias current near the reference's operating value
+        if {$cell ne ""} {
+            set amperes [expr {[dict get $window sign] * [lindex $row $current]}]
+            if {$amperes < [dict get $window low] || $amperes > [dict get $window high]} {
+                lappend messages [format "operating point refused%s: %s is %.4g uA, outside %g uA to %g uA, so the reference is not at its operating point" \
+                    $where [dict get $window what] [expr {$amperes * 1e6}] \
+                    [expr {[dict get $window low] * 1e6}] [expr {[dict get $window high] * 1e6}]]
+                set refused 1
             }
         }
     }
-    if {$outside > 0 && $transient} {
-        if {$points_outside == 0} {
-            set first_time [lindex $row 0]
+    while {[gets $channel line] >= 0} {
+        if {$line ne ""} {
+            incr values
         }
-        incr points_outside
-        if {$excess > $transient_excess} {
-            set transient_excess $excess
-            set transient_worst [list $worst [lindex $row [lsearch -exact $names $worst]] [lindex $row 0]]
-        }
-        set refused 1
-    } elseif {$outside > 0} {
-        set value [lindex $row [lsearch -exact $names $worst]]
-        puts [format "operating point refused%s: %s is %.6g V, outside the rails by more than %g V (%d nodes outside)" \
-            $where $worst $value $margin $outside]
-        set refused 1
+    }
+    close $channel
+    if {$values != $count * $points} {
+        fail "$path holds $values values, not $count variables at $points points"
     }
 
-    # bias current near the reference's operating value
-    if {$cell ne ""} {
-        set amperes [expr {[dict get $window sign] * [lindex $row $current]}]
-        if {$amperes < [dict get $window low] || $amperes > [dict get $window high]} {
-            puts [format "operating point refused%s: %s is %.4g uA, outside %g uA to %g uA, so the reference is not at its operating point" \
-                $where [dict get $window what] [expr {$amperes * 1e6}] \
-                [expr {[dict get $window low] * 1e6}] [expr {[dict get $window high] * 1e6}]]
-            set refused 1
-        }
+    foreach message $messages {
+        puts $message
     }
+    if {$points_outside > 0} {
+        lassign $transient_worst worst value time
+        puts [format "transient refused: %s is %.6g V at %.6g us, outside the rails by more than %g V (%d of %d points outside, the first at %.6g us)" \
+            $worst $value [expr {$time * 1e6}] $transient_margin $points_outside $points [expr {$first_time * 1e6}]]
+    }
+    exit $refused
 }
-if {$points_outside > 0} {
-    lassign $transient_worst worst value time
-    puts [format "transient refused: %s is %.6g V at %.6g us, outside the rails by more than %g V (%d of %d points outside, the first at %.6g us)" \
-        $worst $value [expr {$time * 1e6}] $transient_margin $points_outside $points [expr {$first_time * 1e6}]]
-}
-exit $refused
+
+main $argv
