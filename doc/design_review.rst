@@ -478,5 +478,126 @@ was applied to a copy of the work tree and run through ``tclsh tests/model.test`
      - Open. The layout sets VCG's capacitance, which moves the pair. A capacitor from VCG to
        a rail, large enough to hold the line above a few hundred kHz, should take the pair
        toward the held figure. That capacitor has not been simulated.
-     - Not covered. To be studied with the layout of hb_nmccb, and to be judged after
-       extraction.
+     - In part. After extraction VCG carries 14.0 fF of wiring to VSS and the light-load rows
+       hold at every corner (peaking_light at most 0.46 dB, overshoot_light at most 5.7 %,
+       ``signoff run signoff/hb_nmccb.toml`` on commit 95b1859). The pair's damping ratio on
+       the extracted netlist has not been worked, and no capacitor on VCG is drawn.
+
+Fifth review: the floorplan of hb_nmccb, before drawing
+-------------------------------------------------------
+
+Before the amplifier was drawn, one reviewer who had no part in the floorplan was given the
+specification, the schematics and the floorplan of the datasheet (section "Layout" as first
+written), and worked the parasitic cases through it. Its figures come from its own follower
+decks on the schematic with capacitors placed by hand from the floorplan's coordinates, priced
+with the kit's Magic extraction coefficients. Its deck read 73.2 degrees at tt and 61.2 degrees at
+ff_hot without them, against sign-off's 73.6 and 61.0. The findings are E1 to E11. The drawn
+layout was then judged by ``signoff run signoff/hb_nmccb.toml`` on commit 95b1859, which names
+the covering case of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - V2 runs from M6 in the PMOS rows down to M8 and M9, about 45 fF with the junctions. With
+       that and the other estimated parasitics the review's deck read 53.8 degrees at ff_hot and
+       29.7 % of overshoot, and 39 % at ff_cold.
+     - high
+     - Place M6 over M8 and M9 with a short drain rail, and rerun the compensation with the
+       estimated load on V2 before drawing.
+     - Open, and confirmed. The layout keeps M6 in the PMOS rows, and sign-off after extraction
+       reads 54.03 degrees at ff_hot and 30.48 % of overshoot at ff_cold (26.62 % at ff_hot),
+       both listed in signoff/pending. V2 carries 45.4 fF of wiring (the amplifier study,
+       section "Schematic against extraction"), and taking it out of the extracted netlist by
+       hand gives 58.9 degrees at ff_hot. To be mended in the second part of the layout.
+   * - E2
+     - VCG, the gate of M8 (about 170 kOhm), runs beside V2. 15 fF from V2 to VCG raised the
+       peaking at tt from 0.24 dB to 1.90 dB, and 5 fF had no visible effect.
+     - medium
+     - Keep VCG apart from V2, under 5 fF, or hold VCG with about 1 pF to VSS.
+     - Covered after extraction. The drawn VCG runs on its own metal4 channel and its riser
+       stands 2 um from V2's, with 2.6 fF from V2 to VCG in the extracted netlist. The peaking
+       after extraction is 0.29 dB at tt and at most 1.11 dB (ff_hot), within 3 dB. The
+       capacitor on VCG is not drawn.
+   * - E3
+     - M6's gate rail (V1) runs beside its drain rail (V2). 10 fF between them cost 1.8
+       degrees at ff_hot and 30 fF cost 5.4 degrees.
+     - medium
+     - Put M6's source rail between its gate and drain rails, and keep V1 and V2 risers apart.
+     - Open, and confirmed. The extracted netlist has 14.2 fF from V1 to V2, and taking it out
+       by hand gives 56.5 degrees at ff_hot in place of 54.0. The transistor primitive stacks
+       its gate and drain rails together, so the fix is a change of the primitive, for the
+       second part of the layout.
+   * - E4
+     - The schematic leaves every device's ad, as, pd and ps at the kit's default of zero, so
+       no schematic figure carries diffusion capacitance, and extraction adds it at every node
+       at once.
+     - medium
+     - Simulate the schematic once with estimated junctions before drawing.
+     - Covered after extraction, where every device carries its drawn diffusion. With every
+       wiring capacitor taken out of the extracted netlist by hand the loop reads 60.4 degrees
+       at ff_hot against the schematic's 61.0, so the drawn devices, their junctions included,
+       cost about 0.6 degrees there.
+   * - E5
+     - X and Y gain some 70 fF and 80 fF of wiring and junction, against about 100 fF and
+       1.7 pF already there. The zeros moved by 2 % and the margin by 0.4 degrees or less,
+       and 0.6 degrees with the plates the other way round.
+     - low
+     - Keep the bottom plates on OUT and run the spines as planned.
+     - Covered. Bottom plates on OUT and VDD, X and Y each one straight metal4 wire from its
+       spine. Extracted wiring 88.3 fF on X and 185.3 fF on Y, of which 42.7 fF and 63.5 fF
+       are to OUT across the array; without the X and Y wiring the ff_hot margin moves by
+       0.2 degrees.
+   * - E6
+     - The VDD wires beside the VBP riser do not sit where OUT meets VBP, which is inside M10's
+       rows (gate rail beside drain rail) and at the crossing. OUT into VBP is negative
+       feedback and raised the margin slightly (30 fF, +0.9 degrees at tt, GBW 1.4 % lower).
+     - low
+     - Shields are not needed for stability. Keep OUT to VBP under about 30 fF, or put M10's
+       source rail between its gate and drain rails.
+     - In part. The extracted netlist has 77.0 fF from OUT to VBP, almost all in M10's rows.
+       GBW at ss_hot reads 0.541 MHz, within its limit, and taking the coupling out by hand
+       lowers the ff_hot margin, as the review found. The VDD wires stay as supply straps.
+   * - E7
+     - The substrate under the arrays reaches OUT at 2.5 mV per volt at 1 MHz with C3's bottom
+       plate on VDD, 8.9 mV per volt with it on V1R. 200 fF more on OUT cost 0.7 degrees at a
+       1 pF load.
+     - low
+     - Keep C3's bottom plate on VDD.
+     - Covered. C3's bottom plate is on VDD and the CC array's on OUT. The light-load rows hold
+       after extraction (peaking_light at most 0.46 dB, overshoot_light at most 5.7 %). The
+       substrate's own noise is not simulated.
+   * - E8
+     - V1 spans about 410 um of rails and 100 um of risers. 100 fF on V1 cost 1.4 to 1.7
+       degrees, and 20 fF from OUT to V1 cost 0.5 degrees.
+     - low
+     - Keep V1 on narrow rails, out of parallel runs with V2 and OUT.
+     - Open. V1 carries 143.5 fF of wiring after extraction, and taking all of it out by hand
+       gives 59.6 degrees at ff_hot, more than the review's estimate. OUT to V1 is 0.8 fF.
+       For the second part of the layout.
+   * - E9
+     - M13 and M14 are drawn in separate rows without dummies. 1 % of mismatch between them
+       moves the output by 0.5 mV.
+     - low
+     - Interdigitate them, or mirror the two rows about the axis.
+     - In part. The offset bench on the extracted netlist reads -4.14 mV at 3 sigma at tt,
+       within 6 mV. A gradient across the block is not simulated.
+   * - E10
+     - M11, M12, M17 and M18 are drawn as fingers of half the schematic's width, in other
+       model bins. The margin moved by 0.3 degrees or less and LVS still matches.
+     - low
+     - Netlist the schematic with the drawn widths.
+     - Covered. LVS passes with the widths merged, and the extracted netlist simulates the
+       drawn fingers in every bench.
+   * - E11
+     - The floorplan's box was 47,800 um2 against the 40,000 um2 stretch row, with about
+       9,700 um2 of the left column empty.
+     - low
+     - Stack the arrays narrower or move the reference under them.
+     - Open. The drawn cell is 52,715 um2, a missed stretch row.

@@ -1,8 +1,8 @@
 # huebridge-cells
 
-huebridge-cells is a small analog IP library for sensor readout chips on SKY130 (sky130A). Its lower layer is a Magic Tcl package of parameterised layout primitives, `hbprim`, in lib/hbprim: current mirrors with dummies, common-centroid differential pairs, cap_mim_m3_1 arrays and guard rings. Its upper layer is a set of blocks drawn with those primitives. The first block, hb_nmccb, is a three-stage nested-Miller amplifier with two current buffers and its self-biased reference. The reference, hb_iref, is built and held to its rows of signoff/hb_nmccb.limits.toml. The amplifier exists as a schematic (hb_nmccb_core, and hb_nmccb with the reference), which sign-off holds to the amplifier's rows until its layout is drawn.
+huebridge-cells is a small analog IP library for sensor readout chips on SKY130 (sky130A). Its lower layer is a Magic Tcl package of parameterised layout primitives, `hbprim`, in lib/hbprim: current mirrors with dummies, common-centroid differential pairs, cap_mim_m3_1 arrays and guard rings. Its upper layer is a set of blocks drawn with those primitives. The first block, hb_nmccb, is a three-stage nested-Miller amplifier with two current buffers and its self-biased reference. The reference, hb_iref, is built and held to its rows of signoff/hb_nmccb.limits.toml. The amplifier (hb_nmccb_core, and hb_nmccb with the reference) is drawn by cells/hb_nmccb.tcl, which places hb_iref's own cell, and sign-off holds every amplifier row on the netlist extracted from that layout.
 
-Each primitive has a test cell in cells/, drawn by a short script and held to the specification in signoff/hb_prims.limits.toml after extraction at five corners. doc/hbprim.md describes the primitives and their test cells. doc/hb_iref.md is the reference's datasheet and doc/hb_iref_study.md the study that chose its circuit. doc/hb_nmccb.md is the amplifier's datasheet draft, with its figures and plots from a sign-off run on the schematic. doc/hb_nmccb_study.md is the amplifier's study and doc/hb_nmccb_model.md describes its hand model in model/, which works the poles, zeros, margins and offset budget from an ngspice operating point. tests/pz.test compares that model with the loop bench and with ngspice .pz at tt.
+Each primitive has a test cell in cells/, drawn by a short script and held to the specification in signoff/hb_prims.limits.toml after extraction at five corners. doc/hbprim.md describes the primitives and their test cells. doc/hb_iref.md is the reference's datasheet and doc/hb_iref_study.md the study that chose its circuit. doc/hb_nmccb.md is the amplifier's datasheet draft, with its floorplan, the figures of a sign-off run on the extracted netlist and plots from a run on the schematic. doc/hb_nmccb_study.md is the amplifier's study and doc/hb_nmccb_model.md describes its hand model in model/, which works the poles, zeros, margins and offset budget from an ngspice operating point. tests/pz.test compares that model with the loop bench and with ngspice .pz at tt.
 
 A block has an xschem schematic and symbol in xschem/, from which the Makefile writes its LVS netlist (the committed copy is cells/BLOCK.spice), and a layout script in cells/ drawn with the primitives. The amplifier's schematics are written by scripts/label_schematic.py from the device tables xschem/hb_nmccb_core.table and xschem/hb_nmccb.table, so a size is changed in the table and the schematic written again.
 
@@ -42,6 +42,8 @@ This draws every built layout to a PNG with the kit's KLayout layer colours and 
 
     make pictures
 
+`make doc/hb_nmccb_layout.png` copies the block's picture into the datasheet's folder.
+
 Neither tool needs a display. A picture that cannot be drawn, for example from a missing or unreadable file, a symbol that is not found or an image with nothing on it, fails the make and leaves no file behind.
 
 ## Reading a sign-off run
@@ -59,7 +61,7 @@ While designing, one bench can be run by hand on the extracted netlist or on the
 
 It prints everything the bench prints, judges the rows that the bench feeds, and leaves its own spec/table.md and spec/values.csv in build/signoff/hb_prims.sim.mirror/. Such a run is not a sign-off.
 
-hb_nmccb reads SIGNOFF OPEN until the amplifier is laid out, because the amplifier's rows stand in signoff/pending. Until then each amplifier row is also judged on the schematic as ROW/schematic, and a row not met there has its own pending row. Its hb_iref rows and the planted fault startup_removed are judged in full.
+hb_nmccb reads SIGNOFF OPEN while an amplifier row that misses after extraction stands in signoff/pending with its figure. Its hb_iref rows and its planted faults (startup_removed, and on the drawn block cc1_open, which LVS must catch, and guard_removed, which the guard-ring check must catch) are judged in full.
 
 Every amplifier bench that starts from an op (loop, step, supply, offset and noise) first powers the block up from zero with a transient in steps of at most 50 ns, then solves the op with VBN and VBP started where the power-up left them, keeping ngspice's gmin stepping, and hands the op to check/operating_point.tcl. That check refuses a point with a node more than 0.1 V outside the rails or with the supply current outside 6 uA to 50 uA, and the bench then prints a line that says so in place of its figures. The same check holds the power-up transient, and the power-up bench's own, to 2 V outside the rails at every time point, wide enough for the kicks of a supply switched on hard and narrow enough to catch a resistor that runs away on its voltage coefficient. The step bench checks its second op, taken with INP 10 mV up, the same way, takes the step's final value from it, and prints no overshoot or settling time when its transient is more than 10 uV from the op when the step comes. The iref bench checks every point of its sweep the same way, with IOUT's current, and the startup bench its op for the rails. The amplifier study (doc/hb_nmccb_study.md, "Operating points of the benches") says why.
 
@@ -85,4 +87,6 @@ The scripts in studies/ make the tables of the design studies, outside sign-off.
 | studies/nmccb_cg_sweep.sh | the loop and step figures of hb_nmccb with W/L of the common-gate buffer M8 scaled by each of a list of factors (by its width down to the least width of the kit's model bins, by its length below that), at every corner and load of a finished sign-off run, the rows that fail, and the largest factor at which phase_margin and settling fail |
 | studies/nmccb_edit.sh | the hand model's figures, and the loop, step and supply bench figures named with -b, of hb_nmccb_core as a given commit has it with named edits (fingers, MIM units, R1's length, a MOS's W or L), at the corners given |
 | model/compare.sh | the hand model beside the loop bench, .pz of the follower and the .pz and loop of its linear deck (model/smallsignal.tcl) at tt, for one netlist (tests/pz.test runs it) |
+| model/extracted.tcl | an extracted hb_nmccb folded back into the schematic's devices of hb_nmccb_core, with the wiring capacitors among its nets, so that model/compare.sh can take it |
+| scripts/wiring_caps.tcl | the wiring capacitance on named nets of an extracted netlist, in fF, with its largest parts |
 | model/crosscheck.sh | the hand model at tt beside the loop bench at 1, 10 and 100 pF, an AC run of the mirror node D1 alone and Monte Carlo samples of the offset bench (tests/pz.test runs it with 40) |

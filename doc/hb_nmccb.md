@@ -4,10 +4,11 @@ hb_nmccb is a three-stage amplifier with nested Miller compensation through two 
 (NMCCB), together with its own self-biased reference, hb_iref. It is meant to be used as a
 unity-gain follower (INN tied to OUT) that holds a node at the voltage of INP while driving up
 to 100 pF. At tt the follower draws 17.7 uA, has 127 dB of loop gain at DC and crosses 0 dB at
-0.75 MHz with 73.6 degrees of phase margin. The block exists as a schematic only, so every figure
-below is a schematic figure. The hb_nmccb compensation study gives the sizing and the reasons
-for it (sections "Attempts", "Corner table of the design" and "Operating points of the
-benches").
+0.73 MHz with 68.0 degrees of phase margin after extraction. The block is drawn (section
+"Layout"), and the figures of the specification table are from its extracted netlist. The
+hb_nmccb compensation study gives the sizing and the reasons for it (sections "Attempts",
+"Corner table of the design" and "Operating points of the benches"), and compares the schematic
+with the extraction (section "Schematic against extraction").
 
 ## Ports
 
@@ -57,34 +58,39 @@ resistors' and the MIM capacitors' corners) move with the transistors.
 
 ## Specification
 
-The rows are the amplifier's rows of signoff/hb_nmccb.limits.toml. Until the layout is drawn,
-sign-off holds each of them to the schematic as ROW/schematic. The figures are from
-`signoff run signoff/hb_nmccb.toml` on commit 7b3689d, and the table was printed from that
-run's spec/table.md by scripts/spec_table.py. Worst is the worst figure over the five corners
-and every load of the row, and Where is the corner and load it came from.
+The rows are the amplifier's rows of signoff/hb_nmccb.limits.toml, judged on the netlist that
+Magic extracts from the layout. The figures are from `signoff run signoff/hb_nmccb.toml` on
+commit 95b1859, and the table was printed from that run's spec/table.md by
+scripts/spec_table.py. Worst is the worst figure over the five corners and every load of the
+row, and Where is the corner and load it came from.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| gain_dc | at least 90 dB | 123.94 dB | ss_hot cload=100p | met on the schematic |
-| gbw | at least 0.5 MHz | 0.55649 MHz | ss_hot cload=100p | met on the schematic |
-| phase_margin | at least 55 deg | 61.009 deg | ff_hot cload=100p | met on the schematic |
-| overshoot | at most 25 % | 17.724 % | ff_cold cload=100p | met on the schematic |
-| peaking | at most 3 dB | 0.51895 dB | ff_hot cload=100p | met on the schematic |
-| settling | at most 10 us | 2.4595 us | ss_hot cload=100p | met on the schematic |
-| peaking_light | at most 3 dB | 0.40337 dB | ff_hot cload=50p | met on the schematic |
-| overshoot_light | at most 25 % | 5.4804 % | ff_hot cload=10p | met on the schematic |
-| settling_light | at most 10 us | 2.5564 us | ss_hot cload=1p | met on the schematic |
-| supply_current | at most 30 uA | 27.695 uA | ff_hot cload=100p | met on the schematic |
-| offset_3sigma | at least -6 mV, at most 6 mV | 3.8814 mV | tt cload=100p, 3sigma of 40 samples | met on the schematic |
-| powerup | at most 150 us | 31.466 us | ss_cold cload=100p ramp_us=10 | met on the schematic |
-| area | at most 40000 um2 | none |  | not measured (stretch) |
-| slew | at least 0.2 V/us | 0.055353 V/us | ss_cold cload=100p | missed on the schematic (stretch) |
-| noise_1k | at most 100 nV/rtHz | 152.81 nV/rtHz | ss_hot cload=100p | missed on the schematic (stretch) |
+| gain_dc | at least 90 dB | 123.95 dB | ss_hot cload=100p | met |
+| gbw | at least 0.5 MHz | 0.5412 MHz | ss_hot cload=100p | met |
+| phase_margin | at least 55 deg | 54.025 deg | ff_hot cload=100p | missed |
+| overshoot | at most 25 % | 30.484 % | ff_cold cload=100p | missed |
+| peaking | at most 3 dB | 1.1063 dB | ff_hot cload=100p | met |
+| settling | at most 10 us | 2.7553 us | ss_hot cload=100p | met |
+| peaking_light | at most 3 dB | 0.46327 dB | ff_hot cload=50p | met |
+| overshoot_light | at most 25 % | 5.7472 % | ff_hot cload=1p | met |
+| settling_light | at most 10 us | 2.8581 us | ss_hot cload=1p | met |
+| supply_current | at most 30 uA | 27.728 uA | ff_hot cload=100p | met |
+| offset_3sigma | at least -6 mV, at most 6 mV | -4.1353 mV | tt cload=100p, 3sigma of 40 samples | met |
+| powerup | at most 150 us | 32.232 us | ss_cold cload=100p ramp_us=10 | met |
+| area | at most 40000 um2 | 52715 um2 | the bounding box of hb_nmccb | missed (stretch) |
+| slew | at least 0.2 V/us | 0.053941 V/us | ss_cold cload=100p | missed (stretch) |
+| noise_1k | at most 100 nV/rtHz | 152.79 nV/rtHz | ss_hot cload=100p | missed (stretch) |
 
-Every binding row holds at every corner and load. Of the stretch rows, slew misses on the
-rising edge and noise_1k misses at every corner, and area is not measured because nothing is
-drawn. The figures at each corner, with the hand model's beside the loop figures, are in the
-compensation study's "Corner table of the design".
+Every binding row holds at every corner and load but two. The phase margin reads 54.0 degrees at
+ff_hot against 55, and the overshoot 30.5 % at ff_cold and 26.6 % at ff_hot against 25 %. On the
+schematic they read 61.0 degrees and 17.7 %. Both stand in signoff/pending, and the wiring on V1
+and V2 that costs them is traced in the compensation study, section "Schematic against
+extraction". Of the stretch rows, area is 52,715 um2 against 40,000, slew misses on the rising
+edge and noise_1k misses at every corner.
+
+The figures below this point, the slew figures and the plots, are from the schematic run of
+commit 7b3689d and have not been made again on the extracted netlist.
 
 The slew row takes both edges of a 1 V step at 100 pF. The rising edge, carried by M10 alone,
 reads 0.055 V/us (ss_cold) to 0.129 V/us (ff_hot), and the falling edge, pulled by M9, reads
@@ -216,7 +222,8 @@ and writes no plot when a table is missing, garbled or shorter than the plotted 
   0.543 MHz of GBW (ss_cold), 57.5 degrees of margin (ff_hot) and 20.3 % of overshoot
   (ff_cold). The hb_nmccb compensation study, sections "The resistor's temperature
   coefficient" and "Attempts", gives the method and the three attempts to close the supply row.
-- Layout. Nothing is drawn yet, so no wiring capacitance or resistance is in any figure.
+- Wire resistance. The extracted netlist carries the wiring's capacitance and the drawn
+  devices' diffusion, but no resistance of wires or vias.
 - The crossings of the specification's ranges (the sf and fs processes, and supply and
   passives away from the locked corners) are not in sign-off. `studies/nmccb_crossings.sh` ran
   the supply, loop and step benches there on commit 7b3689d, and every row holds, with

@@ -777,3 +777,69 @@ Attempt 1 drew M13 and M14 as 16 fingers of W 2 L 16, the same W/L as 16 unit fi
 The long devices ran 9.9 to 12.7 units across the corners, so the outer zero z_BU spread by 2.13 times between ss_cold and ff_hot. As unit copies they stay within 2 % of 11 units, and z_BU spreads by 1.69 times, the spread of gmBU/CC1 that the unit itself brings. The price is the sources' offset share, which doubles, because each source now has 88 um2 instead of 512 um2. The budget at tt rises from 1.17 mV to 1.32 mV sigma, and the offset bench reads 1.28 mV (section "Offset budget of the design").
 
 `signoff run signoff/hb_nmccb.toml` on commit 7b3689d meets every amplifier row on the schematic at every corner, as on commit ed3404f. GBW at ss_hot rose from 0.528 MHz to 0.556 MHz and the phase margin at ff_hot fell from 62.6 to 61.0 degrees, because gmBU moved with the buffer's current (down at ss_hot and ff_hot, up at ss_cold and ff_cold). The supply at ff_hot fell from 28.35 uA to 27.70 uA. With the kit's resistor coefficient (`studies/nmccb_tc.sh` on that run) every row holds but supply_current, 34.68 uA at ff_hot against 35.66 uA before, and the worst of the others are 0.543 MHz of GBW (ss_cold), 57.5 degrees of margin (ff_hot) and 20.3 % of overshoot (ff_cold).
+
+## Schematic against extraction
+
+The layout of cells/hb_nmccb.tcl (the datasheet, section "Layout") was judged by
+`signoff run signoff/hb_nmccb.toml` on commit 95b1859, with every amplifier bench on the netlist
+that Magic extracts from it (wiring capacitance only, no wire resistance). DRC, LVS and the
+guard-ring check pass. The schematic figures are those of the same command on commit 7b3689d,
+whose schematic is the one drawn. The table gives tt and the corner where the extracted figure is
+worst, at 100 pF unless the row names other loads.
+
+| Row | Limit | tt, schematic | tt, extracted | Worst, schematic | Worst, extracted |
+|---|---|---|---|---|---|
+| gain_dc (dB) | at least 90 | 126.6 | 126.6 | 123.9 (ss_hot) | 124.0 (ss_hot) |
+| gbw (MHz) | at least 0.5 | 0.751 | 0.732 | 0.556 (ss_hot) | 0.541 (ss_hot) |
+| phase_margin (deg) | at least 55 | 73.6 | 68.0 | 61.0 (ff_hot) | 54.0 (ff_hot), missed |
+| overshoot (%) | at most 25 | 3.9 | 12.5 | 17.7 (ff_cold) | 30.5 (ff_cold), missed, and 26.6 at ff_hot |
+| peaking (dB) | at most 3 | 0.22 | 0.29 | 0.52 (ff_hot) | 1.11 (ff_hot) |
+| settling (us) | at most 10 | 1.84 | 2.08 | 2.46 (ss_hot) | 2.76 (ss_hot) |
+| peaking_light (dB) | at most 3 | 0.20 | 0.25 | 0.40 (ff_hot) | 0.46 (ff_hot, 50 pF) |
+| overshoot_light (%) | at most 25 | 3.9 | 4.1 | 5.5 (ff_hot) | 5.7 (ff_hot, 1 pF) |
+| settling_light (us) | at most 10 | 1.93 | 2.18 | 2.56 (ss_hot) | 2.86 (ss_hot, 1 pF) |
+| supply_current (uA) | at most 30 | 17.73 | 17.73 | 27.70 (ff_hot) | 27.73 (ff_hot) |
+| offset_3sigma (mV) | within 6 | 3.88 | -4.14 | at tt only | at tt only |
+| powerup (us) | at most 150 | 20.2 | 21.6 | 31.5 (ss_cold) | 32.2 (ss_cold) |
+
+The extracted wiring capacitance on the amplifier's nodes, from
+`tclsh scripts/wiring_caps.tcl build/extracted/hb_nmccb.spice NET` on the same netlist, is below.
+It is the wiring alone. The diffusion of the drawn devices comes in through their ad, as, pd and
+ps, which the schematic leaves at the kit's default of zero.
+
+| Net | Wiring (fF) | Largest parts (fF) |
+|---|---|---|
+| V1 | 143.5 | 49.1 to VDD, 22.5 to D1, 21.9 to VSS, 14.2 to V2, 10.8 to VBP |
+| V2 | 45.4 | 14.2 to V1, 10.4 to VSS, 8.4 to VDD, 3.7 to X, 3.3 to OUT |
+| X | 88.3 | 42.7 to OUT, 25.4 to VSS, 10.1 to VBN |
+| Y | 185.3 | 80.3 to VSS, 63.5 to OUT, 27.3 to YD |
+| OUT | 347.8 | 116.1 to VSS, 77.0 to VBP, 63.5 to Y, 42.7 to X, 41.4 to VDD |
+
+The parts from X and Y to OUT are the top plates' wiring over the bottom plate, 7.1 fF a unit
+in both groups (42.7 fF over 6 units, 63.5 fF over 9). The hb_prim_mim test cell, drawn by the
+same primitive with 10 um units, has 6.43 fF a unit (doc/hbprim.md, section "Hand checks"). We
+have not worked the 15 um units' wiring by hand.
+The sum of every wiring capacitor of the netlist, 2667.83 fF, equals the figure
+hb_nmccb.wiring_fF that sign-off reports.
+
+The margin lost at ff_hot was traced by rerunning that corner's loop deck by hand with groups of
+the wiring capacitors taken out of the extracted netlist (SPICE_USERINIT_DIR set to the run's
+spice folder, on a run of the layout of commit ffd5d69, which draws the same cell). Every wiring capacitor
+out gives 60.4 degrees, close to the schematic's 61.0, so the wiring, not the drawn devices'
+geometry, costs the margin. The capacitors on V1 alone are worth 5.6 degrees (59.6 without
+them), those on V2 4.9 degrees, those to VDD and VSS 3.7 degrees and the 14.2 fF from V1 to V2
+2.4 degrees. Taking out those to VBN and VBP lowers the margin to 52.2 degrees, and moving the
+77 fF from OUT to VBP onto VDD lowers it too, so the coupling from OUT into VBP through M10's
+rails helps the loop, as the floorplan review found (finding E6). These partial runs are
+exploration and are not committed.
+
+The hand model on the extracted netlist is in the hand model's document, section "On the
+extracted netlist": folded back into the schematic's devices by model/extracted.tcl it reads
+72.9 degrees at tt beside the bench's 67.9 degrees, because the model takes the devices and not
+the wiring.
+
+phase_margin at ff_hot and overshoot at ff_cold and ff_hot now miss, and stand in
+signoff/pending with these figures. The floorplan review predicted both from V2's wiring
+(finding E1 of the design review record). Mending them belongs to the second part of the
+layout: shorter wiring on V1 and V2 first, then the compensation.
+
