@@ -90,18 +90,41 @@ proc open_raw {path} {
     return [list $channel $names $types $points]
 }
 
-# The next point's values, one a line with the point's number before the first, or fewer at
-# the end of the file.
-proc next_point {channel count} {
-    set row {}
-    while {[llength $row] < $count && [gets $channel line] >= 0} {
-        if {$line eq ""} {
-            continue
+# The next point's values, or fewer at the end of the file. A point is its number and then
+# one value a line, all numbers, so a block of whole lines is read as a Tcl list, which is
+# many times faster than a gets and a parse for every line.
+proc next_point {channel count point} {
+    global words position carry
+    set wanted [expr {$count + 1}]
+    while {[llength $words] - $position < $wanted && !([eof $channel] && $carry eq "")} {
+        set block "$carry[read $channel 4000000]"
+        set carry ""
+        if {![eof $channel]} {
+            set cut [string last \n $block]
+            set carry [string range $block [expr {$cut + 1}] end]
+            set block [string range $block 0 $cut]
         }
-        if {[catch {lindex $line end} value]} {
-            fail "\"$line\" in the raw file is not a number"
+        if {[catch {llength $block}]} {
+            fail "the values of the raw file cannot be read as numbers"
         }
-        lappend row [number $value]
+        set words [concat [lrange $words $position end] $block]
+        set position 0
+    }
+    if {$position >= [llength $words]} {
+        return {}
+    }
+    set number [lindex $words $position]
+    if {$number ne $point} {
+        fail "point $point of the raw file starts with \"$number\", not with its number"
+    }
+    set row [lrange $words [expr {$position + 1}] [expr {$position + $count}]]
+    incr position [expr {[llength $row] + 1}]
+    if {[catch {tcl::mathfunc::max 0 {*}$row}]} {
+        foreach value $row {
+            if {![string is double -strict $value]} {
+                fail "\"$value\" in the raw file is not a number"
+            }
+        }
     }
     return $row
 }
@@ -120,6 +143,9 @@ proc main {argv} {
         fail "no bias current window for the cell \"$cell\""
     }
     lassign [open_raw $path] channel names types points
+    set ::words {}
+    set ::position 0
+    set ::carry ""
     set count [llength $names]
     set transient [expr {[lindex $names 0] eq "time" && [lindex $types 0] eq "time"}]
     if {$transient && $cell ne ""} {
@@ -150,7 +176,7 @@ proc main {argv} {
     set transient_excess 0.0
     set values 0
     for {set point 0} {$point < $points} {incr point} {
-        set row [next_point $channel $count]
+        set row [next_point $channel $count $point]
         incr values [llength $row]
         if {[llength $row] < $count} {
             break
@@ -158,20 +184,24 @@ proc main {argv} {
         set rail [lindex $row $supply]
         set where [expr {$points > 1 ? [format " at point %d (%g V)" $point $rail] : ""}]
 
-        # every node within the rails
+        # every node within the rails, looked at one by one only when some value of the point
+        # lies outside them
         set worst ""
         set excess 0.0
         set outside 0
-        foreach name $names type $types value $row {
-            if {$type ne "voltage"} {
-                continue
-            }
-            set beyond [expr {max(-$limit - $value, $value - $rail - $limit)}]
-            if {$beyond > 0} {
-                incr outside
-                if {$beyond > $excess} {
-                    set worst $name
-                    set excess $beyond
+        set inside [expr {[tcl::mathfunc::max {*}$row] <= $rail + $limit && [tcl::mathfunc::min {*}$row] >= -$limit}]
+        if {!$inside} {
+            foreach name $names type $types value $row {
+                if {$type ne "voltage"} {
+                    continue
+                }
+                set beyond [expr {max(-$limit - $value, $value - $rail - $limit)}]
+                if {$beyond > 0} {
+                    incr outside
+                    if {$beyond > $excess} {
+                        set worst $name
+                        set excess $beyond
+                    }
                 }
             }
         }
@@ -203,10 +233,8 @@ proc main {argv} {
             }
         }
     }
-    while {[gets $channel line] >= 0} {
-        if {$line ne ""} {
-            incr values
-        }
+    if {[llength $::words] > $::position || [string trim "$::carry[read $channel]"] ne ""} {
+        fail "$path holds more than $count variables at $points points"
     }
     close $channel
     if {$values != $count * $points} {

@@ -221,6 +221,47 @@ test operating_point-4.10 {a file with no header} -body {
     judge $path
 } -match glob -result {2 {operating point: * has no "Flags" line}}
 
+test operating_point-4.11 {a point that does not start with its own number} -body {
+    set path [raw renumbered $follower {3.0 1.5 1.5 1.5 -20e-6} {3.0 1.5 1.5 1.5 -20e-6}]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list " 1\t3.0" " 7\t3.0"] $text]
+    close $channel
+    judge $path
+} -match glob -result {2 {operating point: point 1 of the raw file starts with "7", not with its number}}
+
+test operating_point-4.12 {a file with more values than its header counts} -body {
+    set path [raw long $follower {3.0 1.5 1.5 1.5 -20e-6}]
+    set channel [open $path a]
+    puts $channel "\t1.5"
+    close $channel
+    judge $path
+} -match glob -result {2 {operating point: * holds more than 5 variables at 1 points}}
+
+test operating_point-4.13 {a value that is not a word of numbers} -body {
+    judge [raw brace $follower {3.0 1.5 "\{1.5" 1.5 -20e-6}]
+} -result {2 {operating point: the values of the raw file cannot be read as numbers}}
+
+test operating_point-4.14 {a transient of several MB is read across its blocks, and its last point judged} -body {
+    set variables {time time v(vdd) voltage}
+    for {set k 0} {$k < 128} {incr k} {
+        lappend variables v(n$k) voltage
+    }
+    set points {}
+    for {set point 0} {$point < 8000} {incr point} {
+        set values [list [expr {$point * 1e-9}] 3.3]
+        for {set k 0} {$k < 128} {incr k} {
+            lappend values 1.65
+        }
+        lappend points $values
+    }
+    lset points end 129 -2.5
+    set path [raw blocks $variables {*}$points]
+    list [expr {[file size $path] > 4000000}] [judge $path]
+} -result {1 {1 {transient refused: v(n127) is -2.5 V at 7.999 us, outside the rails by more than 2 V (1 of 8000 points outside, the first at 7.999 us)}}}
+
 # A skipped test is never a pass.
 set passed [expr {$tcltest::numTests(Failed) == 0 && $tcltest::numTests(Skipped) == 0}]
 cleanupTests
