@@ -330,16 +330,28 @@ foreach finger $fingers {
     add_part $name $parameters
 }
 
+# Parts of one kind whose two nets differ. A part with both ends on one net is a dummy, and
+# is counted.
+proc live_parts {kind} {
+    global fingers dummies
+    set result {}
+    foreach part $fingers {
+        if {[dict get $part kind] ne $kind} {
+            continue
+        }
+        lassign [dict get $part nets] a b
+        if {$a eq $b} {
+            incr dummies
+            continue
+        }
+        lappend result $part
+    }
+    return $result
+}
+
 # MIM units
-foreach unit $fingers {
-    if {[dict get $unit kind] ne "mim"} {
-        continue
-    }
+foreach unit [live_parts mim] {
     lassign [dict get $unit nets] top bottom
-    if {$top eq $bottom} {
-        incr dummies
-        continue
-    }
     set matches {}
     dict for {name device} $all {
         if {[dict get $device model] eq [dict get $unit model] && [dict get $device nets] eq [list $top $bottom]} {
@@ -360,18 +372,7 @@ foreach unit $fingers {
 # Resistor segments are joined into strings through the inner nodes (the unnamed net_* nodes
 # between segments), and every string must end on exactly two nets of the core or the
 # reference.
-set segments {}
-foreach segment $fingers {
-    if {[dict get $segment kind] ne "res"} {
-        continue
-    }
-    lassign [dict get $segment nets] a b
-    if {$a eq $b} {
-        incr dummies
-        continue
-    }
-    lappend segments $segment
-}
+set segments [live_parts res]
 set owner {}
 set strings {}
 for {set index 0} {$index < [llength $segments]} {incr index} {
