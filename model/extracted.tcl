@@ -58,7 +58,18 @@ proc read_netlist {path} {
         }
         lappend lines [list $number $line]
     }
-    return $lines
+
+    # blank lines and comments left out, each line with its words and its first word in lower case
+    set entries {}
+    foreach entry $lines {
+        lassign $entry number line
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        lappend entries [list $number $line $fields [string tolower [lindex $fields 0]]]
+    }
+    return $entries
 }
 
 # Kind of a kit element by its model, and the count of its nets
@@ -102,12 +113,7 @@ proc read_schematic {path} {
     set subckts {}
     set inside ""
     foreach entry [read_netlist $path] {
-        lassign $entry number line
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        set head [string tolower [lindex $fields 0]]
+        lassign $entry number line fields head
         if {$head eq ".subckt"} {
             set inside [string tolower [lindex $fields 1]]
             dict set subckts $inside [dict create ports [lrange $fields 2 end] lines {}]
@@ -229,12 +235,7 @@ set subckt_ports ""
 set fingers {}
 set capacitors {}
 foreach entry [read_netlist $extracted_path] {
-    lassign $entry number line
-    if {$line eq "" || [string index $line 0] eq "*"} {
-        continue
-    }
-    set fields [regexp -all -inline {\S+} $line]
-    set head [string tolower [lindex $fields 0]]
+    lassign $entry number line fields head
     if {$head eq ".subckt" && [string tolower [lindex $fields 1]] eq "hb_nmccb" && $subckt_ports eq ""} {
         set subckt_ports [lrange $fields 2 end]
         continue
@@ -330,6 +331,27 @@ foreach finger $fingers {
     add_part $name $parameters
 }
 
+# The one W and the one L of a device's fingers or units, or a failure that names the values.
+proc one_size {parts what name} {
+    set size {}
+    foreach key {w l} {
+        set values [lsort -unique -real [lmap part $parts {dict get $part $key}]]
+        if {[llength $values] != 1} {
+            fail "the $what of $name have unequal [string toupper $key]: [join [lmap value $values {number $value}] {, }]"
+        }
+        lappend size [lindex $values 0]
+    }
+    return $size
+}
+
+# The one device that a part matches, or a failure that names what it matched.
+proc one_match {matches what} {
+    if {[llength $matches] != 1} {
+        fail "the $what matches [expr {[llength $matches] ? [join $matches { and }] : {no device}}]"
+    }
+    return [lindex $matches 0]
+}
+
 # Parts of one kind whose two nets differ. A part with both ends on one net is a dummy, and
 # is counted.
 proc live_parts {kind} {
@@ -358,10 +380,7 @@ foreach unit [live_parts mim] {
             lappend matches $name
         }
     }
-    if {[llength $matches] != 1} {
-        fail "the MIM unit [describe $unit] matches [expr {[llength $matches] ? [join $matches { and }] : {no device}}]"
-    }
-    set name [lindex $matches 0]
+    set name [one_match $matches "MIM unit [describe $unit]"]
     if {[string match REF_* $name]} {
         incr reference_parts
         continue
@@ -433,10 +452,7 @@ foreach members $strings {
         }
     }
     set description "resistor string [join [lmap index $members {dict get [lindex $segments $index] name}] {, }] from $a to $b"
-    if {[llength $matches] != 1} {
-        fail "the $description matches [expr {[llength $matches] ? [join $matches { and }] : {no device}}]"
-    }
-    set name [lindex $matches 0]
+    set name [one_match $matches $description]
     if {[string match REF_* $name]} {
         incr reference_parts
         continue
@@ -460,13 +476,7 @@ dict for {name device} $schematic {
     set drawn [dict get $device parameters]
     switch [dict get $device kind] {
         mos {
-            foreach key {w l} {
-                set values [lsort -unique -real [lmap part $parts {dict get $part $key}]]
-                if {[llength $values] != 1} {
-                    fail "the fingers of $name have unequal [string toupper $key]: [join [lmap value $values {number $value}] {, }]"
-                }
-                set $key [lindex $values 0]
-            }
+            lassign [one_size $parts fingers $name] w l
             # LVS adds the widths of parallel fingers, so only the total must agree
             set multiplier [expr {[dict exists $drawn m] ? [dict get $drawn m] : 1}]
             set width [expr {[dict get $drawn w] * $multiplier}]
@@ -481,13 +491,7 @@ dict for {name device} $schematic {
             lappend lines "$name $nets $model L=[number $l] W=[number $w] nf=1 m=$count mult=$count [join $means]"
         }
         mim {
-            foreach key {w l} {
-                set values [lsort -unique -real [lmap part $parts {dict get $part $key}]]
-                if {[llength $values] != 1} {
-                    fail "the units of $name have unequal [string toupper $key]: [join [lmap value $values {number $value}] {, }]"
-                }
-                set $key [lindex $values 0]
-            }
+            lassign [one_size $parts units $name] w l
             lappend lines "$name $nets $model W=[number $w] L=[number $l] m=$count mult=$count"
         }
         res {
