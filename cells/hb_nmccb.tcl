@@ -40,6 +40,11 @@ proc layout {} {
     set x_spine [hbprim::pin $cc X m4]
     set y_spine [hbprim::pin $cc Y m4]
 
+    # Two more units of C3 over the CC array, where the left column has room. LVS merges them
+    # with the first array.
+    set c3_more [hbprim::mimarray -w 15 -l 15 -map {{C C}} -nets {C V1R} -bottom VDD \
+        -at [list 0 [expr {[top $cc] + 4}]]]
+
     # reference
     set iref [hbprim::place hb_iref -at [list [expr {$column - 0.13}] 0]]
 
@@ -89,7 +94,7 @@ proc layout {} {
         -at [list [expr {[right $m13] + $gap}] $y]]
     set m10 {}
     set below $m13
-    foreach fingers {20 18 18 20} {
+    foreach fingers {22 20 20 22} {
         set row [hbprim::transistor $pfet -w 1 -l 8 -fingers $fingers -dummies 1 \
             -nets {OUT VBP VDD} -at [list $column [expr {[top $below] + $gap}]]]
         lappend m10 $row
@@ -98,7 +103,7 @@ proc layout {} {
 
     # X: spine to M7 and M7 to M8
     hbprim::route m4 $x_spine [hbprim::pin $m7 X m2]
-    hbprim::route m3 [hbprim::pin $m7 X m2] [hbprim::pin $m8 X m2]
+    hbprim::route m3 [hbprim::pin $m7 X m2] [hbprim::pin $m8 X m2] -along 196
 
     # Y and YD: spine to the buffer mirror, the mirror to its cascodes
     hbprim::route m4 $y_spine [hbprim::pin $m1112 Y m2]
@@ -119,8 +124,13 @@ proc layout {} {
     hbprim::route m4 $r1_v1 [dict get $corner m4]
     hbprim::route m3 [dict get $corner m3] [hbprim::pin $load V1 m2]
 
-    # R1 to C3
-    hbprim::route m3 [hbprim::pin $r1 V1R m1] [hbprim::pin $c3 V1R m4]
+    # R1 to C3, down to the first array and up over R1 to the second
+    set v1r_down [hbprim::route m3 [hbprim::pin $r1 V1R m1] [hbprim::pin $c3 V1R m4]]
+    set v1r_spine [hbprim::pin $c3_more V1R m4]
+    set corner [hbprim::corner [list [hbprim::snap [expr {([lindex $v1r_down 1] + [lindex $v1r_down 3]) / 2.0}]] \
+        [hbprim::snap [middle $v1r_spine]]] m3 m4]
+    hbprim::route m3 [hbprim::pin $r1 V1R m1] [dict get $corner m3]
+    hbprim::route m4 [dict get $corner m4] $v1r_spine
 
     # YC
     hbprim::route m3 [hbprim::pin $m1718 YC m2] [hbprim::pin $m13 YC m2] -along 212
@@ -178,6 +188,7 @@ proc layout {} {
 
     # VDD: C3's bottom plates to the left shield, and the PMOS rows at their right
     hbprim::route m4 [hbprim::pin $c3 VDD m3 1] $shield
+    hbprim::route m4 [hbprim::pin $c3_more VDD m3 0] $shield
     set along 325
     hbprim::route m3 [hbprim::pin $load VDD m2] [hbprim::pin $m16 VDD m2] -along $along
     hbprim::route m3 [hbprim::pin $m16 VDD m2] [hbprim::pin $m14 VDD m2] -along $along

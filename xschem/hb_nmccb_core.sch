@@ -97,7 +97,7 @@ N 20 30 20 50 {lab=VSS}
 C {devices/lab_pin.sym} 20 50 1 1 {name=l42 sig_type=std_logic lab=VSS}
 N 20 0 40 0 {lab=VSS}
 C {devices/lab_pin.sym} 40 0 2 0 {name=l43 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 0 0 0 {name=M10 W=1 L=8 nf=1 mult=76 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 0 0 0 {name=M10 W=1 L=8 nf=1 mult=84 model=pfet_g5v0d10v5 spiceprefix=X}
 N 320 30 320 50 {lab=OUT}
 C {devices/lab_pin.sym} 320 50 1 1 {name=l44 sig_type=std_logic lab=OUT}
 N 280 0 260 0 {lab=VBP}
@@ -188,7 +188,7 @@ N 900 170 900 150 {lab=X}
 C {devices/lab_pin.sym} 900 150 3 1 {name=l82 sig_type=std_logic lab=X}
 N 900 230 900 250 {lab=OUT}
 C {devices/lab_pin.sym} 900 250 1 1 {name=l83 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=C3 W=15 L=15 MF=14 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=C3 W=15 L=15 MF=16 model=cap_mim_m3_1 spiceprefix=X}
 N 1200 170 1200 150 {lab=V1R}
 C {devices/lab_pin.sym} 1200 150 3 1 {name=l84 sig_type=std_logic lab=V1R}
 N 1200 230 1200 250 {lab=VDD}
