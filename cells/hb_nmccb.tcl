@@ -61,7 +61,7 @@ proc layout {} {
     set m8 [hbprim::transistor $nfet -w 20 -l 0.5 -fingers 2 -dummies 1 -nets {V2 VCG X} \
         -body VSS -at [list 194 $y]]
     set m1718 [hbprim::mirror $nfet -w 5 -l 1 -fingers 4 -ratio {1 1} -nets {YC V1} \
-        -sources {Y YD} -body VSS -dummies 1 -at [list 204 $y]]
+        -sources {Y YD} -body VSS -dummies 1 -at [list [expr {[right $m8] + $gap}] $y]]
     set pair [hbprim::diffpair $nfet -w 10 -l 4 -fingers 2 -pattern AB/BA -dummies 1 \
         -gates {INP INN} -drains {D1 V1} -tail TAIL -body VSS -at [list [expr {$axis - 15.065}] $y]]
     set m9 [hbprim::transistor $nfet -w 10 -l 0.5 -fingers 2 -dummies 1 -nets {OUT V2 VSS} \
@@ -107,8 +107,9 @@ proc layout {} {
 
     # Y and YD: spine to the buffer mirror, the mirror to its cascodes
     hbprim::route m4 $y_spine [hbprim::pin $m1112 Y m2]
-    hbprim::route m3 [hbprim::pin $m1718 Y m2] [hbprim::pin $m1112 Y m2] -along 206
-    hbprim::route m3 [hbprim::pin $m1718 YD m2] [hbprim::pin $m1112 YD m2] -along 207.5
+    set cascodes [lindex [dict get $m1718 bbox] 0]
+    hbprim::route m3 [hbprim::pin $m1718 Y m2] [hbprim::pin $m1112 Y m2] -along [expr {$cascodes + 2}]
+    hbprim::route m3 [hbprim::pin $m1718 YD m2] [hbprim::pin $m1112 YD m2] -along [expr {$cascodes + 3.5}]
 
     # first stage
     hbprim::route m3 [hbprim::pin $m5 TAIL m2] [hbprim::pin $pair TAIL m2] -along $axis
@@ -118,9 +119,9 @@ proc layout {} {
     # V1 to the second stage, the buffer's output, M14 and R1
     hbprim::route m3 [hbprim::pin $load V1 m2] [hbprim::pin $m6 V1 m2] -along 236
     hbprim::route m3 [hbprim::pin $m6 V1 m2] [hbprim::pin $m14 V1 m2] -along 270
-    hbprim::route m3 [hbprim::pin $m1718 V1 m2] [hbprim::pin $load V1 m2] -along 217
+    hbprim::route m3 [hbprim::pin $m1718 V1 m2] [hbprim::pin $load V1 m2] -along [expr {$cascodes + 13}]
     set r1_v1 [hbprim::pin $r1 V1 m1]
-    set corner [hbprim::corner [list 222 [middle $r1_v1]] m3 m4]
+    set corner [hbprim::corner [list [expr {[right $m1718] + 2.15}] [middle $r1_v1]] m3 m4]
     hbprim::route m4 $r1_v1 [dict get $corner m4]
     hbprim::route m3 [dict get $corner m3] [hbprim::pin $load V1 m2]
 
@@ -133,7 +134,7 @@ proc layout {} {
     hbprim::route m4 [dict get $corner m4] $v1r_spine
 
     # YC
-    hbprim::route m3 [hbprim::pin $m1718 YC m2] [hbprim::pin $m13 YC m2] -along 212
+    hbprim::route m3 [hbprim::pin $m1718 YC m2] [hbprim::pin $m13 YC m2] -along [expr {$cascodes + 8}]
 
     # V2
     hbprim::route m3 [hbprim::pin $m8 V2 m2] [hbprim::pin $m6 V2 m2] -along 195.9
@@ -163,7 +164,7 @@ proc layout {} {
     # VBN
     hbprim::route m2 [hbprim::pin $m7 VBN m2] [hbprim::pin $m5 VBN m2]
     hbprim::route m3 [hbprim::pin $iref VBN m2] [hbprim::pin $m7 VBN m2] -along 152.5
-    hbprim::route m3 [hbprim::pin $iref VBN m2] [hbprim::pin $m5 VBN m2] -along 216
+    hbprim::route m3 [hbprim::pin $iref VBN m2] [hbprim::pin $m5 VBN m2] -along 224.5
 
     # VBP, with a VDD wire on each side of it the whole way up
     set vbp 157
@@ -202,7 +203,7 @@ proc layout {} {
     hbprim::route m3 [hbprim::pin $iref VSS m2] [hbprim::pin $m7 VSS m2] -along 151.3
     hbprim::route m2 [hbprim::pin $m7 VSS m2] [hbprim::pin $m5 VSS m2]
     hbprim::route m3 [hbprim::pin $m7 VSS m2] [hbprim::pin $m8 VSS m1] -along 197.5
-    hbprim::route m3 [hbprim::pin $m5 VSS m2] [hbprim::pin $m1718 VSS m1] -along 218
+    hbprim::route m3 [hbprim::pin $m5 VSS m2] [hbprim::pin $m1718 VSS m1] -along [expr {$cascodes + 14}]
     hbprim::route m3 [hbprim::pin $m5 VSS m2] [hbprim::pin $pair VSS m1] -along 232
     hbprim::route m3 [hbprim::pin $m5 VSS m2] [hbprim::pin $m9 VSS m2] -along [expr {[lindex [hbprim::pin $m9 VSS m2] 1] + 0.6}]
     hbprim::route m2 [hbprim::pin $m9 VSS m2] [hbprim::pin $m15 VSS m2]
