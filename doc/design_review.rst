@@ -479,8 +479,8 @@ was applied to a copy of the work tree and run through ``tclsh tests/model.test`
        a rail, large enough to hold the line above a few hundred kHz, should take the pair
        toward the held figure. That capacitor has not been simulated.
      - In part. After extraction VCG carries 14.0 fF of wiring to VSS and the light-load rows
-       hold at every corner (peaking_light at most 0.46 dB, overshoot_light at most 5.7 %,
-       ``signoff run signoff/hb_nmccb.toml`` on commit 95b1859). The pair's damping ratio on
+       hold at every corner (peaking_light at most 0.45 dB, overshoot_light at most 5.6 %,
+       ``signoff run signoff/hb_nmccb.toml`` on commit 05de5a6). The pair's damping ratio on
        the extracted netlist has not been worked, and no capacitor on VCG is drawn.
 
 Fifth review: the floorplan of hb_nmccb, before drawing
@@ -511,11 +511,13 @@ the covering case of each.
      - high
      - Place M6 over M8 and M9 with a short drain rail, and rerun the compensation with the
        estimated load on V2 before drawing.
-     - Open, and confirmed. The layout keeps M6 in the PMOS rows, and sign-off after extraction
-       reads 54.03 degrees at ff_hot and 30.48 % of overshoot at ff_cold (26.62 % at ff_hot),
-       both listed in signoff/pending. V2 carries 45.4 fF of wiring (the amplifier study,
-       section "Schematic against extraction"), and taking it out of the extracted netlist by
-       hand gives 58.9 degrees at ff_hot. To be mended in the second part of the layout.
+     - Covered by the sizing, the wiring kept. The first extraction read 54.03 degrees at
+       ff_hot and 30.48 % of overshoot at ff_cold, as the review predicted, with 45.4 fF of
+       wiring on V2. Halving that wiring in the extracted decks would have met both rows with
+       0.4 % of overshoot to spare, so the compensation was changed instead (the amplifier
+       study, section "Attempts after extraction"): C3 of 16 units and M10 of 84 units.
+       ``signoff run signoff/hb_nmccb.toml`` on commit 05de5a6 reads 59.48 degrees at ff_hot
+       and 21.16 % at ff_cold, and ends SIGNOFF PASS.
    * - E2
      - VCG, the gate of M8 (about 170 kOhm), runs beside V2. 15 fF from V2 to VCG raised the
        peaking at tt from 0.24 dB to 1.90 dB, and 5 fF had no visible effect.
@@ -530,10 +532,11 @@ the covering case of each.
        degrees at ff_hot and 30 fF cost 5.4 degrees.
      - medium
      - Put M6's source rail between its gate and drain rails, and keep V1 and V2 risers apart.
-     - Open, and confirmed. The extracted netlist has 14.2 fF from V1 to V2, and taking it out
-       by hand gives 56.5 degrees at ff_hot in place of 54.0. The transistor primitive stacks
-       its gate and drain rails together, so the fix is a change of the primitive, for the
-       second part of the layout.
+     - Not drawn, and the rows it moves are met. The extracted netlist has 14.2 fF from V1 to
+       V2, and moving it onto VDD in the extracted decks gains 1 degree at ff_hot (54.99 in
+       place of 54.03). The transistor primitive stacks its gate and drain rails together, so
+       the shield rail would be a change of the primitive. The sizing of attempt 2 meets every
+       row with the coupling in place.
    * - E4
      - The schematic leaves every device's ad, as, pd and ps at the kit's default of zero, so
        no schematic figure carries diffusion capacitance, and extraction adds it at every node
@@ -578,16 +581,19 @@ the covering case of each.
        degrees, and 20 fF from OUT to V1 cost 0.5 degrees.
      - low
      - Keep V1 on narrow rails, out of parallel runs with V2 and OUT.
-     - Open. V1 carries 143.5 fF of wiring after extraction, and taking all of it out by hand
-       gives 59.6 degrees at ff_hot, more than the review's estimate. OUT to V1 is 0.8 fF.
-       For the second part of the layout.
+     - Not drawn, and the rows it moves are met. V1 carries 143.5 fF of wiring after
+       extraction, and taking all of it out by hand gives 59.6 degrees at ff_hot, more than the
+       review's estimate. OUT to V1 is 0.8 fF. The sizing of attempt 2 meets every row with
+       this wiring in place (59.48 degrees at ff_hot on commit 05de5a6).
    * - E9
      - M13 and M14 are drawn in separate rows without dummies. 1 % of mismatch between them
        moves the output by 0.5 mV.
      - low
      - Interdigitate them, or mirror the two rows about the axis.
-     - In part. The offset bench on the extracted netlist reads -4.14 mV at 3 sigma at tt,
-       within 6 mV. A gradient across the block is not simulated.
+     - In part. The offset bench on the extracted netlist of commit 05de5a6 reads -4.55 mV at
+       3 sigma at tt in sign-off, and -4.69 mV, -4.54 mV and -4.74 mV at seeds 4242, 8675309
+       and 20261225 (``signoff sim signoff/hb_nmccb.toml offset --corner tt --samples 40
+       --seed SEED``), all within 6 mV. A gradient across the block is not simulated.
    * - E10
      - M11, M12, M17 and M18 are drawn as fingers of half the schematic's width, in other
        model bins. The margin moved by 0.3 degrees or less and LVS still matches.
@@ -600,4 +606,4 @@ the covering case of each.
        9,700 um2 of the left column empty.
      - low
      - Stack the arrays narrower or move the reference under them.
-     - Open. The drawn cell is 52,715 um2, a missed stretch row.
+     - Open. The drawn cell is 54,578 um2 on commit 05de5a6, a missed stretch row.

@@ -569,4 +569,28 @@ test nmccb-7.9 {a figure missing without the bench's reason fails} -body {
     edit_table [list "load 100" "corner tt" "model tt 0 [edit_report plain {-3e5 2e5 -3e5 -2e5}]" "run tt step 0 $folder"]
 } -match glob -result {1 {*printed no settle_us and no line that says why*| tt | 4.1 | failed |*}}
 
+# studies/nmccb_extracted_edit.sh on a made-up run folder, without running ngspice
+
+proc extracted_edit {args} {
+    set status [catch {exec bash [file join $::root studies nmccb_extracted_edit.sh] {*}$args 2>@1} output]
+    return [list $status [regsub {\nchild process exited abnormally$} $output {}]]
+}
+set edit_run [file join $root tests cases extracted_edit_run]
+
+test nmccb-8.1 {units and fingers are brought to the counts named, more and fewer} -body {
+    list [extracted_edit -n $edit_run loop/tt_cload_100p none] \
+        [extracted_edit -n $edit_run loop/tt_cload_100p C3=3 CC1=1 M10=1]
+} -result {{0 {loop/tt_cload_100p C3=2 CC1=1 CC2=0 M10=2 M5=0}} {0 {loop/tt_cload_100p C3=3 CC1=1 CC2=0 M10=1 M5=0}}}
+
+test nmccb-8.2 {an edit that matches no line fails} -body {
+    extracted_edit -n $edit_run loop/tt_cload_100p CC2=2
+} -result {1 {extracted_edit: the edit CC2 matches no line}}
+
+test nmccb-8.3 {an unknown edit, a count that is not whole and a missing deck or run fail} -body {
+    list [extracted_edit -n $edit_run loop/tt_cload_100p L9=2] \
+        [extracted_edit -n $edit_run loop/tt_cload_100p C3=2.5] \
+        [extracted_edit -n $edit_run step/tt_cload_100p none] \
+        [lindex [extracted_edit -n [file join $edit_run absent] loop/tt_cload_100p none] 0]
+} -match glob -result {{1 {extracted_edit: unknown edit 'L9=2'}} {1 {extracted_edit: C3 needs a whole count, not '2.5'}} {1 {extracted_edit: no deck step/tt_cload_100p in */spec}} 1}
+
 cleanupTests

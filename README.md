@@ -61,7 +61,7 @@ While designing, one bench can be run by hand on the extracted netlist or on the
 
 It prints everything the bench prints, judges the rows that the bench feeds, and leaves its own spec/table.md and spec/values.csv in build/signoff/hb_prims.sim.mirror/. Such a run is not a sign-off.
 
-hb_nmccb reads SIGNOFF OPEN while an amplifier row that misses after extraction stands in signoff/pending with its figure. Its hb_iref rows and its planted faults (startup_removed, and on the drawn block cc1_open, which LVS must catch, and guard_removed, which the guard-ring check must catch) are judged in full.
+Every amplifier row of hb_nmccb is judged on the netlist extracted from its layout, and a row that misses would stand in signoff/pending with its figure. Its hb_iref rows and its planted faults are judged in full: startup_removed, cc1_open (which LVS must catch), guard_removed (the guard-ring check), and cg_shrink and cg_shrink_settling (the phase margin and settling rows).
 
 Every amplifier bench that starts from an op (loop, step, supply, offset and noise) first powers the block up from zero with a transient in steps of at most 50 ns, then solves the op with VBN and VBP started where the power-up left them, keeping ngspice's gmin stepping, and hands the op to check/operating_point.tcl. That check refuses a point with a node more than 0.1 V outside the rails or with the supply current outside 6 uA to 50 uA, and the bench then prints a line that says so in place of its figures. The same check holds the power-up transient, and the power-up bench's own, to 2 V outside the rails at every time point, wide enough for the kicks of a supply switched on hard and narrow enough to catch a resistor that runs away on its voltage coefficient. The step bench checks its second op, taken with INP 10 mV up, the same way, takes the step's final value from it, and prints no overshoot or settling time when its transient is more than 10 uV from the op when the step comes. The iref bench checks every point of its sweep the same way, with IOUT's current, and the startup bench its op for the rails. The amplifier study (doc/hb_nmccb_study.md, "Operating points of the benches") says why.
 
@@ -87,6 +87,7 @@ The scripts in studies/ make the tables of the design studies, outside sign-off.
 | studies/nmccb_cg_sweep.sh | the loop and step figures of hb_nmccb with W/L of the common-gate buffer M8 scaled by each of a list of factors (by its width down to the least width of the kit's model bins, by its length below that), at every corner and load of a finished sign-off run, the rows that fail, and the largest factor at which phase_margin and settling fail |
 | studies/nmccb_edit.sh | the hand model's figures, and the loop, step and supply bench figures named with -b, of hb_nmccb_core as a given commit has it with named edits (fingers, MIM units, R1's length, a MOS's W or L), at the corners given |
 | model/compare.sh | the hand model beside the loop bench, .pz of the follower and the .pz and loop of its linear deck (model/smallsignal.tcl) at tt, for one netlist (tests/pz.test runs it) |
+| studies/nmccb_extracted_edit.sh | the figures of chosen decks of a finished hb_nmccb sign-off run, rerun on its extracted netlist with named edits (MIM units of C3, CC1 or CC2, fingers of M10 or M5, R1's length, the V1 to V2 wiring moved onto VDD, a net's wiring scaled), with -n the counts of the edited lines only |
 | model/extracted.tcl | an extracted hb_nmccb folded back into the schematic's devices of hb_nmccb_core, with the wiring capacitors among its nets, so that model/compare.sh can take it |
 | scripts/wiring_caps.tcl | the wiring capacitance on named nets of an extracted netlist, in fF, with its largest parts |
 | model/crosscheck.sh | the hand model at tt beside the loop bench at 1, 10 and 100 pF, an AC run of the mirror node D1 alone and Monte Carlo samples of the offset bench (tests/pz.test runs it with 40) |

@@ -740,6 +740,8 @@ The loop bench prints the margin as 180 degrees plus the continuous phase at the
 
 ## The design to be laid out
 
+After extraction, attempt 2 of section "Attempts after extraction" changed two rows of this table: M10 is now 84 fingers and C3 16 MIM units. The rest is as drawn.
+
 The layout draws attempt 1, the class-A schematic of xschem/hb_nmccb_core.table at commit 7b3689d, which differs from attempt 1 as signed off on commit ed3404f only in the buffer's sources (next section). Currents are from `model/op.sh tt` on commit 7b3689d, and every bias current is a copy of the reference's unit: the PMOS unit is one finger of W 1 L 8 (0.117 uA at tt) and the NMOS unit one finger of W 2.5 L 2.
 
 | Devices | Role | Size | Current at tt |
@@ -842,4 +844,104 @@ phase_margin at ff_hot and overshoot at ff_cold and ff_hot now miss, and stand i
 signoff/pending with these figures. The floorplan review predicted both from V2's wiring
 (finding E1 of the design review record). Mending them belongs to the second part of the
 layout: shorter wiring on V1 and V2 first, then the compensation.
+
+## Attempts after extraction
+
+The first extraction (commit 95b1859) missed phase_margin at ff_hot and overshoot at ff_cold and
+ff_hot. Before anything was drawn again, each candidate fix was tried on that run's own decks with
+the extracted netlist edited by studies/nmccb_extracted_edit.sh, which copies a finished run's
+decks, edits their cells.spice and reruns them with the run's start-up folder. The table gives
+the four decks that bind: the loop at ff_hot and at ss_hot and the step at ff_cold and ff_hot, all
+at 100 pF. The edits were first run from a scratch copy of the script before it was committed;
+the rows none, C3=17 and C3=16 M10=84 were run again with the committed script and agree to the
+digits shown.
+
+| Edits | PM ff_hot (deg) | GBW ss_hot (MHz) | Overshoot ff_cold (%) | Overshoot ff_hot (%) |
+|---|---|---|---|---|
+| none (as drawn) | 54.03 | 0.541 | 30.48 | 26.62 |
+| V1V2=VDD (M6's V1 and V2 rails shielded) | 54.99 | 0.540 | 29.55 | 25.46 |
+| WIRE:V2=0.5 (half of V2's wiring) | 56.56 | 0.534 | 24.57 | 21.74 |
+| C3=16 | 57.37 | 0.517 | 26.36 | 22.62 |
+| C3=17 | 58.77 | 0.507 | 24.70 | 20.92 |
+| C3=18 | 60.04 | 0.499 | 23.19 | 19.39 |
+| R1=30 | 46.98 | 0.494 | 28.05 | 28.78 |
+| R1=60 | 53.88 | 0.701 | 42.49 | 33.77 |
+| C3=18 R1=44 | 61.48 | 0.525 | 25.82 | 20.61 |
+| CC2=7 | 55.82 | 0.478 | 20.97 | 19.57 |
+| CC2=5 | 48.49 | 0.642 | 41.98 | 36.02 |
+| CC1=8 CC2=7 | 53.56 | 0.480 | 23.33 | 22.23 |
+| CC1=8 C3=18 | 57.70 | 0.504 | 25.52 | 21.88 |
+| M5=24 C3=18 | 57.94 | 0.552 | 29.44 | 24.04 |
+| M10=84 | 56.05 | 0.537 | 25.28 | 22.26 |
+| M10=80 C3=16 | 58.34 | 0.515 | 23.86 | 20.47 |
+| M10=84 C3=15 | 57.71 | 0.525 | 23.23 | 20.27 |
+| M10=84 C3=16 | 59.19 | 0.514 | 21.49 | 18.49 |
+| M10=88 C3=16 | 59.95 | 0.513 | 19.27 | 16.62 |
+
+Everything that raises GBW at ss_hot also raises the overshoot at ff_cold, so the fix has to
+buy damping at the output and on V1 rather than bandwidth.
+
+### Attempt 1: less wiring on V1 and V2
+
+The review's findings E1 and E3 point at V2's wiring and at M6's gate rail beside its drain rail.
+Shielding M6's rails (V1V2=VDD) gains only 1 degree and leaves the overshoot at 29.6 %. Halving
+every wiring capacitor on V2, about what placing M6 over M8 and M9 could give, meets all four
+figures but with 0.4 % of overshoot to spare at ff_cold, and it would need M6, M8, M9 and M16
+placed again. We did not draw it.
+
+### Attempt 2: more damping on V1 and a stronger output stage
+
+C3 damps V1 through R1, and more of it takes the margin and the overshoot back at the cost of
+GBW at ss_hot. M10's current sets gm9 and with it the output pole, which lowers the overshoot at
+ff_cold for a small loss of GBW. With C3 of 16 units and M10 of 84 units every binding row is
+met after extraction. C3's two extra units stand in a second array over the CC array, where the
+left column had room, and M10's four rows hold 22, 20, 20 and 22 fingers. The supply at ff_hot
+rises from 27.73 uA to 29.18 uA.
+
+`signoff run signoff/hb_nmccb.toml` on commit 05de5a6 ends SIGNOFF PASS, with every figure on the
+extracted netlist:
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| gain_db (dB) | at least 90 | 126.6 | 124.0 | 127.5 | 129.3 | 124.4 |
+| gbw_mhz (MHz) | at least 0.5 | 0.692 | 0.512 | 0.542 | 0.971 | 0.868 |
+| pm_deg (deg) | at least 55 | 71.9 | 75.6 | 80.5 | 66.1 | 59.5 |
+| peaking_db (dB) | at most 3 | 0.31 | 0.29 | 0.21 | 0.35 | 0.55 |
+| overshoot_pct (%) | at most 25 | 4.9 | 4.2 | 4.0 | 21.2 | 18.1 |
+| settle_us (us) | at most 10 | 2.35 | 3.08 | 3.05 | 1.70 | 1.74 |
+| peaking_db, 1 pF to 50 pF (dB) | at most 3 | 0.28 | 0.27 | 0.20 | 0.31 | 0.45 |
+| overshoot_pct, 1 pF to 50 pF (%) | at most 25 | 4.3 | 4.3 | 3.7 | 4.4 | 5.6 |
+| settle_us, 1 pF to 50 pF (us) | at most 10 | 2.42 | 3.16 | 3.12 | 1.78 | 1.83 |
+| idd_ua (uA) | at most 30 | 18.67 | 21.13 | 12.51 | 17.49 | 29.18 |
+| powerup settle_us (us) | at most 150 | 19.0 | 16.1 | 30.2 | 22.1 | 10.9 |
+| slew_vus, rising (V/us), stretch | at least 0.2 | 0.088 | 0.099 | 0.059 | 0.083 | 0.138 |
+| vn_1k_nv (nV/rtHz), stretch | at most 100 | 130 | 153 | 119 | 112 | 145 |
+
+The offset row reads -4.55 mV to 4.22 mV (mean and 3 sigma of 40 samples at tt). The tightest
+margins are GBW at ss_hot (2.4 %) and the supply at ff_hot (2.7 %).
+
+### Crossings and seeds after extraction
+
+The supply bench, the shortest amplifier bench, ran at the seven crossings of
+studies/corners.sh on the extracted netlists of that run (`studies/nmccb_crossings.sh
+NETLISTS` with the run's netlists folder, and again with `--tc`). Without the coefficient the
+supply reads 14.7 uA (sf_cold) to 28.6 uA (ff_hot_3v0), within 30 uA everywhere. With it,
+ff_hot_3v0 reads 35.9 uA, sf_hot 31.4 uA and fs_hot 31.3 uA, which stand in signoff/pending as
+miss:crossing_NAME beside the 'tool:' row of the supply. Every other row with the coefficient
+holds at the locked corners (`studies/nmccb_tc.sh` on the same run), with 0.503 MHz of GBW at
+ss_cold, 56.5 degrees at ff_hot and 23.7 % of overshoot at ff_cold as the closest.
+
+The offset bench on the extracted netlist at three seeds besides sign-off's own, each with 40
+samples at tt (`signoff sim signoff/hb_nmccb.toml offset --corner tt --samples 40 --seed
+SEED` on commit 05de5a6), reads:
+
+| Seed | Least (mV) | Greatest (mV) | Sigma (mV) | Mean and 3 sigma (mV) |
+|---|---|---|---|---|
+| sign-off's own | | | | -4.55 |
+| 4242 | -3.54 | 3.35 | 1.54 | -4.69 |
+| 8675309 | -3.21 | 3.49 | 1.46 | -4.54 |
+| 20261225 | -4.48 | 2.34 | 1.45 | -4.74 |
+
+No seed misses 6 mV. On the schematic seed 4242 had read -5.50 mV. These runs are a score and
+gate nothing.
 
