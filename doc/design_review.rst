@@ -445,8 +445,10 @@ was applied to a copy of the work tree and run through ``tclsh tests/model.test`
        of the deck's (pz-8.pulled.poles). On the schematic the deck's pole run stops before the
        pair at 3.07 MHz, and the transistor-level zero run stops as well, each after three
        recorded attempts (hb_nmccb hand model, section "Poles and zeros"). pz-8.nominal.poles,
-       pz-6.nominal, pz-7.nominal.zeros and pz-9 therefore stay listed misses, beside
-       pz-4.pulled.gbw and pz-5.pulled.pm, where the closed form leaves out the third pole.
+       pz-6.nominal, pz-7.nominal.zeros and pz-9 therefore stayed listed misses, beside
+       pz-4.pulled.gbw and pz-5.pulled.pm. On the sizing after extraction (commit 1ad04ff) the
+       transistor-level zero run converges, and only pz-6.nominal.z_cg, pz-9.z_cg,
+       pz-8.nominal.poles and pz-4.pulled.gbw stay listed (``tclsh tests/all.tcl``).
    * - Bias lines as unit copies
      - M13 and M14 were drawn as W 2 L 16, 16 fingers each, not as copies of the reference's
        PMOS unit (W 1 L 8), so the outer buffer's current rested on geometry effects and ran

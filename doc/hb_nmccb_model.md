@@ -102,7 +102,7 @@ These figures were made at commit f76529f by `model/op.sh CORNER > build/CORNER.
 | least damping ratio, 0 to 100 pF | 0.155 (10 pF) | 0.172 (10 pF) | 0.151 (10 pF) |
 | offset, root-sum-square (mV sigma) | 1.32 | 1.35 | 1.28 |
 
-At tt the nodal zeros are -0.419 MHz (R1 C3), -0.635 MHz (outer buffer), -3.53 MHz (common gate), -5.59 MHz (load mirror), -14.4 MHz (VCG), two right-half-plane zeros at 11.9 MHz and 32.8 MHz, and a pair at 68 MHz. On the sizing of commit 9706aee each was named by doubling C3, CC1 and CC2 in turn and seeing which root moved. On that sizing the pulled-apart case of tests/pz.test showed the outer and damping zeros moving with their capacitors (pz-9). On this sizing the transistor-level zero run stops at its iteration limit on the schematic, so every pz-9 case stands as a listed miss, and the deck's zeros (pz-11) are the comparison that runs. The inner nesting ratio is above 1 at every corner: the inner loop, taken alone as gm3 CC2/(C2 CT), would cross above the common-gate pole. The damping branch and the V1 loop take that crossing down in the full network, whose closed-loop poles stay damped at every load, so the ratio is only a guide here, as the section "Nesting of the local loops" says.
+At tt the nodal zeros are -0.419 MHz (R1 C3), -0.635 MHz (outer buffer), -3.53 MHz (common gate), -5.59 MHz (load mirror), -14.4 MHz (VCG), two right-half-plane zeros at 11.9 MHz and 32.8 MHz, and a pair at 68 MHz. On the sizing of commit 9706aee each was named by doubling C3, CC1 and CC2 in turn and seeing which root moved. On that sizing the pulled-apart case of tests/pz.test showed the outer and damping zeros moving with their capacitors (pz-9). On the sizing of commit 7b3689d the transistor-level zero run stopped at its iteration limit on the schematic, so every pz-9 case stood as a listed miss. With C3 of 16 units and M10 of 84 units (commit 1ad04ff) the run returns the zeros, pz-9.z_bu and pz-9.z_damping pass, and pz-9.z_cg stays a listed miss because no .pz zero lies within 15 % of the closed form's inner zero. The inner nesting ratio is above 1 at every corner: the inner loop, taken alone as gm3 CC2/(C2 CT), would cross above the common-gate pole. The damping branch and the V1 loop take that crossing down in the full network, whose closed-loop poles stay damped at every load, so the ratio is only a guide here, as the section "Nesting of the local loops" says.
 
 ## The small-signal deck
 
@@ -289,7 +289,7 @@ Every figure of the report is held once against a hand calculation (tests/model.
 | mirror_pole_hz | model-11.1 to model-11.4 | AC run of D1 alone within 5 % (pz-13.1) |
 | vos shares and vos_rss_mv | model-7.1 to model-7.5 | sigma of 40 Monte Carlo samples of the offset bench within 0.67 to 1.35 times (pz-14.1) |
 
-The cases that fail on the design of commit 7b3689d are listed misses in signoff/pending (miss:pz-*), each with its figure.
+The cases that fail on the design of commit 7b3689d are listed misses in signoff/pending (miss:pz-*), each with its figure. On the sizing of commit 1ad04ff the zero run converges, pz-6.nominal.z_bu, pz-6.nominal.z_damping, pz-7.nominal.zeros, pz-9.z_bu, pz-9.z_damping and pz-5.pulled.pm pass, and their rows are gone.
 
 ## What the model leaves out
 
