@@ -91,8 +91,8 @@ proc open_raw {path} {
 }
 
 # The next point's values, or fewer at the end of the file. A point is its number and then
-# one value a line, all numbers, so a block of whole lines is read as a Tcl list, which is
-# many times faster than a gets and a parse for every line.
+# one value a line, all numbers, so a block of whole lines is read as a Tcl list. On the 87 MB
+# power-up of a loop deck this took 9.0 s where a gets and a parse for every line took 13.6 s.
 proc next_point {channel count point} {
     global words position carry
     set wanted [expr {$count + 1}]
@@ -129,8 +129,7 @@ proc next_point {channel count point} {
     return $row
 }
 
-# The check runs in a procedure, where Tcl compiles it, which is several times faster on a
-# large transient.
+# The check runs in a procedure, where Tcl compiles its loops.
 proc main {argv} {
     global margin transient_margin windows
 
