@@ -1,0 +1,3 @@
+* stand-in of a loop deck, written by hand for tests/nmccb_study.test
+.include cells.spice
+.end
