@@ -1,11 +1,11 @@
 # hb_nmccb: three-stage NMCCB amplifier with its reference, drawn from xschem/hb_nmccb.sch
 #
-# The MIM arrays stand at the left, C3 under the array of CC1 and CC2. The MOS groups fill a
-# column to the right of them, with hb_iref at its foot, the NMOS groups above it and the PMOS
-# groups at the top. The input pair and its mirror sit on the column's axis. The CC array's
-# X and Y spines line up with the X rail of M7 and the Y rail of M11 and M12, so each meets its
-# devices in one straight metal4 wire. Between groups every other net runs as a vertical metal3
-# wire from rail to rail, and across the column on metal4.
+# The MIM arrays stand at the left, C3 in one array under that of CC1 and CC2 and a small one
+# over it. The MOS groups fill a column to the right of them, with hb_iref at its foot, the
+# NMOS groups above it and the PMOS groups at the top. The input pair and its mirror sit on the
+# column's axis. The CC array's X and Y spines line up with the X rail of M7 and the Y rail of
+# M11 and M12, so each meets its devices in one straight metal4 wire. Between groups every other
+# net runs as a vertical metal3 wire from rail to rail, and across the column on metal4.
 set ports "INP INN OUT VDD VSS"
 
 set nfet nfet_g5v0d10v5
@@ -155,11 +155,11 @@ proc layout {} {
     set along [expr {[lindex [hbprim::pin $m15 VCG m2] 3] - 0.96}]
     hbprim::route m3 [hbprim::pin $m15 VCG m2] [hbprim::pin $m16 VCG m2] -along $along
     set channel [expr {[middle [hbprim::pin $cc OUT m3 2]] - 3}]
+    # The far corner lands on the riser from M15 to M16, which joins it to VCG.
     set near [hbprim::corner [list 197.9 $channel] m3 m4]
     set far [hbprim::corner [list $along $channel] m3 m4]
     hbprim::route m3 [hbprim::pin $m8 VCG m2] [dict get $near m3]
     hbprim::route m4 [dict get $near m4] [dict get $far m4]
-    hbprim::route m3 [dict get $far m3] [hbprim::pin $m15 VCG m2]
 
     # VBN
     hbprim::route m2 [hbprim::pin $m7 VBN m2] [hbprim::pin $m5 VBN m2]

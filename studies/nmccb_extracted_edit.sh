@@ -26,6 +26,15 @@ decks=${2//,/ }
 shift 2
 [ -d "$run/spice" ] || { echo "extracted_edit: $run has no spice folder" >&2; exit 1; }
 
+# lines of the units and fingers that an edit counts
+declare -A lines_of=(
+    [C3]='^X[^ ]* xcore_v1r VDD sky130_fd_pr__cap_mim_m3_1 '
+    [CC1]='^X[^ ]* xcore_y OUT sky130_fd_pr__cap_mim_m3_1 '
+    [CC2]='^X[^ ]* xcore_x OUT sky130_fd_pr__cap_mim_m3_1 '
+    [M10]='^X[^ ]* (OUT vbp VDD|VDD vbp OUT) VDD sky130_fd_pr__pfet_g5v0d10v5 '
+    [M5]='^X[^ ]* (xcore_tail vbn VSS|VSS vbn xcore_tail) VSS sky130_fd_pr__nfet_g5v0d10v5 '
+)
+
 # the awk program of the edits, applied in order, and the edits it holds
 program=
 labels=()
@@ -44,11 +53,7 @@ count_edit() {
 for edit in "$@"; do
     case $edit in
         none) ;;
-        C3=*) count_edit C3 '^X[^ ]* xcore_v1r VDD sky130_fd_pr__cap_mim_m3_1 ' "${edit#*=}" ;;
-        CC1=*) count_edit CC1 '^X[^ ]* xcore_y OUT sky130_fd_pr__cap_mim_m3_1 ' "${edit#*=}" ;;
-        CC2=*) count_edit CC2 '^X[^ ]* xcore_x OUT sky130_fd_pr__cap_mim_m3_1 ' "${edit#*=}" ;;
-        M10=*) count_edit M10 '^X[^ ]* (OUT vbp VDD|VDD vbp OUT) VDD sky130_fd_pr__pfet_g5v0d10v5 ' "${edit#*=}" ;;
-        M5=*) count_edit M5 '^X[^ ]* (xcore_tail vbn VSS|VSS vbn xcore_tail) VSS sky130_fd_pr__nfet_g5v0d10v5 ' "${edit#*=}" ;;
+        C3=*|CC1=*|CC2=*|M10=*|M5=*) count_edit "${edit%%=*}" "${lines_of[${edit%%=*}]}" "${edit#*=}" ;;
         R1=*)
             length=${edit#*=}
             [[ $length =~ ^[0-9]+(\.[0-9]+)?$ ]] || { echo "extracted_edit: R1 needs a length in um, not '$length'" >&2; exit 1; }
@@ -84,14 +89,7 @@ for deck in $decks; do
     if [ $dry = 1 ]; then
         printf '%s' "$deck"
         for label in C3 CC1 CC2 M10 M5; do
-            case $label in
-                C3) pattern=' xcore_v1r VDD sky130_fd_pr__cap_mim_m3_1 ' ;;
-                CC1) pattern=' xcore_y OUT sky130_fd_pr__cap_mim_m3_1 ' ;;
-                CC2) pattern=' xcore_x OUT sky130_fd_pr__cap_mim_m3_1 ' ;;
-                M10) pattern=' (OUT vbp VDD|VDD vbp OUT) VDD sky130_fd_pr__pfet' ;;
-                M5) pattern=' (xcore_tail vbn VSS|VSS vbn xcore_tail) VSS sky130_fd_pr__nfet' ;;
-            esac
-            printf ' %s=%s' $label "$(grep -cE "$pattern" "$work/cells.spice" || true)"
+            printf ' %s=%s' $label "$(grep -cE "${lines_of[$label]}" "$work/cells.spice" || true)"
         done
         echo
         rm -rf "$work"
