@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYERS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 CELLS := hb_prim_mirror hb_prim_pair hb_prim_mim hb_prim_ring hb_prim_pmirror hb_prim_res
-BENCHES := mirror mim pair iref startup loop step supply offset noise powerup
+BENCHES := mirror mim pair iref startup restart loop step supply offset noise powerup
 # blocks with an xschem schematic, netlisted from it rather than from their layout script
 BLOCKS := hb_iref hb_nmccb
 # blocks drawn in xschem, laid out or not yet
@@ -97,8 +97,9 @@ doc/hb_nmccb_layout.png: build/pictures/hb_nmccb.png
 guardcheck: $(GDS)
 	$(PYTHON_EXE) check/guardring.py $(GDS)
 
-# The comparisons of the hand model (tests/pz.test) run the loop and offset benches' decks.
-test: build/bench/loop_tb.spice build/bench/offset_tb.spice
+# The comparisons of the hand model (tests/pz.test) run the loop and offset benches' decks, and
+# the start-up cases (tests/startup.test) the startup and restart decks.
+test: build/bench/loop_tb.spice build/bench/offset_tb.spice build/bench/startup_tb.spice build/bench/restart_tb.spice
 	tclsh tests/all.tcl
 
 # Both configurations run even when the first fails, so one make shows every verdict.
