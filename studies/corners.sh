@@ -22,6 +22,40 @@ fs_cold      fs typical typical -40 3.3
 fs_hot       fs typical typical 125 3.3
 "
 
+# The corners of the start-up study: tt, and every crossing of 3.0 V and 3.6 V with -40 C and
+# 125 C for each pair of process and passives. A row equal to a locked corner has its name.
+startup_corners="
+tt               tt typical typical   27 3.3
+tt_3v0_cold      tt typical typical  -40 3.0
+tt_3v0_hot       tt typical typical  125 3.0
+tt_3v6_cold      tt typical typical  -40 3.6
+tt_3v6_hot       tt typical typical  125 3.6
+ss_cold          ss high    high     -40 3.0
+ss_hot           ss high    high     125 3.0
+ss_high_3v6_cold ss high    high     -40 3.6
+ss_high_3v6_hot  ss high    high     125 3.6
+ss_low_3v0_cold  ss low     low      -40 3.0
+ss_low_3v0_hot   ss low     low      125 3.0
+ss_low_3v6_cold  ss low     low      -40 3.6
+ss_low_3v6_hot   ss low     low      125 3.6
+ff_low_3v0_cold  ff low     low      -40 3.0
+ff_low_3v0_hot   ff low     low      125 3.0
+ff_cold          ff low     low      -40 3.6
+ff_hot           ff low     low      125 3.6
+ff_high_3v0_cold ff high    high     -40 3.0
+ff_high_3v0_hot  ff high    high     125 3.0
+ff_high_3v6_cold ff high    high     -40 3.6
+ff_high_3v6_hot  ff high    high     125 3.6
+sf_3v0_cold      sf typical typical  -40 3.0
+sf_3v0_hot       sf typical typical  125 3.0
+sf_3v6_cold      sf typical typical  -40 3.6
+sf_3v6_hot       sf typical typical  125 3.6
+fs_3v0_cold      fs typical typical  -40 3.0
+fs_3v0_hot       fs typical typical  125 3.0
+fs_3v6_cold      fs typical typical  -40 3.6
+fs_3v6_hot       fs typical typical  125 3.6
+"
+
 # corner_header PROCESS RES CAP TEMP VDD
 corner_header() {
     local process=$1 res=$2 cap=$3 temp=$4 vdd=$5
