@@ -13,9 +13,9 @@ XR3 RC RB VSS sky130_fd_pr__res_xhigh_po_1p41 L=20 mult=1 m=1
 XR4 RD RC VSS sky130_fd_pr__res_xhigh_po_1p41 L=20 mult=1 m=1
 XR5 RE RD VSS sky130_fd_pr__res_xhigh_po_1p41 L=20 mult=1 m=1
 XR6 VSS RE VSS sky130_fd_pr__res_xhigh_po_1p41 L=20 mult=1 m=1
-XM6 VBP KICK VBN VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=1 nf=1 m=1 mult=1
+XM6 VDD KICK VBN VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=1 nf=1 m=1 mult=1
 XM7 KICK SENSE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=2 W=1 nf=1 m=1 mult=1
 XM8 KICK SENSE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1 nf=1 m=1 mult=1
-XM9 SENSE VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4 nf=1 m=1 mult=1
-XM11 VSS SENSE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=4 nf=1 m=1 mult=1
+XM9 SENSE VBP TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=0.42 nf=1 m=1 mult=1
+XM11 TAIL TAIL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=0.42 nf=1 m=1 mult=1
 .ends

@@ -1,6 +1,7 @@
 #!/bin/bash
 # Operating point of hb_iref at the locked corners: the bias lines, the start-up nodes, the
-# gm/ID of M1 and M3, the start-up currents once the loop runs, and the supply current.
+# gm/ID of M1 and M3, the start-up currents once the loop runs (M6's leakage into VBN and M9's
+# static draw), and the supply current.
 # Usage: studies/iref_op.sh [NETLIST]   (default cells/hb_iref.spice)
 set -eu
 cd "$(dirname "$0")/.."
@@ -12,7 +13,7 @@ trap 'rm -rf "$work"' EXIT
 
 nfet=msky130_fd_pr__nfet_g5v0d10v5
 pfet=msky130_fd_pr__pfet_g5v0d10v5
-echo "| Corner | VBN (V) | VBP (V) | RS (mV) | SENSE (V) | KICK (mV) | gm/ID M1 (1/V) | gm/ID M3 (1/V) | M6 (pA) | M9 (pA) | Supply (uA) |"
+echo "| Corner | VBN (V) | VBP (V) | RS (mV) | SENSE (V) | KICK (mV) | gm/ID M1 (1/V) | gm/ID M3 (1/V) | M6 (pA) | M9 (nA) | Supply (uA) |"
 echo "|---|---|---|---|---|---|---|---|---|---|---|"
 echo "$locked_corners" | while read -r name process res cap temp vdd; do
     [ -n "$name" ] || continue
@@ -29,7 +30,7 @@ let kick_mv = v(x1.kick) * 1000
 let m1 = @m.x1.xm1.$nfet[gm] / @m.x1.xm1.$nfet[id]
 let m3 = @m.x1.xm3.$pfet[gm] / @m.x1.xm3.$pfet[id]
 let m6 = @m.x1.xm6.$nfet[id] * 1e12
-let m9 = @m.x1.xm9.$nfet[id] * 1e12
+let m9 = @m.x1.xm9.$nfet[id] * 1e9
 let supply = -i(vsupply) * 1e6
 echo "point \$&v(vbn) \$&v(vbp) \$&rs_mv \$&v(x1.sense) \$&kick_mv \$&m1 \$&m3 \$&m6 \$&m9 \$&supply"
 .endc

@@ -5,9 +5,11 @@ V {}
 S {}
 E {}
 T {Beta multiplier in weak inversion: M2 is 8 units of M1, so I = n UT ln(8) / R, about 0.5 uA at tt.} 0 -520 0 0 0.3 0.3 {}
-T {Start-up: M10 copies the loop current into SENSE. While the loop is off, M9 and C M11 keep SENSE low,
-the inverter M7 M8 drives KICK high, and M6 passes current from VBP into VBN. Once the loop runs,
-SENSE sits at VDD, KICK at VSS, and M6 is held off with its gate below its source.} 700 -520 0 0 0.3 0.3 {}
+T {Start-up: M10 copies M2's current into SENSE, and M9 above its diode M11 pulls SENSE down.
+M6 feeds VBN from VDD, so none of its current reaches M2 or M10. While VBP sits near VDD, M9 wins,
+the inverter M7 M8 drives KICK high and M6 feeds VBN. Once M10 carries more than M9, SENSE rises,
+KICK falls to VSS and M6 is held off below its source. M9 weakens as VBP falls, so the running
+loop holds SENSE at VDD against M9's own small current.} 700 -520 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 -480 0 0 {name=p101 lab=VDD}
 C {devices/iopin.sym} -300 -440 0 0 {name=p102 lab=VSS}
 C {devices/opin.sym} -300 -400 0 0 {name=p103 lab=VBN}
@@ -110,8 +112,8 @@ C {devices/lab_pin.sym} 700 350 1 1 {name=p41 sig_type=std_logic lab=VSS}
 N 680 300 660 300 {lab=VSS}
 C {devices/lab_pin.sym} 660 300 0 0 {name=p42 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -250 0 0 {name=M6 nf=1 W=1 L=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-N 820 -280 820 -300 {lab=VBP}
-C {devices/lab_pin.sym} 820 -300 3 1 {name=p43 sig_type=std_logic lab=VBP}
+N 820 -280 820 -300 {lab=VDD}
+C {devices/lab_pin.sym} 820 -300 3 1 {name=p43 sig_type=std_logic lab=VDD}
 N 820 -220 820 -200 {lab=VBN}
 C {devices/lab_pin.sym} 820 -200 1 1 {name=p44 sig_type=std_logic lab=VBN}
 N 780 -250 760 -250 {lab=KICK}
@@ -136,21 +138,21 @@ N 980 100 960 100 {lab=SENSE}
 C {devices/lab_pin.sym} 960 100 0 0 {name=p53 sig_type=std_logic lab=SENSE}
 N 1020 100 1040 100 {lab=VSS}
 C {devices/lab_pin.sym} 1040 100 2 0 {name=p54 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 100 0 0 {name=M9 nf=1 W=4 L=0.5 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 100 0 0 {name=M9 nf=1 W=0.42 L=20 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 N 1220 70 1220 50 {lab=SENSE}
 C {devices/lab_pin.sym} 1220 50 3 1 {name=p55 sig_type=std_logic lab=SENSE}
-N 1220 130 1220 150 {lab=VSS}
-C {devices/lab_pin.sym} 1220 150 1 1 {name=p56 sig_type=std_logic lab=VSS}
-N 1180 100 1160 100 {lab=VSS}
-C {devices/lab_pin.sym} 1160 100 0 0 {name=p57 sig_type=std_logic lab=VSS}
+N 1220 130 1220 150 {lab=TAIL}
+C {devices/lab_pin.sym} 1220 150 1 1 {name=p56 sig_type=std_logic lab=TAIL}
+N 1180 100 1160 100 {lab=VBP}
+C {devices/lab_pin.sym} 1160 100 0 0 {name=p57 sig_type=std_logic lab=VBP}
 N 1220 100 1240 100 {lab=VSS}
 C {devices/lab_pin.sym} 1240 100 2 0 {name=p58 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 100 0 0 {name=M11 nf=1 W=4 L=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-N 1420 70 1420 50 {lab=VSS}
-C {devices/lab_pin.sym} 1420 50 3 1 {name=p59 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 100 0 0 {name=M11 nf=1 W=0.42 L=20 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+N 1420 70 1420 50 {lab=TAIL}
+C {devices/lab_pin.sym} 1420 50 3 1 {name=p59 sig_type=std_logic lab=TAIL}
 N 1420 130 1420 150 {lab=VSS}
 C {devices/lab_pin.sym} 1420 150 1 1 {name=p60 sig_type=std_logic lab=VSS}
-N 1380 100 1360 100 {lab=SENSE}
-C {devices/lab_pin.sym} 1360 100 0 0 {name=p61 sig_type=std_logic lab=SENSE}
+N 1380 100 1360 100 {lab=TAIL}
+C {devices/lab_pin.sym} 1360 100 0 0 {name=p61 sig_type=std_logic lab=TAIL}
 N 1420 100 1440 100 {lab=VSS}
 C {devices/lab_pin.sym} 1440 100 2 0 {name=p62 sig_type=std_logic lab=VSS}
