@@ -1,11 +1,16 @@
 #!/bin/bash
-# Operating point of hb_iref at the locked corners: the bias lines, the start-up nodes, the
-# gm/ID of M1 and M3, the start-up currents once the loop runs (M6's leakage into VBN and M9's
-# static draw), and the supply current.
-# Usage: studies/iref_op.sh [NETLIST]   (default cells/hb_iref.spice)
+# Operating point of hb_iref at the locked corners, or at the crossings with --crossings: the
+# bias lines, the start-up nodes, the gm/ID of M1 and M3, the start-up currents once the loop
+# runs (M6's leakage into VBN and M9's static draw), and the supply current.
+# Usage: studies/iref_op.sh [--crossings] [NETLIST]   (default cells/hb_iref.spice)
 set -eu
 cd "$(dirname "$0")/.."
 source studies/corners.sh
+corners=$locked_corners
+if [ "${1:-}" = --crossings ]; then
+    corners=$crossings
+    shift
+fi
 netlist=${1:-cells/hb_iref.spice}
 [ -s "$netlist" ] || { echo "iref_op: no $netlist" >&2; exit 1; }
 work=$(mktemp -d)
@@ -15,7 +20,7 @@ nfet=msky130_fd_pr__nfet_g5v0d10v5
 pfet=msky130_fd_pr__pfet_g5v0d10v5
 echo "| Corner | VBN (V) | VBP (V) | RS (mV) | SENSE (V) | KICK (mV) | gm/ID M1 (1/V) | gm/ID M3 (1/V) | M6 (pA) | M9 (nA) | Supply (uA) |"
 echo "|---|---|---|---|---|---|---|---|---|---|---|"
-echo "$locked_corners" | while read -r name process res cap temp vdd; do
+echo "$corners" | while read -r name process res cap temp vdd; do
     [ -n "$name" ] || continue
     {
         corner_header $process $res $cap $temp $vdd
