@@ -61,6 +61,12 @@ are those of the review's own runs, quoted from it, and none of them has been re
        start-up from schematic and layout, and ``signoff run signoff/hb_nmccb.toml`` on commit
        93c8111 caught it by iref_started (6 pA to 0.26 nA at every corner and ramp), while the
        design itself reads 0.332 uA at worst.
+   * - Start-up, uneven loads
+     - With 5 pF on VBN and 1 pF on VBP, or from zero current with the supply up, the reference
+       stayed off for milliseconds.
+     - high
+     - M10 senses M2 alone against M9.
+     - Covered. tests/startup.test.
    * - R4
      - A nearly unstable local loop (damping 0.001 at 2.36 MHz) still read 80 degrees of phase
        margin, so every row passed, and cg_shrink was caught only in a narrow band.

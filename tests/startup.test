@@ -108,7 +108,7 @@ foreach corner {ss_cold tt ff_cold} {
         -body [list started restart $corner {vbn_load=5p vbp_load=5p}] -result yes
 }
 
-# The restart bench passes here on the current circuit, so the cases above can pass.
+# the hot corners
 test startup-2.1 {released at ss_hot and at ff_hot with 5 pF on each line, the reference settles within 100 us and ends at 0.2 uA or more} -body {
     lmap corner {ss_hot ff_hot} {
         list [settles restart $corner {vbn_load=5p vbp_load=5p}] [started restart $corner {vbn_load=5p vbp_load=5p}]

@@ -3,7 +3,8 @@
 hb_iref biases hb_nmccb. A beta multiplier in weak inversion sets about 0.49 uA in each of its
 two branches at tt, and the amplifier takes every bias current from its two gate lines, VBN for
 NMOS sinks and VBP for PMOS sources. A start-up circuit pulls the loop out of its zero-current
-state at power-up and carries only leakage once the loop runs. doc/hb_iref_study.md gives the
+state, at power-up or whenever the loop sits at zero current with the supply up, and draws up
+to 0.15 uA of its own once the loop runs. doc/hb_iref_study.md gives the
 candidate study that chose this circuit, and the crossings and resistor-coefficient runs.
 
 ## Ports
@@ -30,11 +31,11 @@ only, so they can be loaded by capacitance but not by current.
 | M5 | nfet_g5v0d10v5 | 4, 2.5 / 2 | IOUT VBN VSS VSS | output sink |
 | M3, M4 | pfet_g5v0d10v5 | 4, 1 / 8 each | VBP VBP VDD VDD, VBN VBP VDD VDD | PMOS mirror, M3 the diode |
 | R1 to R6 | res_xhigh_po | W 1.41, L 20 each | RS to VSS in series, body VSS | 177.5 kOhm at tt |
-| M10 | pfet_g5v0d10v5 | 4, 1 / 8 | SENSE VBP VDD VDD | start-up sense |
-| M6 | nfet_g5v0d10v5 | 1, 1 / 1 | VBP KICK VBN VSS | start-up injector |
+| M10 | pfet_g5v0d10v5 | 4, 1 / 8 | SENSE VBP VDD VDD | start-up sense, a copy of M3 |
+| M9 | nfet_g5v0d10v5 | 1, 0.42 / 20 | SENSE VBP TAIL VSS | start-up pull-down on SENSE |
+| M11 | nfet_g5v0d10v5 | 1, 0.42 / 20 | TAIL TAIL VSS VSS | diode in M9's source |
 | M7, M8 | pfet and nfet | 1, 1 / 2 each | KICK SENSE VDD VDD, KICK SENSE VSS VSS | inverter |
-| M9 | nfet_g5v0d10v5 | 1, 4 / 0.5 | SENSE VSS VSS VSS | leaker, held off |
-| M11 | nfet_g5v0d10v5 | 1, 4 / 4 | VSS SENSE VSS VSS | gate capacitor on SENSE |
+| M6 | nfet_g5v0d10v5 | 1, 1 / 1 | VDD KICK VBN VSS | start-up injector into VBN |
 
 M2 has eight times the width of M1 and carries the same current, because the PMOS mirror is
 1:1. Both sit in weak inversion, so the difference of their gate-source voltages, which R
@@ -42,44 +43,57 @@ carries, is set by the thermal voltage and the width ratio. The current therefor
 absolute temperature and falls with R. The gm of a mirrored unit stays close to ln(8)/R, which
 is what the amplifier's slowest corner needs.
 
-While the loop is off, M10 carries nothing, M9 and M11 hold SENSE low, the inverter drives
-KICK high, and M6 passes current from VBP into VBN. That turns both mirrors on. Once the loop
-runs, M10 pulls SENSE to VDD, KICK falls to VSS, and M6 is held off with its gate on VSS and its
-source on VBN. The start-up then draws no current but M9's leakage.
+The start-up compares two currents on SENSE. M10 copies M3, so it pulls SENSE up with the
+current that M2 draws through R, which is the loop's own. M9, with its gate on VBP and the diode
+M11 in its source, pulls SENSE down. In the zero-current state VBP sits at VDD, so M9 is driven
+hard while M10 carries nothing. The inverter M7 and M8 then drives KICK high, and M6 feeds
+current from VDD into VBN, which turns M2 and both mirrors on. M6's current flows into M1 and
+never through M3, so it does not reach M10, and the kick lasts until M2 itself carries more than
+M9. As M2's current grows, VBP falls and M9 weakens, so SENSE rises to VDD, KICK falls to VSS,
+and M6 is held off with its gate on VSS and its source on VBN.
+
+In the running loop M9 still conducts, and M10, in triode, holds SENSE within 34 mV of VDD
+against it. M9's current is the start-up's only static draw, from 0.06 nA at ss_cold to 141 nA
+at ff_hot (table below), and 154 nA at the crossing ff_hot_high (`studies/iref_op.sh
+--crossings` on commit 6f54548). It is part of hb_nmccb's supply current and so is judged by that
+block's supply_current row. With VBP at VDD, M9 always wins over M10, so no DC solution has the
+loop off.
 
 ## Operating point
 
-`studies/iref_op.sh` on commit f630a08 prints the schematic's operating point at the locked corners,
-with IOUT held at half the supply. The supply current is the reference's own, IOUT excluded.
+`studies/iref_op.sh` on commit b49c7fc prints the schematic's operating point at the locked corners,
+with IOUT held at half the supply. The supply current is the reference's own, M9's included and
+IOUT excluded.
 
-| Corner | VBN (V) | VBP (V) | RS (mV) | SENSE (V) | KICK (mV) | gm/ID M1 (1/V) | gm/ID M3 (1/V) | M6 (pA) | M9 (pA) | Supply (uA) |
+| Corner | VBN (V) | VBP (V) | RS (mV) | SENSE (V) | KICK (mV) | gm/ID M1 (1/V) | gm/ID M3 (1/V) | M6 (pA) | M9 (nA) | Supply (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.769 | 2.127 | 82.2 | 3.300 | 2.75e-05 | 18.3 | 7.9 | 3.01e-14 | 5.56 | 0.941 |
-| ss_hot | 0.668 | 1.883 | 106.9 | 3.000 | 4.5e-05 | 13.8 | 6.3 | 2.63e-07 | 331 | 1.061 |
-| ss_cold | 0.874 | 1.741 | 64.1 | 3.000 | 2.12e-05 | 23.7 | 10.6 | 3.94e-18 | 0.00401 | 0.637 |
-| ff_cold | 0.831 | 2.394 | 65.0 | 3.600 | 1.88e-05 | 23.6 | 9.7 | 2.49e-16 | 0.0661 | 0.883 |
-| ff_hot | 0.632 | 2.523 | 108.2 | 3.600 | 4.24e-05 | 13.6 | 5.7 | 1.58e-05 | 1.97e+03 | 1.461 |
+| tt | 0.769 | 2.127 | 82.2 | 3.295 | 2.76e-05 | 18.3 | 7.9 | 3.29e-14 | 18.6 | 0.960 |
+| ss_hot | 0.668 | 1.883 | 106.9 | 2.996 | 4.52e-05 | 13.8 | 6.3 | 2.84e-07 | 12.8 | 1.073 |
+| ss_cold | 0.874 | 1.741 | 64.1 | 3.000 | 2.12e-05 | 23.7 | 10.6 | 4.49e-18 | 0.0646 | 0.637 |
+| ff_cold | 0.831 | 2.394 | 65.0 | 3.588 | 1.89e-05 | 23.6 | 9.7 | 2.76e-16 | 53.4 | 0.936 |
+| ff_hot | 0.632 | 2.523 | 108.2 | 3.566 | 4.58e-05 | 13.6 | 5.7 | 1.69e-05 | 141 | 1.600 |
 
 M6 carries less than 1 fA at every corner, with its gate 0.63 V to 0.87 V below its source.
-M9's leakage is the whole static cost of the start-up, 2 nA at ff_hot against 1.46 uA for the
-reference.
+M9 is the start-up's static cost, 141 nA at ff_hot against 1.46 uA for the reference's two
+branches. It is largest where VBP sits highest above M9's threshold.
 
-As a hand check, each branch at tt carries half the supply current, 0.4705 uA, which across the
-177.5 kOhm of R gives 83.5 mV, against 82.2 mV printed for RS. IOUT (0.494 uA) runs 5 % above
-the branch current because its drain sits at 1.65 V and M1's at 0.77 V.
+As a hand check, each branch at tt carries half of the supply current less M9's, (0.960 uA -
+0.0186 uA) / 2 = 0.4707 uA, which across the 177.5 kOhm of R gives 83.5 mV, against 82.2 mV
+printed for RS. IOUT (0.494 uA) runs 5 % above the branch current because its drain sits at
+1.65 V and M1's at 0.77 V.
 
 ## Specification
 
 The rows are the reference's rows of signoff/hb_nmccb.limits.toml, judged by
 `signoff run signoff/hb_nmccb.toml` (part of `make signoff`) on the extracted layout at the five
-locked corners. The figures below are from that run on commit 93c8111, read from
-build/signoff/hb_nmccb/spec/values.csv.
+locked corners. The figures below are from that run on commit b49c7fc, which ends SIGNOFF PASS,
+read from build/signoff/hb_nmccb/spec/values.csv.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| iref_line_high | at most 5 % | 2.16 % | ff_cold |
+| iref_line_high | at most 5 % | 2.23 % | ss_cold |
 | iref_line_low | at least -5 % | -2.28 % | ss_cold |
-| iref_startup | at most 100 us | 4.66 us | ss_cold, 10 us ramp |
+| iref_startup | at most 100 us | 11.41 us | ss_cold, 10 us ramp |
 | iref_started | at least 0.2 uA | 0.332 uA | ss_cold |
 
 The planted fault startup_removed (tests/faults/startup_removed.patch) builds the reference
@@ -88,18 +102,28 @@ without M6 to M11. In the same run it was caught by iref_started, with the curre
 
 | Corner | IOUT (uA) | Line, high (%) | Line, low (%) | Start-up, 10 us ramp (us) | Start-up, 1 ms ramp (us) |
 |---|---|---|---|---|---|
-| tt | 0.494 | 1.75 | -1.82 | 0.08 | 0 |
-| ss_hot | 0.554 | 1.45 | -1.49 | 4.50 | 0 |
-| ss_cold | 0.332 | 2.16 | -2.28 | 4.66 | 0 |
-| ff_cold | 0.468 | 2.16 | -2.15 | 2.73 | 0 |
-| ff_hot | 0.771 | 1.37 | -1.42 | 0.85 | 0 |
+| tt | 0.494 | 1.75 | -1.82 | 5.46 | 0 |
+| ss_hot | 0.554 | 1.45 | -1.49 | 8.51 | 0 |
+| ss_cold | 0.332 | 2.23 | -2.28 | 11.41 | 0 |
+| ff_cold | 0.468 | 2.16 | -2.15 | 2.18 | 0 |
+| ff_hot | 0.771 | 1.37 | -1.42 | 4.54 | 0 |
 
 Line regulation is the change of IOUT from its 3.3 V value with IOUT held at half the supply,
 so it holds the output sink's own drain conductance as well as the loop's. Start-up is counted
 from the supply's 90 % point and reads 0 when IOUT is already within 5 % of its operating
 current there. On the 1 ms ramp the loop runs long before that point. The startup bench loads
-VBN and VBP with 5 pF each, an estimate of the amplifier's mirror gates, since the amplifier is
-not drawn yet. A block whose mirrors present more must be run with its own figure.
+VBN and VBP with 5 pF each.
+
+The start-up is held over loads of 0 pF to 5 pF on each line, even or uneven, and from the
+zero-current state with the supply up as well as from a ramp. `studies/iref_startup.sh` ran the
+startup bench on both ramps and the restart bench (bench/restart_tb.sch, which holds VBN at VSS
+and VBP at VDD with the supply up and then lets them go) with 0, 1 and 5 pF on each line in
+every pair, at the locked corners and every crossing of 3.0 V and 3.6 V with -40 C and 125 C
+(the hb_iref study, section "Start-up"). On the extracted layout of commit b49c7fc none of the
+783 runs misses a limit. The slowest reaches the band 12.24 us after the 90 % point or the
+release (ss_cold, 10 us ramp, no load on VBN and 5 pF on VBP), and the least current is
+0.331 uA (ss_cold). A block whose mirrors load a line with more than 5 pF must be run with its
+own figure.
 
 The iref bench refuses any point of its sweep with a node more than 0.1 V outside the rails or
 with IOUT outside 0.15 uA to 1.5 uA (check/operating_point.tcl), and the startup bench refuses
@@ -111,22 +135,22 @@ window, because a dead reference there is the fault that iref_started catches.
 ngspice applies no temperature coefficient to res_xhigh_po, so sign-off judges the reference
 with a resistor that is flat over temperature, while in silicon it falls by about 2.5e-3 per C.
 We ran the extracted design with the kit's coefficient applied in a deck of our own
-(doc/hb_iref_study.md). Every row still holds, with the worst line regulation at -2.37 %, the
-slowest start-up at 6.5 us and the least current at 0.283 uA, all at ss_cold. The current at
+(doc/hb_iref_study.md). Every row still holds, with the worst line regulation at -2.36 %, the
+slowest start-up at 12.5 us and the least current at 0.283 uA, all at ss_cold. The current at
 ff_hot rises from 0.772 uA to 0.964 uA, about 1.25 times the figure that sign-off sees.
 
 Mismatch is not part of the reference's rows either. On the extracted layout at tt, 40 samples
 (`signoff sim signoff/hb_nmccb.toml startup --corner tt --samples 40 --at ramp_us=10` on commit
-93c8111) give an IOUT current from 0.422 uA to 0.567 uA with a sigma of 0.0377 uA, 7.6 % of the
-typical value, and start-up times from 0 to 1.31 us. A hand estimate from the threshold
+b49c7fc) give an IOUT current from 0.417 uA to 0.568 uA with a sigma of 0.0332 uA, 6.7 % of the
+typical value, and start-up times from 2.66 us to 6.50 us. A hand estimate from the threshold
 mismatch alone (8.2 mV um for the nfet, 12 mV um for the pfet) and the operating point above
 gives 4.7 % for IOUT against M1 (two units of 20 um2 at a gm/ID of 18.3), 2.4 % for M1 against
 M2 (1.9 mV on the 82 mV across R) and 1.1 % for the PMOS mirror (3.0 mV at a gm/ID of 7.9,
 divided by ln(8) in the loop), 5.4 % in all. The estimate falls short of the Monte Carlo figure,
 and we have not traced the rest. A bias branch of the amplifier sees the
 same kind of error from its own mirror device. Line regulation moves little with mismatch: `signoff sim
-signoff/hb_nmccb.toml iref --corner tt --samples 40` on the same commit gives 1.67 % to 1.83 %
-and -1.88 % to -1.74 %. Without `--at`, the sample runs of the startup bench get no ramp_us and
+signoff/hb_nmccb.toml iref --corner tt --samples 40` on the same commit gives 1.69 % to 1.85 %
+and -1.90 % to -1.77 %. Without `--at`, the sample runs of the startup bench get no ramp_us and
 ngspice stops on the undefined parameter, so the ramp must be named.
 
 ## Layout
@@ -135,7 +159,9 @@ cells/hb_iref.tcl draws the cell with the hbprim primitives. The NMOS mirror run
 bottom in a common-centroid order of half units, with its diffusion broken between M2, whose
 sources are on RS, and M1 and M5, whose sources are on VSS. The PMOS mirror lies above it, the
 start-up devices in a row above that, each in its own ring, and the resistor string stands at
-the right in its own p ring. VBN, VBP and IOUT leave at the left edge. The cell is clean in the
+the right in its own p ring. The two 20 um devices of the start-up, M9 and its diode M11, take
+the left half of that row. VBN, VBP and IOUT leave at the left edge. The cell is clean in the
 kit's KLayout deck and in Magic's full rules, matches its schematic in LVS (17 devices), passes
-the guard-ring check, and measures 3727 um2 with 301 fF of extracted wiring (signoff run on
-commit 93c8111). `make pictures` draws it to build/pictures/hb_iref.png.
+the guard-ring check, and measures 3604.5 um2 with 320 fF of extracted wiring (signoff run on
+commit b49c7fc). `make pictures`
+draws it to build/pictures/hb_iref.png.

@@ -4,7 +4,7 @@ hb_nmccb is a three-stage amplifier with nested Miller compensation through two 
 (NMCCB), together with its own self-biased reference, hb_iref. It is meant to be used as a
 unity-gain follower (INN tied to OUT) that holds a node at the voltage of INP while driving up
 to 100 pF. At tt the follower draws 18.7 uA, has 127 dB of loop gain at DC and crosses 0 dB at
-0.69 MHz with 71.9 degrees of phase margin, every figure on the netlist extracted from the
+0.69 MHz with 71.8 degrees of phase margin, every figure on the netlist extracted from the
 layout (section "Layout"). The block is signed off: every binding row holds after extraction at
 the five corners. The
 hb_nmccb compensation study gives the sizing and the reasons for it (sections "Attempts",
@@ -32,7 +32,8 @@ Stage 3 is class-A: M9 drives OUT against M10, a fixed PMOS source of 21 referen
 (84 fingers, about 9.8 uA at tt, scaled by hand from the 8.90 uA that 76 fingers carried). The inner compensation capacitor CC2 (2.76 pF) feeds OUT into X, and the outer
 one, CC1 (4.13 pF), feeds OUT into Y, the diode of the outer buffer, whose cascoded mirror sinks
 the current from V1. R1 in series with C3 (7.34 pF, 16 units) damps V1. Every bias current is a whole number of the
-reference's unit, 0.494 uA at tt (the hb_iref datasheet).
+reference's unit, 0.494 uA at tt (the hb_iref datasheet). The reference's start-up also draws
+a static current of its own, 141 nA at ff_hot, which the supply_current row includes.
 
 Because OUT is pulled down by M9 and pulled up only by M10, the output falls fast and rises at
 M10's current divided by the load. At 100 pF a large rising step is slew limited at all five
@@ -62,36 +63,36 @@ resistors' and the MIM capacitors' corners) move with the transistors.
 
 The rows are the amplifier's rows of signoff/hb_nmccb.limits.toml, judged on the netlist that
 Magic extracts from the layout. The figures are from `signoff run signoff/hb_nmccb.toml` on
-commit 05de5a6, which ends SIGNOFF PASS, and the table was printed from that run's
+commit b49c7fc, which ends SIGNOFF PASS, and the table was printed from that run's
 spec/table.md by scripts/spec_table.py. Worst is the worst figure over the five corners and
 every load of the row, and Where is the corner and load it came from.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | gain_dc | at least 90 dB | 124.04 dB | ss_hot cload=100p | met |
-| gbw | at least 0.5 MHz | 0.5122 MHz | ss_hot cload=100p | met |
-| phase_margin | at least 55 deg | 59.483 deg | ff_hot cload=100p | met |
-| overshoot | at most 25 % | 21.159 % | ff_cold cload=100p | met |
-| peaking | at most 3 dB | 0.5493 dB | ff_hot cload=100p | met |
-| settling | at most 10 us | 3.081 us | ss_hot cload=100p | met |
-| peaking_light | at most 3 dB | 0.45107 dB | ff_hot cload=50p | met |
-| overshoot_light | at most 25 % | 5.6047 % | ff_hot cload=1p | met |
-| settling_light | at most 10 us | 3.1613 us | ss_hot cload=1p | met |
-| supply_current | at most 30 uA | 29.183 uA | ff_hot cload=100p | met |
-| offset_3sigma | at least -6 mV, at most 6 mV | -4.5464 mV | tt cload=100p, 3sigma of 40 samples | met |
-| powerup | at most 150 us | 30.217 us | ss_cold cload=100p ramp_us=10 | met |
+| gbw | at least 0.5 MHz | 0.5124 MHz | ss_hot cload=100p | met |
+| phase_margin | at least 55 deg | 59.458 deg | ff_hot cload=100p | met |
+| overshoot | at most 25 % | 21.183 % | ff_cold cload=100p | met |
+| peaking | at most 3 dB | 0.5495 dB | ff_hot cload=100p | met |
+| settling | at most 10 us | 3.0798 us | ss_hot cload=100p | met |
+| peaking_light | at most 3 dB | 0.45063 dB | ff_hot cload=50p | met |
+| overshoot_light | at most 25 % | 5.6036 % | ff_hot cload=1p | met |
+| settling_light | at most 10 us | 3.1602 us | ss_hot cload=1p | met |
+| supply_current | at most 30 uA | 29.321 uA | ff_hot cload=100p | met |
+| offset_3sigma | at least -6 mV, at most 6 mV | -4.7733 mV | tt cload=100p, 3sigma of 40 samples | met |
+| powerup | at most 150 us | 33.746 us | ss_cold cload=100p ramp_us=10 | met |
 | area | at most 40000 um2 | 54578 um2 | the bounding box of hb_nmccb | missed (stretch) |
-| slew | at least 0.2 V/us | 0.059255 V/us | ss_cold cload=100p | missed (stretch) |
+| slew | at least 0.2 V/us | 0.059254 V/us | ss_cold cload=100p | missed (stretch) |
 | noise_1k | at most 100 nV/rtHz | 152.8 nV/rtHz | ss_hot cload=100p | missed (stretch) |
 
-Every binding row holds at every corner and load. The closest are GBW at ss_hot (2.4 % above
-its limit) and the supply current at ff_hot (2.7 % below). Of the stretch rows, area is
+Every binding row holds at every corner and load. The closest are GBW at ss_hot (2.5 % above
+its limit) and the supply current at ff_hot (2.3 % below). Of the stretch rows, area is
 54,578 um2 against 40,000, slew misses on the rising edge and noise_1k misses at every corner.
 The figures at each corner are in the compensation study, section "Attempts after extraction".
 
 The slew row takes both edges of a 1 V step at 100 pF. The rising edge, carried by M10 alone,
 reads 0.059 V/us (ss_cold) to 0.138 V/us (ff_hot), and the falling edge, pulled by M9, reads
-0.55 V/us (ss_cold) to 1.18 V/us (ff_hot), on the run of commit 05de5a6. The step bench judges
+0.55 V/us (ss_cold) to 1.18 V/us (ff_hot), on the run of commit b49c7fc. The step bench judges
 each edge for 60 us. On the schematic run of commit 7b3689d the rising edge at ss_cold stayed
 within 10 mV of its input from 26 us after the edge on, and OUT rose 0.26 V (ff_cold) to 0.32 V
 (ss_hot) past its input before it settled, because the loop is still recovering from the
@@ -99,7 +100,7 @@ slewing when M10 has charged the load. No row judges this, and it has not been r
 the extracted netlist.
 
 As a hand check of the rising rate at tt, M10 carries 21 times the current of the reference's
-PMOS diode, which is half of the reference's 0.941 uA, so 9.88 uA. With M9 off, that current
+PMOS diode, 0.4707 uA at tt (the hb_iref datasheet, section "Operating point"), so 9.88 uA. With M9 off, that current
 charges the load, both compensation capacitors, whose far ends sit on the low-impedance nodes X
 and Y, and the 0.35 pF of wiring on OUT, so 100 pF + 4.13 pF + 2.76 pF + 0.35 pF = 107.2 pF.
 The hand figure is 0.0921 V/us against 0.0883 V/us from the bench, 4 % lower. On the schematic
@@ -113,7 +114,7 @@ the gap on the extracted netlist has not been traced.
 Each plot is drawn by scripts/plot_nmccb.py from the waveform tables that the loop and step
 benches write into their run folders, and its caption names the run. The dots mark each curve's
 first 0 dB crossing, and the legend gives the crossing and the phase margin there. On the run
-of commit 05de5a6, on the extracted netlist, they equal the gbw_mhz and pm_deg that the loop
+of commit b49c7fc, on the extracted netlist, they equal the gbw_mhz and pm_deg that the loop
 bench printed at each corner and load, to the five digits the script prints.
 
 ![Loop gain at 100 pF at the five corners](hb_nmccb_loop_corners.svg)
@@ -151,7 +152,7 @@ build/gds/hb_nmccb.gds.
 | C3 | 16 units of 15 um by 15 um | mimarray, 2 by 7, and 1 by 2 | 0 to 144, 0 to 38, and 0 to 40, 102 to 123 |
 | CC1 and CC2 | 9 and 6 units of 15 um by 15 um | mimarray, 3 by 5, common centroid | 0 to 104, 41 to 97 |
 | R1 | two segments of 20 um in series, with dummies | resistor, res_xhigh_po | 128 to 137, 44 to 70 |
-| reference | hb_iref, signed off on its own | placed cell | 150 to 287, 0 to 27 |
+| reference | hb_iref, signed off on its own | placed cell | 150 to 287, 0 to 26 |
 | bias sinks | M7 (20 units), M5 (22 units) | transistor, W 2.5 um, L 2 um | 150 to 271, 35 to 42 |
 | common gate | M8, over M7 | transistor | 194 to 199, 44 to 68 |
 | buffer cascodes | M17, M18 | mirror with sources Y and YD, placed beside M8 | 201 to 217, 44 to 54 |
@@ -218,10 +219,10 @@ and writes no plot when a table is missing, garbled or shorter than the plotted 
 - The resistor's temperature coefficient. ngspice applies none to res_xhigh_po, so the
   reference and every bias current are flat over temperature in sign-off. With the kit's
   coefficient applied to the extracted netlist (`studies/nmccb_tc.sh` on the run of commit
-  05de5a6), every binding row holds but the supply current, which reaches 36.5 uA at ff_hot
+  b49c7fc), every binding row holds but the supply current, which reaches 36.7 uA at ff_hot
   against 30 uA. That miss stands in signoff/pending as a 'tool:' row. The worst other figures
-  with the coefficient are 0.503 MHz of GBW (ss_cold), 56.5 degrees of margin (ff_hot) and
-  23.7 % of overshoot (ff_cold). The hb_nmccb compensation study, sections "The resistor's
+  with the coefficient are 0.504 MHz of GBW (ss_cold), 56.5 degrees of margin (ff_hot) and
+  23.8 % of overshoot (ff_cold). The hb_nmccb compensation study, sections "The resistor's
   temperature coefficient" and "Attempts", gives the method and the three attempts to close the
   supply row on the schematic.
 - Wire resistance. The extracted netlist carries the wiring's capacitance and the drawn
@@ -229,13 +230,15 @@ and writes no plot when a table is missing, garbled or shorter than the plotted 
 - The crossings of the specification's ranges (the sf and fs processes, and supply and
   passives away from the locked corners) are not in sign-off. `studies/nmccb_crossings.sh`
   ran the supply bench, the shortest, there on the extracted netlists of the run of commit
-  05de5a6, and the supply holds at every crossing, 28.6 uA at worst (ff_hot at 3.0 V). With
+  b49c7fc, and the supply holds at every crossing, 28.6 uA at worst (ff_hot at 3.0 V). With
   the coefficient three crossings exceed 30 uA (35.9 uA at ff_hot at 3.0 V, 31.4 uA at sf_hot
   and 31.3 uA at fs_hot), each a listed miss. The loop and step benches ran at the crossings on
   the schematic of commit 7b3689d only (the compensation study, section "Crossings").
-- Mismatch enters the offset row only, as 40 samples at tt. Every other row is nominal. Three
-  more seeds on the extracted netlist of commit 05de5a6 give -4.69 mV, -4.54 mV and -4.74 mV
-  at 3 sigma (seeds 4242, 8675309 and 20261225, `signoff sim signoff/hb_nmccb.toml offset
-  --corner tt --samples 40 --seed SEED`), against -4.55 mV at sign-off's own seed.
+- Mismatch enters the offset row only, as 40 samples at tt. Every other row is nominal. Two
+  more seeds on the extracted netlist of commit b49c7fc give -4.32 mV and -4.78 mV at 3 sigma
+  (seeds 4242 and 20261225, `signoff sim signoff/hb_nmccb.toml offset --corner tt --samples 40
+  --seed SEED`), against -4.77 mV at sign-off's own seed. At seed 8675309 one sample's op lands
+  on the spurious state of R1's resistor model and is refused, so that seed gives no figure (a
+  listed miss, the compensation study, section "Crossings and seeds after extraction").
 - Past its 20 % to 80 % rate, nothing judges the 1 V step. On the schematic, after the rising
   edge OUT rose 0.26 V to 0.32 V past its input at 100 pF before M9 took over, as given above.

@@ -103,8 +103,8 @@ then the sum of both devices' gm at the same quiescent current.
 The current is counted in units: the tail (two per side), stage 2, stage 3, both legs of the
 outer buffer (M13 into M11 and M14 into V1), one unit for the VCG bias and one for the push-pull
 level shift. At ff_hot, sign-off's highest-current case, a unit is 0.771 uA and the reference
-draws 1.461 uA. With the resistor coefficient applied, the unit is 0.963 uA and the reference
-1.830 uA (doc/hb_iref_study.md). The outer buffer's offset share is sigma VT times gmBU/gm1, with
+draws 1.600 uA, of which 0.141 uA is its start-up's static draw. With the resistor coefficient
+applied, the unit is 0.963 uA and the reference 1.958 uA (doc/hb_iref_study.md). The outer buffer's offset share is sigma VT times gmBU/gm1, with
 sigma VT = 8.2 mV um over the root of the mirror's W L.
 
 Since commit 94024ca, `studies/nmccb_plan.awk` takes the sinks, the sources and the load mirror
@@ -642,19 +642,18 @@ Every amplifier row holds on the schematic at every corner as sign-off simulates
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| gain_db (dB) | at least 90 | 126.6 (126.6) | 123.9 (124.0) | 127.4 (127.5) | 129.3 (129.3) | 124.3 (124.3) |
-| dominant pole (Hz) | | 0.454 (0.455) | 0.461 (0.461) | 0.310 (0.310) | 0.461 (0.464) | 0.790 (0.793) |
-| gbw_mhz (MHz) | at least 0.5 | 0.751 (0.754) | 0.556 (0.561) | 0.587 (0.588) | 1.051 (1.051) | 0.948 (0.954) |
-| pm_deg (deg) | at least 55 | 73.6 (73.4) | 76.7 (76.6) | 82.1 (81.6) | 68.8 (68.6) | 61.0 (61.0) |
-| peaking_db (dB) | at most 3 | 0.22 (0.24) | 0.19 (0.20) | 0.11 (0.12) | 0.28 (0.32) | 0.52 (0.57) |
-| overshoot_pct (%) | at most 25 | 3.9 | 3.6 | 3.4 | 17.7 | 14.7 |
-| settle_us (us) | at most 10 | 1.84 | 2.46 | 2.44 | 1.31 | 1.33 |
-| peaking_db, 1 pF to 50 pF (dB) | at most 3 | 0.20 (0.21) | 0.17 (0.18) | 0.10 (0.11) | 0.24 (0.27) | 0.40 (0.45) |
-| overshoot_pct, 1 pF to 50 pF (%) | at most 25 | 3.9 | 3.8 | 3.3 | 4.3 | 5.5 |
-| settle_us, 1 pF to 50 pF (us) | at most 10 | 1.93 | 2.56 | 2.51 | 1.41 | 1.45 |
-| idd_ua (uA) | at most 30 | 17.73 | 20.04 | 11.88 | 16.61 | 27.70 |
-| powerup settle_us, 10 us ramp (us) | at most 150 | 20.2 | 16.9 | 31.5 | 25.3 | 12.1 |
-| slew_vus, rising and falling (V/us), stretch | at least 0.2 | 0.082, 0.95 | 0.092, 0.85 | 0.055, 0.67 | 0.078, 1.13 | 0.129, 1.41 |
+| gain_db (dB) | at least 90 | 126.6 | 124.0 | 127.5 | 129.3 | 124.4 |
+| gbw_mhz (MHz) | at least 0.5 | 0.692 | 0.512 | 0.542 | 0.971 | 0.868 |
+| pm_deg (deg) | at least 55 | 71.8 | 75.6 | 80.5 | 66.1 | 59.5 |
+| peaking_db (dB) | at most 3 | 0.31 | 0.29 | 0.21 | 0.35 | 0.55 |
+| overshoot_pct (%) | at most 25 | 5.0 | 4.2 | 3.9 | 21.2 | 18.2 |
+| settle_us (us) | at most 10 | 2.34 | 3.08 | 3.05 | 1.69 | 1.73 |
+| peaking_db, 1 pF to 50 pF (dB) | at most 3 | 0.28 | 0.27 | 0.20 | 0.31 | 0.45 |
+| overshoot_pct, 1 pF to 50 pF (%) | at most 25 | 4.3 | 4.3 | 3.7 | 4.4 | 5.6 |
+| settle_us, 1 pF to 50 pF (us) | at most 10 | 2.42 | 3.16 | 3.12 | 1.78 | 1.82 |
+| idd_ua (uA) | at most 30 | 18.69 | 21.14 | 12.51 | 17.54 | 29.32 |
+| powerup settle_us (us) | at most 150 | 21.3 | 18.1 | 33.7 | 24.5 | 12.5 |
+| slew_vus, rising (V/us), stretch | at least 0.2 | 0.088 | 0.099 | 0.059 | 0.083 | 0.138 |
 | vn_1k_nv (nV/rtHz), stretch | at most 100 | 130 | 153 | 119 | 112 | 145 |
 
 On the 1 ms ramp the power-up time is 0 at every corner. The paper's closed form (gm1/CC1 and its phase margin) reads 0.977 MHz and 75.8 degrees at tt and 0.731 MHz and 75.3 degrees at ss_hot, well above the nodal model and the bench, because it leaves out the third pole, which sits at 0.27 MHz at ss_hot.
@@ -896,10 +895,11 @@ GBW at ss_hot. M10's current sets gm9 and with it the output pole, which lowers 
 ff_cold for a small loss of GBW. With C3 of 16 units and M10 of 84 units every binding row is
 met after extraction. C3's two extra units stand in a second array over the CC array, where the
 left column had room, and M10's four rows hold 22, 20, 20 and 22 fingers. The supply at ff_hot
-rises from 27.73 uA to 29.18 uA.
+rises from 27.73 uA to 29.18 uA (`signoff run signoff/hb_nmccb.toml` on commit 05de5a6).
 
-`signoff run signoff/hb_nmccb.toml` on commit 05de5a6 ends SIGNOFF PASS, with every figure on the
-extracted netlist:
+The same sizing, with hb_iref's start-up and its static draw as the reference's datasheet gives
+them, ends SIGNOFF PASS in `signoff run signoff/hb_nmccb.toml` on commit b49c7fc, with every
+figure on the extracted netlist:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -917,31 +917,35 @@ extracted netlist:
 | slew_vus, rising (V/us), stretch | at least 0.2 | 0.088 | 0.099 | 0.059 | 0.083 | 0.138 |
 | vn_1k_nv (nV/rtHz), stretch | at most 100 | 130 | 153 | 119 | 112 | 145 |
 
-The offset row reads -4.55 mV to 4.22 mV (mean and 3 sigma of 40 samples at tt). The tightest
-margins are GBW at ss_hot (2.4 %) and the supply at ff_hot (2.7 %).
+The offset row reads -4.77 mV to 3.49 mV (mean and 3 sigma of 40 samples at tt). The tightest
+margins are GBW at ss_hot (2.5 %) and the supply at ff_hot (2.3 %).
 
 ### Crossings and seeds after extraction
 
 The supply bench, the shortest amplifier bench, ran at the seven crossings of
 studies/corners.sh on the extracted netlists of that run (`studies/nmccb_crossings.sh
 NETLISTS` with the run's netlists folder, and again with `--tc`). Without the coefficient the
-supply reads 14.7 uA (sf_cold) to 28.6 uA (ff_hot_3v0), within 30 uA everywhere. With it,
+supply reads 14.6 uA (fs_cold) to 28.6 uA (ff_hot_3v0), within 30 uA everywhere. With it,
 ff_hot_3v0 reads 35.9 uA, sf_hot 31.4 uA and fs_hot 31.3 uA, which stand in signoff/pending as
 miss:crossing_NAME beside the 'tool:' row of the supply. Every other row with the coefficient
-holds at the locked corners (`studies/nmccb_tc.sh` on the same run), with 0.503 MHz of GBW at
-ss_cold, 56.5 degrees at ff_hot and 23.7 % of overshoot at ff_cold as the closest.
+holds at the locked corners (`studies/nmccb_tc.sh` on the same run), with 0.504 MHz of GBW at
+ss_cold, 56.5 degrees at ff_hot and 23.8 % of overshoot at ff_cold as the closest.
 
 The offset bench on the extracted netlist at three seeds besides sign-off's own, each with 40
 samples at tt (`signoff sim signoff/hb_nmccb.toml offset --corner tt --samples 40 --seed
-SEED` on commit 05de5a6), reads:
+SEED` on commit b49c7fc), reads:
 
 | Seed | Least (mV) | Greatest (mV) | Sigma (mV) | Mean and 3 sigma (mV) |
 |---|---|---|---|---|
-| sign-off's own | | | | -4.55 |
-| 4242 | -3.54 | 3.35 | 1.54 | -4.69 |
-| 8675309 | -3.21 | 3.49 | 1.46 | -4.54 |
-| 20261225 | -4.48 | 2.34 | 1.45 | -4.74 |
+| sign-off's own | | | | -4.77 |
+| 4242 | -3.91 | 2.15 | 1.36 | -4.32 |
+| 8675309, 39 samples | -3.01 | 2.92 | 1.42 | none (-4.20 of 39) |
+| 20261225 | -4.29 | 2.57 | 1.42 | -4.78 |
 
-No seed misses 6 mV. On the schematic seed 4242 had read -5.50 mV. These runs are a score and
+At seed 8675309 sample 753090033 gives no offset. Its power-up stays within the rails, but
+the op that follows lands on the spurious state of the res_xhigh_po model in R1, with a node
+inside R1 at 2.4e15 V and 88.7 uA of supply, and the operating-point check refuses it (finding
+D1). The other 39 samples read -4.20 mV at 3 sigma, and the seed stands in signoff/pending as
+miss:offset_seed_8675309. No seed misses 6 mV. On the schematic seed 4242 had read -5.50 mV. These runs are a score and
 gate nothing.
 

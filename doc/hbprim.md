@@ -176,12 +176,13 @@ hb_iref, the beta-multiplier reference of xschem/hb_iref.sch, is the first block
 |---|---|---|
 | M1, M2, M5 | `mirror` nfet, W 2.5 um, L 2 um, four fingers, `-ratio {1 8 1}`, `-sources {VSS RS VSS}`, one dummy at each end | 0, 0 |
 | M3, M4, M10 | `mirror` pfet, W 1 um, L 8 um, four fingers, `-ratio {1 1 1}` on VDD, one dummy at each end | 0, 10 |
-| M6, M7, M8, M9, M11 | `transistor`, one finger each, no dummies | a row from 70, 18.5 (M6 0.6 um higher) |
+| M9, M11 | `transistor`, one finger of W 0.42 um and L 20 um each, no dummies | 22.88, 20.61 and 46.44, 18.5 |
+| M6, M7, M8 | `transistor`, one finger each, no dummies | a row from 70, 18.5 (M6 0.6 um higher) |
 | R1 to R6 | `resistor` res_xhigh_po, six segments of W 1.41 um and L 20 um, one dummy at each side | 121, 0 |
 
-The NMOS row is drawn in the split-in-halves order BBBBACBBBB BBBBCABBBB (A for M1, B for M2, C for M5) and breaks its diffusion at the four places where M2 meets M1 or M5. Its dummies sit beside M2 units, so they are tied to RS. The rails of the parts are joined by straight `route` wires. A met3 wire drops from each start-up rail onto the PMOS mirror's rail of the same net, and from the start-up VSS rails and M6's ring onto the NMOS mirror's VSS rail. M6 is placed one rail pitch higher than the others, so its KICK gate rail lines up with the KICK drain rails of M7 and M8 and met2 bridges join them. The gate of M9 and the drain of M11 are their own rails, tied to VSS by a short met3 wire inside the device. RS and VSS run in met2 from the NMOS mirror's rails along the foot of the cell to the string's top head and its ring. VBN, VBP and IOUT are labelled on the NMOS mirror's rails, which reach the cell's left edge, VSS on the NMOS mirror's VSS rail and VDD on the PMOS mirror's.
+The NMOS row is drawn in the split-in-halves order BBBBACBBBB BBBBCABBBB (A for M1, B for M2, C for M5) and breaks its diffusion at the four places where M2 meets M1 or M5. Its dummies sit beside M2 units, so they are tied to RS. The rails of the parts are joined by straight `route` wires. A met3 wire drops from each start-up rail onto the PMOS mirror's rail of the same net, and from the start-up VSS rails and the rings of M6 and M9 onto the NMOS mirror's VSS rail. M6 is placed one rail pitch higher than M7 and M8, so its KICK gate rail lines up with their KICK drain rails and met2 bridges join them. M9 and M11 stand left of M6, and M9 is raised by 2.11 um so that its TAIL source rail lines up with M11's gate rail for a met2 bridge. M11 is a diode, which `transistor` refuses, so it is drawn with a gate rail of its own (GATE11) and a short met3 wire inside the device ties that rail to the TAIL drain rail. Both long devices keep 1.5 um from their neighbours, because Magic merges the HVI of rings less than 1.06 um apart and then widens narrow pieces to 0.84 um. With M11 0.94 um from M6, that left the HVI of M11's ring 0.695 um from the HVI of its diffusion, against the 0.7 um of rule hvi.2a. RS and VSS run in met2 from the NMOS mirror's rails along the foot of the cell to the string's top head and its ring. VBN, VBP and IOUT are labelled on the NMOS mirror's rails, which reach the cell's left edge, VSS on the NMOS mirror's VSS rail and VDD on the PMOS mirror's.
 
-`signoff run signoff/hb_nmccb.toml --only drc,lvs,pex` on commit 55cf47d passed drc and pex and matched 17 devices and 5 ports in LVS, with an area of 3727.1 um2 and 301.3 fF of extracted wiring. Magic's full DRC of the built GDS also found no error, and `make guardcheck` found all 61 gates guarded.
+`signoff run signoff/hb_nmccb.toml --only drc,lvs,pex` on commit b49c7fc passed drc (the kit's KLayout deck and Magic's full rules) and pex, and matched 17 devices and 5 ports in LVS, with an area of 3604.5 um2 and 319.8 fF of extracted wiring. `make guardcheck` found all 61 gates guarded.
 
 ## Sign-off results
 
