@@ -5,8 +5,9 @@ hb_nmccb is a three-stage amplifier with nested Miller compensation through two 
 unity-gain follower (INN tied to OUT) that holds a node at the voltage of INP while driving up
 to 100 pF. At tt the follower draws 18.7 uA, has 127 dB of loop gain at DC and crosses 0 dB at
 0.69 MHz with 71.8 degrees of phase margin, every figure on the netlist extracted from the
-layout (section "Layout"). The block is signed off: every binding row holds after extraction at
-the five corners. The
+layout (section "Layout"). In sign-off, which leaves res_xhigh_po flat over temperature, every
+binding row holds after extraction at the five corners. With the kit's coefficient the supply
+current misses, 36.7 uA at ff_hot, a listed row (section "What sign-off does not simulate"). The
 hb_nmccb compensation study gives the sizing and the reasons for it (sections "Attempts",
 "Corner table of the design" and "Operating points of the benches"), compares the schematic
 with the extraction (section "Schematic against extraction") and records the two attempts that
@@ -64,7 +65,8 @@ resistors' and the MIM capacitors' corners) move with the transistors.
 The rows are the amplifier's rows of signoff/hb_nmccb.limits.toml, judged on the netlist that
 Magic extracts from the layout. The figures are from `signoff run signoff/hb_nmccb.toml` on
 commit b49c7fc, which ends SIGNOFF PASS, and the table was printed from that run's
-spec/table.md by scripts/spec_table.py. Worst is the worst figure over the five corners and
+spec/table.md by scripts/spec_table.py. The Status of supply_current was then narrowed by hand
+to say what sign-off leaves out. Worst is the worst figure over the five corners and
 every load of the row, and Where is the corner and load it came from.
 
 | Row | Limit | Worst | Where | Status |
@@ -78,30 +80,28 @@ every load of the row, and Where is the corner and load it came from.
 | peaking_light | at most 3 dB | 0.45063 dB | ff_hot cload=50p | met |
 | overshoot_light | at most 25 % | 5.6036 % | ff_hot cload=1p | met |
 | settling_light | at most 10 us | 3.1602 us | ss_hot cload=1p | met |
-| supply_current | at most 30 uA | 29.321 uA | ff_hot cload=100p | met |
+| supply_current | at most 30 uA | 29.321 uA | ff_hot cload=100p | met in sign-off, missed with the coefficient (listed) |
 | offset_3sigma | at least -6 mV, at most 6 mV | -4.7733 mV | tt cload=100p, 3sigma of 40 samples | met |
 | powerup | at most 150 us | 33.746 us | ss_cold cload=100p ramp_us=10 | met |
 | area | at most 40000 um2 | 54578 um2 | the bounding box of hb_nmccb | missed (stretch) |
 | slew | at least 0.2 V/us | 0.059254 V/us | ss_cold cload=100p | missed (stretch) |
 | noise_1k | at most 100 nV/rtHz | 152.8 nV/rtHz | ss_hot cload=100p | missed (stretch) |
 
-Every binding row holds at every corner and load. The closest are GBW at ss_hot (2.5 % above
-its limit) and the supply current at ff_hot (2.3 % below). Of the stretch rows, area is
-54,578 um2 against 40,000, slew misses on the rising edge and noise_1k misses at every corner.
+In sign-off every binding row holds at every corner and load. The closest are GBW at ss_hot
+(2.5 % above its limit) and the supply current at ff_hot (2.3 % below). Of the stretch rows,
+area is 54,578 um2 against 40,000, slew misses on the rising edge and noise_1k misses at every
+corner.
 The figures at each corner are in the compensation study, section "Attempts after extraction".
 
 The slew row takes both edges of a 1 V step at 100 pF. The rising edge, carried by M10 alone,
 reads 0.059 V/us (ss_cold) to 0.138 V/us (ff_hot), and the falling edge, pulled by M9, reads
 0.55 V/us (ss_cold) to 1.18 V/us (ff_hot), on the run of commit b49c7fc. The step bench judges
-each edge for 60 us. On the schematic run of commit 7b3689d the rising edge at ss_cold stayed
-within 10 mV of its input from 26 us after the edge on, and OUT rose 0.26 V (ff_cold) to 0.32 V
-(ss_hot) past its input before it settled, because the loop is still recovering from the
-slewing when M10 has charged the load. No row judges this, and it has not been read again on
-the extracted netlist.
+each edge for 60 us. After the rising edge OUT rises past its input before it settles. No row
+judges this, and no figure has been read on the shipped design.
 
 As a hand check of the rising rate at tt, M10 carries 21 times the current of the reference's
-PMOS diode, 0.4707 uA at tt (the hb_iref datasheet, section "Operating point"), so 9.88 uA. With M9 off, that current
-charges the load, both compensation capacitors, whose far ends sit on the low-impedance nodes X
+PMOS diode, 0.4707 uA at tt (the hb_iref datasheet, section "Operating point"), so 9.88 uA.
+With M9 off, that current charges the load, both compensation capacitors, whose far ends sit on the low-impedance nodes X
 and Y, and the 0.35 pF of wiring on OUT, so 100 pF + 4.13 pF + 2.76 pF + 0.35 pF = 107.2 pF.
 The hand figure is 0.0921 V/us against 0.0883 V/us from the bench, 4 % lower. On the schematic
 with 19 units the same check gave 0.0836 V/us against 0.0825 V/us, and a rerun by hand of the
@@ -240,5 +240,6 @@ and writes no plot when a table is missing, garbled or shorter than the plotted 
   --seed SEED`), against -4.77 mV at sign-off's own seed. At seed 8675309 one sample's op lands
   on the spurious state of R1's resistor model and is refused, so that seed gives no figure (a
   listed miss, the compensation study, section "Crossings and seeds after extraction").
-- Past its 20 % to 80 % rate, nothing judges the 1 V step. On the schematic, after the rising
-  edge OUT rose 0.26 V to 0.32 V past its input at 100 pF before M9 took over, as given above.
+- Past its 20 % to 80 % rate, nothing judges the 1 V step. After the rising edge OUT rises past
+  its input at 100 pF before it settles, and no figure of how far has been read on the shipped
+  design.
