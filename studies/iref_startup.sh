@@ -5,17 +5,19 @@
 # with each corner's worst settle_us and least iout_ua and the runs that gave them, then a line
 # that counts the runs missing the limits of iref_startup and iref_started. It exits 0 whenever
 # every run printed its figures, misses or not.
-# Usage: studies/iref_startup.sh [--tc] [--corners "NAME ..."] [--loads "VBN/VBP ..."] [NETLIST]
-#   NETLIST defaults to cells/hb_iref.spice and LOADS to every pair of 0, 1p and 5p. Needs
-#   `make benches` first.
+# Usage: studies/iref_startup.sh [--tc] [--corners "NAME ..."] [--loads "VBN/VBP ..."]
+#     [--runs "RUN ..."] [NETLIST]
+#   NETLIST defaults to cells/hb_iref.spice, LOADS to every pair of 0, 1p and 5p, and RUNS to
+#   startup_10us startup_1ms restart. Needs `make benches` first.
 set -eu
 root=$(cd "$(dirname "$0")/.." && pwd)
-usage='usage: studies/iref_startup.sh [--tc] [--corners "NAME ..."] [--loads "VBN/VBP ..."] [NETLIST]'
+usage='usage: studies/iref_startup.sh [--tc] [--corners "NAME ..."] [--loads "VBN/VBP ..."] [--runs "RUN ..."] [NETLIST]'
 source "$root/studies/corners.sh"
 
 tcmode=notc
 names=
 loads="0/0 0/1p 0/5p 1p/0 1p/1p 1p/5p 5p/0 5p/1p 5p/5p"
+runs="startup_10us startup_1ms restart"
 netlist=$root/cells/hb_iref.spice
 while [ $# -gt 0 ]; do
     case $1 in
@@ -24,6 +26,8 @@ while [ $# -gt 0 ]; do
             names=$2; shift ;;
         --loads) [ $# -ge 2 ] || { echo "$usage" >&2; exit 2; }
             loads=$2; shift ;;
+        --runs) [ $# -ge 2 ] || { echo "$usage" >&2; exit 2; }
+            runs=$2; shift ;;
         -*) echo "$usage" >&2; exit 2 ;;
         /*) netlist=$1 ;;
         *) netlist=$PWD/$1 ;;
@@ -48,6 +52,14 @@ for load in $loads; do
         { echo "iref_startup: load '$load' is not VBN/VBP, for example 5p/1p" >&2; exit 2; }
 done
 
+[ -n "$runs" ] || { echo "iref_startup: no runs given" >&2; exit 2; }
+for run in $runs; do
+    case $run in
+        startup_10us|startup_1ms|restart) ;;
+        *) echo "iref_startup: run '$run' is not startup_10us, startup_1ms or restart" >&2; exit 2 ;;
+    esac
+done
+
 for file in "$netlist" build/bench/startup_tb.spice build/bench/restart_tb.spice; do
     [ -s "$file" ] || { echo "iref_startup: no $file" >&2; exit 1; }
 done
@@ -64,7 +76,7 @@ while read -r name process res cap temp vdd; do
     [ $tcmode = tc ] && factor=$(tc_factor $res $temp)
     for load in $loads; do
         lines="vbn_load=${load%/*} vbp_load=${load#*/}"
-        for run in startup_10us startup_1ms restart; do
+        for run in $runs; do
             case $run in
                 startup_10us) bench=startup; parameters="ramp_us=10 $lines" ;;
                 startup_1ms) bench=startup; parameters="ramp_us=1000 $lines" ;;
@@ -82,10 +94,9 @@ done <<< "$corners"
 
 # ngspice starts in HSPICE compatibility, as signoff starts it. nproc reports OMP_NUM_THREADS
 # in place of the cores when it is set, so the cores are counted without it.
-printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n' > "$work/.spiceinit"
-jobs=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
-export SPICE_USERINIT_DIR=$work OMP_NUM_THREADS=1
-xargs -P "$jobs" -I{} sh -c 'cd "$1" && { ngspice -b run.sp > run.log 2>&1; echo $? > status; }' sh {} < "$work/queue"
+mkdir -p "$work/spice"
+printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n' > "$work/spice/.spiceinit"
+rerun_decks "$work" "$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)" < "$work/queue"
 
 while read -r name run load folder; do
     echo "run $name $run $load $(cat "$folder/status" 2>/dev/null || echo none) $folder/run.log"

@@ -36,7 +36,7 @@ This runs the project's own tests and ends with the line "N passed, N failed":
 
 .ci/run installs what is missing, runs both and prints the open items.
 
-The tests include hb_iref's start-up on the kit's models (tests/startup.test). They run the startup bench and the restart bench (bench/restart_tb.sch) on the schematic at chosen corners and loads and hold each run to the limits of iref_startup and iref_started. The restart bench holds VBN at VSS and VBP at VDD with the supply up and then lets them go, so the reference must leave its zero-current state without the help of a supply ramp. Its deck is not part of sign-off.
+The tests include hb_iref's start-up on the kit's models (tests/startup.test). They run the startup bench and the restart bench (bench/restart_tb.sch) through studies/iref_startup.sh on the schematic, one run at a chosen corner and loads each, and hold each run to the limits of iref_startup and iref_started. The restart bench holds VBN at VSS and VBP at VDD with the supply up and then lets them go, so the reference must leave its zero-current state without the help of a supply ramp. Its deck is not part of sign-off.
 
 Each Magic run writes its output to build/log/CELL.layout.log, so a layout build prints one line a cell, and the end of that log when a cell fails.
 
@@ -79,7 +79,7 @@ The scripts in studies/ make the tables of the design studies, outside sign-off.
 |---|---|
 | studies/iref_candidates.sh | the two reference candidates' current at every corner and crossing, with and without the resistor's temperature coefficient |
 | studies/iref_benches.sh | the iref and startup bench figures of hb_iref at the crossings (or with --locked at the corners), on the schematic or an extracted netlist, with --tc for the coefficient |
-| studies/iref_startup.sh | the worst settling time and the least current of hb_iref at each start-up corner of studies/corners.sh over every pair of loads on VBN and VBP, from the startup bench at both ramps and the restart bench, with the count of runs that miss, on the schematic or a netlist given, with --tc for the coefficient |
+| studies/iref_startup.sh | the worst settling time and the least current of hb_iref at each start-up corner of studies/corners.sh over every pair of loads on VBN and VBP, from the startup bench at both ramps and the restart bench (or the runs named with --runs), with the count of runs that miss, on the schematic or a netlist given, with --tc for the coefficient |
 | studies/nmccb_light_load.sh | the ideal NMCCB follower at the planned point for several loads |
 | studies/nmccb_gmid.sh | gm/ID, gmbs/gm, Early voltage, gate capacitance per um2 and drain capacitance per um of single thick-oxide devices at tt, ss_hot and ss_cold |
 | studies/nmccb_ideal.sh | the ideal NMCCB loop model at swept sizings, stepped at every load and opened at 100 pF, with the closed-loop poles of a chosen point; awk -f studies/nmccb_summary.awk prints the passing points (doc/hb_nmccb_study.md) |
